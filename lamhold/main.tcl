@@ -1,0 +1,33 @@
+# Command line of bin/lamhold
+
+namespace eval lamhold {}
+
+proc lamhold::usage {} {
+    return "usage: lamhold netlist \[SIZES\] \[OUTPUT\]"
+}
+
+proc lamhold::main {arguments} {
+    set command [lindex $arguments 0]
+    set rest [lrange $arguments 1 end]
+    switch -- $command {
+        netlist {
+            if {[llength $rest] > 2} {
+                puts stderr [usage]
+                return 2
+            }
+            lassign $rest sizes output
+            if {$sizes eq ""} {set sizes specs/sha.sizes.tcl}
+            if {$output eq ""} {set output build/netlist/sha.spice}
+            if {[catch {netlist::write $sizes $output} message]} {
+                puts stderr "lamhold netlist: $message"
+                return 1
+            }
+            puts $output
+            return 0
+        }
+        default {
+            puts stderr [usage]
+            return 2
+        }
+    }
+}

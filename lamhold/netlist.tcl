@@ -1,0 +1,56 @@
+# SPICE netlist of sha from the sizes
+
+namespace eval lamhold::netlist {}
+
+proc lamhold::netlist::card {instance type size pins} {
+    set model [dict get $lamhold::topology::models $type]
+    set w [dict get $size w]
+    set l [dict get $size l]
+    switch -- $type {
+        nfet - pfet {
+            set nf [dict get $size nf]
+            set total [expr {$w * $nf}]
+            return "$instance [join $pins] $model W=[format %g $total] L=$l nf=$nf"
+        }
+        mim {
+            return "$instance [join $pins] $model W=$w L=$l MF=1"
+        }
+        res {
+            return "$instance [join $pins] $model L=$l mult=1"
+        }
+    }
+}
+
+# The netlist text of every cell, subcells first.
+proc lamhold::netlist::text {sizes source} {
+    set lines [list "* sha, written by lamhold netlist from $source; do not edit" ""]
+    dict for {cell body} $lamhold::topology::cells {
+        lappend lines ".subckt $cell [join [dict get $body ports]]"
+        if {[dict exists $body devices]} {
+            set section [dict get $sizes [dict get $body sizes]]
+            foreach {instance key pins} [dict get $body devices] {
+                set size [dict get $section $key]
+                lappend lines [card $instance [dict get $size type] $size $pins]
+            }
+        } else {
+            foreach {instance subcell pins} [dict get $body cells] {
+                lappend lines "$instance [join $pins] $subcell"
+            }
+        }
+        lappend lines ".ends $cell" ""
+    }
+    return [join $lines \n]
+}
+
+# Writes the netlist, and nothing at all when the sizes are wrong.
+proc lamhold::netlist::write {sizesfile output} {
+    set sizes [lamhold::sizes::read $sizesfile]
+    set text [text $sizes $sizesfile]
+    file mkdir [file dirname $output]
+    set temporary $output.part
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $output
+    return $output
+}

@@ -1,0 +1,6 @@
+package ifneeded lamhold 0.1 [list apply {{dir} {
+    foreach file {topology sizes netlist main} {
+        source [file join $dir $file.tcl]
+    }
+    package provide lamhold 0.1
+}} $dir]

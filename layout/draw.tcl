@@ -1,0 +1,748 @@
+# Placement and routing for the Magic layout of sha
+#
+# Every device is a kit generator cell. Each net of a device gets an m2 strap
+# over the device and one m3 riser, which runs to that net's m2 track in the
+# routing channel between the two rows. Risers never share an x position, so
+# the channel needs no vertical constraints.
+
+namespace eval draw {
+    variable scale 200
+
+    # rules and pitches, in internal units of 5 nm
+    variable via1 52
+    variable via2 56
+    variable via3 64
+    variable pad3 76
+    variable pad4 80
+    variable strap 68
+    variable strap_end 38
+    variable riser 60
+    variable slot 140
+    variable gap 300
+    variable wide_gap 500
+    variable track 68
+    variable power_track 400
+    variable track_space 70
+    variable margin 200
+
+    variable devices {}
+    variable tracks {}
+    variable risers {}
+    variable ports {}
+    variable generated 0
+}
+
+proc draw::um {value} {
+    variable scale
+    return [expr {round($value * $scale)}]
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc draw::square {layer x y size} {
+    set half [expr {$size / 2}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $size - $half}] [expr {$y + $size - $half}]
+}
+
+# rectangles of a .mag file by layer, and its fixed box
+proc draw::parse {file} {
+    set channel [open $file]
+    set layer {}
+    set shapes {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            if {$layer ne "checkpaint"} {
+                dict lappend shapes $layer [list $x1 $y1 $x2 $y2]
+            }
+        }
+    }
+    close $channel
+    return $shapes
+}
+
+proc draw::touch {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}
+}
+
+# bounding boxes of the connected pieces of a set of rectangles
+proc draw::pieces {rects} {
+    set groups {}
+    foreach rect $rects {
+        set merged [list $rect]
+        set rest {}
+        foreach group $groups {
+            set joined 0
+            foreach other $group {
+                foreach mine $merged {
+                    if {[touch $mine $other]} {set joined 1; break}
+                }
+                if {$joined} break
+            }
+            if {$joined} {
+                set merged [concat $merged $group]
+            } else {
+                lappend rest $group
+            }
+        }
+        set groups [linsert $rest end $merged]
+    }
+    set boxes {}
+    foreach group $groups {
+        lappend boxes [bounds $group]
+    }
+    return $boxes
+}
+
+proc draw::bounds {rects} {
+    set x1 1e12; set y1 1e12; set x2 -1e12; set y2 -1e12
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list [expr {int($x1)}] [expr {int($y1)}] [expr {int($x2)}] [expr {int($y2)}]]
+}
+
+proc draw::center {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+
+proc draw::layers {shapes names} {
+    set rects {}
+    foreach name $names {
+        if {[dict exists $shapes $name]} {
+            set rects [concat $rects [dict get $shapes $name]]
+        }
+    }
+    return $rects
+}
+
+# A generated device: its terminals as lists of sites {x y}, one strap
+# height per terminal, and its extent, all in device coordinates.
+proc draw::generate {name type size} {
+    set w [dict get $size w]
+    set l [dict get $size l]
+    switch -- $type {
+        nfet {
+            set cell sky130::sky130_fd_pr__nfet_g5v0d10v5
+            set parameters [list w $w l $l nf [dict get $size nf] topc 1 botc 0 guard 1 viagt 100]
+        }
+        pfet {
+            set cell sky130::sky130_fd_pr__pfet_g5v0d10v5
+            set parameters [list w $w l $l nf [dict get $size nf] topc 1 botc 0 guard 1 viagt 100]
+        }
+        mim {
+            set cell sky130::sky130_fd_pr__cap_mim_m3_1
+            set parameters [list w $w l $l]
+        }
+        res {
+            set cell sky130::sky130_fd_pr__res_xhigh_po_0p35
+            set parameters [list l $l guard 1 viagt 100]
+        }
+    }
+    # apart from every other one, since Magic refuses an exact copy on top
+    variable generated
+    incr generated
+    set x [expr {$generated * 40000}]
+    box values $x -100000 $x -100000
+    magic::gencell $cell $name {*}$parameters
+    set def [instance list celldef $name]
+    writeall force $def
+    set shapes [parse $def.mag]
+
+    set extent [bounds [concat {*}[dict values $shapes]]]
+    set device [dict create type $type extent $extent terminals {}]
+    switch -- $type {
+        nfet - pfet {
+            set metal [pieces [layers $shapes {metal1 viali}]]
+            set height [um $w]
+            set columns {}
+            set others {}
+            foreach piece $metal {
+                lassign $piece x1 y1 x2 y2
+                if {$y2 - $y1 > $height / 2} {
+                    lappend columns $piece
+                } else {
+                    lappend others $piece
+                }
+            }
+            set columns [lsort -integer -index 0 $columns]
+            set ring [lindex [lsort -integer -index 3 -decreasing $others] 0]
+            set pads [lsearch -all -inline -not -exact $others $ring]
+            if {[llength $columns] != [dict get $size nf] + 1 || [llength $pads] != [dict get $size nf]} {
+                error "layout: $name: found [llength $columns] source and drain columns and [llength $pads] gate contacts"
+            }
+            set bottom -1e12; set top 1e12
+            foreach column $columns {
+                set bottom [expr {max($bottom, [lindex $column 1])}]
+                set top [expr {min($top, [lindex $column 3])}]
+            }
+            if {$top - $bottom < [um 1.6]} {
+                error "layout: $name: fingers under 1.6 um leave no room for two straps"
+            }
+            set ydrain [expr {int($bottom + ($top - $bottom) / 3)}]
+            set ysource [expr {int($bottom + 2 * ($top - $bottom) / 3)}]
+            set drains {}; set sources {}
+            foreach column $columns index [lsearch -all $columns *] {
+                set x [lindex [center $column] 0]
+                if {$index % 2} {
+                    lappend sources [list $x $ysource]
+                } else {
+                    lappend drains [list $x $ydrain]
+                }
+            }
+            set gates {}
+            foreach pad $pads {
+                lappend gates [center $pad]
+            }
+            set ybody [lindex [center $ring] 1]
+            dict set device terminals [list \
+                [dict create strap $ydrain sites $drains along v] \
+                [dict create strap [lindex [center [lindex $pads 0]] 1] sites $gates along h] \
+                [dict create strap $ysource sites $sources along v] \
+                [dict create strap $ybody sites [list [center $ring]] along h]]
+        }
+        res {
+            set metal [lsort -integer -index 1 -decreasing [pieces [layers $shapes {metal1 viali}]]]
+            # ring on top, then the upper and lower contact of the body
+            lassign $metal ring upper lower
+            dict set device terminals [list \
+                [dict create strap [lindex [center $upper] 1] sites [list [center $upper]] along v] \
+                [dict create strap [lindex [center $lower] 1] sites [list [center $lower]] along v] \
+                [dict create strap [lindex [center $ring] 1] sites [list [center $ring]] along h]]
+        }
+        mim {
+            set plate [bounds [dict get $shapes metal3]]
+            set insulator [bounds [dict get $shapes mimcap]]
+            dict set device plate $plate
+            dict set device insulator $insulator
+            dict set device terminals [list \
+                [dict create top 1] \
+                [dict create bottom 1]]
+        }
+    }
+    return $device
+}
+
+# Moves a device so that the lower left of its extent lies at x y.
+proc draw::place {name x y} {
+    variable devices
+    set device [dict get $devices $name]
+    lassign [dict get $device extent] x1 y1
+    select clear
+    select cell $name
+    move to $x $y
+    select clear
+    dict set devices $name offset [list [expr {$x - $x1}] [expr {$y - $y1}]]
+}
+
+proc draw::shift {point offset} {
+    list [expr {[lindex $point 0] + [lindex $offset 0]}] [expr {[lindex $point 1] + [lindex $offset 1]}]
+}
+
+proc draw::width {device} {
+    lassign [dict get $device extent] x1 y1 x2 y2
+    expr {$x2 - $x1}
+}
+
+proc draw::height {device} {
+    lassign [dict get $device extent] x1 y1 x2 y2
+    expr {$y2 - $y1}
+}
+
+# The top-level net of a pin of a device inside one of the cells.
+proc draw::net {instance cell pin} {
+    set body [dict get $lamhold::topology::cells $cell]
+    set ports [dict get $body ports]
+    set index [lsearch -exact $ports $pin]
+    if {$index < 0} {
+        return ${instance}_$pin
+    }
+    foreach {name subcell pins} [dict get $lamhold::topology::cells sha cells] {
+        if {$name eq $instance} {
+            return [lindex $pins $index]
+        }
+    }
+    error "layout: no instance $instance in sha"
+}
+
+proc draw::entry {instance name} {
+    foreach {cell body} $lamhold::topology::cells {
+        if {![dict exists $body devices]} continue
+        foreach {device key pins} [dict get $body devices] {
+            if {$device ne $name} continue
+            foreach {other subcell connections} [dict get $lamhold::topology::cells sha cells] {
+                if {$other eq $instance && $subcell eq $cell} {
+                    return [list $cell $key $pins [dict get $body sizes]]
+                }
+            }
+        }
+    }
+    error "layout: no device $name in instance $instance"
+}
+
+# Slots along x where a device may put its risers, avoiding taken ones.
+proc draw::free_slots {low high taken {mirror {}}} {
+    variable slot
+    set found {}
+    for {set x [expr {$low + $slot / 2}]} {$x <= $high - $slot / 2} {incr x 10} {
+        set clear 1
+        set xs [list $x]
+        if {$mirror ne ""} {
+            set twin [expr {2 * $mirror - $x}]
+            if {abs($twin - $x) < $slot} continue
+            lappend xs $twin
+        }
+        foreach other $taken {
+            foreach mine $xs {
+                if {abs($other - $mine) < $slot} {set clear 0; break}
+            }
+            if {!$clear} break
+        }
+        if {$clear} {lappend found $x}
+    }
+    return $found
+}
+
+# One riser slot along x for each net of a device, avoiding the taken ones.
+proc draw::choose {name taken {twin {}} {mirror {}}} {
+    variable devices
+
+    set device [dict get $devices $name]
+    set offset [dict get $device offset]
+    set nets [dict get $device nets]
+    lassign [dict get $device span] low high
+    set used {}
+    set slots {}
+    set alone {}
+
+    if {[dict get $device type] eq "mim"} {
+        set dx [lindex $offset 0]
+        lassign [dict get $device insulator] ix1 iy1 ix2 iy2
+        set ix1 [expr {$ix1 + $dx}]
+        set ix2 [expr {$ix2 + $dx}]
+        set ranges [list [list [expr {$ix1 + 40}] [expr {($ix1 + $ix2) / 2}]] \
+            [list [expr {($ix1 + $ix2) / 2}] [expr {$ix2 - 40}]]]
+        foreach net $nets range $ranges {
+            set choices [free_slots {*}$range [concat $taken $used] $mirror]
+            set x [lindex $choices [expr {[llength $choices] / 2}]]
+            if {$x eq ""} {
+                error "layout: $name: no free riser slot for $net"
+            }
+            dict set slots $net $x
+            lappend used $x
+            if {$mirror ne ""} {lappend used [expr {2 * $mirror - $x}]}
+        }
+    } else {
+        foreach net [lsort -unique $nets] {
+            set xs {}
+            foreach terminal [dict get $device terminals] other $nets {
+                if {$other ne $net} continue
+                foreach site [dict get $terminal sites] {
+                    lappend xs [expr {[lindex $site 0] + [lindex $offset 0]}]
+                }
+            }
+            set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+            set choices [free_slots $low $high [concat $taken $used] $mirror]
+            if {![llength $choices] && $mirror ne ""} {
+                # no mirrored pair is free, so each side takes its own
+                set choices [free_slots $low $high [concat $taken $used]]
+                lappend alone $net
+            }
+            if {![llength $choices]} {
+                set near {}
+                foreach other [concat $taken $used] {
+                    if {$other > $low - 200 && $other < $high + 200} {lappend near $other}
+                }
+                error "layout: $name: no free riser slot for $net in $low..$high, taken $near"
+            }
+            set best [nearest $choices $want]
+            dict set slots $net $best
+            lappend used $best
+            if {$mirror ne "" && $net ni $alone} {lappend used [expr {2 * $mirror - $best}]}
+        }
+    }
+    dict set devices $name slots $slots
+
+    # the mirror image takes the mirrored slots, net for net
+    if {$twin ne ""} {
+        set mirrored {}
+        lassign [dict get $devices $twin span] low high
+        foreach net $nets other [dict get $devices $twin nets] {
+            if {[dict exists $mirrored $other]} continue
+            set x [expr {2 * $mirror - [dict get $slots $net]}]
+            if {$net in $alone} {
+                set choices [free_slots $low $high [concat $taken $used]]
+                if {![llength $choices]} {
+                    error "layout: $twin: no free riser slot for $other"
+                }
+                set x [nearest $choices $x]
+                lappend used $x
+            }
+            dict set mirrored $other $x
+        }
+        dict set devices $twin slots $mirrored
+    }
+    return $used
+}
+
+proc draw::nearest {choices want} {
+    set best [lindex $choices 0]
+    foreach choice $choices {
+        if {abs($choice - $want) < abs($best - $want)} {set best $choice}
+    }
+    return $best
+}
+
+# Straps, vias and the start of each riser of one device. Risers run up
+# from the lower row and down from the upper one; their ends at the
+# tracks are drawn once the tracks are known.
+proc draw::wire {name upward} {
+    variable devices
+    variable risers
+    variable strap
+    variable strap_end
+    variable via1
+    variable via2
+    variable via3
+    variable pad3
+    variable pad4
+
+    set device [dict get $devices $name]
+    set offset [dict get $device offset]
+    set nets [dict get $device nets]
+    set slots [dict get $device slots]
+
+    if {[dict get $device type] eq "mim"} {
+        lassign [dict get $device plate] px1 py1 px2 py2
+        lassign [dict get $device insulator] ix1 iy1 ix2 iy2
+        set py1 [expr {$py1 + [lindex $offset 1]}]
+        set middle [expr {($iy1 + $iy2) / 2 + [lindex $offset 1]}]
+        lassign $nets top bottom
+        set xtop [dict get $slots $top]
+        set xbottom [dict get $slots $bottom]
+
+        # top plate down on m4 well clear of the bottom plate, then on m3
+        set ydrop [expr {$iy1 + [lindex $offset 1] - 400}]
+        rect metal4 [expr {$xtop - $pad4 / 2}] $middle [expr {$xtop + $pad4 / 2}] [expr {$ydrop - $pad4 / 2}]
+        square via3 $xtop $ydrop $via3
+        square metal3 $xtop $ydrop $pad4
+        lappend risers [list $top $xtop $ydrop]
+        lappend risers [list $bottom $xbottom [expr {$py1 + 100}]]
+        return
+    }
+
+    set ends {}
+    foreach terminal [dict get $device terminals] net $nets {
+        set x [dict get $slots $net]
+        set y [expr {[dict get $terminal strap] + [lindex $offset 1]}]
+        set xs [list $x]
+        foreach site [dict get $terminal sites] {
+            lassign [shift $site $offset] sx sy
+            # m1 past the via along the shape it sits on, which Magic
+            # does not see through the generated cell
+            if {[dict get $terminal along] eq "v"} {
+                rect metal1 [expr {$sx - $via1 / 2}] [expr {$y - $via1 / 2 - 6}] [expr {$sx + $via1 / 2}] [expr {$y + $via1 / 2 + 6}]
+            } else {
+                rect metal1 [expr {$sx - $via1 / 2 - 6}] [expr {$y - $via1 / 2}] [expr {$sx + $via1 / 2 + 6}] [expr {$y + $via1 / 2}]
+            }
+            square via1 $sx $y $via1
+            lappend xs $sx
+        }
+        set left [expr {[tcl::mathfunc::min {*}$xs] - $via2 / 2 - $strap_end}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + $via2 / 2 + $strap_end}]
+        rect metal2 $left [expr {$y - $strap / 2}] $right [expr {$y + $strap / 2}]
+        square via2 $x $y $via2
+        square metal3 $x $y $pad3
+        dict lappend ends $net $y
+    }
+
+    # each riser starts at the strap farthest from the channel
+    dict for {net ys} $ends {
+        set x [dict get $slots $net]
+        if {$upward} {
+            lappend risers [list $net $x [tcl::mathfunc::min {*}$ys]]
+        } else {
+            lappend risers [list $net $x [tcl::mathfunc::max {*}$ys]]
+        }
+    }
+}
+
+# Tracks for every net in the channel, first fit in order of the left end.
+proc draw::assign {bottom left right} {
+    variable risers
+    variable ports
+    variable track
+    variable power_track
+    variable track_space
+    variable slot
+    variable tracks
+    variable via2
+    variable strap_end
+
+    variable devices
+    set spans {}
+    dict for {name device} $devices {
+        dict for {net x} [dict get $device slots] {
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] a b
+                dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            } else {
+                dict set spans $net [list $x $x]
+            }
+        }
+    }
+    dict for {net sides} $ports {
+        if {![dict exists $spans $net]} {
+            error "layout: the port $net has no riser"
+        }
+        lassign [dict get $spans $net] a b
+        if {"left" in $sides} {set a $left}
+        if {"right" in $sides} {set b $right}
+        dict set spans $net [list $a $b]
+    }
+
+    # power on its own tracks at the edges of the channel
+    set lanes [list [list VSS]]
+    set order {}
+    dict for {net span} $spans {
+        if {$net ni {VDD VSS}} {
+            lappend order [list $net {*}$span]
+        }
+    }
+    set order [lsort -integer -index 1 $order]
+    set ends [list {}]
+    set signal {}
+    set signal_ends {}
+    foreach item $order {
+        lassign $item net a b
+        set placed 0
+        foreach lane $signal index [lsearch -all $signal *] {
+            if {[lindex $signal_ends $index] + $via2 + 2 * $strap_end + 60 < $a} {
+                lset signal $index [concat $lane $net]
+                lset signal_ends $index $b
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend signal [list $net]
+            lappend signal_ends $b
+        }
+    }
+    set lanes [concat $lanes $signal [list [list VDD]]]
+
+    set y $bottom
+    set tracks {}
+    foreach lane $lanes {
+        set size [expr {$lane in {VSS VDD} ? $power_track : $track}]
+        set y [expr {$y + $size / 2}]
+        foreach net $lane {
+            lassign [dict get $spans $net] a b
+            dict set tracks $net [list $y $size $a $b]
+        }
+        set y [expr {$y + $size - $size / 2 + $track_space}]
+    }
+    return $y
+}
+
+# Draws the tracks and the risers down or up to them.
+proc draw::route {} {
+    variable tracks
+    variable risers
+    variable riser
+    variable via2
+    variable pad3
+    variable strap_end
+    dict for {net place} $tracks {
+        lassign $place y size a b
+        rect metal2 [expr {$a - $via2 / 2 - $strap_end}] [expr {$y - $size / 2}] [expr {$b + $via2 / 2 + $strap_end}] [expr {$y + $size / 2}]
+    }
+    foreach entry $risers {
+        lassign $entry net x start
+        set y [lindex [dict get $tracks $net] 0]
+        rect metal3 [expr {$x - $riser / 2}] $start [expr {$x + $riser / 2}] $y
+        square via2 $x $y $via2
+        square metal3 $x $y $pad3
+    }
+}
+
+proc draw::label_net {net} {
+    variable tracks
+    lassign [dict get $tracks $net] y size a b
+    set x [expr {($a + $b) / 2}]
+    box values $x [expr {$y - $size / 2}] [expr {$x + 40}] [expr {$y + $size / 2}]
+    label $net c metal2
+}
+
+proc draw::pins {left right} {
+    variable tracks
+    variable ports
+    set index 0
+    foreach net [dict get $lamhold::topology::cells sha ports] {
+        incr index
+        lassign [dict get $tracks $net] y size a b
+        foreach side [dict get $ports $net] {
+            if {$side eq "left"} {
+                box values $left [expr {$y - $size / 2}] [expr {$left + 100}] [expr {$y + $size / 2}]
+            } else {
+                box values [expr {$right - 100}] [expr {$y - $size / 2}] $right [expr {$y + $size / 2}]
+            }
+            label $net c metal2
+            port make $index
+        }
+    }
+}
+
+# Generates, places and routes the whole block.
+proc draw::block {sizes lower upper} {
+    variable devices
+    variable ports
+    variable gap
+    variable wide_gap
+    variable margin
+
+    set ports {
+        VDD {left right} VSS {left right} INP left INN right
+        OUTP left OUTN right CLK left IBIAS left
+    }
+
+    # generate every device at the origin
+    foreach row [list $lower $upper] {
+        foreach item $row {
+            lassign $item instance name
+            lassign [entry $instance $name] cell key pins section
+            set size [dict get $sizes $section $key]
+            set full ${instance}_$name
+            set device [generate $full [dict get $size type] $size]
+            set nets {}
+            foreach pin $pins {
+                lappend nets [net $instance $cell $pin]
+            }
+            dict set device nets $nets
+            dict set devices $full $device
+        }
+    }
+    foreach item $lower {
+        lassign $item instance name
+        set twin XN_$name
+        lassign [entry XN $name] cell key pins section
+        set size [dict get $sizes $section $key]
+        set device [generate $twin [dict get $size type] $size]
+        set nets {}
+        foreach pin $pins {
+            lappend nets [net XN $cell $pin]
+        }
+        dict set device nets $nets
+        dict set devices $twin $device
+    }
+
+    # widths of the rows
+    set half 0
+    foreach item $lower {
+        lassign $item instance name
+        set half [expr {$half + [footprint [dict get $devices ${instance}_$name] 3]}]
+    }
+    set top 0
+    foreach item $upper {
+        lassign $item instance name
+        set top [expr {$top + [footprint [dict get $devices ${instance}_$name]]}]
+    }
+    set total [expr {max($top, 2 * $half) + 2 * $margin}]
+    set middle [expr {$total / 2}]
+
+    # lower row, channel P from the middle outwards and N as its mirror
+    set x $middle
+    set lower_top 0
+    foreach item [lreverse $lower] {
+        lassign $item instance name
+        set device [dict get $devices XP_$name]
+        set x [expr {$x - [footprint $device 3]}]
+        seat XP_$name $x 0 3
+        seat XN_$name [expr {2 * $middle - $x - [footprint $device 3]}] 0 3
+        set lower_top [expr {max($lower_top, [height $device])}]
+    }
+
+    # riser slots: the upper row first, whose small devices have little
+    # room, then the lower row in the positions left free. The channels
+    # take mirrored slots.
+    set x [expr {$middle - $top / 2}]
+    foreach item $upper {
+        lassign $item instance name
+        set x [seat ${instance}_$name $x 0]
+    }
+    set taken [choose XP_XCH {} XN_XCH $middle]
+    foreach item $upper {
+        lassign $item instance name
+        if {$name eq "XCH"} continue
+        set taken [concat $taken [choose ${instance}_$name $taken]]
+    }
+    foreach item $lower {
+        lassign $item instance name
+        set taken [concat $taken [choose XP_$name $taken XN_$name $middle]]
+    }
+
+    # the channel, then the upper row above it
+    set channel_bottom [expr {$lower_top + $margin}]
+    set channel_top [assign $channel_bottom 0 $total]
+    foreach item $upper {
+        lassign $item instance name
+        set full ${instance}_$name
+        lassign [dict get $devices $full offset] dx
+        lassign [dict get $devices $full extent] x1
+        place $full [expr {$x1 + $dx}] [expr {$channel_top + $margin}]
+    }
+    foreach item $lower {
+        lassign $item instance name
+        wire XP_$name 1
+        wire XN_$name 1
+    }
+    foreach item $upper {
+        lassign $item instance name
+        wire ${instance}_$name 0
+    }
+    route
+    pins 0 $total
+}
+
+# The width that a device takes in its row: its own with the gap, and
+# room for two more risers than it has nets.
+proc draw::footprint {device {extra 0}} {
+    variable gap
+    variable wide_gap
+    variable slot
+    set space [expr {[dict get $device type] eq "pfet" ? $wide_gap : $gap}]
+    # other metal3 keeps 1.34 um from a MIM capacitor
+    if {[dict get $device type] eq "mim"} {set space [expr {3 * $wide_gap}]}
+    set nets [llength [lsort -unique [dict get $device nets]]]
+    expr {max([width $device] + $space, ($nets + 2) * $slot) + $extra * $slot}
+}
+
+# Places a device in the middle of its footprint from x along the row.
+proc draw::seat {name x y {extra 0}} {
+    variable devices
+    set device [dict get $devices $name]
+    set foot [footprint $device $extra]
+    place $name [expr {$x + ($foot - [width $device]) / 2}] $y
+    dict set devices $name span [list $x [expr {$x + $foot}]]
+    return [expr {$x + $foot}]
+}
+
+proc draw::spacing {previous device} {
+    variable gap
+    variable wide_gap
+    if {$previous eq ""} {return 0}
+    if {[dict get $previous type] eq "pfet" || [dict get $device type] eq "pfet"} {
+        return $wide_gap
+    }
+    return $gap
+}

@@ -1,0 +1,43 @@
+# Starting sizes and levels of sha, nfet channel. A Tcl dict; w is the width of one finger.
+# Lengths and widths in um, currents in uA, voltages in V. The sizer replaces this file.
+levels {
+    ibias_ua     50
+    vcm_v        2.0
+    fs_diff_vpp  2.0
+}
+channel {
+    bin    {type nfet w 15   l 0.5 nf 8}
+    sinksw {type nfet w 10   l 0.5 nf 4}
+    sink   {type nfet w 20   l 2   nf 12}
+    s1     {type pfet w 10   l 0.5 nf 10}
+    ch     {type mim  w 15.6 l 15.6}
+    s2     {type nfet w 5    l 0.5 nf 2}
+    bout   {type nfet w 10   l 0.5 nf 6}
+    osink  {type nfet w 20   l 2   nf 16}
+}
+bias {
+    ref    {type nfet w 20   l 2   nf 2}
+    b1     {type nfet w 10   l 0.5 nf 4}
+    b1sink {type nfet w 20   l 2   nf 4}
+    pdn    {type nfet w 20   l 2   nf 2}
+    pref   {type pfet w 10   l 1   nf 2}
+    b2src  {type pfet w 10   l 1   nf 4}
+    b2     {type pfet w 10   l 0.5 nf 4}
+    rtop   {type res  w 0.35 l 40}
+    rbot   {type res  w 0.35 l 8}
+    dcb1   {type mim  w 25   l 25}
+    dcb2   {type mim  w 25   l 25}
+    dcbias {type mim  w 15   l 15}
+}
+phases {
+    invn   {type nfet w 2    l 0.5 nf 1}
+    invp   {type pfet w 4    l 0.5 nf 1}
+    dlyn   {type nfet w 2    l 1   nf 1}
+    dlyp   {type pfet w 4    l 1   nf 1}
+    gaten  {type nfet w 4    l 0.5 nf 1}
+    gatep  {type pfet w 4    l 0.5 nf 1}
+    bufn   {type nfet w 5    l 0.5 nf 2}
+    bufp   {type pfet w 5    l 0.5 nf 4}
+    drvn   {type nfet w 10   l 0.5 nf 2}
+    drvp   {type pfet w 10   l 0.5 nf 4}
+}
