@@ -1,0 +1,141 @@
+# Running ngspice decks for the tests and the tool's own checks
+
+namespace eval lamhold::spice {
+    variable corners {
+        tt     {section tt vdd 3.3 temp 27}
+        ss_hot {section ss vdd 3.0 temp 125 passives high}
+        ff_cold {section ff vdd 3.6 temp -40 passives low}
+    }
+}
+
+proc lamhold::spice::pdk {} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set root [file join $env(PDK_ROOT) sky130A libs.tech combined]
+    if {![file exists [file join $root sky130.lib.spice]]} {
+        error "$root/sky130.lib.spice: no such file"
+    }
+    return $root
+}
+
+# Model cards, temperature and supply for a corner of the specification.
+proc lamhold::spice::header {corner} {
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "unknown corner '$corner'"
+    }
+    set root [pdk]
+    set entry [dict get $corners $corner]
+    set lines {}
+    if {[dict exists $entry passives]} {
+        # the kit pairs its passive corners with typical devices only,
+        # so the section is written out with the passive files swapped
+        set level [dict get $entry passives]
+        foreach line [section $root/sky130.lib.spice [dict get $entry section]] {
+            set line [string map [list res_nom res_$level cap_nom cap_$level \
+                res_typical__cap_typical res_${level}__cap_$level] $line]
+            lappend lines $line
+        }
+    } else {
+        lappend lines ".lib $root/sky130.lib.spice [dict get $entry section]"
+    }
+    lappend lines ".include $root/rescap/sky130_fd_pr__model__res.model.spice"
+    lappend lines ".temp [dict get $entry temp]" ".param vdd=[dict get $entry vdd]"
+    return [join $lines \n]
+}
+
+# The cards of one section of a library file, with its .lib calls written out.
+proc lamhold::spice::section {file name} {
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "(?n)^\\.lib $name\[ \t\]*\n(.*?)^\\.endl" $text -> body]} {
+        error "$file: no section $name"
+    }
+    set lines {}
+    set folder [file dirname $file]
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -glob -- [lindex $words 0] {
+            .lib {
+                lappend lines {*}[section [file join $folder [string trim [lindex $words 1] {"'}]] [lindex $words 2]]
+            }
+            .include {
+                lappend lines ".include [file join $folder [string trim [lindex $words 1] {"'}]]"
+            }
+            .* {
+                lappend lines $line
+            }
+        }
+    }
+    return $lines
+}
+
+# A bench deck with the models and the netlist put in after its title line.
+proc lamhold::spice::deck {bench netlist corner} {
+    if {![file readable $bench]} {
+        error "$bench: cannot be read"
+    }
+    set channel [open $bench]
+    set text [read $channel]
+    close $channel
+    set lines [split $text \n]
+    set title [lindex $lines 0]
+    if {![string match "\\**" $title]} {
+        error "$bench: the first line must be a title line"
+    }
+    return [join [list $title [header $corner] ".include [file normalize $netlist]" \
+        {*}[lrange $lines 1 end]] \n]
+}
+
+# Runs a deck in its own folder and returns what it printed as name = value.
+proc lamhold::spice::run {text folder} {
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    set channel [open [file join $folder run.log] w]
+    puts $channel $output
+    close $channel
+    if {$failed} {
+        error "$folder/deck.sp: ngspice failed, see $folder/run.log"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
+            error "$folder/deck.sp: $line"
+        }
+    }
+    return [figures $output "$folder/run.log"]
+}
+
+# Every "name = number" line of ngspice's output.
+proc lamhold::spice::figures {output source} {
+    set found {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "$source: $name = $value is not a number"
+            }
+            dict set found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+# One figure of a run, or an error naming the run's log.
+proc lamhold::spice::figure {figures name source} {
+    if {![dict exists $figures $name]} {
+        error "$source: no figure $name in the run"
+    }
+    return [dict get $figures $name]
+}

@@ -1,0 +1,95 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc copy_sizes {name edit} {
+    set channel [open specs/sha.sizes.tcl]
+    set text [read $channel]
+    close $channel
+    set text [string map $edit $text]
+    set folder [run_folder netlist]
+    file mkdir $folder
+    set file [file join $folder $name.tcl]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
+test netlist-1 {the netlist has every cell and only kit devices} -body {
+    set output [file join [run_folder netlist] sha.spice]
+    lamhold::netlist::write specs/sha.sizes.tcl $output
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    set models {}
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+\s.*\s(sky130_\S+)\s} $line -> model]} {
+            dict incr models $model
+        } elseif {[regexp {^[RCLVIEGFHBD]} $line]} {
+            error "ideal element: $line"
+        }
+    }
+    list [regexp -all {(?m)^\.subckt (sha_channel|sha_bias|sha_phases|sha) } $text] \
+        [lsort [dict keys $models]]
+} -result {4 {sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 sky130_fd_pr__res_xhigh_po_0p35}}
+
+test netlist-2 {the top cell has the pins of the plan in order} -body {
+    set output [file join [run_folder netlist] sha.spice]
+    lamhold::netlist::write specs/sha.sizes.tcl $output
+    set channel [open $output]
+    set text [read $channel]
+    close $channel
+    regexp -line {^\.subckt sha (.*)$} $text -> pins
+    set pins
+} -result {VDD VSS INP INN OUTP OUTN CLK IBIAS}
+
+test netlist-3 {B_in meets the pedestal budget of 60 um2} -body {
+    set sizes [lamhold::sizes::read specs/sha.sizes.tcl]
+    set bin [dict get $sizes channel bin]
+    expr {[dict get $bin w] * [dict get $bin nf] * [dict get $bin l] >= 60}
+} -result 1
+
+test netlist-4 {a garbled width fails with the file and key, and writes nothing} -body {
+    set file [copy_sizes garbled [list "w 15   l 0.5 nf 8" "w 1x5  l 0.5 nf 8"]]
+    set output [file join [run_folder netlist] garbled.spice]
+    file delete $output
+    set result [catch {lamhold::netlist::write $file $output} message]
+    list $result [string match "*garbled.tcl: channel.bin.w: *1x5*" $message] [file exists $output]
+} -result {1 1 0}
+
+test netlist-5 {a missing size fails with the file and key} -body {
+    set file [copy_sizes missing [list "w 5    l 0.5 nf 2" "w 5    nf 2"]]
+    catch {lamhold::sizes::read $file} message
+    string match "*missing.tcl: channel.s2.l: missing" $message
+} -result 1
+
+test netlist-6 {a length just under the kit minimum fails} -body {
+    set file [copy_sizes short [list "w 5    l 0.5 nf 2" "w 5    l 0.495 nf 2"]]
+    catch {lamhold::sizes::read $file} message
+    string match "*short.tcl: channel.s2.l: 0.495 is below the kit minimum of 0.5" $message
+} -result 1
+
+test netlist-7 {the kit minimum length itself is taken} -body {
+    set sizes [lamhold::sizes::read specs/sha.sizes.tcl]
+    dict get $sizes channel s2 l
+} -result 0.5
+
+test netlist-8 {a missing device fails with the file and key} -body {
+    set file [copy_sizes nodevice [list "osink  \{type nfet w 20   l 2   nf 16\}" ""]]
+    catch {lamhold::sizes::read $file} message
+    set message
+} -match glob -result {*nodevice.tcl: channel.osink: missing}
+
+test netlist-9 {a missing sizes file fails with its name} -body {
+    catch {lamhold::sizes::read nofile.tcl} message
+    set message
+} -result {nofile.tcl: file: cannot be read}
+
+test netlist-10 {the command line writes nothing on a garbled file} -body {
+    set file [copy_sizes cli [list "nf 12" "nf 1.5"]]
+    set output [file join [run_folder netlist] cli.spice]
+    file delete $output
+    set code [catch {exec tclsh bin/lamhold netlist $file $output} message]
+    list $code [string match "*cli.tcl: channel.sink.nf: *1.5*" $message] [file exists $output]
+} -result {1 1 0}
+
+cleanupTests
