@@ -3,7 +3,7 @@
 namespace eval lamhold {}
 
 proc lamhold::usage {} {
-    return "usage: lamhold netlist \[SIZES\] \[OUTPUT\]"
+    return "usage: lamhold netlist \[SIZES\] \[OUTPUT\] | lamhold levels \[SIZES\]"
 }
 
 proc lamhold::main {arguments} {
@@ -24,6 +24,9 @@ proc lamhold::main {arguments} {
             }
             puts $output
             return 0
+        }
+        levels {
+            return [levels::main $rest]
         }
         default {
             puts stderr [usage]

@@ -1,10 +1,15 @@
 # Running ngspice decks for the tests and the tool's own checks
 
 namespace eval lamhold::spice {
+    # the corners of the specification, then the ends at which the
+    # levels are checked
     variable corners {
-        tt     {section tt vdd 3.3 temp 27}
-        ss_hot {section ss vdd 3.0 temp 125 passives high}
-        ff_cold {section ff vdd 3.6 temp -40 passives low}
+        tt        {section tt vdd 3.3 temp 27}
+        ss_hot    {section ss vdd 3.0 temp 125 passives high}
+        ff_cold   {section ff vdd 3.6 temp -40 passives low}
+        ss_cold_3v0 {section ss vdd 3.0 temp -40}
+        ff_cold_3v0 {section ff vdd 3.0 temp -40}
+        ff_hot_3v0  {section ff vdd 3.0 temp 125}
     }
 }
 

@@ -1,0 +1,2 @@
+# placeholder, replaced by its author
+namespace eval lamhold::supply {}
