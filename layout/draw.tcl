@@ -179,7 +179,7 @@ proc draw::generate {name type size} {
             set ring [lindex [lsort -integer -index 3 -decreasing $others] 0]
             set pads [lsearch -all -inline -not -exact $others $ring]
             if {[llength $columns] != [dict get $size nf] + 1 || [llength $pads] != [dict get $size nf]} {
-                error "layout: $name: found [llength $columns] source and drain columns and [llength $pads] gate contacts"
+                error "$name: found [llength $columns] source and drain columns and [llength $pads] gate contacts"
             }
             set bottom -1e12; set top 1e12
             foreach column $columns {
@@ -187,7 +187,7 @@ proc draw::generate {name type size} {
                 set top [expr {min($top, [lindex $column 3])}]
             }
             if {$top - $bottom < [um 1.6]} {
-                error "layout: $name: fingers under 1.6 um leave no room for two straps"
+                error "$name: fingers under 1.6 um leave no room for two straps"
             }
             set ydrain [expr {int($bottom + ($top - $bottom) / 3)}]
             set ysource [expr {int($bottom + 2 * ($top - $bottom) / 3)}]
@@ -272,7 +272,7 @@ proc draw::net {instance cell pin} {
             return [lindex $pins $index]
         }
     }
-    error "layout: no instance $instance in sha"
+    error "no instance $instance in sha"
 }
 
 proc draw::entry {instance name} {
@@ -287,7 +287,7 @@ proc draw::entry {instance name} {
             }
         }
     }
-    error "layout: no device $name in instance $instance"
+    error "no device $name in instance $instance"
 }
 
 # Slots along x where a device may put its risers, avoiding taken ones.
@@ -336,7 +336,7 @@ proc draw::choose {name taken {twin {}} {mirror {}}} {
             set choices [free_slots {*}$range [concat $taken $used] $mirror]
             set x [lindex $choices [expr {[llength $choices] / 2}]]
             if {$x eq ""} {
-                error "layout: $name: no free riser slot for $net"
+                error "$name: no free riser slot for $net"
             }
             dict set slots $net $x
             lappend used $x
@@ -363,7 +363,7 @@ proc draw::choose {name taken {twin {}} {mirror {}}} {
                 foreach other [concat $taken $used] {
                     if {$other > $low - 200 && $other < $high + 200} {lappend near $other}
                 }
-                error "layout: $name: no free riser slot for $net in $low..$high, taken $near"
+                error "$name: no free riser slot for $net in $low..$high, taken $near"
             }
             set best [nearest $choices $want]
             dict set slots $net $best
@@ -383,7 +383,7 @@ proc draw::choose {name taken {twin {}} {mirror {}}} {
             if {$net in $alone} {
                 set choices [free_slots $low $high [concat $taken $used]]
                 if {![llength $choices]} {
-                    error "layout: $twin: no free riser slot for $other"
+                    error "$twin: no free riser slot for $other"
                 }
                 set x [nearest $choices $x]
                 lappend used $x
@@ -503,7 +503,7 @@ proc draw::assign {bottom left right} {
     }
     dict for {net sides} $ports {
         if {![dict exists $spans $net]} {
-            error "layout: the port $net has no riser"
+            error "the port $net has no riser"
         }
         lassign [dict get $spans $net] a b
         if {"left" in $sides} {set a $left}

@@ -11,43 +11,45 @@ if {[info exists env(LAMHOLD_SIZES)]} {
 } else {
     set sizesfile specs/sha.sizes.tcl
 }
-if {[catch {lamhold::sizes::read $sizesfile} sizes]} {
-    puts stderr "layout: $sizes"
-    quit -noprompt
+
+# Magic carries on after a script error, so every step is caught and
+# turned into an exit code.
+if {[catch {
+    set sizes [lamhold::sizes::read $sizesfile]
+    file delete -force build/mag build/gds/sha.gds
+    file mkdir build/mag build/gds
+    cd build/mag
+    drc off
+    snap internal
+    load sha -force
+
+    # rows: channel P and its mirror image below the routing channel,
+    # hold capacitors, bias and phases above it
+    set lower {}
+    foreach name {XSINK XSW XBIN XS1 XS2 XBOUT XOSINK} {
+        lappend lower [list XP $name]
+    }
+    set upper [list {XP XCH}]
+    foreach name {XREF XB1SINK XB1 XPDN XPREF XB2SRC XB2 XRTOP XRBOT XDCBIAS XDCB1 XDCB2} {
+        lappend upper [list XBIAS $name]
+    }
+    foreach {name key pins} [dict get $lamhold::topology::cells sha_phases devices] {
+        lappend upper [list XPH $name]
+    }
+    lappend upper {XN XCH}
+
+    draw::block $sizes $lower $upper
+
+    # hold nodes of both channels, named as the extracted netlist names them
+    foreach net {XP_M XP_N XN_M XN_N} {
+        draw::label_net $net
+    }
+
+    select top cell
+    save sha
+    gds write ../gds/sha.gds
+} message]} {
+    puts stderr "layout: $message"
     exit 1
 }
-
-file mkdir build/mag build/gds
-cd build/mag
-drc off
-snap internal
-load sha -force
-
-# rows: channel P and its mirror image below the routing channel,
-# hold capacitors, bias and phases above it
-set channel [dict get $lamhold::topology::cells sha_channel devices]
-set order {XSINK XSW XBIN XS1 XS2 XBOUT XOSINK}
-set lower {}
-foreach name $order {
-    lappend lower [list XP $name]
-}
-set upper [list {XP XCH}]
-foreach name {XREF XB1SINK XB1 XPDN XPREF XB2SRC XB2 XRTOP XRBOT XDCBIAS XDCB1 XDCB2} {
-    lappend upper [list XBIAS $name]
-}
-foreach {name key pins} [dict get $lamhold::topology::cells sha_phases devices] {
-    lappend upper [list XPH $name]
-}
-lappend upper {XN XCH}
-
-draw::block $sizes $lower $upper
-
-# labels on the hold nodes of both channels
-draw::label_net XP_M
-draw::label_net XP_N
-draw::label_net XN_M
-draw::label_net XN_N
-
-save sha
-gds write ../gds/sha.gds
-quit -noprompt
+exit 0

@@ -1,0 +1,29 @@
+# sha: sizes to netlist and layout, then the tests and the sign-off
+SIZES ?= specs/sha.sizes.tcl
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: sha netlist layout test signoff clean
+
+sha: netlist layout
+
+netlist: build/netlist/sha.spice
+
+build/netlist/sha.spice: $(SIZES) lamhold/netlist.tcl lamhold/topology.tcl lamhold/sizes.tcl
+	tclsh bin/lamhold netlist $(SIZES) $@
+
+layout: build/gds/sha.gds
+
+build/gds/sha.gds: $(SIZES) layout/sha.tcl layout/draw.tcl lamhold/topology.tcl lamhold/sizes.tcl
+	mkdir -p build
+	LAMHOLD_SIZES=$(SIZES) $(MAGIC) layout/sha.tcl < /dev/null > build/layout.log 2>&1 || (tail -5 build/layout.log; exit 1)
+	test -s $@
+
+test: sha
+	tclsh tests/all.tcl
+	signoff run signoff/sha.toml
+
+signoff: sha
+	signoff run signoff/sha.toml
+
+clean:
+	rm -rf build
