@@ -1,6 +1,22 @@
 # SPICE netlist of sha from the sizes
 
-namespace eval lamhold::netlist {}
+namespace eval lamhold::netlist {
+    # length of each source and drain column that the kit's Magic
+    # generator draws for a g5v0d10v5 device, in um
+    variable column 0.29
+}
+
+# Drain and source area (um2) and perimeter (um) of a fingered device,
+# with the drain on the outer columns as the generator draws it.
+proc lamhold::netlist::junctions {w nf} {
+    variable column
+    set drains [expr {$nf / 2 + 1}]
+    set sources [expr {($nf + 1) / 2}]
+    set area [expr {$column * $w}]
+    set perimeter [expr {2 * ($w + $column)}]
+    return [list [expr {$drains * $area}] [expr {$drains * $perimeter}] \
+        [expr {$sources * $area}] [expr {$sources * $perimeter}]]
+}
 
 proc lamhold::netlist::card {instance type size pins} {
     set model [dict get $lamhold::topology::models $type]
@@ -10,7 +26,9 @@ proc lamhold::netlist::card {instance type size pins} {
         nfet - pfet {
             set nf [dict get $size nf]
             set total [expr {$w * $nf}]
-            return "$instance [join $pins] $model W=[format %g $total] L=$l nf=$nf"
+            lassign [junctions $w $nf] ad pd as ps
+            return [format "%s %s %s W=%g L=%s nf=%d ad=%.4g pd=%.4g as=%.4g ps=%.4g" \
+                $instance [join $pins] $model $total $l $nf $ad $pd $as $ps]
         }
         mim {
             return "$instance [join $pins] $model W=$w L=$l MF=1"

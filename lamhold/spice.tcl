@@ -56,7 +56,7 @@ proc lamhold::spice::section {file name} {
     set channel [open $file]
     set text [read $channel]
     close $channel
-    if {![regexp -line "(?n)^\\.lib $name\[ \t\]*\n(.*?)^\\.endl" $text -> body]} {
+    if {![regexp "(?w)^\\.lib $name\[ \t\]*\n(.*?)^\\.endl $name\[ \t\]*$" $text -> body]} {
         error "$file: no section $name"
     }
     set lines {}
@@ -116,7 +116,7 @@ proc lamhold::spice::run {text folder} {
         error "$folder/deck.sp: ngspice failed, see $folder/run.log"
     }
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
             error "$folder/deck.sp: $line"
         }
     }
@@ -128,7 +128,7 @@ proc lamhold::spice::figures {output source} {
     set found {}
     foreach line [split $output \n] {
         if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
+            if {![string is double -strict $value] || [string is alpha [string index [string trimleft $value +-] 0]]} {
                 error "$source: $name = $value is not a number"
             }
             dict set found [string tolower $name] $value

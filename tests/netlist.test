@@ -92,4 +92,12 @@ test netlist-10 {the command line writes nothing on a garbled file} -body {
     list $code [string match "*cli.tcl: channel.sink.nf: *1.5*" $message] [file exists $output]
 } -result {1 1 0}
 
+test netlist-11 {junctions follow the generator's columns, drains outside} -body {
+    lamhold::netlist::junctions 5 2
+} -result {2.9 21.16 1.45 10.58}
+
+test netlist-12 {an odd finger count has as many drains as sources} -body {
+    lamhold::netlist::junctions 4 1
+} -result {1.16 8.58 1.16 8.58}
+
 cleanupTests
