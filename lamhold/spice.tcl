@@ -116,7 +116,7 @@ proc lamhold::spice::run {text folder} {
         error "$folder/deck.sp: ngspice failed, see $folder/run.log"
     }
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|is not available or has zero length} $line]} {
             error "$folder/deck.sp: $line"
         }
     }

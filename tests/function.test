@@ -1,0 +1,142 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set sizes specs/sha.sizes.tcl
+
+# figures of the tt run at +FS
+set plus_figures {
+    vm_acq 0.9544466 vout_hold 1.482311 vn_hold 2.685532
+    load_in 0.0251355 load_out 0.03215548
+}
+
+# One hold after a settled acquisition at +FS (side 1) or -FS (side -1),
+# run once and kept for the later cases
+proc hold_run {side} {
+    global sizes held
+    if {[info exists held($side)]} {
+        return $held($side)
+    }
+    set levels [dict get [lamhold::sizes::read $sizes] levels]
+    set vin [expr {$side * [dict get $levels fs_diff_vpp] / 2.0}]
+    set folder [run_folder function]
+    set netlist [lamhold::netlist::write $sizes [file join $folder sha.spice]]
+    set text [lamhold::spice::deck benches/hold.sp $netlist tt]
+    set line ".param vin=$vin vcm=[dict get $levels vcm_v] ibias=[dict get $levels ibias_ua]u"
+    if {[regsub -line {^\.param vin=.*$} $text $line text] != 1} {
+        error "benches/hold.sp: no .param vin line"
+    }
+    set run [file join $folder [expr {$side > 0 ? "plus" : "minus"}]]
+    set held($side) [list $vin [lamhold::spice::run $text $run] $run/run.log]
+    return $held($side)
+}
+
+# sign and band of one hold, with the figures when they miss
+proc hold_check {side} {
+    global sizes
+    lassign [hold_run $side] vin figures log
+    set gain [dict get [lamhold::gain::predict $sizes $figures $log] gain]
+    set predicted [expr {$gain * $vin}]
+    set measured [lamhold::spice::figure $figures held_v $log]
+    set result [list [expr {$measured * $predicted > 0}] \
+        [lamhold::gain::agrees $measured $predicted]]
+    if {$result ne {1 1}} {
+        lappend result "held $measured V, predicted $predicted V"
+    }
+    return $result
+}
+
+# The spec sizes with the channel set to the values the hand cases were
+# worked with, then each path set to its value, or removed where it is "-"
+proc hand_sizes {name args} {
+    set sizes [lamhold::sizes::read specs/sha.sizes.tcl]
+    dict set sizes channel bin {type nfet w 15 l 0.5 nf 8}
+    dict set sizes channel bout {type nfet w 10 l 0.5 nf 6}
+    dict set sizes channel s2 {type nfet w 5 l 0.5 nf 2}
+    dict set sizes channel ch {type mim w 15.6 l 15.6}
+    foreach {path value} $args {
+        if {$value eq "-"} {
+            dict unset sizes {*}$path
+        } else {
+            dict set sizes {*}$path $value
+        }
+    }
+    set folder [run_folder function]
+    file mkdir $folder
+    set file [file join $folder $name.tcl]
+    set channel [open $file w]
+    puts $channel $sizes
+    close $channel
+    return $file
+}
+
+test function-1 {at +FS the hold has the predicted sign and lies within 10 % of the prediction} -body {
+    hold_check 1
+} -result {1 1}
+
+test function-2 {at -FS the hold has the predicted sign and lies within 10 % of the prediction} -body {
+    hold_check -1
+} -result {1 1}
+
+test function-3 {the hold is inverted at +FS} -body {
+    lassign [hold_run 1] vin figures log
+    expr {[lamhold::spice::figure $figures held_v $log] < 0}
+} -result 1
+
+test function-4 {held gain by hand} -body {
+    format %.6f [lamhold::gain::held 0.8 0.9 500 25]
+} -result -0.685714
+
+test function-5 {follower, body factor and MIM by hand} -body {
+    list [format %.4f [lamhold::gain::follower 0.2 0.05]] \
+        [format %.4f [lamhold::gain::body_factor 10 0.5 1.5]] \
+        [format %.3f [lamhold::gain::mim_capacitance 15.6 15.6]]
+} -result {0.8000 0.1432 496.125}
+
+test function-6 {prediction from written sizes and levels} -body {
+    set prediction [lamhold::gain::predict [hand_sizes hand] $plus_figures written]
+    lmap key {a_in a_out divider gain} {format %.4f [dict get $prediction $key]}
+} -result {0.8380 0.8503 0.9408 -0.6704}
+
+test function-7 {just inside the band on both sides} -body {
+    list [lamhold::gain::agrees [expr {-0.67 * 1.0999}] -0.67] \
+        [lamhold::gain::agrees [expr {-0.67 * 0.9001}] -0.67]
+} -result {1 1}
+
+test function-8 {just outside the band on both sides} -body {
+    list [lamhold::gain::agrees [expr {-0.67 * 1.1001}] -0.67] \
+        [lamhold::gain::agrees [expr {-0.67 * 0.8999}] -0.67]
+} -result {0 0}
+
+test function-9 {the opposite sign fails} -body {
+    lamhold::gain::agrees 0.67 -0.67
+} -result 0
+
+test function-10 {a missing figure fails with the source and key} -body {
+    set file [hand_sizes hand]
+    catch {lamhold::gain::predict $file [dict remove $plus_figures vout_hold] plus/run.log} message
+    set message
+} -result {plus/run.log: vout_hold: missing}
+
+test function-11 {a garbled figure fails with the source and key} -body {
+    set file [hand_sizes hand]
+    catch {lamhold::gain::predict $file [dict replace $plus_figures load_in 0.02x] plus/run.log} message
+    set message
+} -result {plus/run.log: load_in: expected a number, got '0.02x'}
+
+test function-12 {a missing size fails with the file and key} -body {
+    set file [hand_sizes missing {channel bout l} -]
+    catch {lamhold::gain::predict $file $plus_figures written} message
+    set message
+} -match glob -result {*missing.tcl: channel.bout.l: missing}
+
+test function-13 {a follower outside the bin table fails with the file and key} -body {
+    set file [hand_sizes wide {channel bout w} 25]
+    catch {lamhold::gain::predict $file $plus_figures written} message
+    set message
+} -match glob -result {*wide.tcl: channel.bout: body_factor: w: no nfet_g5v0d10v5 bin *}
+
+test function-14 {a zero prediction has no band} -body {
+    catch {lamhold::gain::agrees -0.67 0} message
+    set message
+} -result {deviation: predicted: a zero prediction has no relative band}
+
+cleanupTests
