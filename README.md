@@ -1,0 +1,37 @@
+# Lamhold
+
+Lamhold is a Tcl sizing tool for ADC front ends on SKY130. Its first block is `sha`, a CMOS quasi-differential series-capacitor sample-and-hold in `g5v0d10v5` devices at 3.3 V, after the bipolar circuit of "Design of a 100-MHz 10-mW 3-V Sample-and-Hold Amplifier in Digital Bipolar Technology" (Sections III and IV). Each channel has an input source follower that drives node M, a pfet switch S1 that pulls M to V_B1 in hold, a MIM hold capacitor from M to N, a clamp S2 that holds N at V_B2 during acquisition, and an output source follower. The two channels share the bias and a non-overlapping phase generator driven from CLK.
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | 3.3 V (3.0 V to 3.6 V) |
+| VSS | supply | ground and substrate |
+| INP, INN | input | 2 Vpp differential full scale about 2.0 V |
+| OUTP, OUTN | output | held outputs, 0.5 pF load each |
+| CLK | input | 3.3 V clock, acquisition while high |
+| IBIAS | input | 50 uA reference current into the block |
+
+The sizes are hand-set for now in `specs/sha.sizes.tcl`, which both the netlist writer and the Magic layout read. The sizer will replace that file.
+
+## Set-up
+
+The flow needs tclsh 8.6 with tcllib, ngspice, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command, which is a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`.
+
+On a fresh machine, from the repository root:
+
+    make          # netlist and layout from the sizes
+    make test     # tcltests, then signoff run signoff/sha.toml
+
+## Files
+
+| Path | Contents |
+|---|---|
+| specs/sha.sizes.tcl | starting sizes and levels |
+| lamhold/, bin/lamhold | the tool (`bin/lamhold netlist`, `bin/lamhold levels`) |
+| layout/ | Magic Tcl that places the kit's generated devices and routes them |
+| benches/ | ngspice decks |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tcltests, their inputs in tests/cases and planted faults in tests/faults |
+| docs/ | design notes, the level report and the review table |
+
+`make` writes `build/netlist/sha.spice`, `build/mag/sha.mag` and `build/gds/sha.gds`. Nothing under `build/` is committed.
