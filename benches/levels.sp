@@ -53,6 +53,7 @@ foreach polarity pos neg
   end
 
   * hold, 10 ns after the CLK edge
+  * device figures after a tran are those of its last time point
   tran 10p 12n
   let hold_{$polarity}_vb1 = v(xdut.vb1)[length(time)-1]
   let hold_{$polarity}_xp_out = v(outp)[length(time)-1]

@@ -1,2 +1,690 @@
-# placeholder, replaced by its author
-namespace eval lamhold::levels {}
+# Levels of sha against conditions 1 to 5 of the design notes
+
+namespace eval lamhold::levels {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable bench benches/levels.sp
+
+    # runs in this order, and the corners at which each condition is judged
+    variable runs {tt ss_hot ff_cold ss_cold_3v0 ff_cold_3v0 ff_hot_3v0}
+    variable judged {
+        1 {ss_cold_3v0 ss_hot ff_cold_3v0 ff_hot_3v0}
+        2 {tt ss_hot ff_cold}
+        3 {ss_cold_3v0 ss_hot ff_cold_3v0 ff_hot_3v0}
+        4 {ss_cold_3v0 ss_hot ff_cold_3v0 ff_hot_3v0}
+        5 {tt ss_hot ff_cold}
+    }
+
+    # limits, in V, A and um2
+    variable limits {
+        overdrive      0.2
+        leakage_db     -75
+        bin_area       60
+        mirror_sigma   0.005
+        pedestal       5e-3
+        pair_sigma     2.64e-3
+        pair_area      20
+    }
+}
+
+# one figure as a finite number
+proc lamhold::levels::value {figures corner name} {
+    if {![dict exists $figures $name]} {
+        error "$corner: figure $name is missing from the run"
+    }
+    set text [dict get $figures $name]
+    if {![string is double -strict $text] || [catch {expr {double($text)}} number]
+            || $number != $number || abs($number) == Inf} {
+        error "$corner: figure $name is not a number: '$text'"
+    }
+    return $number
+}
+
+# figure prefixes of a mode, both channels at +FS (pos) and -FS (neg)
+proc lamhold::levels::states {mode} {
+    set names {}
+    foreach polarity {pos neg} {
+        foreach channel {xp xn} {
+            lappend names ${mode}_${polarity}_$channel
+        }
+    }
+    return $names
+}
+
+# a state as the tables name it
+proc lamhold::levels::place {state} {
+    lassign [split $state _] mode polarity channel
+    set mode [dict get {acq acquisition hold hold} $mode]
+    set input [dict get {pos +FS neg -FS} $polarity]
+    return "$mode, [string toupper $channel] at $input"
+}
+
+# pair {state value ...} with the least or greatest value, the first on a tie
+proc lamhold::levels::smallest {pairs} {
+    set best {}
+    foreach pair $pairs {
+        if {$best eq {} || [lindex $pair 1] < [lindex $best 1]} {
+            set best $pair
+        }
+    }
+    return $best
+}
+
+proc lamhold::levels::greatest {pairs} {
+    set best {}
+    foreach pair $pairs {
+        if {$best eq {} || [lindex $pair 1] > [lindex $best 1]} {
+            set best $pair
+        }
+    }
+    return $best
+}
+
+proc lamhold::levels::row {check text figure limit margin unit state {note {}}} {
+    set at [expr {$state eq {} ? {} : [place $state]}]
+    return [dict create check $check condition [string index $check 0] text $text \
+        figure $figure limit $limit margin $margin unit $unit at $at note $note]
+}
+
+# vds - vdsat of a device, least over the states of one or more modes
+proc lamhold::levels::headroom {figures corner device modes} {
+    set pairs {}
+    foreach mode $modes {
+        foreach state [states $mode] {
+            set vds [value $figures $corner ${state}_${device}_vds]
+            set vdsat [value $figures $corner ${state}_${device}_vdsat]
+            lappend pairs [list $state [expr {$vds - $vdsat}] $vds]
+        }
+    }
+    return [smallest $pairs]
+}
+
+proc lamhold::levels::saturation {check text figures corner device modes} {
+    lassign [headroom $figures $corner $device $modes] state margin vds
+    return [row $check $text $vds [expr {$vds - $margin}] $margin V $state]
+}
+
+# Output step in hold per volt of V_M in acquisition, from the two channels at
+# each input polarity; the larger of the two is taken.
+proc lamhold::levels::hold_gain {figures corner} {
+    set gains {}
+    foreach {polarity top bottom} {pos xp xn neg xn xp} {
+        set step [expr {[value $figures $corner acq_${polarity}_${top}_m]
+            - [value $figures $corner acq_${polarity}_${bottom}_m]}]
+        set held [expr {[value $figures $corner hold_${polarity}_${bottom}_out]
+            - [value $figures $corner hold_${polarity}_${top}_out]}]
+        if {$step <= 0} {
+            error "$corner: figures acq_${polarity}_${top}_m and acq_${polarity}_${bottom}_m\
+                give no input step"
+        }
+        lappend gains [list $polarity [expr {$held / $step}]]
+    }
+    set gain [lindex [greatest $gains] 1]
+    if {$gain <= 0} {
+        error "$corner: the hold gain from the run is not positive ($gain)"
+    }
+    return $gain
+}
+
+# B_in in saturation over the input range, and its sink's headroom at the lowest V_M
+proc lamhold::levels::condition1 {figures corner} {
+    return [list \
+        [saturation 1a "B_in in saturation, vds above vdsat" $figures $corner bin acq] \
+        [saturation 1b "B_in sink in saturation, vds above vdsat" $figures $corner sink acq]]
+}
+
+# B_in cut off in hold with the input at its top, and what it still conducts
+proc lamhold::levels::condition2 {figures corner fullscale} {
+    variable limits
+    set gain [hold_gain $figures $corner]
+    set allowed [expr {$fullscale * pow(10, [dict get $limits leakage_db] / 20.0)}]
+
+    set cutoff {}
+    set leakage {}
+    foreach state [states hold] {
+        set acquired [string map {hold_ acq_} $state]
+        set swing [expr {[value $figures $corner hold_[lindex [split $state _] 1]_vb1]
+            - [value $figures $corner ${acquired}_m]}]
+        set needed [expr {[value $figures $corner ${acquired}_bin_vgs]
+            - [value $figures $corner ${state}_bin_vth]}]
+        lappend cutoff [list $state [expr {$swing - $needed}] $swing $needed]
+
+        set current [value $figures $corner ${state}_bin_id]
+        set conductance [value $figures $corner ${state}_s1_gds]
+        if {$conductance <= 0} {
+            error "$corner: figure ${state}_s1_gds is not positive ($conductance)"
+        }
+        set ceiling [expr {$allowed * $conductance / $gain}]
+        lappend leakage [list $state [expr {$ceiling - $current}] $current $ceiling]
+    }
+
+    lassign [smallest $cutoff] state margin swing needed
+    set rows [list [row 2a "V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold" \
+        $swing $needed $margin V $state]]
+    lassign [smallest $leakage] state margin current ceiling
+    set output [expr {$gain * $current / [value $figures $corner ${state}_s1_gds]}]
+    lappend rows [row 2b "B_in current into M in hold" $current $ceiling $margin A $state \
+        "[quantity $output V] at the output"]
+    return $rows
+}
+
+# N inside the range where B_out and S2 behave
+proc lamhold::levels::condition3 {figures corner} {
+    set rows [list \
+        [saturation 3a "B_out in saturation, vds above vdsat" $figures $corner bout hold] \
+        [saturation 3b "B_out sink in saturation, vds above vdsat" $figures $corner osink {hold acq}]]
+
+    set pairs {}
+    foreach state [states hold] {
+        set vgs [value $figures $corner ${state}_s2_vgs]
+        set vth [value $figures $corner ${state}_s2_vth]
+        lappend pairs [list $state [expr {$vth - $vgs}] $vgs $vth]
+    }
+    lassign [smallest $pairs] state margin vgs vth
+    lappend rows [row 3c "S2 off in hold, vgs below vth" $vgs $vth $margin V $state]
+
+    # the one junction at N is S2's drain to the substrate
+    set pairs {}
+    foreach state [concat [states hold] [states acq]] {
+        lappend pairs [list $state [value $figures $corner ${state}_n]]
+    }
+    lassign [smallest $pairs] state lowest
+    lappend rows [row 3d "S2 drain junction at N reverse biased" $lowest 0 $lowest V $state]
+    return $rows
+}
+
+# S1 and S2 overdrive at their source levels, S1 in hold and S2 in acquisition
+proc lamhold::levels::condition4 {figures corner} {
+    variable limits
+    set minimum [dict get $limits overdrive]
+    set rows {}
+    foreach {check device mode text} {
+        4a s1 hold "S1 overdrive in hold"
+        4b s2 acq  "S2 overdrive in acquisition"
+    } {
+        set pairs {}
+        foreach state [states $mode] {
+            # the kit's pfet reports vgs and vth with either sign, so magnitudes are used
+            set vgs [expr {abs([value $figures $corner ${state}_${device}_vgs])}]
+            set vth [expr {abs([value $figures $corner ${state}_${device}_vth])}]
+            lappend pairs [list $state [expr {$vgs - $vth}]]
+        }
+        lassign [smallest $pairs] state overdrive
+        set conductance [value $figures $corner ${state}_${device}_gds]
+        set note [expr {$conductance > 0 ? "on-resistance [quantity [expr {1.0 / $conductance}] Ohm]" : {}}]
+        lappend rows [row $check $text $overdrive $minimum [expr {$overdrive - $minimum}] V $state $note]
+    }
+    return $rows
+}
+
+# Pedestal mismatch budget, with areas {bin um2 sink um2} from the sizes
+proc lamhold::levels::condition5 {figures corner areas} {
+    variable limits
+    foreach name {bin sink} {
+        if {![dict exists $areas $name]
+                || ![string is double -strict [dict get $areas $name]]
+                || [dict get $areas $name] <= 0} {
+            error "$corner: area of $name is missing or not positive"
+        }
+    }
+    set pair [dict get $limits pair_sigma]
+    set reference [expr {double([dict get $limits pair_area])}]
+    set binarea [expr {double([dict get $areas bin])}]
+    set rows [list [row 5a "B_in gate area W*L" $binarea [dict get $limits bin_area] \
+        [expr {$binarea - [dict get $limits bin_area]}] um2 {}]]
+
+    # only the threshold is mismatched in the kit, so dI/I = (gm/Id) dVGS
+    set sinkpair [expr {$pair * sqrt($reference / [dict get $areas sink])}]
+    set sinks {}
+    set followers {}
+    foreach state [states acq] {
+        set current [value $figures $corner ${state}_sink_id]
+        set follower [value $figures $corner ${state}_bin_id]
+        if {$current <= 0 || $follower <= 0} {
+            error "$corner: figures ${state}_sink_id and ${state}_bin_id must be positive"
+        }
+        lappend sinks [list $state [expr {[value $figures $corner ${state}_sink_gm] / $current * $sinkpair}]]
+        lappend followers [list $state [expr {[value $figures $corner ${state}_bin_gm] / $follower}]]
+    }
+    lassign [greatest $sinks] state sigma
+    set limit [dict get $limits mirror_sigma]
+    lappend rows [row 5b "sink mirror pair sigma(dI/I)" $sigma $limit [expr {$limit - $sigma}] ratio $state]
+
+    # a sink mismatch moves V_M by (dI/I)/(gm/Id) of B_in, the least gm/Id being the worst
+    set gain [hold_gain $figures $corner]
+    set efficiency [lindex [smallest $followers] 1]
+    set binpair [expr {$pair * sqrt($reference / $binarea)}]
+    set fromsink [expr {$sigma / $efficiency}]
+    set pedestal [expr {3 * $gain * hypot($binpair, $fromsink)}]
+    set limit [dict get $limits pedestal]
+    lappend rows [row 5c "predicted 3 sigma pedestal" $pedestal $limit [expr {$limit - $pedestal}] V {} \
+        [format "hold gain %.3f, B_in pair %s, sinks %s at the input" $gain \
+            [quantity $binpair V] [quantity $fromsink V]]]
+    return $rows
+}
+
+# node levels for the level table
+proc lamhold::levels::levels {figures corner} {
+    set values {}
+    foreach {name mode figure} {
+        m acq m  sd acq sd  n hold n  outacq acq out  out hold out
+    } {
+        set list {}
+        foreach state [states $mode] {
+            lappend list [value $figures $corner ${state}_$figure]
+        }
+        dict set values $name [list [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
+    }
+    dict set values vb1 [value $figures $corner hold_pos_vb1]
+    dict set values vb2 [value $figures $corner acq_pos_vb2]
+    return $values
+}
+
+# Rows of every condition judged at a corner; a condition that cannot be read
+# gives one failed row and never a margin.
+proc lamhold::levels::evaluate {corner figures fullscale areas} {
+    variable judged
+    set rows {}
+    dict for {condition corners} $judged {
+        if {$corner ni $corners} continue
+        set arguments [list $figures $corner]
+        switch -- $condition {
+            2 {lappend arguments $fullscale}
+            5 {lappend arguments $areas}
+        }
+        if {[catch {condition$condition {*}$arguments} result]} {
+            lappend rows [dict create check $condition condition $condition \
+                text "condition $condition" failed $result]
+        } else {
+            lappend rows {*}$result
+        }
+    }
+    return $rows
+}
+
+# rows of a corner whose run failed
+proc lamhold::levels::unrun {corner message} {
+    variable judged
+    set rows {}
+    dict for {condition corners} $judged {
+        if {$corner in $corners} {
+            lappend rows [dict create check $condition condition $condition \
+                text "condition $condition" failed $message]
+        }
+    }
+    return $rows
+}
+
+proc lamhold::levels::met {row} {
+    return [expr {![dict exists $row failed] && [dict get $row margin] >= 0}]
+}
+
+# least margin of each check over corners, as check -> {corner row}
+proc lamhold::levels::least {rows} {
+    set least {}
+    foreach {corner row} $rows {
+        if {[dict exists $row failed]} continue
+        set check [dict get $row check]
+        if {![dict exists $least $check]
+                || [dict get $row margin] < [dict get [lindex [dict get $least $check] 1] margin]} {
+            dict set least $check [list $corner $row]
+        }
+    }
+    return $least
+}
+
+# number with an SI prefix, or a ratio in percent
+proc lamhold::levels::quantity {number unit} {
+    switch -- $unit {
+        ratio {return [format "%.3g %%" [expr {100.0 * $number}]]}
+        um2   {return [format "%.4g um2" $number]}
+    }
+    if {$number == 0} {
+        return "0 $unit"
+    }
+    set magnitude [expr {abs($number)}]
+    foreach {scale prefix} {1e3 k 1 {} 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f 1e-18 a} {
+        if {$magnitude >= $scale * 0.9995} break
+    }
+    return [format "%.3g %s%s" [expr {$number / $scale}] $prefix $unit]
+}
+
+proc lamhold::levels::commit {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} head]} {
+        error "git rev-parse failed in $root: $head"
+    }
+    if {[catch {exec git -C $root status --porcelain} changes]} {
+        error "git status failed in $root: $changes"
+    }
+    if {$changes ne {}} {
+        return "uncommitted (on $head)"
+    }
+    return $head
+}
+
+# bench with the common mode, full scale and bias of the sizes
+proc lamhold::levels::deck {netlist corner levels} {
+    variable root
+    variable bench
+    set text [lamhold::spice::deck [file join $root $bench] $netlist $corner]
+    set values [list vcm [dict get $levels vcm_v] \
+        amp [expr {[dict get $levels fs_diff_vpp] / 4.0}] \
+        ibias [dict get $levels ibias_ua]u]
+    foreach {name value} $values {
+        if {[regsub -line "^(\\.param\\s.*\\m$name=)\\S+" $text "\\1$value" text] != 1} {
+            error "$bench: no $name= on a .param line"
+        }
+    }
+    return $text
+}
+
+proc lamhold::levels::run {corner netlist levels} {
+    variable root
+    set folder [file join $root build levels $corner]
+    return [lamhold::spice::run [deck $netlist $corner $levels] $folder]
+}
+
+proc lamhold::levels::table {rows run} {
+    set lines [list [format "%-12s %-4s %-12s %-12s %-12s %-8s %s" \
+        corner check figure limit margin status "worst at"]]
+    foreach {corner row} $rows {
+        if {[dict exists $row failed]} {
+            lappend lines [format "%-12s %-4s %s" $corner [dict get $row check] \
+                "FAILED: [dict get $row failed]"]
+            continue
+        }
+        set unit [dict get $row unit]
+        lappend lines [format "%-12s %-4s %-12s %-12s %-12s %-8s %s" $corner [dict get $row check] \
+            [quantity [dict get $row figure] $unit] [quantity [dict get $row limit] $unit] \
+            [quantity [dict get $row margin] $unit] [expr {[met $row] ? "met" : "NOT MET"}] \
+            [dict get $row at]]
+    }
+    lappend lines "" "least margins"
+    dict for {check entry} [lsort -stride 2 -index 0 [least $rows]] {
+        lassign $entry corner row
+        lappend lines [format "%-4s %-12s %-12s %s" $check \
+            [quantity [dict get $row margin] [dict get $row unit]] $corner [dict get $row at]]
+    }
+    lappend lines "" "run: $run"
+    return [join $lines \n]
+}
+
+# range of levels, one level when both ends agree
+proc lamhold::levels::span {low high} {
+    set low [format %.3f $low]
+    set high [format %.3f $high]
+    return [expr {$low eq $high ? "$low V" : "$low to $high V"}]
+}
+
+# report in Markdown
+proc lamhold::levels::document {rows levels sizes sizesfile commit} {
+    variable bench
+    variable judged
+    variable runs
+    variable limits
+    set name [file tail $bench]
+    set lines [list "Generated by `bin/lamhold levels` from $sizesfile and $bench, do not edit." ""]
+    lappend lines "# Levels of sha against conditions 1 to 5" ""
+    lappend lines "This note gives the levels of the nfet channel of `sha` and checks them against\
+        conditions 1 to 5 of the architecture. We run `$bench` on the schematic netlist written\
+        from `$sizesfile`. Acquisition is the operating point with CLK high. Hold is read 10 ns\
+        after one falling CLK edge, which is the end of a hold phase at 50 MS/s. Both are run with\
+        the input at +FS and at -FS, so each channel is seen with its input at the top and at the\
+        bottom of the range. Every figure names its run (bench, corner and commit)." ""
+
+    lappend lines "## Sizes" "" "The channel as sized in `$sizesfile`. W is the total over the fingers." ""
+    lappend lines "| Device | Type | W (um) | L (um) | Fingers |" "|---|---|---|---|---|"
+    set instances {}
+    foreach {instance key pins} [dict get $lamhold::topology::cells sha_channel devices] {
+        dict set instances $key $instance
+    }
+    dict for {device size} [dict get $sizes channel] {
+        set label [expr {[dict exists $instances $device] ? [dict get $instances $device] : $device}]
+        set type [dict get $size type]
+        if {$type in {nfet pfet}} {
+            set width [format %g [expr {[dict get $size w] * [dict get $size nf]}]]
+            lappend lines "| $label | $type | $width | [dict get $size l] | [dict get $size nf] |"
+        } else {
+            lappend lines "| $label | $type | [dict get $size w] | [dict get $size l] | |"
+        }
+    }
+    set given [dict get $sizes levels]
+    lappend lines "" "The input common mode is [dict get $given vcm_v] V, the full scale is\
+        [dict get $given fs_diff_vpp] Vpp differential and the reference current is\
+        [dict get $given ibias_ua] uA." ""
+
+    lappend lines "## Levels" ""
+    lappend lines "| Corner | V_B1 in hold | V_B2 | V_M in acquisition | Sink drain | N in hold | OUT in acquisition | OUT in hold | Run |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    foreach corner $runs {
+        set run "$name, $corner, $commit"
+        if {![dict exists $levels $corner] || [dict exists $levels $corner failed]} {
+            set reason "not run"
+            if {[dict exists $levels $corner failed]} {
+                set reason [dict get $levels $corner failed]
+            }
+            lappend lines "| $corner | not read: $reason | | | | | | | $run |"
+            continue
+        }
+        set values [dict get $levels $corner]
+        set cells {}
+        foreach key {vb1 vb2} {
+            lappend cells [format "%.3f V" [dict get $values $key]]
+        }
+        foreach key {m sd n outacq out} {
+            lappend cells [span {*}[dict get $values $key]]
+        }
+        lappend lines "| $corner | [join $cells { | }] | $run |"
+    }
+    lappend lines ""
+
+    lappend lines "## Checks" ""
+    lappend lines "Each check gives a margin that is positive when it is met. Saturation is read as vds\
+        above the model's vdsat. Where a check runs over both channels and both input polarities,\
+        the least margin is kept and its place is named." ""
+    lappend lines "| Check | Figure | Limit | Corners |" "|---|---|---|---|"
+    set text {
+        1a {vds of B_in in acquisition} {vdsat}
+        1b {vds of the B_in sink in acquisition, least at the lowest V_M} {vdsat}
+        2a {V_B1 in hold minus V_M in acquisition} {V_GS of B_in in acquisition minus its threshold in hold}
+        2b {current of B_in in hold, greatest at the top input} {the current that puts LEAKAGE_DB of the full-scale peak at the output through the on-resistance of S1 and the hold gain}
+        3a {vds of B_out in hold} {vdsat}
+        3b {vds of the B_out sink in hold and in acquisition} {vdsat}
+        3c {vgs of S2 in hold} {vth}
+        3d {lowest N, the reverse bias of the S2 drain junction} {0 V}
+        4a {V_GS - V_th of S1 in hold, source on V_B1} {OVERDRIVE}
+        4b {V_GS - V_th of S2 in acquisition, source on V_B2} {OVERDRIVE}
+        5a {W*L of B_in} {BIN_AREA}
+        5b {sigma(dI/I) between the sinks of the two channels, (gm/Id) times the pair's sigma(dV_GS)} {MIRROR_SIGMA}
+        5c {3 sigma of the pedestal, the hold gain times the B_in pair and the sinks' share in quadrature} {PEDESTAL}
+    }
+    set map [list LEAKAGE_DB "[dict get $limits leakage_db] dB" \
+        OVERDRIVE [quantity [dict get $limits overdrive] V] \
+        BIN_AREA "[dict get $limits bin_area] um2" \
+        MIRROR_SIGMA [quantity [dict get $limits mirror_sigma] ratio] \
+        PEDESTAL [quantity [dict get $limits pedestal] V]]
+    foreach {check figure limit} $text {
+        set corners [join [dict get $judged [string index $check 0]] {, }]
+        lappend lines "| $check | $figure | [string map $map $limit] | $corners |"
+    }
+    lappend lines "" "The pair's sigma(dV_GS) is [quantity [dict get $limits pair_sigma] V] at\
+        [dict get $limits pair_area] um2 (an nfet pair at W/L = 40/0.5 um, forty kit mismatch\
+        samples) and scales as 1/sqrt(WL). The kit mismatches the threshold only, so a current\
+        error is gm/Id times it. The two sinks are compared with each other and not with the\
+        reference, because the reference is shared and its error is common to both channels." ""
+    lappend lines "We hold the leakage of check 2b 20 dB under the feedthrough row, because the\
+        capacitive path through B_in draws on the same row. The overdrive limit keeps both\
+        switches in strong inversion, where the on-resistance follows the overdrive and not the\
+        tail of the threshold. The on-resistance is given beside it." ""
+
+    lappend lines "## Summary" ""
+    lappend lines "| Condition | [join $runs { | }] |"
+    lappend lines "|---|[string repeat ---| [llength $runs]]"
+    dict for {condition corners} $judged {
+        set cells {}
+        foreach corner $runs {
+            if {$corner ni $corners} {
+                lappend cells "not judged"
+                continue
+            }
+            set failed {}
+            set missed {}
+            foreach {place row} $rows {
+                if {$place ne $corner || [dict get $row condition] ne $condition} continue
+                if {[dict exists $row failed]} {
+                    lappend failed [dict get $row check]
+                } elseif {![met $row]} {
+                    lappend missed [dict get $row check]
+                }
+            }
+            if {$failed ne {}} {
+                lappend cells "not read"
+            } elseif {$missed ne {}} {
+                lappend cells "not met ([join $missed {, }])"
+            } else {
+                lappend cells met
+            }
+        }
+        lappend lines "| $condition | [join $cells { | }] |"
+    }
+    lappend lines "" "The least margin of each check over the corners it is judged at:" ""
+    lappend lines "| Check | Least margin | Corner | Worst at | Run |" "|---|---|---|---|---|"
+    dict for {check entry} [lsort -stride 2 -index 0 [least $rows]] {
+        lassign $entry corner row
+        lappend lines "| $check [dict get $row text] | [quantity [dict get $row margin] [dict get $row unit]]\
+            | $corner | [dict get $row at] | $name, $corner, $commit |"
+    }
+    lappend lines ""
+
+    lappend lines "## Results" ""
+    lappend lines "| Corner | Check | Figure | Limit | Margin | Met | Worst at | Note | Run |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    set missed {}
+    foreach {corner row} $rows {
+        set run "$name, $corner, $commit"
+        if {[dict exists $row failed]} {
+            lappend lines "| $corner | [dict get $row check] | not read | | | no | | [dict get $row failed] | $run |"
+            lappend missed "Condition [dict get $row check] at $corner could not be read: [dict get $row failed]"
+            continue
+        }
+        set unit [dict get $row unit]
+        set figure [quantity [dict get $row figure] $unit]
+        set limit [quantity [dict get $row limit] $unit]
+        set margin [quantity [dict get $row margin] $unit]
+        set state [expr {[met $row] ? "yes" : "no"}]
+        lappend lines "| $corner | [dict get $row check] [dict get $row text] | $figure | $limit\
+            | $margin | $state | [dict get $row at] | [dict get $row note] | $run |"
+        if {![met $row]} {
+            lappend missed "Check [dict get $row check] ([dict get $row text]) at $corner is $figure\
+                against $limit, a margin of $margin, at [dict get $row at] (run $run)."
+        }
+    }
+    lappend lines "" "## Not met" ""
+    if {$missed eq {}} {
+        lappend lines "Every check is met at every corner it is judged at."
+    } else {
+        foreach item $missed {
+            lappend lines "- $item"
+        }
+    }
+    return [join $lines \n]\n
+}
+
+proc lamhold::levels::main {arguments} {
+    variable root
+    variable bench
+    variable runs
+    variable judged
+    if {[llength $arguments] > 1} {
+        puts stderr [lamhold::usage]
+        return 2
+    }
+    set sizesfile [lindex $arguments 0]
+    if {$sizesfile eq {}} {
+        set sizesfile specs/sha.sizes.tcl
+    }
+
+    if {[catch {
+        set sizes [lamhold::sizes::read $sizesfile]
+        set netlist [lamhold::netlist::write $sizesfile [file join $root build levels sha.spice]]
+        set commit [commit]
+    } message]} {
+        puts stderr "lamhold levels: $message"
+        return 1
+    }
+    set given [dict get $sizes levels]
+    set fullscale [expr {[dict get $given fs_diff_vpp] / 2.0}]
+    set areas {}
+    foreach name {bin sink} {
+        set size [dict get $sizes channel $name]
+        dict set areas $name [expr {[dict get $size w] * [dict get $size nf] * [dict get $size l]}]
+    }
+
+    set rows {}
+    set levels {}
+    set failures 0
+    set unrun {}
+    foreach corner $runs {
+        if {[catch {run $corner $netlist $given} figures]} {
+            set message [expr {[string match "$corner:*" $figures] ? $figures : "$corner: $figures"}]
+            puts stderr "lamhold levels: $message"
+            incr failures
+            lappend unrun $corner
+            dict set levels $corner failed $message
+            foreach row [unrun $corner $message] {
+                lappend rows $corner $row
+            }
+            continue
+        }
+        if {[catch {levels $figures $corner} values]} {
+            puts stderr "lamhold levels: $values"
+            incr failures
+            dict set levels $corner failed $values
+        } else {
+            dict set levels $corner $values
+        }
+        foreach row [evaluate $corner $figures $fullscale $areas] {
+            lappend rows $corner $row
+        }
+    }
+
+    # rows in condition order, corners in run order within each
+    set ordered {}
+    foreach condition [dict keys $judged] {
+        foreach {corner row} $rows {
+            if {[dict get $row condition] eq $condition} {
+                lappend ordered $corner $row
+            }
+        }
+    }
+
+    set missed 0
+    foreach {corner row} $ordered {
+        if {[dict exists $row failed]} {
+            if {$corner ni $unrun} {
+                puts stderr "lamhold levels: condition [dict get $row check]: [dict get $row failed]"
+                incr failures
+            }
+        } elseif {![met $row]} {
+            incr missed
+        }
+    }
+    puts [table $ordered "[file tail $bench] on $sizesfile, $commit"]
+
+    set output [file join $root docs levels.md]
+    file mkdir [file dirname $output]
+    set channel [open $output.part w]
+    puts -nonewline $channel [document $ordered $levels $sizes $sizesfile $commit]
+    close $channel
+    file rename -force $output.part $output
+
+    if {$failures} {
+        puts stderr "lamhold levels: $failures runs or conditions could not be read"
+        return 1
+    }
+    if {$missed} {
+        puts stderr "lamhold levels: $missed checks not met"
+        return 1
+    }
+    return 0
+}

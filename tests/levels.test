@@ -1,0 +1,312 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# made-up figures of one corner, input at the top of XP at +FS and of XN at -FS
+proc nominal {} {
+    set figures {}
+    foreach polarity {pos neg} {
+        dict set figures acq_${polarity}_vb1 2.07
+        dict set figures acq_${polarity}_vb2 1.67
+        dict set figures hold_${polarity}_vb1 2.08
+        foreach channel {xp xn} {
+            set top [expr {($polarity eq "pos") == ($channel eq "xp")}]
+            set acq acq_${polarity}_$channel
+            set hold hold_${polarity}_$channel
+            set m [expr {$top ? 1.4 : 0.6}]
+            dict set figures ${acq}_m $m
+            dict set figures ${acq}_sd [expr {$m - 0.02}]
+            dict set figures ${acq}_n 1.67
+            dict set figures ${acq}_out 0.61
+            foreach {device values} [list \
+                bin   [list vds [expr {3.3 - $m}] vdsat 0.08 vgs 1.1 vth 1.1 id 3e-4 gm 4.5e-3] \
+                sink  [list vds [expr {$m - 0.02}] vdsat 0.17 vgs 1.0 vth 0.9 id 3e-4 gm 2.4e-3] \
+                s2    {vds 0 vdsat 0.1 vgs 1.6 vth 1.1 id 0 gm 1e-3 gds 1.5e-3} \
+                bout  {vds 2.7 vdsat 0.12 vgs 1.06 vth 1.0 id 4e-4 gm 3e-3} \
+                osink {vds 0.61 vdsat 0.17 vgs 1.0 vth 0.9 id 4e-4 gm 3e-3}] {
+                dict for {name value} $values {
+                    dict set figures ${acq}_${device}_$name $value
+                }
+            }
+            dict set figures ${hold}_m 2.08
+            dict set figures ${hold}_n [expr {$top ? 2.3 : 3.1}]
+            set out [expr {$top ? 1.2 : 1.8}]
+            dict set figures ${hold}_out $out
+            foreach {device values} [list \
+                bin   [list vds [expr {3.3 - 2.08}] vdsat 0.05 vgs [expr {$top ? 0.42 : -0.58}] \
+                          vth 1.2 id [expr {$top ? 1e-11 : 1e-19}] gds 1e-12] \
+                s1    {vds 0 vdsat -0.5 vgs -2.08 vth -1.23 id 0 gds 6.8e-3} \
+                s2    {vds 0.6 vdsat 0.1 vgs -1.65 vth 1.14 id 0 gds 1e-15} \
+                bout  [list vds [expr {$top ? 2.1 : 1.5}] vdsat 0.12 vgs 1.1 vth 1.05 id 3.3e-4 gds 1e-5] \
+                osink [list vds $out vdsat 0.16 vgs 1.0 vth 0.9 id 3.3e-4 gds 1e-6]] {
+                dict for {name value} $values {
+                    dict set figures ${hold}_${device}_$name $value
+                }
+            }
+        }
+    }
+    return $figures
+}
+
+proc with {changes} {
+    set figures [nominal]
+    dict for {name value} $changes {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc pick {rows check key} {
+    foreach row $rows {
+        if {[dict get $row check] eq $check} {
+            return [dict get $row $key]
+        }
+    }
+    error "no row $check"
+}
+
+proc verdict {rows check} {
+    foreach row $rows {
+        if {[dict get $row check] eq $check} {
+            return [list [lamhold::levels::met $row] [dict get $row at]]
+        }
+    }
+    error "no row $check"
+}
+
+set areas {bin 60.0 sink 480.0}
+
+# condition 1
+
+test levels-1.1 {sink headroom just above vdsat is met} -body {
+    verdict [lamhold::levels::condition1 [with {acq_pos_xn_sink_vds 0.171}] tt] 1b
+} -result {1 {acquisition, XN at +FS}}
+
+test levels-1.2 {sink headroom just below vdsat is not met} -body {
+    verdict [lamhold::levels::condition1 [with {acq_pos_xn_sink_vds 0.169}] tt] 1b
+} -result {0 {acquisition, XN at +FS}}
+
+test levels-1.3 {B_in just in and just out of saturation} -body {
+    list [verdict [lamhold::levels::condition1 [with {acq_neg_xn_bin_vds 0.081}] tt] 1a] \
+        [verdict [lamhold::levels::condition1 [with {acq_neg_xn_bin_vds 0.079}] tt] 1a]
+} -result {{1 {acquisition, XN at -FS}} {0 {acquisition, XN at -FS}}}
+
+test levels-1.4 {the least sink headroom is kept in both orders} -body {
+    set first [lamhold::levels::condition1 [with {acq_pos_xn_sink_vds 0.30 acq_neg_xp_sink_vds 0.25}] tt]
+    set second [lamhold::levels::condition1 [with {acq_pos_xn_sink_vds 0.25 acq_neg_xp_sink_vds 0.30}] tt]
+    list [pick $first 1b at] [format %.3f [pick $first 1b margin]] \
+        [pick $second 1b at] [format %.3f [pick $second 1b margin]]
+} -result {{acquisition, XP at -FS} 0.080 {acquisition, XN at +FS} 0.080}
+
+# condition 2
+
+test levels-2.1 {B_in just below its hold threshold is met} -body {
+    verdict [lamhold::levels::condition2 [with {hold_pos_xp_bin_vth 0.421}] tt 1.0] 2a
+} -result {1 {hold, XP at +FS}}
+
+test levels-2.2 {B_in just above its hold threshold is not met} -body {
+    verdict [lamhold::levels::condition2 [with {hold_pos_xp_bin_vth 0.419}] tt 1.0] 2a
+} -result {0 {hold, XP at +FS}}
+
+test levels-2.3 {a hold current just under and just over its ceiling} -body {
+    set ceiling [expr {pow(10, -75 / 20.0) * 6.8e-3 / 0.75}]
+    set under [lamhold::levels::condition2 [with [list hold_neg_xn_bin_id [expr {$ceiling * 0.999}]]] tt 1.0]
+    set over [lamhold::levels::condition2 [with [list hold_neg_xn_bin_id [expr {$ceiling * 1.001}]]] tt 1.0]
+    list [verdict $under 2b] [verdict $over 2b] [format %.4g [pick $over 2b limit]]
+} -result {{1 {hold, XN at -FS}} {0 {hold, XN at -FS}} 1.612e-06}
+
+test levels-2.4 {the greatest hold current is kept in both orders} -body {
+    set first [lamhold::levels::condition2 [with {hold_pos_xp_bin_id 2e-7 hold_neg_xn_bin_id 3e-7}] tt 1.0]
+    set second [lamhold::levels::condition2 [with {hold_pos_xp_bin_id 3e-7 hold_neg_xn_bin_id 2e-7}] tt 1.0]
+    list [pick $first 2b at] [pick $first 2b figure] [pick $second 2b at] [pick $second 2b figure]
+} -result {{hold, XN at -FS} 3e-7 {hold, XP at +FS} 3e-7}
+
+test levels-2.5 {the greater hold gain of the two polarities is kept in both orders} -body {
+    list [format %.3f [lamhold::levels::hold_gain [with {hold_neg_xp_out 1.84}] tt]] \
+        [format %.3f [lamhold::levels::hold_gain [with {hold_pos_xn_out 1.84}] tt]] \
+        [format %.3f [lamhold::levels::hold_gain [nominal] tt]]
+} -result {0.800 0.800 0.750}
+
+test levels-2.6 {no input step between the channels fails with the figures} -body {
+    catch {lamhold::levels::condition2 [with {acq_pos_xn_m 1.4}] tt 1.0} message
+    set message
+} -result {tt: figures acq_pos_xp_m and acq_pos_xn_m give no input step}
+
+# condition 3
+
+test levels-3.1 {B_out just in and just out of saturation at the highest held value} -body {
+    list [verdict [lamhold::levels::condition3 [with {hold_pos_xn_bout_vds 0.121}] ss_hot] 3a] \
+        [verdict [lamhold::levels::condition3 [with {hold_pos_xn_bout_vds 0.119}] ss_hot] 3a]
+} -result {{1 {hold, XN at +FS}} {0 {hold, XN at +FS}}}
+
+test levels-3.2 {B_out sink just in and just out of saturation in acquisition} -body {
+    list [verdict [lamhold::levels::condition3 [with {acq_neg_xn_osink_vds 0.171}] ss_hot] 3b] \
+        [verdict [lamhold::levels::condition3 [with {acq_neg_xn_osink_vds 0.169}] ss_hot] 3b]
+} -result {{1 {acquisition, XN at -FS}} {0 {acquisition, XN at -FS}}}
+
+test levels-3.3 {the B_out sink is judged over hold and acquisition in both orders} -body {
+    set first [lamhold::levels::condition3 [with {acq_pos_xp_osink_vds 0.30 hold_neg_xn_osink_vds 0.25}] ss_hot]
+    set second [lamhold::levels::condition3 [with {acq_pos_xp_osink_vds 0.25 hold_neg_xn_osink_vds 0.30}] ss_hot]
+    list [pick $first 3b at] [pick $second 3b at]
+} -result {{hold, XN at -FS} {acquisition, XP at +FS}}
+
+test levels-3.4 {S2 just off and just on in hold} -body {
+    list [verdict [lamhold::levels::condition3 [with {hold_pos_xp_s2_vgs 1.139}] ss_hot] 3c] \
+        [verdict [lamhold::levels::condition3 [with {hold_pos_xp_s2_vgs 1.141}] ss_hot] 3c]
+} -result {{1 {hold, XP at +FS}} {0 {hold, XP at +FS}}}
+
+test levels-3.5 {the junction at N just reverse and just forward biased} -body {
+    list [verdict [lamhold::levels::condition3 [with {hold_pos_xp_n 0.001}] ss_hot] 3d] \
+        [verdict [lamhold::levels::condition3 [with {hold_pos_xp_n -0.001}] ss_hot] 3d]
+} -result {{1 {hold, XP at +FS}} {0 {hold, XP at +FS}}}
+
+# condition 4
+
+test levels-4.1 {S1 overdrive just over and just under the limit, either sign} -body {
+    list [verdict [lamhold::levels::condition4 [with {hold_neg_xp_s1_vth -1.879}] ss_cold_3v0] 4a] \
+        [verdict [lamhold::levels::condition4 [with {hold_neg_xp_s1_vth -1.881}] ss_cold_3v0] 4a] \
+        [verdict [lamhold::levels::condition4 [with {hold_neg_xp_s1_vgs 2.08 hold_neg_xp_s1_vth 1.881}] ss_cold_3v0] 4a]
+} -result {{1 {hold, XP at -FS}} {0 {hold, XP at -FS}} {0 {hold, XP at -FS}}}
+
+test levels-4.2 {S2 overdrive just over and just under the limit} -body {
+    list [verdict [lamhold::levels::condition4 [with {acq_pos_xp_s2_vth 1.399}] ss_cold_3v0] 4b] \
+        [verdict [lamhold::levels::condition4 [with {acq_pos_xp_s2_vth 1.401}] ss_cold_3v0] 4b]
+} -result {{1 {acquisition, XP at +FS}} {0 {acquisition, XP at +FS}}}
+
+test levels-4.3 {the least S2 overdrive is kept in both orders} -body {
+    set first [lamhold::levels::condition4 [with {acq_pos_xn_s2_vth 1.2 acq_neg_xn_s2_vth 1.3}] ff_cold_3v0]
+    set second [lamhold::levels::condition4 [with {acq_pos_xn_s2_vth 1.3 acq_neg_xn_s2_vth 1.2}] ff_cold_3v0]
+    list [pick $first 4b at] [format %.3f [pick $first 4b figure]] \
+        [pick $second 4b at] [format %.3f [pick $second 4b figure]]
+} -result {{acquisition, XN at -FS} 0.300 {acquisition, XN at +FS} 0.300}
+
+# condition 5
+
+test levels-5.1 {B_in area just under, at and just over 60 um2} -body {
+    lmap area {59.99 60.0 60.01} {
+        lindex [verdict [lamhold::levels::condition5 [nominal] tt [list bin $area sink 480.0]] 5a] 0
+    }
+} -result {0 1 1}
+
+test levels-5.2 {sink mismatch just under and just over 0.5 %} -body {
+    set ratio [expr {0.005 / (2.64e-3 * sqrt(20.0 / 480.0))}]
+    set under [lamhold::levels::condition5 [with [list acq_neg_xp_sink_gm [expr {3e-4 * $ratio * 0.999}]]] tt $areas]
+    set over [lamhold::levels::condition5 [with [list acq_neg_xp_sink_gm [expr {3e-4 * $ratio * 1.001}]]] tt $areas]
+    list [verdict $under 5b] [verdict $over 5b]
+} -result {{1 {acquisition, XP at -FS}} {0 {acquisition, XP at -FS}}}
+
+test levels-5.3 {the greatest sink mismatch is kept in both orders} -body {
+    set first [lamhold::levels::condition5 [with {acq_pos_xp_sink_gm 2.6e-3 acq_neg_xn_sink_gm 2.8e-3}] tt $areas]
+    set second [lamhold::levels::condition5 [with {acq_pos_xp_sink_gm 2.8e-3 acq_neg_xn_sink_gm 2.6e-3}] tt $areas]
+    list [pick $first 5b at] [pick $second 5b at]
+} -result {{acquisition, XN at -FS} {acquisition, XP at +FS}}
+
+test levels-5.4 {predicted pedestal just under and just over 5 mV} -body {
+    # B_in area that puts the prediction at 5 mV with a hold gain of 0.75
+    set sink [expr {8.0 * 2.64e-3 * sqrt(20.0 / 480.0) / 15.0}]
+    set area [expr {20.0 * 2.64e-3 ** 2 / ((5e-3 / (3 * 0.75)) ** 2 - $sink ** 2)}]
+    set over [lamhold::levels::condition5 [nominal] tt [list bin [expr {$area * 0.999}] sink 480.0]]
+    set under [lamhold::levels::condition5 [nominal] tt [list bin [expr {$area * 1.001}] sink 480.0]]
+    list [lindex [verdict $under 5c] 0] [lindex [verdict $over 5c] 0] \
+        [format %.4f [expr {1e3 * [pick $over 5c figure]}]]
+} -result {1 0 5.0025}
+
+test levels-5.5 {a missing area fails with its name} -body {
+    catch {lamhold::levels::condition5 [nominal] tt {bin 60.0}} message
+    set message
+} -result {tt: area of sink is missing or not positive}
+
+# missing and garbled figures
+
+test levels-6.1 {a missing figure fails with the corner and its name} -body {
+    catch {lamhold::levels::condition2 [dict remove [nominal] hold_pos_xp_bin_id] ss_hot 1.0} message
+    set message
+} -result {ss_hot: figure hold_pos_xp_bin_id is missing from the run}
+
+test levels-6.2 {a garbled figure fails with the corner and its name} -body {
+    catch {lamhold::levels::condition1 [with {acq_pos_xn_sink_vds 1.2.3}] ff_hot_3v0} message
+    set message
+} -result {ff_hot_3v0: figure acq_pos_xn_sink_vds is not a number: '1.2.3'}
+
+test levels-6.3 {nan and an empty value are not numbers} -body {
+    set messages {}
+    foreach text {nan {}} {
+        catch {lamhold::levels::condition4 [with [list acq_pos_xp_s2_vgs $text]] ss_hot} message
+        lappend messages $message
+    }
+    set messages
+} -result {{ss_hot: figure acq_pos_xp_s2_vgs is not a number: 'nan'} {ss_hot: figure acq_pos_xp_s2_vgs is not a number: ''}}
+
+test levels-6.4 {a condition that cannot be read gives a failed row and no margin} -body {
+    set rows [lamhold::levels::evaluate ss_cold_3v0 [dict remove [nominal] acq_neg_xp_sink_vdsat] 1.0 $areas]
+    set failed {}
+    set judged {}
+    foreach row $rows {
+        if {[dict exists $row failed]} {
+            lappend failed [dict get $row check] [dict get $row failed] [lamhold::levels::met $row]
+        } else {
+            lappend judged [dict get $row check]
+        }
+    }
+    list $failed $judged
+} -result {{1 {ss_cold_3v0: figure acq_neg_xp_sink_vdsat is missing from the run} 0} {3a 3b 3c 3d 4a 4b}}
+
+# aggregation and the report
+
+test levels-7.1 {the least margin over corners is kept in both orders} -body {
+    set low [dict create check 1b condition 1 margin 0.1]
+    set high [dict create check 1b condition 1 margin 0.2]
+    set failed [dict create check 1 condition 1 failed "ss_cold_3v0: no run"]
+    list [lindex [dict get [lamhold::levels::least [list ss_hot $high ff_hot_3v0 $low ss_cold_3v0 $failed]] 1b] 0] \
+        [lindex [dict get [lamhold::levels::least [list ss_hot $low ff_hot_3v0 $high ss_cold_3v0 $failed]] 1b] 0]
+} -result {ff_hot_3v0 ss_hot}
+
+test levels-7.2 {the report names its generator and never passes a condition it could not read} -body {
+    set sizes [lamhold::sizes::read specs/sha.sizes.tcl]
+    set rows [list tt [dict create check 2 condition 2 text "condition 2" \
+        failed "tt: figure hold_pos_xp_bin_id is missing from the run"]]
+    foreach row [lamhold::levels::condition5 [nominal] tt $areas] {
+        lappend rows tt $row
+    }
+    set text [lamhold::levels::document $rows {} $sizes specs/sha.sizes.tcl 0000000]
+    set lines [split $text \n]
+    list [string match "Generated by `bin/lamhold levels`*" [lindex $lines 0]] \
+        [llength [lsearch -all -glob $lines "| 2 | met | *"]] \
+        [llength [lsearch -all -glob $lines "| 2 | not read | *"]] \
+        [llength [lsearch -all -glob $lines "*hold_pos_xp_bin_id is missing*"]] \
+        [llength [lsearch -all -glob $lines "*levels.sp, tt, 0000000 |"]]
+} -result {1 0 1 2 8}
+
+test levels-7.3 {the bench takes the sizes' common mode, full scale and bias} -body {
+    set deck [lamhold::levels::deck build/levels/sha.spice tt {vcm_v 1.8 fs_diff_vpp 1.0 ibias_ua 40}]
+    regexp -line {^\.param vcm.*$} $deck line
+    set line
+} -result {.param vcm=1.8 amp=0.25 ibias=40u side=1}
+
+test levels-7.4 {a bench without amp= fails with the bench and key} -setup {
+    set saved $lamhold::levels::bench
+    set folder [run_folder levels]
+    file mkdir $folder
+    set bench [file join $folder noamp.sp]
+    set channel [open $bench w]
+    puts $channel "* no amplitude\n.param vcm=2.0 ibias=50u\n.end"
+    close $channel
+    set lamhold::levels::bench $bench
+} -body {
+    catch {lamhold::levels::deck build/levels/sha.spice tt {vcm_v 2.0 fs_diff_vpp 2.0 ibias_ua 50}} message
+    string match "*noamp.sp: no amp= on a .param line" $message
+} -cleanup {
+    set lamhold::levels::bench $saved
+} -result 1
+
+test levels-7.5 {a missing sizes file fails with its name and leaves the report alone} -setup {
+    set report docs/levels.md
+    set before [expr {[file exists $report] ? [file mtime $report] : {}}]
+} -body {
+    set code [lamhold::levels::main {nofile.tcl}]
+    list $code [expr {([file exists $report] ? [file mtime $report] : {}) eq $before}]
+} -errorOutput "lamhold levels: nofile.tcl: file: cannot be read\n" -result {1 1}
+
+test levels-7.6 {more than one argument is a usage error} -body {
+    lamhold::levels::main {a b}
+} -errorOutput "[lamhold::usage]\n" -result 2
+
+cleanupTests
