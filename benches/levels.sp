@@ -40,13 +40,16 @@ foreach polarity pos neg
       let acq_{$polarity}_{$channel}_bin_{$figure} = @m.xdut.{$channel}.xbin.{$nfet}[{$figure}]
       let acq_{$polarity}_{$channel}_sink_{$figure} = @m.xdut.{$channel}.xsink.{$nfet}[{$figure}]
       let acq_{$polarity}_{$channel}_s2_{$figure} = @m.xdut.{$channel}.xs2.{$nfet}[{$figure}]
+      let acq_{$polarity}_{$channel}_s2p_{$figure} = @m.xdut.{$channel}.xs2p.{$pfet}[{$figure}]
       let acq_{$polarity}_{$channel}_bout_{$figure} = @m.xdut.{$channel}.xbout.{$nfet}[{$figure}]
       let acq_{$polarity}_{$channel}_osink_{$figure} = @m.xdut.{$channel}.xosink.{$nfet}[{$figure}]
       print acq_{$polarity}_{$channel}_bin_{$figure} acq_{$polarity}_{$channel}_sink_{$figure}
       print acq_{$polarity}_{$channel}_s2_{$figure} acq_{$polarity}_{$channel}_bout_{$figure}
-      print acq_{$polarity}_{$channel}_osink_{$figure}
+      print acq_{$polarity}_{$channel}_osink_{$figure} acq_{$polarity}_{$channel}_s2p_{$figure}
     end
     let acq_{$polarity}_{$channel}_s2_gds = @m.xdut.{$channel}.xs2.{$nfet}[gds]
+    let acq_{$polarity}_{$channel}_s2p_gds = @m.xdut.{$channel}.xs2p.{$pfet}[gds]
+    print acq_{$polarity}_{$channel}_s2p_gds
     print acq_{$polarity}_{$channel}_m acq_{$polarity}_{$channel}_sd
     print acq_{$polarity}_{$channel}_n
     print acq_{$polarity}_{$channel}_s2_gds
@@ -56,6 +59,8 @@ foreach polarity pos neg
   * device figures after a tran are those of its last time point
   tran 10p 12n
   let hold_{$polarity}_vb1 = v(xdut.vb1)[length(time)-1]
+  let hold_{$polarity}_vdd = v(vdd)[length(time)-1]
+  print hold_{$polarity}_vdd
   let hold_{$polarity}_xp_out = v(outp)[length(time)-1]
   let hold_{$polarity}_xn_out = v(outn)[length(time)-1]
   print hold_{$polarity}_vb1

@@ -189,7 +189,26 @@ proc lamhold::levels::condition3 {figures corner} {
     }
     lassign [smallest $pairs] state lowest
     lappend rows [row 3d "S2 drain junction at N reverse biased" $lowest 0 $lowest V $state]
+
+    # the pfet half of S2 has its drain in an n-well on VDD, which also
+    # keeps it off in hold as long as N stays below VDD
+    set pairs {}
+    foreach state [concat [states hold] [states acq]] {
+        set supply [value $figures $corner hold_[lindex [split $state _] 1]_vdd]
+        set level [value $figures $corner ${state}_n]
+        lappend pairs [list $state [expr {$supply - $level}] $level $supply]
+    }
+    lassign [smallest $pairs] state margin level supply
+    lappend rows [row 3e "S2 pfet drain junction at N reverse biased, N below VDD" $level $supply $margin V $state]
     return $rows
+}
+
+# overdrive from the magnitudes of vgs and vth, since the kit's pfet
+# reports them with either sign
+proc lamhold::levels::overdrive {figures corner state device} {
+    set vgs [expr {abs([value $figures $corner ${state}_${device}_vgs])}]
+    set vth [expr {abs([value $figures $corner ${state}_${device}_vth])}]
+    expr {$vgs - $vth}
 }
 
 # S1 and S2 overdrive at their source levels, S1 in hold and S2 in acquisition
@@ -197,22 +216,29 @@ proc lamhold::levels::condition4 {figures corner} {
     variable limits
     set minimum [dict get $limits overdrive]
     set rows {}
-    foreach {check device mode text} {
-        4a s1 hold "S1 overdrive in hold"
-        4b s2 acq  "S2 overdrive in acquisition"
-    } {
-        set pairs {}
-        foreach state [states $mode] {
-            # the kit's pfet reports vgs and vth with either sign, so magnitudes are used
-            set vgs [expr {abs([value $figures $corner ${state}_${device}_vgs])}]
-            set vth [expr {abs([value $figures $corner ${state}_${device}_vth])}]
-            lappend pairs [list $state [expr {$vgs - $vth}]]
-        }
-        lassign [smallest $pairs] state overdrive
-        set conductance [value $figures $corner ${state}_${device}_gds]
-        set note [expr {$conductance > 0 ? "on-resistance [quantity [expr {1.0 / $conductance}] Ohm]" : {}}]
-        lappend rows [row $check $text $overdrive $minimum [expr {$overdrive - $minimum}] V $state $note]
+    set pairs {}
+    foreach state [states hold] {
+        lappend pairs [list $state [overdrive $figures $corner $state s1]]
     }
+    lassign [smallest $pairs] state drive
+    set conductance [value $figures $corner ${state}_s1_gds]
+    set note [expr {$conductance > 0 ? "on-resistance [quantity [expr {1.0 / $conductance}] Ohm]" : {}}]
+    lappend rows [row 4a "S1 overdrive in hold" $drive $minimum [expr {$drive - $minimum}] V $state $note]
+
+    # S2 is a transmission gate, on while either half is on
+    set pairs {}
+    foreach state [states acq] {
+        set nfet [overdrive $figures $corner $state s2]
+        set pfet [overdrive $figures $corner $state s2p]
+        lappend pairs [list $state [expr {max($nfet, $pfet)}] $nfet $pfet]
+    }
+    lassign [smallest $pairs] state drive nfet pfet
+    set conductance [expr {[value $figures $corner ${state}_s2_gds] + [value $figures $corner ${state}_s2p_gds]}]
+    set note [format "nfet %s, pfet %s" [quantity $nfet V] [quantity $pfet V]]
+    if {$conductance > 0} {
+        append note ", on-resistance [quantity [expr {1.0 / $conductance}] Ohm]"
+    }
+    lappend rows [row 4b "S2 overdrive in acquisition, the better half" $drive $minimum [expr {$drive - $minimum}] V $state $note]
     return $rows
 }
 
@@ -490,10 +516,11 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit} {
         2b {current of B_in in hold, greatest at the top input} {the current that puts LEAKAGE_DB of the full-scale peak at the output through the on-resistance of S1 and the hold gain}
         3a {vds of B_out in hold} {vdsat}
         3b {vds of the B_out sink in hold and in acquisition} {vdsat}
-        3c {vgs of S2 in hold} {vth}
-        3d {lowest N, the reverse bias of the S2 drain junction} {0 V}
+        3c {vgs of the nfet half of S2 in hold} {vth}
+        3d {lowest N, the reverse bias of the S2 nfet drain junction} {0 V}
+        3e {highest N, below VDD for the S2 pfet drain junction in its n-well, which also keeps the pfet half off} {VDD}
         4a {V_GS - V_th of S1 in hold, source on V_B1} {OVERDRIVE}
-        4b {V_GS - V_th of S2 in acquisition, source on V_B2} {OVERDRIVE}
+        4b {V_GS - V_th of the better half of S2 in acquisition, source on V_B2} {OVERDRIVE}
         5a {W*L of B_in} {BIN_AREA}
         5b {sigma(dI/I) between the sinks of the two channels, (gm/Id) times the pair's sigma(dV_GS)} {MIRROR_SIGMA}
         5c {3 sigma of the pedestal, the hold gain times the B_in pair and the sinks' share in quadrature} {PEDESTAL}

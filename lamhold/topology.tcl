@@ -12,7 +12,7 @@ namespace eval lamhold::topology {
     # for a MIM capacitor, r0 r1 and substrate for a resistor
     variable cells {
         sha_channel {
-            ports {VDD VSS IN OUT PHA PHB NBIAS VB1 VB2}
+            ports {VDD VSS IN OUT PHA PHAB PHB NBIAS VB1 VB2}
             sizes channel
             devices {
                 XBIN   bin    {VDD IN M VSS}
@@ -21,6 +21,7 @@ namespace eval lamhold::topology {
                 XS1    s1     {M PHB VB1 VDD}
                 XCH    ch     {N M}
                 XS2    s2     {N PHA VB2 VSS}
+                XS2P   s2p    {N PHAB VB2 VDD}
                 XBOUT  bout   {VDD N OUT VSS}
                 XOSINK osink  {OUT NBIAS VSS VSS}
             }
@@ -44,7 +45,7 @@ namespace eval lamhold::topology {
             }
         }
         sha_phases {
-            ports {VDD VSS CLK PHA PHB}
+            ports {VDD VSS CLK PHA PHAB PHB}
             sizes phases
             devices {
                 XI0N  invn  {CK1 CLK VSS VSS}
@@ -65,6 +66,8 @@ namespace eval lamhold::topology {
                 XNAP2 gatep {NA CKD VDD VDD}
                 XAN   bufn  {PHA NA VSS VSS}
                 XAP   bufp  {PHA NA VDD VDD}
+                XABN  invn  {PHAB PHA VSS VSS}
+                XABP  invp  {PHAB PHA VDD VDD}
                 XNO1  gaten {NB CK VSS VSS}
                 XNO2  gaten {NB CKD VSS VSS}
                 XNOP1 gatep {NY CK VDD VDD}
@@ -80,10 +83,10 @@ namespace eval lamhold::topology {
         sha {
             ports {VDD VSS INP INN OUTP OUTN CLK IBIAS}
             cells {
-                XP    sha_channel {VDD VSS INP OUTP PHA PHB IBIAS VB1 VB2}
-                XN    sha_channel {VDD VSS INN OUTN PHA PHB IBIAS VB1 VB2}
+                XP    sha_channel {VDD VSS INP OUTP PHA PHAB PHB IBIAS VB1 VB2}
+                XN    sha_channel {VDD VSS INN OUTN PHA PHAB PHB IBIAS VB1 VB2}
                 XBIAS sha_bias    {VDD VSS IBIAS VB1 VB2}
-                XPH   sha_phases  {VDD VSS CLK PHA PHB}
+                XPH   sha_phases  {VDD VSS CLK PHA PHAB PHB}
             }
         }
     }

@@ -646,11 +646,13 @@ proc draw::block {sizes lower upper} {
         dict set devices $twin $device
     }
 
-    # widths of the rows
+    # widths of the rows; the lower row leaves room for risers that
+    # dodge the denser upper row
+    set lower_extra 5
     set half 0
     foreach item $lower {
         lassign $item instance name
-        set half [expr {$half + [footprint [dict get $devices ${instance}_$name] 3]}]
+        set half [expr {$half + [footprint [dict get $devices ${instance}_$name] $lower_extra]}]
     }
     set top 0
     foreach item $upper {
@@ -666,9 +668,9 @@ proc draw::block {sizes lower upper} {
     foreach item [lreverse $lower] {
         lassign $item instance name
         set device [dict get $devices XP_$name]
-        set x [expr {$x - [footprint $device 3]}]
-        seat XP_$name $x 0 3
-        seat XN_$name [expr {2 * $middle - $x - [footprint $device 3]}] 0 3
+        set x [expr {$x - [footprint $device $lower_extra]}]
+        seat XP_$name $x 0 $lower_extra
+        seat XN_$name [expr {2 * $middle - $x - [footprint $device $lower_extra]}] 0 $lower_extra
         set lower_top [expr {max($lower_top, [height $device])}]
     }
 

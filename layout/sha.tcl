@@ -26,7 +26,7 @@ if {[catch {
     # rows: channel P and its mirror image below the routing channel,
     # hold capacitors, bias and phases above it
     set lower {}
-    foreach name {XSINK XSW XBIN XS1 XS2 XBOUT XOSINK} {
+    foreach name {XSINK XSW XBIN XS1 XS2 XS2P XBOUT XOSINK} {
         lappend lower [list XP $name]
     }
     set upper [list {XP XCH}]

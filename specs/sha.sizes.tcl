@@ -8,18 +8,19 @@ levels {
 channel {
     bin    {type nfet w 15   l 0.5 nf 8}
     sinksw {type nfet w 10   l 0.5 nf 4}
-    sink   {type nfet w 20   l 2   nf 12}
+    sink   {type nfet w 25   l 2.5 nf 12}
     s1     {type pfet w 10   l 0.5 nf 10}
     ch     {type mim  w 15.6 l 15.6}
     s2     {type nfet w 5    l 0.5 nf 2}
+    s2p    {type pfet w 5    l 0.5 nf 2}
     bout   {type nfet w 10   l 0.5 nf 6}
-    osink  {type nfet w 20   l 2   nf 16}
+    osink  {type nfet w 25   l 2.5 nf 16}
 }
 bias {
-    ref    {type nfet w 20   l 2   nf 2}
+    ref    {type nfet w 25   l 2.5 nf 2}
     b1     {type nfet w 10   l 0.5 nf 4}
-    b1sink {type nfet w 20   l 2   nf 4}
-    pdn    {type nfet w 20   l 2   nf 2}
+    b1sink {type nfet w 25   l 2.5 nf 4}
+    pdn    {type nfet w 25   l 2.5 nf 2}
     pref   {type pfet w 10   l 1   nf 2}
     b2src  {type pfet w 10   l 1   nf 4}
     b2     {type pfet w 10   l 0.5 nf 4}

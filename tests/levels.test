@@ -7,6 +7,7 @@ proc nominal {} {
         dict set figures acq_${polarity}_vb1 2.07
         dict set figures acq_${polarity}_vb2 1.67
         dict set figures hold_${polarity}_vb1 2.08
+        dict set figures hold_${polarity}_vdd 3.3
         foreach channel {xp xn} {
             set top [expr {($polarity eq "pos") == ($channel eq "xp")}]
             set acq acq_${polarity}_$channel
@@ -20,6 +21,7 @@ proc nominal {} {
                 bin   [list vds [expr {3.3 - $m}] vdsat 0.08 vgs 1.1 vth 1.1 id 3e-4 gm 4.5e-3] \
                 sink  [list vds [expr {$m - 0.02}] vdsat 0.17 vgs 1.0 vth 0.9 id 3e-4 gm 2.4e-3] \
                 s2    {vds 0 vdsat 0.1 vgs 1.6 vth 1.1 id 0 gm 1e-3 gds 1.5e-3} \
+                s2p   {vds 0 vdsat -0.1 vgs -1.67 vth -1.37 id 0 gm 1e-3 gds 1e-3} \
                 bout  {vds 2.7 vdsat 0.12 vgs 1.06 vth 1.0 id 4e-4 gm 3e-3} \
                 osink {vds 0.61 vdsat 0.17 vgs 1.0 vth 0.9 id 4e-4 gm 3e-3}] {
                 dict for {name value} $values {
@@ -153,6 +155,11 @@ test levels-3.4 {S2 just off and just on in hold} -body {
         [verdict [lamhold::levels::condition3 [with {hold_pos_xp_s2_vgs 1.141}] ss_hot] 3c]
 } -result {{1 {hold, XP at +FS}} {0 {hold, XP at +FS}}}
 
+test levels-3.6 {N just under and just over VDD for the pfet half of S2} -body {
+    list [verdict [lamhold::levels::condition3 [with {hold_neg_xp_n 3.299}] ss_hot] 3e] \
+        [verdict [lamhold::levels::condition3 [with {hold_neg_xp_n 3.301}] ss_hot] 3e]
+} -result {{1 {hold, XP at -FS}} {0 {hold, XP at -FS}}}
+
 test levels-3.5 {the junction at N just reverse and just forward biased} -body {
     list [verdict [lamhold::levels::condition3 [with {hold_pos_xp_n 0.001}] ss_hot] 3d] \
         [verdict [lamhold::levels::condition3 [with {hold_pos_xp_n -0.001}] ss_hot] 3d]
@@ -166,17 +173,30 @@ test levels-4.1 {S1 overdrive just over and just under the limit, either sign} -
         [verdict [lamhold::levels::condition4 [with {hold_neg_xp_s1_vgs 2.08 hold_neg_xp_s1_vth 1.881}] ss_cold_3v0] 4a]
 } -result {{1 {hold, XP at -FS}} {0 {hold, XP at -FS}} {0 {hold, XP at -FS}}}
 
-test levels-4.2 {S2 overdrive just over and just under the limit} -body {
-    list [verdict [lamhold::levels::condition4 [with {acq_pos_xp_s2_vth 1.399}] ss_cold_3v0] 4b] \
-        [verdict [lamhold::levels::condition4 [with {acq_pos_xp_s2_vth 1.401}] ss_cold_3v0] 4b]
+test levels-4.2 {S2 overdrive just over and just under the limit, pfet half off} -body {
+    list [verdict [lamhold::levels::condition4 [with {acq_pos_xp_s2_vth 1.399 acq_pos_xp_s2p_vth -1.67}] ss_cold_3v0] 4b] \
+        [verdict [lamhold::levels::condition4 [with {acq_pos_xp_s2_vth 1.401 acq_pos_xp_s2p_vth -1.67}] ss_cold_3v0] 4b]
 } -result {{1 {acquisition, XP at +FS}} {0 {acquisition, XP at +FS}}}
 
 test levels-4.3 {the least S2 overdrive is kept in both orders} -body {
-    set first [lamhold::levels::condition4 [with {acq_pos_xn_s2_vth 1.2 acq_neg_xn_s2_vth 1.3}] ff_cold_3v0]
-    set second [lamhold::levels::condition4 [with {acq_pos_xn_s2_vth 1.3 acq_neg_xn_s2_vth 1.2}] ff_cold_3v0]
+    set off {acq_pos_xn_s2p_vth -1.67 acq_neg_xn_s2p_vth -1.67}
+    set first [lamhold::levels::condition4 [with [concat $off {acq_pos_xn_s2_vth 1.2 acq_neg_xn_s2_vth 1.3}]] ff_cold_3v0]
+    set second [lamhold::levels::condition4 [with [concat $off {acq_pos_xn_s2_vth 1.3 acq_neg_xn_s2_vth 1.2}]] ff_cold_3v0]
     list [pick $first 4b at] [format %.3f [pick $first 4b figure]] \
         [pick $second 4b at] [format %.3f [pick $second 4b figure]]
 } -result {{acquisition, XN at -FS} 0.300 {acquisition, XN at +FS} 0.300}
+
+test levels-4.4 {the pfet half alone keeps S2 on, just over and just under} -body {
+    set off {acq_pos_xp_s2_vth 1.67}
+    list [verdict [lamhold::levels::condition4 [with [concat $off {acq_pos_xp_s2p_vth -1.469}]] ss_cold_3v0] 4b] \
+        [verdict [lamhold::levels::condition4 [with [concat $off {acq_pos_xp_s2p_vth -1.471}]] ss_cold_3v0] 4b]
+} -result {{1 {acquisition, XP at +FS}} {0 {acquisition, XP at +FS}}}
+
+test levels-4.5 {the better half of S2 is taken in both orders} -body {
+    set first [lamhold::levels::condition4 [with {acq_pos_xp_s2_vth 1.5 acq_pos_xp_s2p_vth -1.37}] tt]
+    set second [lamhold::levels::condition4 [with {acq_pos_xp_s2_vth 1.3 acq_pos_xp_s2p_vth -1.57}] tt]
+    list [format %.3f [pick $first 4b figure]] [format %.3f [pick $second 4b figure]]
+} -result {0.300 0.300}
 
 # condition 5
 
@@ -247,7 +267,7 @@ test levels-6.4 {a condition that cannot be read gives a failed row and no margi
         }
     }
     list $failed $judged
-} -result {{1 {ss_cold_3v0: figure acq_neg_xp_sink_vdsat is missing from the run} 0} {3a 3b 3c 3d 4a 4b}}
+} -result {{1 {ss_cold_3v0: figure acq_neg_xp_sink_vdsat is missing from the run} 0} {3a 3b 3c 3d 3e 4a 4b}}
 
 # aggregation and the report
 
