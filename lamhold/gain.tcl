@@ -127,19 +127,28 @@ proc lamhold::gain::mim_capacitance {w l} {
     return [expr {[dict get $mim ca] * ($w + $dw) * ($l + $dw) * 1e15}]
 }
 
-# Capacitance from N to fixed nodes in hold, in fF, for the S2 and B_out
-# size dicts, B_out's gain a_out and body factor eta_out, and N at vn volts.
-proc lamhold::gain::node_capacitance {s2 bout a_out eta_out vn} {
+# Capacitance from N to fixed nodes in hold, in fF, for the size dicts of
+# both halves of S2 and of B_out, B_out's gain a_out and body factor
+# eta_out, and N at vn volts.
+proc lamhold::gain::node_capacitance {s2 s2p bout a_out eta_out vn} {
     variable nfet
     foreach {key value} $nfet {
         set $key $value
     }
     set cox [expr {$epsrox * 8.8541878e-12 / $toxe}]
 
-    # S2 drain, overlap and gate-edge junction; the schematic gives no drain area
+    # S2 nfet drain, overlap and gate-edge junction
     set width [expr {[dict get $s2 w] * [dict get $s2 nf] * 1e-6}]
     set switch [expr {$cgdo * $width
         + $cjswgs * $width * pow(1 + $vn / $pbswgs, -$mjswgs)}]
+
+    # drain areas of both halves at zero bias, which overstates them a little
+    foreach half [list $s2 $s2p] type {nfet pfet} {
+        lassign [lamhold::netlist::junctions [dict get $half w] [dict get $half nf]] area
+        set switch [expr {$switch + [dict get $lamhold::supply::models $type cjs] * $area * 1e-12}]
+    }
+    set width [expr {[dict get $s2p w] * [dict get $s2p nf] * 1e-6}]
+    set switch [expr {$switch + [dict get $lamhold::supply::models pfet cgdo] * $width}]
 
     # B_out gate in saturation, the source side bootstrapped by the follower
     set width [expr {[dict get $bout w] * [dict get $bout nf] * 1e-6}]
@@ -202,7 +211,7 @@ proc lamhold::gain::predict {sizesfile figures source} {
     # the capacitive divider at N
     set ch [dict get $channel ch]
     set c_h [mim_capacitance [dict get $ch w] [dict get $ch l]]
-    set c_n [node_capacitance [dict get $channel s2] [dict get $channel bout] \
+    set c_n [node_capacitance [dict get $channel s2] [dict get $channel s2p] [dict get $channel bout] \
         $a_out $eta_out $vn_hold]
 
     return [dict create eta_in $eta_in eta_out $eta_out a_in $a_in a_out $a_out \

@@ -94,7 +94,7 @@ test function-5 {follower, body factor and MIM by hand} -body {
 test function-6 {prediction from written sizes and levels} -body {
     set prediction [lamhold::gain::predict [hand_sizes hand] $plus_figures written]
     lmap key {a_in a_out divider gain} {format %.4f [dict get $prediction $key]}
-} -result {0.8380 0.8503 0.9408 -0.6704}
+} -result {0.8380 0.8503 0.9294 -0.6622}
 
 test function-7 {just inside the band on both sides} -body {
     list [lamhold::gain::agrees [expr {-0.67 * 1.0999}] -0.67] \

@@ -4,7 +4,11 @@ proc copy_sizes {name edit} {
     set channel [open specs/sha.sizes.tcl]
     set text [read $channel]
     close $channel
-    set text [string map $edit $text]
+    set edited [string map $edit $text]
+    if {$edited eq $text} {
+        error "the edit [list $edit] changes nothing in specs/sha.sizes.tcl"
+    }
+    set text $edited
     set folder [run_folder netlist]
     file mkdir $folder
     set file [file join $folder $name.tcl]
@@ -74,7 +78,8 @@ test netlist-7 {the kit minimum length itself is taken} -body {
 } -result 0.5
 
 test netlist-8 {a missing device fails with the file and key} -body {
-    set file [copy_sizes nodevice [list "osink  \{type nfet w 20   l 2   nf 16\}" ""]]
+    regexp -line {^\s*osink .*$} [read [set channel [open specs/sha.sizes.tcl]]][close $channel] line
+    set file [copy_sizes nodevice [list $line ""]]
     catch {lamhold::sizes::read $file} message
     set message
 } -match glob -result {*nodevice.tcl: channel.osink: missing}

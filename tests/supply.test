@@ -43,13 +43,15 @@ test supply-3 {the output sinks and the V_B2 buffer are mirrored in full} -body 
 } -result {0.8000 0.1000}
 
 test supply-4 {PHA is charged once a period} -body {
-    # two S2 gates 2 x 10 um x (0.5 um x 2.977 fF/um2 + 2 x 0.2755 fF/um) = 40.79 fF,
+    # two S2 nfet gates 2 x 10 um x (0.5 um x 2.977 fF/um2 + 2 x 0.2755 fF/um) = 40.79 fF,
+    # the PHAB inverter's gates 2 um x 2.0395 fF/um + 4 um x (0.5 um x 2.939 fF/um2
+    # + 2 x 0.1942 fF/um) = 11.51 fF,
     # driver drains 10 um x 0.5712 fF/um + 20 um x 0.5569 fF/um = 16.85 fF,
-    # 57.64 fF x 3.3 V x 50 MHz = 9.51 uA
+    # 69.15 fF x 3.3 V x 50 MHz = 11.41 uA
     set capacitance [dict get [lamhold::supply::nodes $sizes] PHA]
     list [format %.2f [expr {$capacitance * 1e15}]] \
         [format %.2f [expr {[dict get [hand $sizes] switching.PHA] * 1e3}]]
-} -result {57.64 9.51}
+} -result {69.15 11.41}
 
 test supply-5 {the ladder takes the kit's end and width terms} -body {
     # 3.3 V / (294.82 + 58.79 kohm)

@@ -12,12 +12,13 @@ The channel as sized in `specs/sha.sizes.tcl`. W is the total over the fingers.
 |---|---|---|---|---|
 | XBIN | nfet | 120 | 0.5 | 8 |
 | XSW | nfet | 40 | 0.5 | 4 |
-| XSINK | nfet | 240 | 2 | 12 |
+| XSINK | nfet | 300 | 2.5 | 12 |
 | XS1 | pfet | 100 | 0.5 | 10 |
 | XCH | mim | 15.6 | 15.6 | |
 | XS2 | nfet | 10 | 0.5 | 2 |
+| XS2P | pfet | 10 | 0.5 | 2 |
 | XBOUT | nfet | 60 | 0.5 | 6 |
-| XOSINK | nfet | 320 | 2 | 16 |
+| XOSINK | nfet | 400 | 2.5 | 16 |
 
 The input common mode is 2.0 V, the full scale is 2.0 Vpp differential and the reference current is 50 uA.
 
@@ -25,12 +26,12 @@ The input common mode is 2.0 V, the full scale is 2.0 Vpp differential and the r
 
 | Corner | V_B1 in hold | V_B2 | V_M in acquisition | Sink drain | N in hold | OUT in acquisition | OUT in hold | Run |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.083 V | 1.672 V | 0.533 to 1.376 V | 0.514 to 1.344 V | 2.297 to 3.076 V | 0.614 V | 1.156 to 1.824 V | levels.sp, tt, uncommitted (on b8175be) |
-| ss_hot | 1.831 V | 1.543 V | 0.558 to 1.389 V | 0.527 to 1.320 V | 1.934 to 2.707 V | 0.510 V | 0.853 to 1.501 V | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ff_cold | 2.364 V | 1.758 V | 0.530 to 1.386 V | 0.517 to 1.367 V | 2.615 to 3.398 V | 0.702 V | 1.450 to 2.134 V | levels.sp, ff_cold, uncommitted (on b8175be) |
-| ss_cold_3v0 | 1.707 V | 1.770 V | 0.424 to 1.263 V | 0.408 to 1.228 V | 2.161 to 2.934 V | 0.596 V | 0.939 to 1.598 V | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| ff_cold_3v0 | 1.824 V | 1.657 V | 0.521 to 1.373 V | 0.506 to 1.341 V | 2.050 to 2.835 V | 0.606 V | 0.954 to 1.630 V | levels.sp, ff_cold_3v0, uncommitted (on b8175be) |
-| ff_hot_3v0 | 1.949 V | 1.432 V | 0.657 to 1.500 V | 0.629 to 1.436 V | 1.818 to 2.593 V | 0.522 V | 0.866 to 1.521 V | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
+| tt | 2.087 V | 1.672 V | 0.533 to 1.376 V | 0.514 to 1.344 V | 2.312 to 3.082 V | 0.614 V | 1.174 to 1.835 V | levels.sp, tt, 2f3cae0 |
+| ss_hot | 1.834 V | 1.543 V | 0.558 to 1.389 V | 0.527 to 1.320 V | 1.948 to 2.713 V | 0.510 V | 0.871 to 1.511 V | levels.sp, ss_hot, 2f3cae0 |
+| ff_cold | 2.368 V | 1.758 V | 0.530 to 1.386 V | 0.517 to 1.367 V | 2.631 to 3.404 V | 0.702 V | 1.469 to 2.145 V | levels.sp, ff_cold, 2f3cae0 |
+| ss_cold_3v0 | 1.711 V | 1.770 V | 0.425 to 1.263 V | 0.408 to 1.228 V | 2.176 to 2.941 V | 0.596 V | 0.957 to 1.609 V | levels.sp, ss_cold_3v0, 2f3cae0 |
+| ff_cold_3v0 | 1.828 V | 1.657 V | 0.521 to 1.373 V | 0.506 to 1.341 V | 2.066 to 2.842 V | 0.606 V | 0.973 to 1.642 V | levels.sp, ff_cold_3v0, 2f3cae0 |
+| ff_hot_3v0 | 1.952 V | 1.432 V | 0.657 to 1.500 V | 0.629 to 1.436 V | 1.835 to 2.602 V | 0.522 V | 0.885 to 1.534 V | levels.sp, ff_hot_3v0, 2f3cae0 |
 
 ## Checks
 
@@ -44,10 +45,11 @@ Each check gives a margin that is positive when it is met. Saturation is read as
 | 2b | current of B_in in hold, greatest at the top input | the current that puts -75 dB of the full-scale peak at the output through the on-resistance of S1 and the hold gain | tt, ss_hot, ff_cold |
 | 3a | vds of B_out in hold | vdsat | ss_cold_3v0, ss_hot, ff_cold_3v0, ff_hot_3v0 |
 | 3b | vds of the B_out sink in hold and in acquisition | vdsat | ss_cold_3v0, ss_hot, ff_cold_3v0, ff_hot_3v0 |
-| 3c | vgs of S2 in hold | vth | ss_cold_3v0, ss_hot, ff_cold_3v0, ff_hot_3v0 |
-| 3d | lowest N, the reverse bias of the S2 drain junction | 0 V | ss_cold_3v0, ss_hot, ff_cold_3v0, ff_hot_3v0 |
+| 3c | vgs of the nfet half of S2 in hold | vth | ss_cold_3v0, ss_hot, ff_cold_3v0, ff_hot_3v0 |
+| 3d | lowest N, the reverse bias of the S2 nfet drain junction | 0 V | ss_cold_3v0, ss_hot, ff_cold_3v0, ff_hot_3v0 |
+| 3e | highest N, below VDD for the S2 pfet drain junction in its n-well, which also keeps the pfet half off | VDD | ss_cold_3v0, ss_hot, ff_cold_3v0, ff_hot_3v0 |
 | 4a | V_GS - V_th of S1 in hold, source on V_B1 | 200 mV | ss_cold_3v0, ss_hot, ff_cold_3v0, ff_hot_3v0 |
-| 4b | V_GS - V_th of S2 in acquisition, source on V_B2 | 200 mV | ss_cold_3v0, ss_hot, ff_cold_3v0, ff_hot_3v0 |
+| 4b | V_GS - V_th of the better half of S2 in acquisition, source on V_B2 | 200 mV | ss_cold_3v0, ss_hot, ff_cold_3v0, ff_hot_3v0 |
 | 5a | W*L of B_in | 60 um2 | tt, ss_hot, ff_cold |
 | 5b | sigma(dI/I) between the sinks of the two channels, (gm/Id) times the pair's sigma(dV_GS) | 0.5 % | tt, ss_hot, ff_cold |
 | 5c | 3 sigma of the pedestal, the hold gain times the B_in pair and the sinks' share in quadrature | 5 mV | tt, ss_hot, ff_cold |
@@ -63,81 +65,84 @@ We hold the leakage of check 2b 20 dB under the feedthrough row, because the cap
 | 1 | not judged | met | not judged | met | met | met |
 | 2 | met | met | met | not judged | not judged | not judged |
 | 3 | not judged | met | not judged | met | met | met |
-| 4 | not judged | met | not judged | not met (4b) | not met (4b) | met |
-| 5 | met | met | not met (5b) | not judged | not judged | not judged |
+| 4 | not judged | met | not judged | met | met | met |
+| 5 | met | met | met | not judged | not judged | not judged |
 
 The least margin of each check over the corners it is judged at:
 
 | Check | Least margin | Corner | Worst at | Run |
 |---|---|---|---|---|
-| 1a B_in in saturation, vds above vdsat | 1.38 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
-| 1b B_in sink in saturation, vds above vdsat | 267 mV | ss_cold_3v0 | acquisition, XN at +FS | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 453 mV | ss_hot | hold, XP at +FS | levels.sp, ss_hot, uncommitted (on b8175be) |
-| 2b B_in current into M in hold | 841 nA | ss_hot | hold, XP at +FS | levels.sp, ss_hot, uncommitted (on b8175be) |
-| 3a B_out in saturation, vds above vdsat | 1.28 V | ff_cold_3v0 | hold, XN at +FS | levels.sp, ff_cold_3v0, uncommitted (on b8175be) |
-| 3b B_out sink in saturation, vds above vdsat | 287 mV | ss_hot | acquisition, XP at +FS | levels.sp, ss_hot, uncommitted (on b8175be) |
-| 3c S2 off in hold, vgs below vth | 2.34 V | ff_hot_3v0 | hold, XN at +FS | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
-| 3d S2 drain junction at N reverse biased | 1.43 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
-| 4a S1 overdrive in hold | 82.1 mV | ss_cold_3v0 | hold, XN at +FS | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| 4b S2 overdrive in acquisition | -254 mV | ss_cold_3v0 | acquisition, XP at +FS | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| 5a B_in gate area W*L | 0 um2 | tt |  | levels.sp, tt, uncommitted (on b8175be) |
-| 5b sink mirror pair sigma(dI/I) | -0.0512 % | ff_cold | acquisition, XP at +FS | levels.sp, ff_cold, uncommitted (on b8175be) |
-| 5c predicted 3 sigma pedestal | 1.28 mV | ff_cold |  | levels.sp, ff_cold, uncommitted (on b8175be) |
+| 1a B_in in saturation, vds above vdsat | 1.38 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, 2f3cae0 |
+| 1b B_in sink in saturation, vds above vdsat | 263 mV | ss_cold_3v0 | acquisition, XN at +FS | levels.sp, ss_cold_3v0, 2f3cae0 |
+| 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 457 mV | ss_hot | hold, XP at +FS | levels.sp, ss_hot, 2f3cae0 |
+| 2b B_in current into M in hold | 862 nA | ss_hot | hold, XP at +FS | levels.sp, ss_hot, 2f3cae0 |
+| 3a B_out in saturation, vds above vdsat | 1.27 V | ff_cold_3v0 | hold, XN at +FS | levels.sp, ff_cold_3v0, 2f3cae0 |
+| 3b B_out sink in saturation, vds above vdsat | 281 mV | ss_hot | acquisition, XP at +FS | levels.sp, ss_hot, 2f3cae0 |
+| 3c S2 off in hold, vgs below vth | 2.33 V | ff_hot_3v0 | hold, XN at +FS | levels.sp, ff_hot_3v0, 2f3cae0 |
+| 3d S2 drain junction at N reverse biased | 1.43 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, 2f3cae0 |
+| 3e S2 pfet drain junction at N reverse biased, N below VDD | 59.2 mV | ss_cold_3v0 | hold, XN at +FS | levels.sp, ss_cold_3v0, 2f3cae0 |
+| 4a S1 overdrive in hold | 86.6 mV | ss_cold_3v0 | hold, XP at +FS | levels.sp, ss_cold_3v0, 2f3cae0 |
+| 4b S2 overdrive in acquisition, the better half | 143 mV | ff_cold_3v0 | acquisition, XP at +FS | levels.sp, ff_cold_3v0, 2f3cae0 |
+| 5a B_in gate area W*L | 0 um2 | tt |  | levels.sp, tt, 2f3cae0 |
+| 5b sink mirror pair sigma(dI/I) | 0.056 % | ff_cold | acquisition, XP at +FS | levels.sp, ff_cold, 2f3cae0 |
+| 5c predicted 3 sigma pedestal | 1.34 mV | ff_cold |  | levels.sp, ff_cold, 2f3cae0 |
 
 ## Results
 
 | Corner | Check | Figure | Limit | Margin | Met | Worst at | Note | Run |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | 1a B_in in saturation, vds above vdsat | 1.61 V | 125 mV | 1.49 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ss_hot | 1b B_in sink in saturation, vds above vdsat | 527 mV | 223 mV | 304 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ss_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.74 V | 66.8 mV | 1.67 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| ss_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 408 mV | 141 mV | 267 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| ff_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.63 V | 61.8 mV | 1.56 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on b8175be) |
-| ff_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 506 mV | 139 mV | 366 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on b8175be) |
-| ff_hot_3v0 | 1a B_in in saturation, vds above vdsat | 1.5 V | 117 mV | 1.38 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
-| ff_hot_3v0 | 1b B_in sink in saturation, vds above vdsat | 629 mV | 221 mV | 408 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
-| tt | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 707 mV | -73.6 mV | 780 mV | yes | hold, XP at +FS |  | levels.sp, tt, uncommitted (on b8175be) |
-| tt | 2b B_in current into M in hold | 12 pA | 1.53 uA | 1.53 uA | yes | hold, XP at +FS | 1.39 nV at the output | levels.sp, tt, uncommitted (on b8175be) |
-| ss_hot | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 442 mV | -11.2 mV | 453 mV | yes | hold, XP at +FS |  | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ss_hot | 2b B_in current into M in hold | 114 nA | 955 nA | 841 nA | yes | hold, XP at +FS | 21.3 uV at the output | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ff_cold | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 978 mV | -119 mV | 1.1 V | yes | hold, XP at +FS |  | levels.sp, ff_cold, uncommitted (on b8175be) |
-| ff_cold | 2b B_in current into M in hold | 15.8 aA | 2.51 uA | 2.51 uA | yes | hold, XP at +FS | 1.12 fV at the output | levels.sp, ff_cold, uncommitted (on b8175be) |
-| ss_hot | 3a B_out in saturation, vds above vdsat | 1.5 V | 175 mV | 1.32 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ss_hot | 3b B_out sink in saturation, vds above vdsat | 510 mV | 223 mV | 287 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ss_hot | 3c S2 off in hold, vgs below vth | -1.51 V | 1.07 V | 2.58 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ss_hot | 3d S2 drain junction at N reverse biased | 1.54 V | 0 V | 1.54 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ss_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.4 V | 98.2 mV | 1.3 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| ss_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 596 mV | 141 mV | 455 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| ss_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.75 V | 1.28 V | 3.03 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| ss_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.77 V | 0 V | 1.77 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| ff_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.37 V | 88.5 mV | 1.28 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on b8175be) |
-| ff_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 606 mV | 139 mV | 467 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on b8175be) |
-| ff_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.63 V | 1.15 V | 2.78 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on b8175be) |
-| ff_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.66 V | 0 V | 1.66 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on b8175be) |
-| ff_hot_3v0 | 3a B_out in saturation, vds above vdsat | 1.48 V | 161 mV | 1.32 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
-| ff_hot_3v0 | 3b B_out sink in saturation, vds above vdsat | 522 mV | 221 mV | 301 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
-| ff_hot_3v0 | 3c S2 off in hold, vgs below vth | -1.4 V | 939 mV | 2.34 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
-| ff_hot_3v0 | 3d S2 drain junction at N reverse biased | 1.43 V | 0 V | 1.43 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
-| ss_hot | 4a S1 overdrive in hold | 748 mV | 200 mV | 548 mV | yes | hold, XP at +FS | on-resistance 239 Ohm | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ss_hot | 4b S2 overdrive in acquisition | 378 mV | 200 mV | 178 mV | yes | acquisition, XP at +FS | on-resistance 1.38 kOhm | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ss_cold_3v0 | 4a S1 overdrive in hold | 282 mV | 200 mV | 82.1 mV | yes | hold, XN at +FS | on-resistance 315 Ohm | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| ss_cold_3v0 | 4b S2 overdrive in acquisition | -54.1 mV | 200 mV | -254 mV | no | acquisition, XP at +FS | on-resistance 35.6 kOhm | levels.sp, ss_cold_3v0, uncommitted (on b8175be) |
-| ff_cold_3v0 | 4a S1 overdrive in hold | 524 mV | 200 mV | 324 mV | yes | hold, XP at +FS | on-resistance 160 Ohm | levels.sp, ff_cold_3v0, uncommitted (on b8175be) |
-| ff_cold_3v0 | 4b S2 overdrive in acquisition | 190 mV | 200 mV | -10.4 mV | no | acquisition, XP at +FS | on-resistance 1.07 kOhm | levels.sp, ff_cold_3v0, uncommitted (on b8175be) |
-| ff_hot_3v0 | 4a S1 overdrive in hold | 986 mV | 200 mV | 786 mV | yes | hold, XN at +FS | on-resistance 169 Ohm | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
-| ff_hot_3v0 | 4b S2 overdrive in acquisition | 621 mV | 200 mV | 421 mV | yes | acquisition, XP at +FS | on-resistance 792 Ohm | levels.sp, ff_hot_3v0, uncommitted (on b8175be) |
-| tt | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, tt, uncommitted (on b8175be) |
-| tt | 5b sink mirror pair sigma(dI/I) | 0.445 % | 0.5 % | 0.0547 % | yes | acquisition, XP at +FS |  | levels.sp, tt, uncommitted (on b8175be) |
-| tt | 5c predicted 3 sigma pedestal | 3.69 mV | 5 mV | 1.31 mV | yes |  | hold gain 0.792, B_in pair 1.52 mV, sinks 307 uV at the input | levels.sp, tt, uncommitted (on b8175be) |
-| ss_hot | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ss_hot | 5b sink mirror pair sigma(dI/I) | 0.348 % | 0.5 % | 0.152 % | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ss_hot | 5c predicted 3 sigma pedestal | 3.64 mV | 5 mV | 1.36 mV | yes |  | hold gain 0.779, B_in pair 1.52 mV, sinks 320 uV at the input | levels.sp, ss_hot, uncommitted (on b8175be) |
-| ff_cold | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ff_cold, uncommitted (on b8175be) |
-| ff_cold | 5b sink mirror pair sigma(dI/I) | 0.551 % | 0.5 % | -0.0512 % | no | acquisition, XP at +FS |  | levels.sp, ff_cold, uncommitted (on b8175be) |
-| ff_cold | 5c predicted 3 sigma pedestal | 3.72 mV | 5 mV | 1.28 mV | yes |  | hold gain 0.800, B_in pair 1.52 mV, sinks 286 uV at the input | levels.sp, ff_cold, uncommitted (on b8175be) |
+| ss_hot | 1a B_in in saturation, vds above vdsat | 1.61 V | 125 mV | 1.49 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 2f3cae0 |
+| ss_hot | 1b B_in sink in saturation, vds above vdsat | 527 mV | 229 mV | 298 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_hot, 2f3cae0 |
+| ss_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.74 V | 66.8 mV | 1.67 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
+| ss_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 408 mV | 145 mV | 263 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
+| ff_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.63 V | 61.8 mV | 1.56 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
+| ff_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 506 mV | 144 mV | 361 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
+| ff_hot_3v0 | 1a B_in in saturation, vds above vdsat | 1.5 V | 117 mV | 1.38 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
+| ff_hot_3v0 | 1b B_in sink in saturation, vds above vdsat | 629 mV | 227 mV | 402 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
+| tt | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 711 mV | -74.1 mV | 785 mV | yes | hold, XP at +FS |  | levels.sp, tt, 2f3cae0 |
+| tt | 2b B_in current into M in hold | 10.9 pA | 1.55 uA | 1.55 uA | yes | hold, XP at +FS | 1.25 nV at the output | levels.sp, tt, 2f3cae0 |
+| ss_hot | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 445 mV | -11.6 mV | 457 mV | yes | hold, XP at +FS |  | levels.sp, ss_hot, 2f3cae0 |
+| ss_hot | 2b B_in current into M in hold | 108 nA | 970 nA | 862 nA | yes | hold, XP at +FS | 19.7 uV at the output | levels.sp, ss_hot, 2f3cae0 |
+| ff_cold | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 982 mV | -119 mV | 1.1 V | yes | hold, XP at +FS |  | levels.sp, ff_cold, 2f3cae0 |
+| ff_cold | 2b B_in current into M in hold | 14 aA | 2.55 uA | 2.55 uA | yes | hold, XP at +FS | 975 aV at the output | levels.sp, ff_cold, 2f3cae0 |
+| ss_hot | 3a B_out in saturation, vds above vdsat | 1.49 V | 171 mV | 1.32 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, 2f3cae0 |
+| ss_hot | 3b B_out sink in saturation, vds above vdsat | 510 mV | 229 mV | 281 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 2f3cae0 |
+| ss_hot | 3c S2 off in hold, vgs below vth | -1.5 V | 1.07 V | 2.57 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, 2f3cae0 |
+| ss_hot | 3d S2 drain junction at N reverse biased | 1.54 V | 0 V | 1.54 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 2f3cae0 |
+| ss_hot | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.71 V | 3 V | 287 mV | yes | hold, XN at +FS |  | levels.sp, ss_hot, 2f3cae0 |
+| ss_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.39 V | 94.3 mV | 1.3 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
+| ss_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 596 mV | 145 mV | 451 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
+| ss_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.74 V | 1.28 V | 3.01 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
+| ss_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.77 V | 0 V | 1.77 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
+| ss_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.94 V | 3 V | 59.2 mV | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
+| ff_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.36 V | 85.1 mV | 1.27 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
+| ff_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 606 mV | 144 mV | 462 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
+| ff_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.62 V | 1.15 V | 2.77 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
+| ff_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.66 V | 0 V | 1.66 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
+| ff_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.84 V | 3 V | 158 mV | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
+| ff_hot_3v0 | 3a B_out in saturation, vds above vdsat | 1.47 V | 157 mV | 1.31 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
+| ff_hot_3v0 | 3b B_out sink in saturation, vds above vdsat | 522 mV | 227 mV | 295 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
+| ff_hot_3v0 | 3c S2 off in hold, vgs below vth | -1.39 V | 938 mV | 2.33 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
+| ff_hot_3v0 | 3d S2 drain junction at N reverse biased | 1.43 V | 0 V | 1.43 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
+| ff_hot_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.6 V | 3 V | 398 mV | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
+| ss_hot | 4a S1 overdrive in hold | 752 mV | 200 mV | 552 mV | yes | hold, XP at +FS | on-resistance 238 Ohm | levels.sp, ss_hot, 2f3cae0 |
+| ss_hot | 4b S2 overdrive in acquisition, the better half | 416 mV | 200 mV | 216 mV | yes | acquisition, XP at +FS | nfet 378 mV, pfet 416 mV, on-resistance 1.05 kOhm | levels.sp, ss_hot, 2f3cae0 |
+| ss_cold_3v0 | 4a S1 overdrive in hold | 287 mV | 200 mV | 86.6 mV | yes | hold, XP at +FS | on-resistance 310 Ohm | levels.sp, ss_cold_3v0, 2f3cae0 |
+| ss_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 369 mV | 200 mV | 169 mV | yes | acquisition, XP at +FS | nfet -54.1 mV, pfet 369 mV, on-resistance 2.37 kOhm | levels.sp, ss_cold_3v0, 2f3cae0 |
+| ff_cold_3v0 | 4a S1 overdrive in hold | 528 mV | 200 mV | 328 mV | yes | hold, XP at +FS | on-resistance 159 Ohm | levels.sp, ff_cold_3v0, 2f3cae0 |
+| ff_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 343 mV | 200 mV | 143 mV | yes | acquisition, XP at +FS | nfet 190 mV, pfet 343 mV, on-resistance 748 Ohm | levels.sp, ff_cold_3v0, 2f3cae0 |
+| ff_hot_3v0 | 4a S1 overdrive in hold | 990 mV | 200 mV | 790 mV | yes | hold, XP at +FS | on-resistance 168 Ohm | levels.sp, ff_hot_3v0, 2f3cae0 |
+| ff_hot_3v0 | 4b S2 overdrive in acquisition, the better half | 621 mV | 200 mV | 421 mV | yes | acquisition, XP at +FS | nfet 621 mV, pfet 385 mV, on-resistance 665 Ohm | levels.sp, ff_hot_3v0, 2f3cae0 |
+| tt | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, tt, 2f3cae0 |
+| tt | 5b sink mirror pair sigma(dI/I) | 0.359 % | 0.5 % | 0.141 % | yes | acquisition, XP at +FS |  | levels.sp, tt, 2f3cae0 |
+| tt | 5c predicted 3 sigma pedestal | 3.63 mV | 5 mV | 1.37 mV | yes |  | hold gain 0.783, B_in pair 1.52 mV, sinks 247 uV at the input | levels.sp, tt, 2f3cae0 |
+| ss_hot | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ss_hot, 2f3cae0 |
+| ss_hot | 5b sink mirror pair sigma(dI/I) | 0.281 % | 0.5 % | 0.219 % | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 2f3cae0 |
+| ss_hot | 5c predicted 3 sigma pedestal | 3.58 mV | 5 mV | 1.42 mV | yes |  | hold gain 0.771, B_in pair 1.52 mV, sinks 258 uV at the input | levels.sp, ss_hot, 2f3cae0 |
+| ff_cold | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ff_cold, 2f3cae0 |
+| ff_cold | 5b sink mirror pair sigma(dI/I) | 0.444 % | 0.5 % | 0.056 % | yes | acquisition, XP at +FS |  | levels.sp, ff_cold, 2f3cae0 |
+| ff_cold | 5c predicted 3 sigma pedestal | 3.66 mV | 5 mV | 1.34 mV | yes |  | hold gain 0.790, B_in pair 1.52 mV, sinks 230 uV at the input | levels.sp, ff_cold, 2f3cae0 |
 
 ## Not met
 
-- Check 4b (S2 overdrive in acquisition) at ss_cold_3v0 is -54.1 mV against 200 mV, a margin of -254 mV, at acquisition, XP at +FS (run levels.sp, ss_cold_3v0, uncommitted (on b8175be)).
-- Check 4b (S2 overdrive in acquisition) at ff_cold_3v0 is 190 mV against 200 mV, a margin of -10.4 mV, at acquisition, XP at +FS (run levels.sp, ff_cold_3v0, uncommitted (on b8175be)).
-- Check 5b (sink mirror pair sigma(dI/I)) at ff_cold is 0.551 % against 0.5 %, a margin of -0.0512 %, at acquisition, XP at +FS (run levels.sp, ff_cold, uncommitted (on b8175be)).
+Every check is met at every corner it is judged at.
