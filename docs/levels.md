@@ -26,12 +26,12 @@ The input common mode is 2.0 V, the full scale is 2.0 Vpp differential and the r
 
 | Corner | V_B1 in hold | V_B2 | V_M in acquisition | Sink drain | N in hold | OUT in acquisition | OUT in hold | Run |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.087 V | 1.672 V | 0.533 to 1.376 V | 0.514 to 1.344 V | 2.312 to 3.082 V | 0.614 V | 1.174 to 1.835 V | levels.sp, tt, 2f3cae0 |
-| ss_hot | 1.834 V | 1.543 V | 0.558 to 1.389 V | 0.527 to 1.320 V | 1.948 to 2.713 V | 0.510 V | 0.871 to 1.511 V | levels.sp, ss_hot, 2f3cae0 |
-| ff_cold | 2.368 V | 1.758 V | 0.530 to 1.386 V | 0.517 to 1.367 V | 2.631 to 3.404 V | 0.702 V | 1.469 to 2.145 V | levels.sp, ff_cold, 2f3cae0 |
-| ss_cold_3v0 | 1.711 V | 1.770 V | 0.425 to 1.263 V | 0.408 to 1.228 V | 2.176 to 2.941 V | 0.596 V | 0.957 to 1.609 V | levels.sp, ss_cold_3v0, 2f3cae0 |
-| ff_cold_3v0 | 1.828 V | 1.657 V | 0.521 to 1.373 V | 0.506 to 1.341 V | 2.066 to 2.842 V | 0.606 V | 0.973 to 1.642 V | levels.sp, ff_cold_3v0, 2f3cae0 |
-| ff_hot_3v0 | 1.952 V | 1.432 V | 0.657 to 1.500 V | 0.629 to 1.436 V | 1.835 to 2.602 V | 0.522 V | 0.885 to 1.534 V | levels.sp, ff_hot_3v0, 2f3cae0 |
+| tt | 2.087 V | 1.672 V | 0.533 to 1.376 V | 0.514 to 1.344 V | 2.312 to 3.082 V | 0.614 V | 1.174 to 1.835 V | levels.sp, tt, bcfaf8f |
+| ss_hot | 1.834 V | 1.543 V | 0.558 to 1.389 V | 0.527 to 1.320 V | 1.948 to 2.713 V | 0.510 V | 0.871 to 1.511 V | levels.sp, ss_hot, bcfaf8f |
+| ff_cold | 2.368 V | 1.758 V | 0.530 to 1.386 V | 0.517 to 1.367 V | 2.631 to 3.404 V | 0.702 V | 1.469 to 2.145 V | levels.sp, ff_cold, bcfaf8f |
+| ss_cold_3v0 | 1.711 V | 1.770 V | 0.425 to 1.263 V | 0.408 to 1.228 V | 2.176 to 2.941 V | 0.596 V | 0.957 to 1.609 V | levels.sp, ss_cold_3v0, bcfaf8f |
+| ff_cold_3v0 | 1.828 V | 1.657 V | 0.521 to 1.373 V | 0.506 to 1.341 V | 2.066 to 2.842 V | 0.606 V | 0.973 to 1.642 V | levels.sp, ff_cold_3v0, bcfaf8f |
+| ff_hot_3v0 | 1.952 V | 1.432 V | 0.657 to 1.500 V | 0.629 to 1.436 V | 1.835 to 2.602 V | 0.522 V | 0.885 to 1.534 V | levels.sp, ff_hot_3v0, bcfaf8f |
 
 ## Checks
 
@@ -72,76 +72,76 @@ The least margin of each check over the corners it is judged at:
 
 | Check | Least margin | Corner | Worst at | Run |
 |---|---|---|---|---|
-| 1a B_in in saturation, vds above vdsat | 1.38 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, 2f3cae0 |
-| 1b B_in sink in saturation, vds above vdsat | 263 mV | ss_cold_3v0 | acquisition, XN at +FS | levels.sp, ss_cold_3v0, 2f3cae0 |
-| 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 457 mV | ss_hot | hold, XP at +FS | levels.sp, ss_hot, 2f3cae0 |
-| 2b B_in current into M in hold | 862 nA | ss_hot | hold, XP at +FS | levels.sp, ss_hot, 2f3cae0 |
-| 3a B_out in saturation, vds above vdsat | 1.27 V | ff_cold_3v0 | hold, XN at +FS | levels.sp, ff_cold_3v0, 2f3cae0 |
-| 3b B_out sink in saturation, vds above vdsat | 281 mV | ss_hot | acquisition, XP at +FS | levels.sp, ss_hot, 2f3cae0 |
-| 3c S2 off in hold, vgs below vth | 2.33 V | ff_hot_3v0 | hold, XN at +FS | levels.sp, ff_hot_3v0, 2f3cae0 |
-| 3d S2 drain junction at N reverse biased | 1.43 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, 2f3cae0 |
-| 3e S2 pfet drain junction at N reverse biased, N below VDD | 59.2 mV | ss_cold_3v0 | hold, XN at +FS | levels.sp, ss_cold_3v0, 2f3cae0 |
-| 4a S1 overdrive in hold | 86.6 mV | ss_cold_3v0 | hold, XP at +FS | levels.sp, ss_cold_3v0, 2f3cae0 |
-| 4b S2 overdrive in acquisition, the better half | 143 mV | ff_cold_3v0 | acquisition, XP at +FS | levels.sp, ff_cold_3v0, 2f3cae0 |
-| 5a B_in gate area W*L | 0 um2 | tt |  | levels.sp, tt, 2f3cae0 |
-| 5b sink mirror pair sigma(dI/I) | 0.056 % | ff_cold | acquisition, XP at +FS | levels.sp, ff_cold, 2f3cae0 |
-| 5c predicted 3 sigma pedestal | 1.34 mV | ff_cold |  | levels.sp, ff_cold, 2f3cae0 |
+| 1a B_in in saturation, vds above vdsat | 1.38 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, bcfaf8f |
+| 1b B_in sink in saturation, vds above vdsat | 263 mV | ss_cold_3v0 | acquisition, XN at +FS | levels.sp, ss_cold_3v0, bcfaf8f |
+| 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 457 mV | ss_hot | hold, XP at +FS | levels.sp, ss_hot, bcfaf8f |
+| 2b B_in current into M in hold | 862 nA | ss_hot | hold, XP at +FS | levels.sp, ss_hot, bcfaf8f |
+| 3a B_out in saturation, vds above vdsat | 1.27 V | ff_cold_3v0 | hold, XN at +FS | levels.sp, ff_cold_3v0, bcfaf8f |
+| 3b B_out sink in saturation, vds above vdsat | 281 mV | ss_hot | acquisition, XP at +FS | levels.sp, ss_hot, bcfaf8f |
+| 3c S2 off in hold, vgs below vth | 2.33 V | ff_hot_3v0 | hold, XN at +FS | levels.sp, ff_hot_3v0, bcfaf8f |
+| 3d S2 drain junction at N reverse biased | 1.43 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, bcfaf8f |
+| 3e S2 pfet drain junction at N reverse biased, N below VDD | 59.2 mV | ss_cold_3v0 | hold, XN at +FS | levels.sp, ss_cold_3v0, bcfaf8f |
+| 4a S1 overdrive in hold | 86.6 mV | ss_cold_3v0 | hold, XP at +FS | levels.sp, ss_cold_3v0, bcfaf8f |
+| 4b S2 overdrive in acquisition, the better half | 143 mV | ff_cold_3v0 | acquisition, XP at +FS | levels.sp, ff_cold_3v0, bcfaf8f |
+| 5a B_in gate area W*L | 0 um2 | tt |  | levels.sp, tt, bcfaf8f |
+| 5b sink mirror pair sigma(dI/I) | 0.056 % | ff_cold | acquisition, XP at +FS | levels.sp, ff_cold, bcfaf8f |
+| 5c predicted 3 sigma pedestal | 1.34 mV | ff_cold |  | levels.sp, ff_cold, bcfaf8f |
 
 ## Results
 
 | Corner | Check | Figure | Limit | Margin | Met | Worst at | Note | Run |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | 1a B_in in saturation, vds above vdsat | 1.61 V | 125 mV | 1.49 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 2f3cae0 |
-| ss_hot | 1b B_in sink in saturation, vds above vdsat | 527 mV | 229 mV | 298 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_hot, 2f3cae0 |
-| ss_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.74 V | 66.8 mV | 1.67 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
-| ss_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 408 mV | 145 mV | 263 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
-| ff_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.63 V | 61.8 mV | 1.56 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
-| ff_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 506 mV | 144 mV | 361 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
-| ff_hot_3v0 | 1a B_in in saturation, vds above vdsat | 1.5 V | 117 mV | 1.38 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
-| ff_hot_3v0 | 1b B_in sink in saturation, vds above vdsat | 629 mV | 227 mV | 402 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
-| tt | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 711 mV | -74.1 mV | 785 mV | yes | hold, XP at +FS |  | levels.sp, tt, 2f3cae0 |
-| tt | 2b B_in current into M in hold | 10.9 pA | 1.55 uA | 1.55 uA | yes | hold, XP at +FS | 1.25 nV at the output | levels.sp, tt, 2f3cae0 |
-| ss_hot | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 445 mV | -11.6 mV | 457 mV | yes | hold, XP at +FS |  | levels.sp, ss_hot, 2f3cae0 |
-| ss_hot | 2b B_in current into M in hold | 108 nA | 970 nA | 862 nA | yes | hold, XP at +FS | 19.7 uV at the output | levels.sp, ss_hot, 2f3cae0 |
-| ff_cold | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 982 mV | -119 mV | 1.1 V | yes | hold, XP at +FS |  | levels.sp, ff_cold, 2f3cae0 |
-| ff_cold | 2b B_in current into M in hold | 14 aA | 2.55 uA | 2.55 uA | yes | hold, XP at +FS | 975 aV at the output | levels.sp, ff_cold, 2f3cae0 |
-| ss_hot | 3a B_out in saturation, vds above vdsat | 1.49 V | 171 mV | 1.32 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, 2f3cae0 |
-| ss_hot | 3b B_out sink in saturation, vds above vdsat | 510 mV | 229 mV | 281 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 2f3cae0 |
-| ss_hot | 3c S2 off in hold, vgs below vth | -1.5 V | 1.07 V | 2.57 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, 2f3cae0 |
-| ss_hot | 3d S2 drain junction at N reverse biased | 1.54 V | 0 V | 1.54 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 2f3cae0 |
-| ss_hot | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.71 V | 3 V | 287 mV | yes | hold, XN at +FS |  | levels.sp, ss_hot, 2f3cae0 |
-| ss_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.39 V | 94.3 mV | 1.3 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
-| ss_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 596 mV | 145 mV | 451 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
-| ss_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.74 V | 1.28 V | 3.01 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
-| ss_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.77 V | 0 V | 1.77 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
-| ss_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.94 V | 3 V | 59.2 mV | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 2f3cae0 |
-| ff_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.36 V | 85.1 mV | 1.27 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
-| ff_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 606 mV | 144 mV | 462 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
-| ff_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.62 V | 1.15 V | 2.77 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
-| ff_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.66 V | 0 V | 1.66 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
-| ff_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.84 V | 3 V | 158 mV | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 2f3cae0 |
-| ff_hot_3v0 | 3a B_out in saturation, vds above vdsat | 1.47 V | 157 mV | 1.31 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
-| ff_hot_3v0 | 3b B_out sink in saturation, vds above vdsat | 522 mV | 227 mV | 295 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
-| ff_hot_3v0 | 3c S2 off in hold, vgs below vth | -1.39 V | 938 mV | 2.33 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
-| ff_hot_3v0 | 3d S2 drain junction at N reverse biased | 1.43 V | 0 V | 1.43 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
-| ff_hot_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.6 V | 3 V | 398 mV | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 2f3cae0 |
-| ss_hot | 4a S1 overdrive in hold | 752 mV | 200 mV | 552 mV | yes | hold, XP at +FS | on-resistance 238 Ohm | levels.sp, ss_hot, 2f3cae0 |
-| ss_hot | 4b S2 overdrive in acquisition, the better half | 416 mV | 200 mV | 216 mV | yes | acquisition, XP at +FS | nfet 378 mV, pfet 416 mV, on-resistance 1.05 kOhm | levels.sp, ss_hot, 2f3cae0 |
-| ss_cold_3v0 | 4a S1 overdrive in hold | 287 mV | 200 mV | 86.6 mV | yes | hold, XP at +FS | on-resistance 310 Ohm | levels.sp, ss_cold_3v0, 2f3cae0 |
-| ss_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 369 mV | 200 mV | 169 mV | yes | acquisition, XP at +FS | nfet -54.1 mV, pfet 369 mV, on-resistance 2.37 kOhm | levels.sp, ss_cold_3v0, 2f3cae0 |
-| ff_cold_3v0 | 4a S1 overdrive in hold | 528 mV | 200 mV | 328 mV | yes | hold, XP at +FS | on-resistance 159 Ohm | levels.sp, ff_cold_3v0, 2f3cae0 |
-| ff_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 343 mV | 200 mV | 143 mV | yes | acquisition, XP at +FS | nfet 190 mV, pfet 343 mV, on-resistance 748 Ohm | levels.sp, ff_cold_3v0, 2f3cae0 |
-| ff_hot_3v0 | 4a S1 overdrive in hold | 990 mV | 200 mV | 790 mV | yes | hold, XP at +FS | on-resistance 168 Ohm | levels.sp, ff_hot_3v0, 2f3cae0 |
-| ff_hot_3v0 | 4b S2 overdrive in acquisition, the better half | 621 mV | 200 mV | 421 mV | yes | acquisition, XP at +FS | nfet 621 mV, pfet 385 mV, on-resistance 665 Ohm | levels.sp, ff_hot_3v0, 2f3cae0 |
-| tt | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, tt, 2f3cae0 |
-| tt | 5b sink mirror pair sigma(dI/I) | 0.359 % | 0.5 % | 0.141 % | yes | acquisition, XP at +FS |  | levels.sp, tt, 2f3cae0 |
-| tt | 5c predicted 3 sigma pedestal | 3.63 mV | 5 mV | 1.37 mV | yes |  | hold gain 0.783, B_in pair 1.52 mV, sinks 247 uV at the input | levels.sp, tt, 2f3cae0 |
-| ss_hot | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ss_hot, 2f3cae0 |
-| ss_hot | 5b sink mirror pair sigma(dI/I) | 0.281 % | 0.5 % | 0.219 % | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 2f3cae0 |
-| ss_hot | 5c predicted 3 sigma pedestal | 3.58 mV | 5 mV | 1.42 mV | yes |  | hold gain 0.771, B_in pair 1.52 mV, sinks 258 uV at the input | levels.sp, ss_hot, 2f3cae0 |
-| ff_cold | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ff_cold, 2f3cae0 |
-| ff_cold | 5b sink mirror pair sigma(dI/I) | 0.444 % | 0.5 % | 0.056 % | yes | acquisition, XP at +FS |  | levels.sp, ff_cold, 2f3cae0 |
-| ff_cold | 5c predicted 3 sigma pedestal | 3.66 mV | 5 mV | 1.34 mV | yes |  | hold gain 0.790, B_in pair 1.52 mV, sinks 230 uV at the input | levels.sp, ff_cold, 2f3cae0 |
+| ss_hot | 1a B_in in saturation, vds above vdsat | 1.61 V | 125 mV | 1.49 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, bcfaf8f |
+| ss_hot | 1b B_in sink in saturation, vds above vdsat | 527 mV | 229 mV | 298 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_hot, bcfaf8f |
+| ss_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.74 V | 66.8 mV | 1.67 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, bcfaf8f |
+| ss_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 408 mV | 145 mV | 263 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_cold_3v0, bcfaf8f |
+| ff_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.63 V | 61.8 mV | 1.56 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, bcfaf8f |
+| ff_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 506 mV | 144 mV | 361 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_cold_3v0, bcfaf8f |
+| ff_hot_3v0 | 1a B_in in saturation, vds above vdsat | 1.5 V | 117 mV | 1.38 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, bcfaf8f |
+| ff_hot_3v0 | 1b B_in sink in saturation, vds above vdsat | 629 mV | 227 mV | 402 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_hot_3v0, bcfaf8f |
+| tt | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 711 mV | -74.1 mV | 785 mV | yes | hold, XP at +FS |  | levels.sp, tt, bcfaf8f |
+| tt | 2b B_in current into M in hold | 10.9 pA | 1.55 uA | 1.55 uA | yes | hold, XP at +FS | 1.25 nV at the output | levels.sp, tt, bcfaf8f |
+| ss_hot | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 445 mV | -11.6 mV | 457 mV | yes | hold, XP at +FS |  | levels.sp, ss_hot, bcfaf8f |
+| ss_hot | 2b B_in current into M in hold | 108 nA | 970 nA | 862 nA | yes | hold, XP at +FS | 19.7 uV at the output | levels.sp, ss_hot, bcfaf8f |
+| ff_cold | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 982 mV | -119 mV | 1.1 V | yes | hold, XP at +FS |  | levels.sp, ff_cold, bcfaf8f |
+| ff_cold | 2b B_in current into M in hold | 14 aA | 2.55 uA | 2.55 uA | yes | hold, XP at +FS | 975 aV at the output | levels.sp, ff_cold, bcfaf8f |
+| ss_hot | 3a B_out in saturation, vds above vdsat | 1.49 V | 171 mV | 1.32 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, bcfaf8f |
+| ss_hot | 3b B_out sink in saturation, vds above vdsat | 510 mV | 229 mV | 281 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, bcfaf8f |
+| ss_hot | 3c S2 off in hold, vgs below vth | -1.5 V | 1.07 V | 2.57 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, bcfaf8f |
+| ss_hot | 3d S2 drain junction at N reverse biased | 1.54 V | 0 V | 1.54 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, bcfaf8f |
+| ss_hot | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.71 V | 3 V | 287 mV | yes | hold, XN at +FS |  | levels.sp, ss_hot, bcfaf8f |
+| ss_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.39 V | 94.3 mV | 1.3 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, bcfaf8f |
+| ss_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 596 mV | 145 mV | 451 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, bcfaf8f |
+| ss_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.74 V | 1.28 V | 3.01 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, bcfaf8f |
+| ss_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.77 V | 0 V | 1.77 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, bcfaf8f |
+| ss_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.94 V | 3 V | 59.2 mV | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, bcfaf8f |
+| ff_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.36 V | 85.1 mV | 1.27 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, bcfaf8f |
+| ff_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 606 mV | 144 mV | 462 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, bcfaf8f |
+| ff_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.62 V | 1.15 V | 2.77 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, bcfaf8f |
+| ff_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.66 V | 0 V | 1.66 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, bcfaf8f |
+| ff_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.84 V | 3 V | 158 mV | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, bcfaf8f |
+| ff_hot_3v0 | 3a B_out in saturation, vds above vdsat | 1.47 V | 157 mV | 1.31 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, bcfaf8f |
+| ff_hot_3v0 | 3b B_out sink in saturation, vds above vdsat | 522 mV | 227 mV | 295 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, bcfaf8f |
+| ff_hot_3v0 | 3c S2 off in hold, vgs below vth | -1.39 V | 938 mV | 2.33 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, bcfaf8f |
+| ff_hot_3v0 | 3d S2 drain junction at N reverse biased | 1.43 V | 0 V | 1.43 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, bcfaf8f |
+| ff_hot_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.6 V | 3 V | 398 mV | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, bcfaf8f |
+| ss_hot | 4a S1 overdrive in hold | 752 mV | 200 mV | 552 mV | yes | hold, XP at +FS | on-resistance 238 Ohm | levels.sp, ss_hot, bcfaf8f |
+| ss_hot | 4b S2 overdrive in acquisition, the better half | 416 mV | 200 mV | 216 mV | yes | acquisition, XP at +FS | nfet 378 mV, pfet 416 mV, on-resistance 1.05 kOhm | levels.sp, ss_hot, bcfaf8f |
+| ss_cold_3v0 | 4a S1 overdrive in hold | 287 mV | 200 mV | 86.6 mV | yes | hold, XP at +FS | on-resistance 310 Ohm | levels.sp, ss_cold_3v0, bcfaf8f |
+| ss_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 369 mV | 200 mV | 169 mV | yes | acquisition, XP at +FS | nfet -54.1 mV, pfet 369 mV, on-resistance 2.37 kOhm | levels.sp, ss_cold_3v0, bcfaf8f |
+| ff_cold_3v0 | 4a S1 overdrive in hold | 528 mV | 200 mV | 328 mV | yes | hold, XP at +FS | on-resistance 159 Ohm | levels.sp, ff_cold_3v0, bcfaf8f |
+| ff_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 343 mV | 200 mV | 143 mV | yes | acquisition, XP at +FS | nfet 190 mV, pfet 343 mV, on-resistance 748 Ohm | levels.sp, ff_cold_3v0, bcfaf8f |
+| ff_hot_3v0 | 4a S1 overdrive in hold | 990 mV | 200 mV | 790 mV | yes | hold, XP at +FS | on-resistance 168 Ohm | levels.sp, ff_hot_3v0, bcfaf8f |
+| ff_hot_3v0 | 4b S2 overdrive in acquisition, the better half | 621 mV | 200 mV | 421 mV | yes | acquisition, XP at +FS | nfet 621 mV, pfet 385 mV, on-resistance 665 Ohm | levels.sp, ff_hot_3v0, bcfaf8f |
+| tt | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, tt, bcfaf8f |
+| tt | 5b sink mirror pair sigma(dI/I) | 0.359 % | 0.5 % | 0.141 % | yes | acquisition, XP at +FS |  | levels.sp, tt, bcfaf8f |
+| tt | 5c predicted 3 sigma pedestal | 3.63 mV | 5 mV | 1.37 mV | yes |  | hold gain 0.783, B_in pair 1.52 mV, sinks 247 uV at the input | levels.sp, tt, bcfaf8f |
+| ss_hot | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ss_hot, bcfaf8f |
+| ss_hot | 5b sink mirror pair sigma(dI/I) | 0.281 % | 0.5 % | 0.219 % | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, bcfaf8f |
+| ss_hot | 5c predicted 3 sigma pedestal | 3.58 mV | 5 mV | 1.42 mV | yes |  | hold gain 0.771, B_in pair 1.52 mV, sinks 258 uV at the input | levels.sp, ss_hot, bcfaf8f |
+| ff_cold | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ff_cold, bcfaf8f |
+| ff_cold | 5b sink mirror pair sigma(dI/I) | 0.444 % | 0.5 % | 0.056 % | yes | acquisition, XP at +FS |  | levels.sp, ff_cold, bcfaf8f |
+| ff_cold | 5c predicted 3 sigma pedestal | 3.66 mV | 5 mV | 1.34 mV | yes |  | hold gain 0.790, B_in pair 1.52 mV, sinks 230 uV at the input | levels.sp, ff_cold, bcfaf8f |
 
 ## Not met
 
