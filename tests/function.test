@@ -81,11 +81,11 @@ test function-3 {the hold is inverted at +FS} -body {
     expr {[lamhold::spice::figure $figures held_v $log] < 0}
 } -result 1
 
-test function-4 {held gain by hand} -body {
+test function-4 {held gain from written numbers} -body {
     format %.6f [lamhold::gain::held 0.8 0.9 500 25]
 } -result -0.685714
 
-test function-5 {follower, body factor and MIM by hand} -body {
+test function-5 {follower, body factor and MIM from written numbers} -body {
     list [format %.4f [lamhold::gain::follower 0.2 0.05]] \
         [format %.4f [lamhold::gain::body_factor 10 0.5 1.5]] \
         [format %.3f [lamhold::gain::mim_capacitance 15.6 15.6]]

@@ -1,6 +1,6 @@
 # Design notes for sha
 
-`sha` is the nfet channel of the plan, sized by hand. Each channel has an input follower B_in (XBIN) that drives node M during acquisition, a sink (XSINK) that reaches M through a switch (XSW) only while PHB is high, a pfet S1 (XS1) that pulls M to V_B1 in hold, the hold capacitor C_H (XCH, a 0.5 pF MIM with its bottom plate on M), the clamp S2 that holds N at V_B2 during acquisition, and an output follower B_out (XBOUT) with its sink (XOSINK). S2 is a transmission gate, an nfet XS2 on PHA beside a pfet XS2P on PHAB. The bias cell mirrors IBIAS into every sink and makes V_B1 and V_B2, and the phase cell makes PHA, PHAB and PHB from CLK.
+`sha` is the nfet channel of the plan, with starting sizes set from hand calculations. Each channel has an input follower B_in (XBIN) that drives node M during acquisition, a sink (XSINK) that reaches M through a switch (XSW) only while PHB is high, a pfet S1 (XS1) that pulls M to V_B1 in hold, the hold capacitor C_H (XCH, a 0.5 pF MIM with its bottom plate on M), the clamp S2 that holds N at V_B2 during acquisition, and an output follower B_out (XBOUT) with its sink (XOSINK). S2 is a transmission gate, an nfet XS2 on PHA beside a pfet XS2P on PHAB. The bias cell mirrors IBIAS into every sink and makes V_B1 and V_B2, and the phase cell makes PHA, PHAB and PHB from CLK.
 
 The sizes are in `specs/sha.sizes.tcl`. The sizer will replace them, so every choice below is a starting point and not an optimum.
 
