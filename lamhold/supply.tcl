@@ -9,9 +9,8 @@ namespace eval lamhold::supply {
         pfet {toxe 11.75e-9 cgdo 1.94171e-10  cjs 7.408e-4 cjswgs 1.4787e-10}
     }
 
-    # drain diffusion beyond the gate, diff_extension of the kit's Magic
-    # generator, in m
-    variable extension 0.29e-6
+    # drain diffusion beyond the gate, in m, as the netlist writer draws it
+    variable extension [expr {$lamhold::netlist::column * 1e-6}]
 
     # sky130_fd_pr__res_xhigh_po in continuous/models_resistors.spice, with
     # leff = l - 0.0592, weff = w - 0.056 - 0.0672 (0.69 - w) and
