@@ -12,10 +12,7 @@ namespace eval lamhold::gain {
         lint   7.6507e-8
         wint   2.1346e-8
         dlc    6.5995e-8
-        toxe   1.16e-8
         epsrox 3.9
-        cgdo   2.754679e-10
-        cgso   2.754679e-10
         cjswgs 5.47776e-11
         mjswgs 0.78692
         pbswgs 0.54958
@@ -135,6 +132,11 @@ proc lamhold::gain::node_capacitance {s2 s2p bout a_out eta_out vn} {
     foreach {key value} $nfet {
         set $key $value
     }
+    # oxide and overlap as the supply hand sum takes them; the kit's
+    # cgso equals its cgdo
+    set toxe [dict get $lamhold::supply::models nfet toxe]
+    set cgdo [dict get $lamhold::supply::models nfet cgdo]
+    set cgso $cgdo
     set cox [expr {$epsrox * 8.8541878e-12 / $toxe}]
 
     # S2 nfet drain, overlap and gate-edge junction

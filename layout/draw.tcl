@@ -484,7 +484,6 @@ proc draw::assign {bottom left right} {
     variable track
     variable power_track
     variable track_space
-    variable slot
     variable tracks
     variable via2
     variable strap_end
@@ -608,7 +607,6 @@ proc draw::block {sizes lower upper} {
     variable devices
     variable ports
     variable gap
-    variable wide_gap
     variable margin
 
     set ports {
@@ -737,14 +735,4 @@ proc draw::seat {name x y {extra 0}} {
     place $name [expr {$x + ($foot - [width $device]) / 2}] $y
     dict set devices $name span [list $x [expr {$x + $foot}]]
     return [expr {$x + $foot}]
-}
-
-proc draw::spacing {previous device} {
-    variable gap
-    variable wide_gap
-    if {$previous eq ""} {return 0}
-    if {[dict get $previous type] eq "pfet" || [dict get $device type] eq "pfet"} {
-        return $wide_gap
-    }
-    return $gap
 }
