@@ -7,7 +7,8 @@ VSS vss 0 0
 IBIAS vdd ibias {ibias}
 VINP inp 0 sin({vcm} {amp} {fin})
 VINN inn 0 sin({vcm} {-amp} {fin})
-VCLK clk 0 pulse(0 {vdd} 0 100p 100p {0.5/fs-100p} {1/fs})
+* CLK starts high, so the operating point is an acquisition with N held at V_B2
+VCLK clk 0 pulse({vdd} 0 {0.5/fs} 100p 100p {0.5/fs-100p} {1/fs})
 CLP outp 0 0.5p
 CLN outn 0 0.5p
 XDUT vdd vss inp inn outp outn clk ibias sha

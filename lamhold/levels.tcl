@@ -1,8 +1,9 @@
-# Levels of sha against conditions 1 to 5 of the design notes
+# Levels of sha against conditions 1 to 6 of the design notes
 
 namespace eval lamhold::levels {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable bench benches/levels.sp
+    variable swing benches/swing.sp
 
     # runs in this order, and the corners at which each condition is judged
     variable runs {tt ss_hot ff_cold ss_cold_3v0 ff_cold_3v0 ff_hot_3v0}
@@ -12,6 +13,7 @@ namespace eval lamhold::levels {
         3 {ss_cold_3v0 ss_hot ff_cold_3v0 ff_hot_3v0}
         4 {ss_cold_3v0 ss_hot ff_cold_3v0 ff_hot_3v0}
         5 {tt ss_hot ff_cold}
+        6 {tt ss_hot ff_cold ss_cold_3v0 ff_cold_3v0 ff_hot_3v0}
     }
 
     # limits, in V, A and um2
@@ -23,6 +25,7 @@ namespace eval lamhold::levels {
         pedestal       5e-3
         pair_sigma     2.64e-3
         pair_area      20
+        junction       0.2
     }
 }
 
@@ -53,6 +56,12 @@ proc lamhold::levels::states {mode} {
 # a state as the tables name it
 proc lamhold::levels::place {state} {
     lassign [split $state _] mode polarity channel
+    if {$mode eq "swing"} {
+        if {$polarity eq "edge"} {
+            return "clocked run, hold edge at 50 ns"
+        }
+        return "clocked run, [string toupper $polarity]"
+    }
     set mode [dict get {acq acquisition hold hold} $mode]
     set input [dict get {pos +FS neg -FS} $polarity]
     return "$mode, [string toupper $channel] at $input"
@@ -288,6 +297,61 @@ proc lamhold::levels::condition5 {figures corner areas} {
     return $rows
 }
 
+# Transient extremes of N, M and OUT over the clocked run, and the order in
+# which S2 and S1 change at the hold edge
+proc lamhold::levels::condition6 {figures corner} {
+    variable limits
+    set junction [dict get $limits junction]
+    set supply [value $figures $corner swing_vdd]
+    set rows {}
+
+    # p+ drains in n-wells on VDD above, n+ drains on the substrate below
+    foreach {high low node upper lower} {
+        6a 6b n {S2 pfet drain junction at N in its n-well} {S2 nfet drain junction at N}
+        6c 6d m {S1 drain junction at M in its n-well} {B_in source and sink switch junctions at M}
+    } {
+        set tops {}
+        set bottoms {}
+        foreach channel {xp xn} {
+            set top [value $figures $corner swing_${channel}_${node}_max]
+            set bottom [value $figures $corner swing_${channel}_${node}_min]
+            lappend tops [list swing_$channel [expr {$supply + $junction - $top}] $top]
+            lappend bottoms [list swing_$channel [expr {$bottom + $junction}] $bottom]
+        }
+        lassign [smallest $tops] state margin top
+        lappend rows [row $high "$upper, highest level" $top [expr {$supply + $junction}] $margin V $state]
+        lassign [smallest $bottoms] state margin bottom
+        lappend rows [row $low "$lower, lowest level" $bottom [expr {-$junction}] $margin V $state]
+    }
+
+    # B_out and its sink stay in saturation
+    set sinks {}
+    set followers {}
+    foreach channel {xp xn} {
+        set lowest [value $figures $corner swing_${channel}_out_min]
+        set vdsat [value $figures $corner swing_${channel}_osink_vdsat]
+        lappend sinks [list swing_$channel [expr {$lowest - $vdsat}] $lowest $vdsat]
+        set highest [value $figures $corner swing_${channel}_out_max]
+        set vdsat [value $figures $corner swing_${channel}_bout_vdsat]
+        lappend followers [list swing_$channel [expr {$supply - $vdsat - $highest}] $highest [expr {$supply - $vdsat}]]
+    }
+    lassign [smallest $sinks] state margin lowest vdsat
+    lappend rows [row 6e "lowest OUT above the vdsat of the B_out sink" $lowest $vdsat $margin V $state]
+    lassign [smallest $followers] state margin highest ceiling
+    lappend rows [row 6f "highest OUT below VDD minus the vdsat of B_out" $highest $ceiling $margin V $state]
+
+    # the nfet half of S2 samples, and S1 closes only once S2 is open
+    set pfet [expr {1e-12 * [value $figures $corner swing_s2p_open_ps]}]
+    set nfet [expr {1e-12 * [value $figures $corner swing_s2n_open_ps]}]
+    set close [expr {1e-12 * [value $figures $corner swing_s1_close_ps]}]
+    set note [format "after the CLK edge: S2 pfet %s, S2 nfet %s, S1 %s" \
+        [quantity $pfet s] [quantity $nfet s] [quantity $close s]]
+    lappend rows [row 6g "S2 nfet half opens after the pfet half" $nfet $pfet [expr {$nfet - $pfet}] s swing_edge $note]
+    set open [expr {max($nfet, $pfet)}]
+    lappend rows [row 6h "S1 closes after S2 is open" $close $open [expr {$close - $open}] s swing_edge]
+    return $rows
+}
+
 # node levels for the level table
 proc lamhold::levels::levels {figures corner} {
     set values {}
@@ -305,13 +369,19 @@ proc lamhold::levels::levels {figures corner} {
     return $values
 }
 
-# Rows of every condition judged at a corner; a condition that cannot be read
-# gives one failed row and never a margin.
-proc lamhold::levels::evaluate {corner figures fullscale areas} {
+# Rows of every condition judged at a corner. A condition that cannot be read
+# gives one failed row and never a margin, and so does one whose bench did not
+# run (unread, as condition -> message).
+proc lamhold::levels::evaluate {corner figures fullscale areas {unread {}}} {
     variable judged
     set rows {}
     dict for {condition corners} $judged {
         if {$corner ni $corners} continue
+        if {[dict exists $unread $condition]} {
+            lappend rows [dict create check $condition condition $condition \
+                text "condition $condition" failed [dict get $unread $condition] unread 1]
+            continue
+        }
         set arguments [list $figures $corner]
         switch -- $condition {
             2 {lappend arguments $fullscale}
@@ -322,19 +392,6 @@ proc lamhold::levels::evaluate {corner figures fullscale areas} {
                 text "condition $condition" failed $result]
         } else {
             lappend rows {*}$result
-        }
-    }
-    return $rows
-}
-
-# rows of a corner whose run failed
-proc lamhold::levels::unrun {corner message} {
-    variable judged
-    set rows {}
-    dict for {condition corners} $judged {
-        if {$corner in $corners} {
-            lappend rows [dict create check $condition condition $condition \
-                text "condition $condition" failed $message]
         }
     }
     return $rows
@@ -389,25 +446,28 @@ proc lamhold::levels::commit {} {
 }
 
 # bench with the common mode, full scale and bias of the sizes
-proc lamhold::levels::deck {netlist corner levels} {
+proc lamhold::levels::deck {netlist corner levels {file {}}} {
     variable root
     variable bench
-    set text [lamhold::spice::deck [file join $root $bench] $netlist $corner]
+    if {$file eq {}} {
+        set file $bench
+    }
+    set text [lamhold::spice::deck [file join $root $file] $netlist $corner]
     set values [list vcm [dict get $levels vcm_v] \
         amp [expr {[dict get $levels fs_diff_vpp] / 4.0}] \
         ibias [dict get $levels ibias_ua]u]
     foreach {name value} $values {
         if {[regsub -line "^(\\.param\\s.*\\m$name=)\\S+" $text "\\1$value" text] != 1} {
-            error "$bench: no $name= on a .param line"
+            error "$file: no $name= on a .param line"
         }
     }
     return $text
 }
 
-proc lamhold::levels::run {corner netlist levels} {
+proc lamhold::levels::run {corner netlist levels {file {}} {folder {}}} {
     variable root
-    set folder [file join $root build levels $corner]
-    return [lamhold::spice::run [deck $netlist $corner $levels] $folder]
+    set folder [file join $root build levels $corner$folder]
+    return [lamhold::spice::run [deck $netlist $corner $levels $file] $folder]
 }
 
 proc lamhold::levels::table {rows run} {
@@ -443,20 +503,25 @@ proc lamhold::levels::span {low high} {
 }
 
 # report in Markdown
-proc lamhold::levels::document {rows levels sizes sizesfile commit} {
+proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} {
     variable bench
+    variable swing
     variable judged
     variable runs
     variable limits
     set name [file tail $bench]
-    set lines [list "Generated by `bin/lamhold levels` from $sizesfile and $bench, do not edit." ""]
-    lappend lines "# Levels of sha against conditions 1 to 5" ""
+    set clocked [file tail $swing]
+    set lines [list "Generated by `bin/lamhold levels` from $sizesfile, $bench and $swing, do not edit." ""]
+    lappend lines "# Levels of sha against conditions 1 to 6" ""
     lappend lines "This note gives the levels of the nfet channel of `sha` and checks them against\
-        conditions 1 to 5 of the architecture. We run `$bench` on the schematic netlist written\
-        from `$sizesfile`. Acquisition is the operating point with CLK high. Hold is read 10 ns\
-        after one falling CLK edge, which is the end of a hold phase at 50 MS/s. Both are run with\
-        the input at +FS and at -FS, so each channel is seen with its input at the top and at the\
-        bottom of the range. Every figure names its run (bench, corner and commit)." ""
+        conditions 1 to 5 of the architecture, and against condition 6, our own check of the\
+        transient levels. We run `$bench` and `$swing` on the schematic netlist written\
+        from `$sizesfile`. In `$name`, acquisition is the operating point with CLK high and hold is\
+        read 10 ns after one falling CLK edge, which is the end of a hold phase at 50 MS/s. Both are\
+        run with the input at +FS and at -FS, so each channel is seen with its input at the top and\
+        at the bottom of the range. `$clocked` clocks the block at 50 MS/s for 100 ns with the input\
+        swapped between +FS and -FS at every acquisition edge, and takes the extremes of N, M and OUT\
+        after the first hold edge. Every figure names its run (bench, corner and commit)." ""
 
     lappend lines "## Sizes" "" "The channel as sized in `$sizesfile`. W is the total over the fingers." ""
     lappend lines "| Device | Type | W (um) | L (um) | Fingers |" "|---|---|---|---|---|"
@@ -504,6 +569,45 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit} {
     }
     lappend lines ""
 
+    lappend lines "## Transient levels" ""
+    lappend lines "Extremes over both channels of the clocked run, and the time from the falling CLK edge\
+        at 50 ns to where each switch's gate passes the threshold that turns it off (S2) or on (S1),\
+        read from the operating point at the switch's source level." ""
+    lappend lines "| Corner | N | M | OUT | S2 pfet opens | S2 nfet opens | S1 closes | Run |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    foreach corner $runs {
+        set run "$clocked, $corner, $commit"
+        if {![dict exists $swings $corner] || [dict exists $swings $corner failed]} {
+            set reason "not run"
+            if {[dict exists $swings $corner failed]} {
+                set reason [dict get $swings $corner failed]
+            }
+            lappend lines "| $corner | not read: $reason | | | | | | $run |"
+            continue
+        }
+        set values [dict get $swings $corner]
+        set cells {}
+        if {[catch {
+            foreach node {n m out} {
+                set low {}
+                set high {}
+                foreach channel {xp xn} {
+                    lappend low [value $values $corner swing_${channel}_${node}_min]
+                    lappend high [value $values $corner swing_${channel}_${node}_max]
+                }
+                lappend cells [span [tcl::mathfunc::min {*}$low] [tcl::mathfunc::max {*}$high]]
+            }
+            foreach key {s2p_open s2n_open s1_close} {
+                lappend cells [format "%.0f ps" [value $values $corner swing_${key}_ps]]
+            }
+        } message]} {
+            lappend lines "| $corner | not read: $message | | | | | | $run |"
+            continue
+        }
+        lappend lines "| $corner | [join $cells { | }] | $run |"
+    }
+    lappend lines ""
+
     lappend lines "## Checks" ""
     lappend lines "Each check gives a margin that is positive when it is met. Saturation is read as vds\
         above the model's vdsat. Where a check runs over both channels and both input polarities,\
@@ -524,12 +628,21 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit} {
         5a {W*L of B_in} {BIN_AREA}
         5b {sigma(dI/I) between the sinks of the two channels, (gm/Id) times the pair's sigma(dV_GS)} {MIRROR_SIGMA}
         5c {3 sigma of the pedestal, the hold gain times the B_in pair and the sinks' share in quadrature} {PEDESTAL}
+        6a {highest N over the clocked run} {VDD + JUNCTION}
+        6b {lowest N over the clocked run} {-JUNCTION}
+        6c {highest M over the clocked run} {VDD + JUNCTION}
+        6d {lowest M over the clocked run} {-JUNCTION}
+        6e {lowest OUT over the clocked run} {vdsat of the B_out sink in acquisition}
+        6f {highest OUT over the clocked run} {VDD minus the vdsat of B_out at the end of a hold}
+        6g {time at which the nfet half of S2 opens} {time at which the pfet half opens}
+        6h {time at which S1 closes} {time at which the later half of S2 opens}
     }
     set map [list LEAKAGE_DB "[dict get $limits leakage_db] dB" \
         OVERDRIVE [quantity [dict get $limits overdrive] V] \
         BIN_AREA "[dict get $limits bin_area] um2" \
         MIRROR_SIGMA [quantity [dict get $limits mirror_sigma] ratio] \
-        PEDESTAL [quantity [dict get $limits pedestal] V]]
+        PEDESTAL [quantity [dict get $limits pedestal] V] \
+        JUNCTION [quantity [dict get $limits junction] V]]
     foreach {check figure limit} $text {
         set corners [join [dict get $judged [string index $check 0]] {, }]
         lappend lines "| $check | $figure | [string map $map $limit] | $corners |"
@@ -543,6 +656,13 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit} {
         capacitive path through B_in draws on the same row. The overdrive limit keeps both\
         switches in strong inversion, where the on-resistance follows the overdrive and not the\
         tail of the threshold. The on-resistance is given beside it." ""
+    lappend lines "Condition 6 allows [quantity [dict get $limits junction] V] of forward bias on the drain\
+        junctions at N and M. At that bias the drain of S2's pfet half (2.9 um2, 21.16 um) conducts\
+        2.7 nA at ff, 125 C and 3.0 V in the kit's diode model, which would take 45 uV from N over\
+        a whole 10 ns hold. The B_out rows keep both devices of the output follower in saturation\
+        through the edges, where the static rows 3a and 3b see only settled levels. Check 6g makes\
+        the nfet half of S2 the one that samples, and 6h keeps S1 from pulling M before N is\
+        floating." ""
 
     lappend lines "## Summary" ""
     lappend lines "| Condition | [join $runs { | }] |"
@@ -578,8 +698,9 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit} {
     lappend lines "| Check | Least margin | Corner | Worst at | Run |" "|---|---|---|---|---|"
     dict for {check entry} [lsort -stride 2 -index 0 [least $rows]] {
         lassign $entry corner row
+        set source [expr {[dict get $row condition] eq "6" ? $clocked : $name}]
         lappend lines "| $check [dict get $row text] | [quantity [dict get $row margin] [dict get $row unit]]\
-            | $corner | [dict get $row at] | $name, $corner, $commit |"
+            | $corner | [dict get $row at] | $source, $corner, $commit |"
     }
     lappend lines ""
 
@@ -588,7 +709,8 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit} {
     lappend lines "|---|---|---|---|---|---|---|---|---|"
     set missed {}
     foreach {corner row} $rows {
-        set run "$name, $corner, $commit"
+        set source [expr {[dict get $row condition] eq "6" ? $clocked : $name}]
+        set run "$source, $corner, $commit"
         if {[dict exists $row failed]} {
             lappend lines "| $corner | [dict get $row check] | not read | | | no | | [dict get $row failed] | $run |"
             lappend missed "Condition [dict get $row check] at $corner could not be read: [dict get $row failed]"
@@ -620,6 +742,7 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit} {
 proc lamhold::levels::main {arguments} {
     variable root
     variable bench
+    variable swing
     variable runs
     variable judged
     if {[llength $arguments] > 1} {
@@ -649,28 +772,40 @@ proc lamhold::levels::main {arguments} {
 
     set rows {}
     set levels {}
+    set swings {}
     set failures 0
-    set unrun {}
     foreach corner $runs {
-        if {[catch {run $corner $netlist $given} figures]} {
-            set message [expr {[string match "$corner:*" $figures] ? $figures : "$corner: $figures"}]
+        set figures {}
+        set unread {}
+        if {[catch {run $corner $netlist $given} found]} {
+            set message [expr {[string match "$corner:*" $found] ? $found : "$corner: $found"}]
             puts stderr "lamhold levels: $message"
             incr failures
-            lappend unrun $corner
             dict set levels $corner failed $message
-            foreach row [unrun $corner $message] {
-                lappend rows $corner $row
+            foreach condition {1 2 3 4 5} {
+                dict set unread $condition $message
             }
-            continue
-        }
-        if {[catch {levels $figures $corner} values]} {
-            puts stderr "lamhold levels: $values"
-            incr failures
-            dict set levels $corner failed $values
         } else {
-            dict set levels $corner $values
+            set figures $found
+            if {[catch {levels $figures $corner} values]} {
+                puts stderr "lamhold levels: $values"
+                incr failures
+                dict set levels $corner failed $values
+            } else {
+                dict set levels $corner $values
+            }
         }
-        foreach row [evaluate $corner $figures $fullscale $areas] {
+        if {[catch {run $corner $netlist $given $swing -swing} found]} {
+            set message [expr {[string match "$corner:*" $found] ? $found : "$corner: $found"}]
+            puts stderr "lamhold levels: $message"
+            incr failures
+            dict set unread 6 $message
+            dict set swings $corner failed $message
+        } else {
+            set figures [dict merge $figures $found]
+            dict set swings $corner $found
+        }
+        foreach row [evaluate $corner $figures $fullscale $areas $unread] {
             lappend rows $corner $row
         }
     }
@@ -688,7 +823,7 @@ proc lamhold::levels::main {arguments} {
     set missed 0
     foreach {corner row} $ordered {
         if {[dict exists $row failed]} {
-            if {$corner ni $unrun} {
+            if {![dict exists $row unread]} {
                 puts stderr "lamhold levels: condition [dict get $row check]: [dict get $row failed]"
                 incr failures
             }
@@ -696,12 +831,12 @@ proc lamhold::levels::main {arguments} {
             incr missed
         }
     }
-    puts [table $ordered "[file tail $bench] on $sizesfile, $commit"]
+    puts [table $ordered "[file tail $bench] and [file tail $swing] on $sizesfile, $commit"]
 
-    set output [file join $root docs levels.md]
+    set output [file join $root doc levels.md]
     file mkdir [file dirname $output]
     set channel [open $output.part w]
-    puts -nonewline $channel [document $ordered $levels $sizes $sizesfile $commit]
+    puts -nonewline $channel [document $ordered $levels $sizes $sizesfile $commit $swings]
     close $channel
     file rename -force $output.part $output
 

@@ -98,7 +98,7 @@ proc lamhold::supply::fets {sizes} {
 }
 
 # Capacitance in F of each node that the phase generator drives and that
-# reaches a gate. The internal nodes of the NAND and NOR stacks are left out.
+# reaches a gate. The internal node of the NOR stack is left out.
 proc lamhold::supply::nodes {sizes} {
     variable models
     variable extension
@@ -143,14 +143,10 @@ proc lamhold::supply::resistance {sizes key} {
 }
 
 # Terms of the average VDD current in mA. The reference current comes from
-# the sizes (uA), vdd is in V, frequency in Hz, and duty is the fraction of
-# the period in which PHB is high and the B_in sinks conduct.
-proc lamhold::supply::terms {sizes vdd frequency duty} {
+# the sizes (uA), vdd is in V and frequency in Hz.
+proc lamhold::supply::terms {sizes vdd frequency} {
     positive vdd $vdd
     positive frequency $frequency
-    if {![string is double -strict $duty] || $duty <= 0 || $duty > 1} {
-        fail duty "expected a fraction above 0 and up to 1, got '$duty'"
-    }
     set ibias [expr {[positive levels.ibias_ua [lookup $sizes levels ibias_ua]] * 1e-3}]
     set channels 0
     foreach {instance cell nets} [dict get $lamhold::topology::cells sha cells] {
@@ -159,12 +155,16 @@ proc lamhold::supply::terms {sizes vdd frequency duty} {
 
     # mirrors from IBIAS
     set terms [dict create reference $ibias]
-    dict set terms sinks [expr {$channels * $ibias * [ratio $sizes {channel sink} {bias ref}] * $duty}]
     dict set terms output_sinks [expr {$channels * $ibias * [ratio $sizes {channel osink} {bias ref}]}]
     dict set terms vb1_buffer [expr {$ibias * [ratio $sizes {bias b1sink} {bias ref}]}]
     set branch [expr {$ibias * [ratio $sizes {bias pdn} {bias ref}]}]
     dict set terms vb2_reference $branch
     dict set terms vb2_buffer [expr {$branch * [ratio $sizes {bias b2src} {bias pref}]}]
+
+    # the B_in sinks run all the time, steered to V_X in hold
+    set line [expr {$branch * [ratio $sizes {bias swsrc} {bias pref}]}]
+    dict set terms sink_reference $line
+    dict set terms sinks [expr {$channels * $line * [ratio $sizes {channel sink} {bias swref}]}]
 
     # poly ladder
     set ladder [expr {[resistance $sizes rtop] + [resistance $sizes rbot]}]

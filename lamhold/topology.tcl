@@ -12,22 +12,23 @@ namespace eval lamhold::topology {
     # for a MIM capacitor, r0 r1 and substrate for a resistor
     variable cells {
         sha_channel {
-            ports {VDD VSS IN OUT PHA PHAB PHB NBIAS VB1 VB2}
+            ports {VDD VSS IN OUT PHA PHAB PHB PHBB NOUT NSW VB1 VB2 VX}
             sizes channel
             devices {
                 XBIN   bin    {VDD IN M VSS}
                 XSW    sinksw {M PHB SD VSS}
-                XSINK  sink   {SD NBIAS VSS VSS}
+                XST    steer  {VX PHBB SD VSS}
+                XSINK  sink   {SD NSW VSS VSS}
                 XS1    s1     {M PHB VB1 VDD}
                 XCH    ch     {N M}
                 XS2    s2     {N PHA VB2 VSS}
                 XS2P   s2p    {N PHAB VB2 VDD}
                 XBOUT  bout   {VDD N OUT VSS}
-                XOSINK osink  {OUT NBIAS VSS VSS}
+                XOSINK osink  {OUT NOUT VSS VSS}
             }
         }
         sha_bias {
-            ports {VDD VSS IBIAS VB1 VB2}
+            ports {VDD VSS IBIAS PHB NOUT NSW VB1 VB2 VX}
             sizes bias
             devices {
                 XREF    ref    {IBIAS IBIAS VSS VSS}
@@ -36,7 +37,12 @@ namespace eval lamhold::topology {
                 XPDN    pdn    {PB IBIAS VSS VSS}
                 XPREF   pref   {PB PB VDD VDD}
                 XB2SRC  b2src  {VB2 PB VDD VDD}
+                XSWSRC  swsrc  {NSW PB VDD VDD}
+                XSWREF  swref  {NSW NSW VSS VSS}
+                XVX     vx     {VDD VB1 VX VSS}
                 XB2     b2     {VSS VG2 VB2 VB2}
+                XROUT   rout   {IBIAS NOUT VSS}
+                XNC     cancel {NOUT PHB}
                 XRTOP   rtop   {VDD VG2 VSS}
                 XRBOT   rbot   {VG2 VSS VSS}
                 XDCB1   dcb1   {VB1 VSS}
@@ -45,7 +51,7 @@ namespace eval lamhold::topology {
             }
         }
         sha_phases {
-            ports {VDD VSS CLK PHA PHAB PHB}
+            ports {VDD VSS CLK PHA PHAB PHB PHBB}
             sizes phases
             devices {
                 XI0N  invn  {CK1 CLK VSS VSS}
@@ -54,39 +60,31 @@ namespace eval lamhold::topology {
                 XI1P  invp  {CK CK1 VDD VDD}
                 XD1N  dlyn  {D1 CK VSS VSS}
                 XD1P  dlyp  {D1 CK VDD VDD}
-                XD2N  dlyn  {D2 D1 VSS VSS}
-                XD2P  dlyp  {D2 D1 VDD VDD}
-                XD3N  dlyn  {D3 D2 VSS VSS}
-                XD3P  dlyp  {D3 D2 VDD VDD}
-                XD4N  dlyn  {CKD D3 VSS VSS}
-                XD4P  dlyp  {CKD D3 VDD VDD}
-                XNA1  gaten {NA CK NX VSS}
-                XNA2  gaten {NX CKD VSS VSS}
-                XNAP1 gatep {NA CK VDD VDD}
-                XNAP2 gatep {NA CKD VDD VDD}
-                XAN   bufn  {PHA NA VSS VSS}
-                XAP   bufp  {PHA NA VDD VDD}
-                XABN  invn  {PHAB PHA VSS VSS}
-                XABP  invp  {PHAB PHA VDD VDD}
-                XNO1  gaten {NB CK VSS VSS}
+                XD2N  dlyn  {CKD D1 VSS VSS}
+                XD2P  dlyp  {CKD D1 VDD VDD}
+                XABN  bufn  {PHAB CK VSS VSS}
+                XABP  bufp  {PHAB CK VDD VDD}
+                XAN   bufn  {PHA PHAB VSS VSS}
+                XAP   bufp  {PHA PHAB VDD VDD}
+                XNO1  gaten {NB PHA VSS VSS}
                 XNO2  gaten {NB CKD VSS VSS}
-                XNOP1 gatep {NY CK VDD VDD}
+                XNOP1 gatep {NY PHA VDD VDD}
                 XNOP2 gatep {NB CKD NY VDD}
                 XB1N  invn  {B1 NB VSS VSS}
                 XB1P  invp  {B1 NB VDD VDD}
-                XB2N  bufn  {B2 B1 VSS VSS}
-                XB2P  bufp  {B2 B1 VDD VDD}
-                XB3N  drvn  {PHB B2 VSS VSS}
-                XB3P  drvp  {PHB B2 VDD VDD}
+                XB2N  bufn  {PHBB B1 VSS VSS}
+                XB2P  bufp  {PHBB B1 VDD VDD}
+                XB3N  drvn  {PHB PHBB VSS VSS}
+                XB3P  drvp  {PHB PHBB VDD VDD}
             }
         }
         sha {
             ports {VDD VSS INP INN OUTP OUTN CLK IBIAS}
             cells {
-                XP    sha_channel {VDD VSS INP OUTP PHA PHAB PHB IBIAS VB1 VB2}
-                XN    sha_channel {VDD VSS INN OUTN PHA PHAB PHB IBIAS VB1 VB2}
-                XBIAS sha_bias    {VDD VSS IBIAS VB1 VB2}
-                XPH   sha_phases  {VDD VSS CLK PHA PHAB PHB}
+                XP    sha_channel {VDD VSS INP OUTP PHA PHAB PHB PHBB NOUT NSW VB1 VB2 VX}
+                XN    sha_channel {VDD VSS INN OUTN PHA PHAB PHB PHBB NOUT NSW VB1 VB2 VX}
+                XBIAS sha_bias    {VDD VSS IBIAS PHB NOUT NSW VB1 VB2 VX}
+                XPH   sha_phases  {VDD VSS CLK PHA PHAB PHB PHBB}
             }
         }
     }

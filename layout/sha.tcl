@@ -26,11 +26,11 @@ if {[catch {
     # rows: channel P and its mirror image below the routing channel,
     # hold capacitors, bias and phases above it
     set lower {}
-    foreach name {XSINK XSW XBIN XS1 XS2 XS2P XBOUT XOSINK} {
+    foreach name {XSINK XSW XST XBIN XS1 XS2 XS2P XBOUT XOSINK} {
         lappend lower [list XP $name]
     }
     set upper [list {XP XCH}]
-    foreach name {XREF XB1SINK XB1 XPDN XPREF XB2SRC XB2 XRTOP XRBOT XDCBIAS XDCB1 XDCB2} {
+    foreach name {XREF XSWREF XB1SINK XB1 XVX XPDN XPREF XB2SRC XSWSRC XB2 XROUT XNC XRTOP XRBOT XDCBIAS XDCB1 XDCB2} {
         lappend upper [list XBIAS $name]
     }
     foreach {name key pins} [dict get $lamhold::topology::cells sha_phases devices] {

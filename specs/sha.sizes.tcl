@@ -8,6 +8,7 @@ levels {
 channel {
     bin    {type nfet w 15   l 0.5 nf 8}
     sinksw {type nfet w 10   l 0.5 nf 4}
+    steer  {type nfet w 10   l 0.5 nf 4}
     sink   {type nfet w 25   l 2.5 nf 12}
     s1     {type pfet w 10   l 0.5 nf 10}
     ch     {type mim  w 15.6 l 15.6}
@@ -24,6 +25,11 @@ bias {
     pref   {type pfet w 10   l 1   nf 2}
     b2src  {type pfet w 10   l 1   nf 4}
     b2     {type pfet w 10   l 0.5 nf 4}
+    swsrc  {type pfet w 10   l 1   nf 4}
+    swref  {type nfet w 25   l 2.5 nf 4}
+    vx     {type nfet w 15   l 0.5 nf 8}
+    rout   {type res  w 0.35 l 20}
+    cancel {type mim  w 5.7  l 5.7}
     rtop   {type res  w 0.35 l 40}
     rbot   {type res  w 0.35 l 8}
     dcb1   {type mim  w 25   l 25}

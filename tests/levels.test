@@ -45,6 +45,18 @@ proc nominal {} {
             }
         }
     }
+
+    # the clocked run
+    dict set figures swing_vdd 3.3
+    foreach channel {xp xn} {
+        foreach {name value} {n_max 3.1 n_min 1.5 m_max 2.3 m_min 0.49 out_max 1.78 out_min 0.5
+                osink_vdsat 0.18 bout_vdsat 0.15} {
+            dict set figures swing_${channel}_$name $value
+        }
+    }
+    dict set figures swing_s2p_open_ps 290
+    dict set figures swing_s2n_open_ps 390
+    dict set figures swing_s1_close_ps 1370
     return $figures
 }
 
@@ -267,7 +279,142 @@ test levels-6.4 {a condition that cannot be read gives a failed row and no margi
         }
     }
     list $failed $judged
-} -result {{1 {ss_cold_3v0: figure acq_neg_xp_sink_vdsat is missing from the run} 0} {3a 3b 3c 3d 3e 4a 4b}}
+} -result {{1 {ss_cold_3v0: figure acq_neg_xp_sink_vdsat is missing from the run} 0} {3a 3b 3c 3d 3e 4a 4b 6a 6b 6c 6d 6e 6f 6g 6h}}
+
+# condition 6, the clocked run
+
+proc six {changes} {
+    return [lamhold::levels::condition6 [with $changes] tt]
+}
+
+test levels-8.1 {the nominal figures give the hand margins} -body {
+    set rows [six {}]
+    set margins {}
+    foreach check {6a 6b 6c 6d 6e 6f 6g 6h} {
+        lappend margins [format %.3g [pick $rows $check margin]]
+    }
+    # 3.3 + 0.2 - 3.1, 1.5 + 0.2, 3.5 - 2.3, 0.49 + 0.2, 0.5 - 0.18,
+    # 3.3 - 0.15 - 1.78, 390 - 290 ps, 1370 - 390 ps
+    set margins
+} -result {0.4 1.7 1.2 0.69 0.32 1.37 1e-10 9.8e-10}
+
+test levels-8.2 {N just under and just over VDD plus the junction limit} -body {
+    list [verdict [six {swing_xn_n_max 3.499}] 6a] [verdict [six {swing_xn_n_max 3.501}] 6a]
+} -result {{1 {clocked run, XN}} {0 {clocked run, XN}}}
+
+test levels-8.3 {N just above and just below minus the junction limit} -body {
+    list [lindex [verdict [six {swing_xp_n_min -0.199}] 6b] 0] [lindex [verdict [six {swing_xp_n_min -0.201}] 6b] 0]
+} -result {1 0}
+
+test levels-8.4 {M just inside and just outside both junction limits} -body {
+    list [lindex [verdict [six {swing_xp_m_max 3.499}] 6c] 0] [lindex [verdict [six {swing_xp_m_max 3.501}] 6c] 0] \
+        [lindex [verdict [six {swing_xn_m_min -0.199}] 6d] 0] [lindex [verdict [six {swing_xn_m_min -0.201}] 6d] 0]
+} -result {1 0 1 0}
+
+test levels-8.5 {OUT just above and just below the vdsat of the B_out sink} -body {
+    list [lindex [verdict [six {swing_xn_out_min 0.181}] 6e] 0] [lindex [verdict [six {swing_xn_out_min 0.179}] 6e] 0]
+} -result {1 0}
+
+test levels-8.6 {OUT just under and just over VDD minus the vdsat of B_out} -body {
+    list [lindex [verdict [six {swing_xp_out_max 3.149}] 6f] 0] [lindex [verdict [six {swing_xp_out_max 3.151}] 6f] 0]
+} -result {1 0}
+
+test levels-8.7 {the nfet half of S2 just after and just before the pfet half} -body {
+    list [lindex [verdict [six {swing_s2n_open_ps 291}] 6g] 0] [lindex [verdict [six {swing_s2n_open_ps 289}] 6g] 0]
+} -result {1 0}
+
+test levels-8.8 {S1 just after and just before the later half of S2} -body {
+    list [lindex [verdict [six {swing_s1_close_ps 391}] 6h] 0] [lindex [verdict [six {swing_s1_close_ps 389}] 6h] 0] \
+        [lindex [verdict [six {swing_s2p_open_ps 400 swing_s1_close_ps 395}] 6h] 0]
+} -result {1 0 0}
+
+test levels-8.9 {the worse channel is kept in both orders} -body {
+    set found {}
+    foreach {check high low} {
+        6a {swing_xp_n_max 3.2 swing_xn_n_max 3.1} {swing_xp_n_max 3.1 swing_xn_n_max 3.2}
+        6b {swing_xp_n_min 1.4 swing_xn_n_min 1.5} {swing_xp_n_min 1.5 swing_xn_n_min 1.4}
+        6c {swing_xp_m_max 2.4 swing_xn_m_max 2.3} {swing_xp_m_max 2.3 swing_xn_m_max 2.4}
+        6d {swing_xp_m_min 0.4 swing_xn_m_min 0.5} {swing_xp_m_min 0.5 swing_xn_m_min 0.4}
+        6e {swing_xp_out_min 0.4 swing_xn_out_min 0.5} {swing_xp_out_min 0.5 swing_xn_out_min 0.4}
+        6f {swing_xp_out_max 1.9 swing_xn_out_max 1.8} {swing_xp_out_max 1.8 swing_xn_out_max 1.9}
+    } {
+        lappend found $check [pick [six $high] $check at] [pick [six $low] $check at]
+    }
+    set found
+} -result {6a {clocked run, XP} {clocked run, XN} 6b {clocked run, XP} {clocked run, XN} 6c {clocked run, XP} {clocked run, XN} 6d {clocked run, XP} {clocked run, XN} 6e {clocked run, XP} {clocked run, XN} 6f {clocked run, XP} {clocked run, XN}}
+
+test levels-8.10 {the vdsat of each channel judges its own OUT} -body {
+    # XN has the lower OUT but the lower vdsat too, so XP is the worse
+    pick [six {swing_xp_out_min 0.40 swing_xp_osink_vdsat 0.30 swing_xn_out_min 0.35 swing_xn_osink_vdsat 0.20}] 6e at
+} -result {clocked run, XP}
+
+test levels-8.11 {a missing and a garbled figure of the clocked run fail with the corner and key} -body {
+    set messages {}
+    catch {lamhold::levels::condition6 [dict remove [nominal] swing_xn_out_min] ff_hot_3v0} message
+    lappend messages $message
+    catch {lamhold::levels::condition6 [with {swing_s1_close_ps 1e}] ff_hot_3v0} message
+    lappend messages $message
+} -result {{ff_hot_3v0: figure swing_xn_out_min is missing from the run} {ff_hot_3v0: figure swing_s1_close_ps is not a number: '1e'}}
+
+test levels-8.12 {a clocked run that did not run fails condition 6 alone} -body {
+    set rows [lamhold::levels::evaluate tt [nominal] 1.0 $areas {6 {tt: benches/swing.sp: ngspice failed}}]
+    set failed {}
+    foreach row $rows {
+        if {[dict exists $row failed]} {
+            lappend failed [dict get $row check] [dict get $row failed] [lamhold::levels::met $row]
+        }
+    }
+    list $failed [llength $rows]
+} -result {{6 {tt: benches/swing.sp: ngspice failed} 0} 6}
+
+test levels-8.13 {the clocked bench takes the sizes' common mode, full scale and bias} -body {
+    set deck [lamhold::levels::deck build/levels/sha.spice tt {vcm_v 1.8 fs_diff_vpp 1.0 ibias_ua 40} \
+        $lamhold::levels::swing]
+    regexp -line {^\.param vcm.*$} $deck line
+    set line
+} -result {.param vcm=1.8 amp=0.25 ibias=40u}
+
+# the clocked run at tt against second runs
+
+set clocked {}
+proc clocked_tt {} {
+    global clocked
+    if {$clocked eq {}} {
+        set given [dict get [lamhold::sizes::read specs/sha.sizes.tcl] levels]
+        set netlist [lamhold::netlist::write specs/sha.sizes.tcl [file join [run_folder levels] sha.spice]]
+        set clocked [list $netlist $given \
+            [lamhold::levels::run tt $netlist $given $lamhold::levels::swing -test-swing]]
+    }
+    return $clocked
+}
+
+test levels-9.1 {the highest N of the clocked run sits within 60 mV above the settled hold levels} -body {
+    lassign [clocked_tt] netlist given swing
+    set settled [lamhold::levels::run tt $netlist $given {} -test-levels]
+    set levels {}
+    foreach state [lamhold::levels::states hold] {
+        lappend levels [lamhold::levels::value $settled tt ${state}_n]
+    }
+    set static [tcl::mathfunc::max {*}$levels]
+    set highest [expr {max([lamhold::levels::value $swing tt swing_xp_n_max],
+        [lamhold::levels::value $swing tt swing_xn_n_max])}]
+    puts "levels-9.1: clocked [format %.4f $highest] V, settled [format %.4f $static] V"
+    expr {$highest >= $static - 0.005 && $highest <= $static + 0.06}
+} -result 1
+
+test levels-9.2 {the S2 opening times agree within 50 ps with the fall of each half's conductance} -body {
+    lassign [clocked_tt] netlist given swing
+    set folder [file join [run_folder levels] s2_open]
+    set figures [lamhold::spice::run [lamhold::spice::deck tests/cases/s2_open.sp $netlist tt] $folder]
+    set found {}
+    foreach half {s2n s2p} {
+        set threshold [lamhold::levels::value $swing tt swing_${half}_open_ps]
+        set conductance [lamhold::levels::value $figures tt gds_${half}_open_ps]
+        puts "levels-9.2: $half gate threshold [format %.0f $threshold] ps, conductance [format %.0f $conductance] ps"
+        lappend found [expr {abs($threshold - $conductance) <= 50}]
+    }
+    set found
+} -result {1 1}
 
 # aggregation and the report
 
@@ -318,7 +465,7 @@ test levels-7.4 {a bench without amp= fails with the bench and key} -setup {
 } -result 1
 
 test levels-7.5 {a missing sizes file fails with its name and leaves the report alone} -setup {
-    set report docs/levels.md
+    set report doc/levels.md
     set before [expr {[file exists $report] ? [file mtime $report] : {}}]
 } -body {
     set code [lamhold::levels::main {nofile.tcl}]

@@ -3,11 +3,11 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set sizes [lamhold::sizes::read specs/sha.sizes.tcl]
 
 proc hand {sizes args} {
-    lassign {3.3 50e6 0.5} vdd frequency duty
+    lassign {3.3 50e6} vdd frequency
     foreach {name value} $args {
         set $name $value
     }
-    return [lamhold::supply::terms $sizes $vdd $frequency $duty]
+    return [lamhold::supply::terms $sizes $vdd $frequency]
 }
 
 proc failure {script} {
@@ -23,35 +23,34 @@ test supply-1 {the supply bench at tt agrees with the hand sum within 10 %} -bod
     set figures [lamhold::spice::run [lamhold::spice::deck benches/supply.sp $netlist tt] \
         [file join $folder tt]]
     set bench [lamhold::spice::figure $figures idd_ma $folder/tt/run.log]
-
-    # PHB stays high for half the period plus the delay of the four-stage
-    # chain, about 1 ns
-    set total [dict get [hand $sizes duty [expr {0.5 + 1e-9 * 50e6}]] total]
+    set total [dict get [hand $sizes] total]
     puts "supply-1: bench [format %.3f $bench] mA, hand sum [format %.3f $total] mA"
     expr {abs($total - $bench) <= 0.1 * $bench}
 } -result 1
 
-test supply-2 {the B_in sinks cost their mirrored current times the duty} -body {
-    # 2 channels x 50 uA x 12/2 fingers x 0.6
-    format %.4f [dict get [hand $sizes duty 0.6] sinks]
-} -result 0.3600
+test supply-2 {the B_in sinks cost their mirrored current all the time} -body {
+    # 50 uA x 2/2 fingers x 40/20 um/um through the pfet mirror is the
+    # 100 uA sink reference, and 2 channels x 100 uA x 12/4 fingers
+    set terms [hand $sizes]
+    list [format %.4f [dict get $terms sink_reference]] [format %.4f [dict get $terms sinks]]
+} -result {0.1000 0.6000}
 
 test supply-3 {the output sinks and the V_B2 buffer are mirrored in full} -body {
     # 2 x 50 uA x 16/2, and 50 uA x 2/2 x 4/2 through the pfet mirror
-    set terms [hand $sizes duty 0.6]
+    set terms [hand $sizes]
     list [format %.4f [dict get $terms output_sinks]] [format %.4f [dict get $terms vb2_buffer]]
 } -result {0.8000 0.1000}
 
 test supply-4 {PHA is charged once a period} -body {
     # two S2 nfet gates 2 x 10 um x (0.5 um x 2.977 fF/um2 + 2 x 0.2755 fF/um) = 40.79 fF,
-    # the PHAB inverter's gates 2 um x 2.0395 fF/um + 4 um x (0.5 um x 2.939 fF/um2
-    # + 2 x 0.1942 fF/um) = 11.51 fF,
+    # the NOR's input gates 4 um x 2.0395 fF/um + 4 um x (0.5 um x 2.939 fF/um2
+    # + 2 x 0.1942 fF/um) = 15.59 fF,
     # driver drains 10 um x 0.5712 fF/um + 20 um x 0.5569 fF/um = 16.85 fF,
-    # 69.15 fF x 3.3 V x 50 MHz = 11.41 uA
+    # 73.22 fF x 3.3 V x 50 MHz = 12.08 uA
     set capacitance [dict get [lamhold::supply::nodes $sizes] PHA]
     list [format %.2f [expr {$capacitance * 1e15}]] \
         [format %.2f [expr {[dict get [hand $sizes] switching.PHA] * 1e3}]]
-} -result {69.15 11.41}
+} -result {73.22 12.08}
 
 test supply-5 {the ladder takes the kit's end and width terms} -body {
     # 3.3 V / (294.82 + 58.79 kohm)
@@ -67,17 +66,11 @@ test supply-6 {the total is the sum of its terms} -body {
     expr {abs($sum - [dict get $terms total]) < 1e-12}
 } -result 1
 
-test supply-7 {a duty just above 1 fails} -body {
-    failure {hand $sizes duty 1.001}
-} -result {supply: duty: expected a fraction above 0 and up to 1, got '1.001'}
-
-test supply-8 {a duty of exactly 1 is taken} -body {
-    format %.4f [dict get [hand $sizes duty 1] sinks]
-} -result 0.6000
-
-test supply-9 {a duty of 0 fails} -body {
-    failure {hand $sizes duty 0}
-} -result {supply: duty: expected a fraction above 0 and up to 1, got '0'}
+test supply-7 {a missing sink reference fails with its key} -body {
+    set broken $sizes
+    dict unset broken bias swref
+    failure {hand $broken}
+} -result {supply: bias.swref: missing}
 
 test supply-10 {a zero supply and a garbled frequency fail with their names} -body {
     list [failure {hand $sizes vdd 0}] [failure {hand $sizes frequency 50MHz}]

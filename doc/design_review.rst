@@ -1,0 +1,170 @@
+Design review
+=============
+
+Every case of the design review of the sampler plan is listed here with its
+severity, its fix or the reason there is none, and the test or run that covers
+it. A case without a test stays open, with its row in ``signoff/pending``.
+Severity is high where a row of the specification could pass or fail wrongly,
+medium where a margin or a figure of the design notes was wrong, and low where
+only a document or a report was affected.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - OR1
+     - the alpha fit named devices and could not run on the extracted netlist
+     - high
+     - the fit reads the flat ``sha`` subcircuit with N brought out as a port
+     - open, ``lamhold:review:OR1`` (fit on both netlists, C0 against a hand sum)
+   * - OR2
+     - the supply figure was negative
+     - medium
+     - ``benches/supply.sp`` prints idd_ma = -1000*avg(i(VDD))
+     - ``tests/supply.test`` holds it within 10 % of the hand sum at tt
+   * - OR3
+     - a starved input follower voided the settling run
+     - high
+     - the settling bench prints the window length when the band is never entered
+     - open, ``lamhold:review:OR3`` (settling with a starved sink, ``lamhold predict``)
+   * - OR4
+     - a pfet B_in could not be swapped in alone
+     - medium
+     - the polarity is chosen for the whole channel
+     - open, ``lamhold:review:OR4`` (the sizer's condition checks on both channels)
+   * - OR5
+     - crossing corners could not be selected
+     - medium
+     - a crossing configuration of its own
+     - open, ``lamhold:review:OR5`` (``signoff/sha-crossings.toml`` and one crossing run)
+   * - LM1
+     - a clocked reference hid an unfinished acquisition
+     - high
+     - the step is judged against a settled reference
+     - open, ``lamhold:review:LM1`` (the cut-sink step run against the settled reference)
+   * - LM2
+     - conditions 1, 3 and 4 were checked at the wrong corner
+     - medium
+     - they are judged at ss and ff, each at -40 C and 125 C and 3.0 V
+     - open, ``lamhold:review:LM2``; ``doc/levels.md`` checks the hand sizes at the four ends
+   * - LM3
+     - the noise goal could not be read on the extracted netlist
+     - medium
+     - C_N from a one-frequency .ac on the extracted netlist
+     - open, ``lamhold:review:LM3`` (C_N against a hand sum, hold_cap_quarter on goals)
+   * - LM4
+     - pending rows for ldo and crossing misses broke the lock or CI
+     - low
+     - the rows carry the ``lamhold:`` prefix
+     - ``signoff run signoff/sha.toml`` ends in SIGNOFF OPEN with ``lamhold:ldo`` and ``lamhold:crossings`` listed
+   * - BU1
+     - the input followers' offset used up the pedestal
+     - high
+     - B_in is sized by W*L for the pedestal budget (condition 5)
+     - open, ``lamhold:review:BU1`` (pedestal row with 40 samples beside the sizer's 3 sigma)
+   * - BU2
+     - feedthrough and pedestal conflicted at ss_hot
+     - high
+     - S1 is sized for feedthrough and B_in's hold current is checked (check 2b)
+     - open, ``lamhold:review:BU2`` (feedthrough row at ss_hot and its prediction)
+   * - BU3
+     - the HD3 term was below what the bench could resolve
+     - high
+     - the hd3_model bench drives M from an ideal source at tight tolerances
+     - open, ``lamhold:review:BU3`` (the standard error, both alpha2 faults)
+   * - BU4
+     - a quartered C_H failed no row
+     - medium
+     - a noise goal on sqrt(kT/C_N)
+     - open, ``lamhold:review:BU4`` (hold_cap_quarter failing goals)
+   * - BU5
+     - the bias cut could not push settle_ns past 5 ns
+     - medium
+     - ``lamhold predict`` confirms the cut before the fault is used
+     - open, ``lamhold:review:BU5`` (follower_bias_cut on settling)
+
+Second review
+-------------
+
+Case 1 held for the plan. With M driven through the input follower's 1/gm, M
+is no AC ground, so the noise of v_N in acquisition is kT over
+C_P + C_H*C_M/(C_H + C_M), while S2 freezes the charge at N and leaves
+kT/(C_H + C_P) in hold. A check of integrated v_N noise against kT/C_total
+therefore fails a correct circuit by a ratio near 1.5, whichever clamp is used
+for the run. ``tests/noise.test`` runs the case as resistors in
+``tests/cases/sampled_noise.sp`` (C_H 0.5 pF, C_P 0.05 pF, C_M 0.3 pF) and gets
+132.1 uV for v_N and 86.8 uV for the sampled charge over C_H + C_P, against
+86.8 uV for kT/0.55 pF. The noise bench is not built yet. Its pending row,
+``lamhold:bench:noise``, carries the rule that kt_ratio integrates
+(C_H*(v_N - v_M) + C_P*v_N)/(C_H + C_P) and keeps the 10 % check.
+
+Review of the hand-sized block
+------------------------------
+
+These cases were measured on the schematic of commit c2603ac, with tran steps
+of 10 to 20 ps. The design notes describe each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - HB1
+     - the IBIAS line dropped 26 to 48 mV at each hold edge and recovered with
+       about 27 ns, so the differential output still moved 0.36 to 0.68 mV
+       between 10 and 40 ns after the hold edge
+     - high
+     - the B_in sinks are steered to V_X in hold on a gate line of their own
+       (NSW), and the B_out sinks sit on a filtered line (NOUT) whose kick from
+       OUT is cancelled through a small capacitor from PHB
+     - ``tests/tail.test`` at tt, ss_hot and ff_cold (movement under 0.2 mV
+       from 10 to 40 ns, within 0.1 % of the output step at 5 ns)
+   * - HB2
+     - the settling row read its band as 0.1 % of the held value
+     - medium
+     - the locked row now reads 0.1 % of the full-scale output step of the
+       final value at the end of a 40 ns hold
+     - ``signoff lock``; the settling bench is open in ``sha:spec:settling``
+   * - HB3
+     - N rose 21 to 85 mV above VDD for about 35 ps after each acquisition
+       edge, because PHB kicked M up through S1 while N floated
+     - medium
+     - S2 now closes before S1 opens, so N is clamped when M is kicked
+     - check 6a of ``bin/lamhold levels`` at six corners, with
+       ``tests/levels.test`` cases 8.2 and 9.1
+   * - HB4
+     - the pfet half of S2 opened 100 to 230 ps after the nfet half, so PHAB
+       and not PHA set the sampling instant
+     - medium
+     - PHAB now comes from the clock and PHA is PHAB inverted, so the pfet half
+       opens first and the falling edge of PHA samples
+     - check 6g of ``bin/lamhold levels``, with ``tests/levels.test`` cases
+       8.7 and 9.2
+   * - HB5
+     - OUTN fell to 0.31 V at ss_hot early in acquisition, toward the triode
+       edge of the B_out sink, and the levels were judged only statically
+     - medium
+     - check 6e judges the lowest OUT of a clocked run against the sink's
+       vdsat, with 6b, 6d and 6f for the other extremes
+     - checks 6a to 6h of ``bin/lamhold levels``, ``tests/levels.test``
+       cases 8.1 to 8.13
+   * - HB6
+     - THD at 24 MHz at ss_hot fell from -66.0 to -63.0 dBc as the sample moved
+       from 6 to 0.3 ns before the end of the hold, with V_B1 still rising by
+       about 1.7 mV/ns
+     - medium
+     - the V_B1 drift came from the IBIAS line of HB1, which no longer moves
+       with the hold edge
+     - open, ``sha:spec:sndr`` (the SNDR bench samples at a fixed point of the hold)

@@ -1,0 +1,90 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set sizes specs/sha.sizes.tcl
+
+proc tail_figures {args} {
+    set figures {late_mv 0.05 tail5_mv 0.2 band_mv 1.3 step_mv -1300}
+    foreach {name value} $args {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc outcome {corner figures} {
+    set rows [lamhold::tail::judge $corner $figures]
+    return [list [lamhold::tail::met $rows] [format %.3g [lindex $rows 0 3]] [format %.3g [lindex $rows 1 3]]]
+}
+
+# the judgement
+
+test tail-1.1 {late movement just under and just over 0.2 mV} -body {
+    list [outcome tt [tail_figures late_mv 0.199]] [outcome tt [tail_figures late_mv 0.201]]
+} -result {{1 0.001 1.1} {0 -0.001 1.1}}
+
+test tail-1.2 {the 5 ns tail just inside and just outside 0.1 % of the step} -body {
+    list [outcome ss_hot [tail_figures tail5_mv 1.299]] [outcome ss_hot [tail_figures tail5_mv 1.301]]
+} -result {{1 0.15 0.001} {0 0.15 -0.001}}
+
+test tail-1.3 {the band follows the step of the run, in either sense} -body {
+    set small [tail_figures band_mv 0.9 step_mv 900 tail5_mv 1.0]
+    set large [tail_figures band_mv 1.1 step_mv -1100 tail5_mv 1.0]
+    list [lindex [outcome tt $small] 0] [lindex [outcome tt $large] 0]
+} -result {0 1}
+
+test tail-1.4 {a band that is not 0.1 % of the step fails with both figures} -body {
+    catch {lamhold::tail::judge ff_cold [tail_figures band_mv 2.6]} message
+    set message
+} -result {ff_cold: figures band_mv (2.6) and step_mv (-1300) disagree}
+
+test tail-1.5 {a missing and a garbled figure fail with the corner and key} -body {
+    set messages {}
+    catch {lamhold::tail::judge tt [dict remove [tail_figures] late_mv]} message
+    lappend messages $message
+    catch {lamhold::tail::judge ss_hot [tail_figures tail5_mv 0.2x]} message
+    lappend messages $message
+} -result {{tt: figure late_mv is missing from the run} {ss_hot: figure tail5_mv is not a number: '0.2x'}}
+
+# the schematic after a -FS to +FS step
+
+set netlist [lamhold::netlist::write $sizes [file join [run_folder tail] sha.spice]]
+set runs {}
+
+foreach corner $lamhold::tail::corners {
+    test tail-2.$corner "the output settles at $corner, and its bias lines are printed" -body {
+        set figures [lamhold::tail::run $corner $netlist]
+        dict set runs $corner $figures
+        set rows [lamhold::tail::judge $corner $figures]
+        set printed {}
+        foreach name {late_mv tail5_mv band_mv ibias_mv nout_mv nsw_mv vb1_late_mv vb1_end_mv} {
+            lappend printed $name [format %.4g [dict get $figures $name]]
+        }
+        puts "tail-2.$corner: $printed"
+        lamhold::tail::met $rows
+    } -result 1
+}
+
+# the step of the run against two holds of a settled DC input
+proc held {vin} {
+    global sizes netlist
+    set levels [dict get [lamhold::sizes::read $sizes] levels]
+    set text [lamhold::spice::deck benches/hold.sp $netlist tt]
+    set line ".param vin=$vin vcm=[dict get $levels vcm_v] ibias=[dict get $levels ibias_ua]u"
+    if {[regsub -line {^\.param vin=.*$} $text $line text] != 1} {
+        error "benches/hold.sp: no .param vin line"
+    }
+    set folder [file join [run_folder tail] [expr {$vin > 0 ? "plus" : "minus"}]]
+    set figures [lamhold::spice::run $text $folder]
+    return [lamhold::spice::figure $figures held_v $folder/run.log]
+}
+
+test tail-3 {the step at tt agrees with two settled holds within 0.5 %} -body {
+    if {![dict exists $runs tt]} {
+        error "tail-2.tt did not run"
+    }
+    set step [dict get $runs tt step_mv]
+    set settled [expr {1000 * ([held 1.0] - [held -1.0])}]
+    puts "tail-3: step [format %.2f $step] mV, settled holds [format %.2f $settled] mV"
+    expr {abs($step - $settled) <= 0.005 * abs($settled)}
+} -result 1
+
+cleanupTests

@@ -32,6 +32,6 @@ On a fresh machine, from the repository root:
 | benches/ | ngspice decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltests, their inputs in tests/cases and planted faults in tests/faults |
-| docs/ | design notes, the level report and the review table |
+| doc/ | design notes, the level report and the design review |
 
 `make` writes `build/netlist/sha.spice`, `build/mag/sha.mag` and `build/gds/sha.gds`. Nothing under `build/` is committed.

@@ -12,7 +12,7 @@ V_B1 comes from an nfet follower (XB1) with its gate on VDD, so it sits one V_GS
 
 V_B2 comes from a pfet follower (XB2) in its own n-well, body on source, whose gate is a tap of a poly ladder (XRTOP, XRBOT) at about a sixth of VDD. It sinks the reset charge at the start of each acquisition and sits at 1.67 V at tt. N rises in hold by C_H/(C_H + C_N) times the step V_B1 - V_M, to 2.31 V to 3.08 V at tt, so B_out runs from 0.61 V in acquisition up to 1.84 V.
 
-Our first S2 was the nfet alone. At ss, -40 C and 3.0 V its gate drive of 3.0 V left it 54 mV below threshold at V_B2 = 1.77 V (about 36 kOhm on, against a 10 ns acquisition; `levels.sp` at ss_cold_3v0 on the sizes of commit b8175be, reported in `docs/levels.md` of commit b93e650), so the pfet half was added, which the plan allows. The same run put the sink pair at 0.551 % at ff_cold, so the mirror finger went from 20/2 um to 25/2.5 um. The pfet's drain is an n-well junction on VDD, so N must stay under VDD in hold. That margin is smallest at ss_cold_3v0, with N at 2.94 V against 3.0 V.
+Our first S2 was the nfet alone. At ss, -40 C and 3.0 V its gate drive of 3.0 V left it 54 mV below threshold at V_B2 = 1.77 V (about 36 kOhm on, against a 10 ns acquisition; `levels.sp` at ss_cold_3v0 on the sizes of commit b8175be, reported in the level report of commit b93e650), so the pfet half was added, which the plan allows. The same run put the sink pair at 0.551 % at ff_cold, so the mirror finger went from 20/2 um to 25/2.5 um. The pfet's drain is an n-well junction on VDD, so N must stay under VDD in hold. That margin is smallest at ss_cold_3v0, with N at 2.94 V against 3.0 V.
 
 ## Hand sizing
 
