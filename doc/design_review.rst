@@ -157,7 +157,9 @@ of 10 to 20 ps. The design notes describe each fix.
        edge of the B_out sink, and the levels were judged only statically
      - medium
      - check 6e judges the lowest OUT of a clocked run against the sink's
-       vdsat, with 6b, 6d and 6f for the other extremes
+       vdsat, with 6b, 6d and 6f for the other extremes. OUT now falls to
+       0.374 V at ss_hot, 145 mV above the sink's vdsat (``swing.sp``,
+       ss_hot, commit bf45642)
      - checks 6a to 6h of ``bin/lamhold levels``, ``tests/levels.test``
        cases 8.1 to 8.13
    * - HB6
@@ -165,6 +167,9 @@ of 10 to 20 ps. The design notes describe each fix.
        from 6 to 0.3 ns before the end of the hold, with V_B1 still rising by
        about 1.7 mV/ns
      - medium
-     - the V_B1 drift came from the IBIAS line of HB1, which no longer moves
-       with the hold edge
-     - open, ``sha:spec:sndr`` (the SNDR bench samples at a fixed point of the hold)
+     - the slow part of the V_B1 drift came from the IBIAS line of HB1. V_B1
+       now moves 1.65 mV from 10 to 40 ns after the hold edge at ss_hot,
+       against 6.30 mV before, and 0.04 mV from 20 to 40 ns (``tail.sp``,
+       ss_hot, schematic of commits bf45642 and 32b7f29)
+     - ``tests/tail.test`` prints the V_B1 movement; the THD itself is open in
+       ``sha:spec:thd`` and ``sha:spec:sndr`` until those benches exist

@@ -502,6 +502,17 @@ proc lamhold::levels::span {low high} {
     return [expr {$low eq $high ? "$low V" : "$low to $high V"}]
 }
 
+# why a corner of a table of runs was not read, or nothing when it was
+proc lamhold::levels::unread {table corner} {
+    if {[dict exists $table $corner failed]} {
+        return [dict get $table $corner failed]
+    }
+    if {![dict exists $table $corner]} {
+        return "not run"
+    }
+    return {}
+}
+
 # report in Markdown
 proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} {
     variable bench
@@ -549,12 +560,9 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
     lappend lines "|---|---|---|---|---|---|---|---|---|"
     foreach corner $runs {
         set run "$name, $corner, $commit"
-        if {![dict exists $levels $corner] || [dict exists $levels $corner failed]} {
-            set reason "not run"
-            if {[dict exists $levels $corner failed]} {
-                set reason [dict get $levels $corner failed]
-            }
-            lappend lines "| $corner | not read: $reason | | | | | | | $run |"
+        set reason [unread $levels $corner]
+        if {$reason ne {}} {
+            lappend lines "| $corner | not read: $reason |[string repeat { |} 6] $run |"
             continue
         }
         set values [dict get $levels $corner]
@@ -577,12 +585,9 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
     lappend lines "|---|---|---|---|---|---|---|---|"
     foreach corner $runs {
         set run "$clocked, $corner, $commit"
-        if {![dict exists $swings $corner] || [dict exists $swings $corner failed]} {
-            set reason "not run"
-            if {[dict exists $swings $corner failed]} {
-                set reason [dict get $swings $corner failed]
-            }
-            lappend lines "| $corner | not read: $reason | | | | | | $run |"
+        set reason [unread $swings $corner]
+        if {$reason ne {}} {
+            lappend lines "| $corner | not read: $reason |[string repeat { |} 5] $run |"
             continue
         }
         set values [dict get $swings $corner]
@@ -601,7 +606,7 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
                 lappend cells [format "%.0f ps" [value $values $corner swing_${key}_ps]]
             }
         } message]} {
-            lappend lines "| $corner | not read: $message | | | | | | $run |"
+            lappend lines "| $corner | not read: $message |[string repeat { |} 5] $run |"
             continue
         }
         lappend lines "| $corner | [join $cells { | }] | $run |"
@@ -658,7 +663,7 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
         tail of the threshold. The on-resistance is given beside it." ""
     lappend lines "Condition 6 allows [quantity [dict get $limits junction] V] of forward bias on the drain\
         junctions at N and M. At that bias the drain of S2's pfet half (2.9 um2, 21.16 um) conducts\
-        2.7 nA at ff, 125 C and 3.0 V in the kit's diode model, which would take 45 uV from N over\
+        2.7 nA at ff, 125 C and 3.0 V in the kit's diode model, which would take 51 uV from the 0.53 pF at N over\
         a whole 10 ns hold. The B_out rows keep both devices of the output follower in saturation\
         through the edges, where the static rows 3a and 3b see only settled levels. Check 6g makes\
         the nfet half of S2 the one that samples, and 6h keeps S1 from pulling M before N is\

@@ -416,6 +416,16 @@ test levels-9.2 {the S2 opening times agree within 50 ps with the fall of each h
     set found
 } -result {1 1}
 
+test levels-9.3 {at the junction limit the S2 pfet drain conducts under 3 nA at ff_hot_3v0} -body {
+    # 2.7 nA for 10 ns on the 0.53 pF at N is 51 uV
+    set folder [file join [run_folder levels] junction]
+    set figures [lamhold::spice::run [lamhold::spice::deck tests/cases/junction.sp \
+        [lindex [clocked_tt] 0] ff_hot_3v0] $folder]
+    set current [lamhold::levels::value $figures ff_hot_3v0 junction_na]
+    puts "levels-9.3: [format %.2f $current] nA at [lamhold::levels::quantity [dict get $lamhold::levels::limits junction] V]"
+    expr {$current > 0 && $current < 3}
+} -result 1
+
 # aggregation and the report
 
 test levels-7.1 {the least margin over corners is kept in both orders} -body {

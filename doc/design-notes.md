@@ -1,6 +1,6 @@
 # Design notes for sha
 
-`sha` is the nfet channel of the plan, with starting sizes set from hand calculations. Each channel has an input follower B_in (XBIN) that drives node M during acquisition, a sink (XSINK) that reaches M through a switch (XSW) only while PHB is high, a pfet S1 (XS1) that pulls M to V_B1 in hold, the hold capacitor C_H (XCH, a 0.5 pF MIM with its bottom plate on M), the clamp S2 that holds N at V_B2 during acquisition, and an output follower B_out (XBOUT) with its sink (XOSINK). S2 is a transmission gate, an nfet XS2 on PHA beside a pfet XS2P on PHAB. The bias cell mirrors IBIAS into every sink and makes V_B1 and V_B2, and the phase cell makes PHA, PHAB and PHB from CLK.
+`sha` is the nfet channel of the plan, with starting sizes set from hand calculations. Each channel has an input follower B_in (XBIN) that drives node M during acquisition, a sink (XSINK) that reaches M through a switch (XSW) while PHB is high and is steered to V_X through XST while PHBB is high, a pfet S1 (XS1) that pulls M to V_B1 in hold, the hold capacitor C_H (XCH, a 0.5 pF MIM with its bottom plate on M), the clamp S2 that holds N at V_B2 during acquisition, and an output follower B_out (XBOUT) with its sink (XOSINK). S2 is a transmission gate, an nfet XS2 on PHA beside a pfet XS2P on PHAB. The bias cell makes V_B1, V_B2 and V_X and the three gate lines of the sinks, and the phase cell makes PHA, PHAB, PHB and PHBB from CLK.
 
 The sizes are in `specs/sha.sizes.tcl`. The sizer will replace them, so every choice below is a starting point and not an optimum.
 
@@ -8,61 +8,149 @@ The sizes are in `specs/sha.sizes.tcl`. The sizer will replace them, so every ch
 
 The input common mode is 2.0 V, so each input swings from 1.5 V to 2.5 V at full scale. The bottom of that range is set by the sink of B_in, which must stay in saturation at the lowest V_M when cold at ss, and the top by S1, which must cut B_in off in hold.
 
-V_B1 comes from an nfet follower (XB1) with its gate on VDD, so it sits one V_GS under the supply (2.09 V at tt, 1.83 V at ss_hot, 2.37 V at ff_cold). It sources the hold step charge of both channels, which is common mode, and a 1.25 pF MIM (XDCB1) holds it between steps. The sinks are off in hold, so the buffer carries only its own 100 uA.
+V_B1 comes from an nfet follower (XB1) with its gate on VDD, so it sits one V_GS under the supply (2.07 V at tt, 1.81 V at ss_hot, 2.36 V at ff_cold in hold, `levels.sp` at commit bf45642, as are the other levels of this section). It sources the hold step charge of both channels, which is common mode, and a 1.25 pF MIM (XDCB1) holds it between steps. The sinks of B_in draw from V_X in hold and never from V_B1, so the buffer carries its own 100 uA and the step charge.
 
-V_B2 comes from a pfet follower (XB2) in its own n-well, body on source, whose gate is a tap of a poly ladder (XRTOP, XRBOT) at about a sixth of VDD. It sinks the reset charge at the start of each acquisition and sits at 1.67 V at tt. N rises in hold by C_H/(C_H + C_N) times the step V_B1 - V_M, to 2.31 V to 3.08 V at tt, so B_out runs from 0.61 V in acquisition up to 1.84 V.
+V_X comes from a second nfet follower (XVX) with its gate on V_B1. It carries the 600 uA of both B_in sinks in hold and sits one V_GS under V_B1, inside the range of V_M, so a sink drain moves only part of the way across that range when it is handed between M and V_X. In acquisition XVX carries almost nothing and V_X floats up.
 
-Our first S2 was the nfet alone. At ss, -40 C and 3.0 V its gate drive of 3.0 V left it 54 mV below threshold at V_B2 = 1.77 V (about 36 kOhm on, against a 10 ns acquisition; `levels.sp` at ss_cold_3v0 on the sizes of commit b8175be, reported in the level report of commit b93e650), so the pfet half was added, which the plan allows. The same run put the sink pair at 0.551 % at ff_cold, so the mirror finger went from 20/2 um to 25/2.5 um. The pfet's drain is an n-well junction on VDD, so N must stay under VDD in hold. That margin is smallest at ss_cold_3v0, with N at 2.94 V against 3.0 V.
+V_B2 comes from a pfet follower (XB2) in its own n-well, body on source, whose gate is a tap of a poly ladder (XRTOP, XRBOT) at about a sixth of VDD. It sinks the reset charge at the start of each acquisition and sits at 1.67 V at tt. N rises in hold by C_H/(C_H + C_N) times the step V_B1 - V_M, to 2.30 V to 3.07 V at tt, so B_out runs from 0.61 V in acquisition up to 1.80 V.
+
+Our first S2 was the nfet alone. At ss, -40 C and 3.0 V its gate drive of 3.0 V left it 54 mV below threshold at V_B2 = 1.77 V (about 36 kOhm on, against a 10 ns acquisition; `levels.sp` at ss_cold_3v0 on the sizes of commit b8175be, reported in the level report of commit b93e650), so the pfet half was added, which the plan allows. The same run put the sink pair at 0.551 % at ff_cold, so the mirror finger went from 20/2 um to 25/2.5 um. The pfet's drain is an n-well junction on VDD, so N must stay under VDD in hold. That margin is smallest at ss_cold_3v0, with N at 2.93 V against 3.0 V.
+
+## Bias lines
+
+Every sink is a 25/2.5 um finger mirrored from IBIAS, but the fingers sit on three gate lines.
+
+| Line | Reference | Gates | Current |
+|---|---|---|---|
+| IBIAS | XREF, 2 fingers, diode | XB1SINK, XPDN | 50 uA in XREF |
+| NOUT | IBIAS through XROUT (xhigh poly, 0.35/20 um, about 147 kOhm) | XOSINK of both channels | 400 uA per channel |
+| NSW | XSWREF, 4 fingers, diode, fed 100 uA by XSWSRC from the pfet mirror of V_B2 | XSINK of both channels | 300 uA per channel |
+
+In the first hand-sized block all sinks shared IBIAS, and the B_in sinks were switched at their drains. Each hold edge took them into triode, and the charge their gates gave back pulled the line down 32 to 48 mV, recovering over about 27 ns. V_B1 and the B_out currents followed the line, so the held output still moved by half a millivolt late in the hold (review HB1 in `doc/design_review.rst`).
+
+The B_in sinks now run all the time on NSW. XST on PHBB closes before XSW on PHB opens, so at the hold edge the sink current is handed to V_X without the drain ever collapsing, and in acquisition it is handed back. The drain moves between V_M and V_X in saturation, so NSW sees only the overlap charge of that move (7 to 15 mV) and nothing else in the block hangs on NSW.
+
+The B_out sinks cannot be steered, and their drains are the outputs, whose common mode rises by about 0.6 V at every hold edge. Their line NOUT is therefore fed through XROUT, which with the roughly 4 pF of the sinks' gates gives a time constant near 0.6 us, so the line does not move back within a hold. Left alone, the overlap charge from OUT would step NOUT up at every hold edge and down at every acquisition edge, and with that time constant its average would take several microseconds to come back after start-up. XNC, a 5.7 x 5.7 um MIM from PHB to NOUT, takes that charge back, because PHB falls by VDD at the same edge at which OUT rises. What is left is a step of NOUT at each edge that holds through the hold, so the B_out current changes between acquisition and hold but not within a hold.
+
+The tail bench (`benches/tail.sp`) holds -FS for four periods, acquires +FS at 80 ns and holds from 90 ns to 130 ns, at reltol 1e-5 and a 10 ps step. `tests/tail.test` judges it at tt, ss_hot and ff_cold. The band at 5 ns is 0.1 % of the full-scale output step of the run.
+
+| Corner | Line excursion at the hold edge | Output at 5 ns, from its 40 ns value | Band | Output movement, 10 to 40 ns | V_B1 movement, 10 to 40 ns |
+|---|---|---|---|---|---|
+| tt, before | 39.9 mV (IBIAS) | 0.470 mV | 1.321 mV | 0.505 mV | 7.71 mV |
+| tt, after | 4.71 mV (IBIAS), 43.4 mV (NOUT), 6.99 mV (NSW) | 0.100 mV | 1.319 mV | 0.002 mV | 0.244 mV |
+| ss_hot, before | 48.0 mV (IBIAS) | 0.121 mV | 1.281 mV | 0.588 mV | 6.30 mV |
+| ss_hot, after | 3.34 mV (IBIAS), 44.9 mV (NOUT), 14.9 mV (NSW) | 0.370 mV | 1.279 mV | 0.019 mV | 1.646 mV |
+| ff_cold, before | 32.4 mV (IBIAS) | 0.656 mV | 1.352 mV | 0.526 mV | 6.67 mV |
+| ff_cold, after | 6.66 mV (IBIAS), 38.8 mV (NOUT), 10.1 mV (NSW) | 0.043 mV | 1.350 mV | 0.022 mV | 0.050 mV |
+
+The "after" rows are `tail.sp` on the schematic of commit bf45642. The "before" rows are the same bench, without the NOUT and NSW probes, on the schematic of commit 32b7f29, which carries the circuit of commit c2603ac. The NOUT excursion is the largest distance from its level before the edge and includes the spike while PHB and OUT move at slightly different times. The 5 ns figure at ss_hot is V_B1 settling after it has sourced the step charge.
+
+## Phases and the sampling instant
+
+CK is CLK through two inverters and CKD is CK through two more at L = 1 um. PHAB is CK inverted and PHA is PHAB inverted, so PHA follows CLK on both edges. PHB is the OR of PHA and CKD (a NOR and three inverters), so it rises just after PHA and falls one CKD delay after it. PHBB, one stage before PHB, is its complement and drives the steering switches.
+
+At the hold edge PHAB rises first and the pfet half of S2 opens, then PHA falls and the nfet half opens, so the falling edge of PHA is the sampling instant. S1 closes after CKD has fallen. At the acquisition edge PHA rises and S2 clamps N before PHB rises and releases M. The order matters at that edge, because S1's overlap kicks M up by a few hundred millivolts as it opens, and in the first block, where S1 opened first, that kick lifted the still floating N up to 212 mV above VDD (review HB3; `swing.sp` at ss_cold_3v0 on the schematic of commit 32b7f29).
+
+The times below run from the falling CLK edge at 50 ns of `benches/swing.sp` to where each gate passes the level at which its device turns off (S2) or on (S1), taken from the operating point at the switch's source level (schematic, commit bf45642). `tests/levels.test` compares the two S2 times at tt with the times at which each half's conductance falls to 1 % of its acquisition value (`tests/cases/s2_open.sp`), and they agree within 12 ps.
+
+| Corner | S2 pfet half opens | S2 nfet half opens (sample) | nfet after pfet | S1 closes |
+|---|---|---|---|---|
+| tt | 289 ps | 393 ps | 104 ps | 1402 ps |
+| ss_hot | 398 ps | 534 ps | 136 ps | 1994 ps |
+| ff_cold | 226 ps | 314 ps | 88 ps | 1055 ps |
+| ss_cold_3v0 | 308 ps | 380 ps | 72 ps | 1481 ps |
+| ff_cold_3v0 | 266 ps | 348 ps | 82 ps | 1280 ps |
+| ff_hot_3v0 | 341 ps | 477 ps | 136 ps | 1722 ps |
+
+In the first block the nfet half opened first and the pfet half 66 to 172 ps later (the same bench on the schematic of commit 32b7f29), so PHAB had been setting the sampling instant.
+
+The new order costs some acquisition accuracy. M now slews with N already clamped, so it drives all of C_H from the start, and it is released two gate delays later than before. Every acquisition starts from V_B1, so what is left is mostly a gain error that grows with the step. We compare the output step of the tail bench with two holds of a settled DC input (`benches/hold.sp` at +FS and -FS).
+
+| Corner | Step short of the settled holds, before | After |
+|---|---|---|
+| tt | 0.18 mV of 1321.0 mV | 0.28 mV of 1319.8 mV |
+| ss_hot | 0.16 mV of 1280.7 mV | 0.78 mV of 1279.4 mV |
+
+"Before" is the schematic of commit 32b7f29 and "after" that of commit bf45642. `tests/tail.test` holds the step at tt within 0.5 % of the settled holds. A trial that drove PHBB straight from a larger NOR, two stages earlier, won back only a small part of the loss, so most of it comes from the slew into C_H and not from the later release.
 
 ## Hand sizing
 
-Currents follow from IBIAS = 50 uA and the finger count of each mirror over the reference's two, all with the same 25/2.5 um finger.
+Currents follow from IBIAS = 50 uA and the finger count of each mirror over its reference, all with the same 25/2.5 um finger.
 
 | Device | W/L (um), fingers | Current | Why |
 |---|---|---|---|
 | XBIN | 120/0.5, 8 | 300 uA in acquisition | W*L = 60 um2 for the pedestal budget (condition 5) |
-| XSINK | 300/2.5, 12 | 300 uA | slews M at the start of acquisition; L = 2.5 um keeps the sink pair under 0.5 % |
-| XSW | 40/0.5, 4 | | switches the sink at its drain, so the mirror's source stays on VSS |
+| XSINK | 300/2.5, 12 | 300 uA, all the time | slews M at the start of acquisition; L = 2.5 um keeps the sink pair under 0.5 % |
+| XSW | 40/0.5, 4 | | hands the sink to M while PHB is high |
+| XST | 40/0.5, 4 | | hands the sink to V_X while PHBB is high |
 | XS1 | 100/0.5, 10 | | about 150 Ohm at tt for feedthrough (review BU2) |
 | XCH | 15.6 x 15.6 MIM | | 0.50 pF |
 | XS2, XS2P | 10/0.5, 2 each | | clamp of N |
 | XBOUT | 60/0.5, 6 | 400 uA | drives 0.5 pF |
 | XOSINK | 400/2.5, 16 | 400 uA | |
 | XB1, XB1SINK | 40/0.5, 4 and 100/2.5, 4 | 100 uA | V_B1 |
+| XVX | 120/0.5, 8 | 600 uA in hold | V_X |
 | XPDN, XPREF, XB2SRC, XB2 | 50/2.5, 2; 20/1, 2; 40/1, 4; 40/0.5, 4 | 50 and 100 uA | V_B2 |
+| XSWSRC, XSWREF | 40/1, 4; 100/2.5, 4 | 100 uA | NSW |
+| XROUT | xhigh poly 0.35/20 | none | NOUT filter |
+| XNC | 5.7 x 5.7 MIM | | cancels the kick of OUT on NOUT |
 
-The phase generator is a NAND and a NOR of CLK and CLK delayed by four inverters at L = 1 um. PHA (the S2 gates) is their AND, so it rises late and falls first, and its fall is the sampling instant. PHB (S1 and the sink switches) is their OR, so it rises first and falls late. The four inverters set both non-overlap gaps, so S1 is off before S2 closes and S2 is open before S1 pulls M up. PHAB is PHA through one inverter.
+## Conditions 1 to 6
 
-## Conditions 1 to 5
+`bin/lamhold levels` runs `benches/levels.sp` and `benches/swing.sp` on the schematic and writes `doc/levels.md`, which gives every margin with its run. Conditions 1, 3 and 4 are judged at ss and ff at -40 C and 125 C, at 3.0 V, conditions 2 and 5 at tt, ss_hot and ff_cold, and condition 6 at all six. Every check is met with the sizes above.
 
-`bin/lamhold levels` runs `benches/levels.sp` on the schematic and writes `docs/levels.md`, which gives every margin with its run. Conditions 1, 3 and 4 are judged at ss and ff at -40 C and 125 C, at 3.0 V, and conditions 2 and 5 at tt, ss_hot and ff_cold. Every check is met with the sizes above. The least margins, all from `levels.sp` at commit bcfaf8f, are:
+Condition 6 is our own. The plan's conditions judge settled levels, but at each edge N, M and OUT pass through levels that the operating points never show. `benches/swing.sp` clocks the block at 50 MS/s with the input swapped between +FS and -FS at every acquisition edge and keeps the extremes of each node over both channels. The drain junctions at N and M may be forward biased by 200 mV at most. At that bias the drain of S2's pfet half (2.9 um2, 21.16 um) conducts 2.7 nA at ff, 125 C and 3.0 V in the kit's diode model (`tests/cases/junction.sp` at ff_hot_3v0, run by `tests/levels.test`), which would take 51 uV from the 0.53 pF at N over a whole 10 ns hold. OUT must keep both devices of B_out in saturation, and the nfet half of S2 must open after the pfet half, and S1 must close after both. The first hand-sized block missed 6a at ss_cold_3v0 (N at 3.212 V against 3.2 V) and 6g at every corner (the same bench on the schematic of commit 32b7f29).
+
+The least margins, all from `levels.sp` and `swing.sp` at commit bf45642, are:
 
 | Check | Least margin | Corner |
 |---|---|---|
-| 1b B_in sink in saturation | 263 mV | ss_cold_3v0 |
-| 2a V_B1 - V_M,max against B_in's hold threshold | 457 mV | ss_hot |
-| 2b B_in current into M in hold | 862 nA under its limit | ss_hot |
+| 1b B_in sink in saturation | 259 mV | ss_cold_3v0 |
+| 2a V_B1 - V_M,max against B_in's hold threshold | 434 mV | ss_hot |
+| 2b B_in current into M in hold | 787 nA under its limit | ss_hot |
 | 3b B_out sink in saturation | 281 mV | ss_hot |
-| 3e N below VDD | 59 mV | ss_cold_3v0 |
-| 4a S1 overdrive | 87 mV over 200 mV | ss_cold_3v0 |
+| 3e N below VDD | 74 mV | ss_cold_3v0 |
+| 4a S1 overdrive | 69 mV over 200 mV | ss_cold_3v0 |
 | 4b S2 overdrive, better half | 143 mV over 200 mV | ff_cold_3v0 |
 | 5a B_in W*L | 0 (exactly 60 um2) | all |
-| 5b sink pair sigma(dI/I) | 0.444 % against 0.5 % | ff_cold |
-| 5c predicted 3 sigma pedestal | 3.66 mV against 5 mV | ff_cold |
+| 5b sink pair sigma(dI/I) | 0.429 % against 0.5 % | ff_cold |
+| 5c predicted 3 sigma pedestal | 3.65 mV against 5 mV | ff_cold |
+| 6a highest N, VDD + 200 mV | 199 mV | ss_cold_3v0 |
+| 6e lowest OUT against the B_out sink's vdsat | 145 mV | ss_hot |
+| 6g nfet half of S2 after the pfet half | 72 ps | ss_cold_3v0 |
+| 6h S1 after S2 | 742 ps | ff_cold |
+
+The transient extremes of N and OUT against their limits are:
+
+| Corner | N, lowest and highest | Limits of N | OUT, lowest and highest | Limits of OUT |
+|---|---|---|---|---|
+| tt | 1.522 to 3.114 V | -0.2 to 3.5 V | 0.495 to 1.818 V | 0.179 to 3.16 V |
+| ss_hot | 1.366 to 2.767 V | -0.2 to 3.2 V | 0.374 to 1.498 V | 0.229 to 2.82 V |
+| ff_cold | 1.577 to 3.422 V | -0.2 to 3.8 V | 0.556 to 2.121 V | 0.144 to 3.50 V |
+| ss_cold_3v0 | 1.522 to 3.001 V | -0.2 to 3.2 V | 0.396 to 1.612 V | 0.145 to 2.90 V |
+| ff_cold_3v0 | 1.513 to 2.882 V | -0.2 to 3.2 V | 0.489 to 1.634 V | 0.144 to 2.90 V |
+| ff_hot_3v0 | 1.293 to 2.643 V | -0.2 to 3.2 V | 0.416 to 1.510 V | 0.227 to 2.82 V |
+
+`tests/levels.test` compares the highest N of the clocked run at tt with the highest settled hold level of `levels.sp` and finds it 48 mV above (3.114 V against 3.066 V), inside its 60 mV band.
 
 The pedestal prediction is not yet measured, since the pedestal bench is not built. Condition 2 and the feedthrough row are judged together only once the feedthrough bench exists.
 
 ## Supply current
 
-The supply bench (`benches/supply.sp`) draws IBIAS from the same VDD source and prints idd_ma = -1000*avg(i(VDD)) over ten periods at 50 MS/s with a full-scale 24 MHz input. The hand sum (`lamhold/supply.tcl`) adds the mirrored currents, the ladder, and C*V*f of every node the phase generator drives, with the sinks of B_in counted for the 55 % of the period in which PHB is high. Gate and junction capacitances come from the kit's tt parameters.
+The supply bench (`benches/supply.sp`) draws IBIAS from the same VDD source and prints idd_ma = -1000*avg(i(VDD)) over ten periods at 50 MS/s with a full-scale 24 MHz input. CLK starts high, so the operating point is an acquisition with N held at V_B2 and not a hold with N floating. The hand sum (`lamhold/supply.tcl`) adds the mirrored currents, the ladder, and C*V*f of every node the phase generator drives. Gate and junction capacitances come from the kit's tt parameters.
 
 | Corner | Hand sum | Schematic | Extracted (signoff) |
 |---|---|---|---|
-| tt | 1.626 mA | 1.686 mA | 1.807 mA |
-| ss_hot | 1.608 mA | 1.728 mA | 1.859 mA |
-| ff_cold | 1.643 mA | 1.698 mA | 1.824 mA |
+| tt, before | 1.626 mA | 1.665 mA | 1.779 mA |
+| tt, after | 2.018 mA | 2.014 mA | 2.131 mA |
+| ss_hot, before | 1.608 mA | 1.649 mA | 1.764 mA |
+| ss_hot, after | 1.998 mA | 1.959 mA | 2.056 mA |
+| ff_cold, before | 1.643 mA | 1.684 mA | 1.807 mA |
+| ff_cold, after | 2.038 mA | 2.103 mA | 2.244 mA |
 
-The schematic figures are `supply.sp` runs through `lamhold::spice` and the extracted ones are `signoff run signoff/sha.toml`, both at commit bcfaf8f. The hand sum is evaluated at each corner's VDD with tt parameters. At tt it is 3.6 % under the schematic, inside the 10 % band of `tests/supply.test`. Two terms of about 50 uA partly cancel in that figure. The sinks of B_in draw about 10 % more than their mirrored 300 uA during acquisition, because the sink drains kick the shared IBIAS line through their overlap capacitance when the switches close, and the switching term is an upper estimate (drawn lengths, zero-bias junctions). The kick is common to both channels. The extracted netlist adds about 0.12 mA, mostly wiring capacitance on the phase lines. With parasitics = "rc" the extracted figure at tt was 1.806 mA before S2 became a transmission gate, against 1.780 mA with "c" on the same layout, so the sign-off keeps the faster "c".
+"After" is commit bf45642, with `supply.sp` through `lamhold::spice` on the schematic and `signoff run signoff/sha.toml` on the extracted netlist. "Before" is the same bench on commit 32b7f29, and its hand sum is that of commit bcfaf8f, which counted the B_in sinks for 55 % of the period. The hand sum is evaluated at each corner's VDD with tt parameters. The steered sinks now draw their 600 uA all the time, and NSW's reference adds 100 uA, so the block takes about 0.35 mA more than before, well inside the 3 mA row.
+
+At tt the hand sum is now 0.2 % over the schematic. The old sum leaned on the B_in sinks drawing about 10 % more than mirrored, from their kick on IBIAS, and that kick is gone. The sum still leaves out the charge V_B1 sources at every hold step and the mirrors' output conductance, which both raise the bench, and its switching term is an upper estimate (drawn lengths, zero-bias junctions), so some cancelling remains. The extracted netlist adds about 0.12 mA, mostly wiring capacitance on the phase lines. With parasitics = "rc" the extracted figure at tt was 1.806 mA before S2 became a transmission gate, against 1.780 mA with "c" on the same layout, so the sign-off keeps the faster "c".
 
 ## Held gain
 
@@ -73,12 +161,12 @@ The schematic figures are `supply.sp` runs through `lamhold::spice` and the extr
 | A_in | 0.838 |
 | A_out | 0.850 |
 | C_H/(C_H + C_N) | 0.929 (C_H 496 fF) |
-| held gain | -0.662 |
+| held gain | -0.661 |
 
-The run gives -0.6605 at +FS and +0.6605 at -FS (`hold.sp`, tt, schematic, commit bcfaf8f), 0.3 % from the prediction. The held output is inverted, as the series capacitor makes it.
+The run gives -0.6599 at +FS and +0.6599 at -FS (`hold.sp`, tt, schematic, commit bf45642), 0.2 % from the prediction. The held output is inverted, as the series capacitor makes it.
 
 ## Layout
 
-`layout/sha.tcl` places every device as a cell of the kit's Magic generators with guard rings. Channel P sits left of the centre line in the lower row and channel N is its mirror image. The hold capacitors, the bias and the phase generator are in the upper row, and one routing channel between the rows carries an m2 track per net. Every device net has an m2 strap over the device and one m3 riser to its track, and no two risers share an x position, so the channel needs no vertical constraints. Most risers of channel N are the exact mirror of channel P, and where the upper row leaves no mirrored pair free a riser takes the nearest free slot. Pins are labelled on m2 at the block edges, and the hold nodes carry the labels XP_M, XP_N, XN_M and XN_N.
+`layout/sha.tcl` places every device as a cell of the kit's Magic generators with guard rings. Channel P sits left of the centre line in the lower row and channel N is its mirror image. The hold capacitors, the bias and the phase generator are in the upper row, and one routing channel between the rows carries an m2 track per net. Every device net has an m2 strap over the device and one m3 riser to its track, and no two risers share an x position, so the channel needs no vertical constraints. Most risers of channel N are the exact mirror of channel P, and where the upper row leaves no mirrored pair free a riser takes the nearest free slot. Pins are labelled on m2 at the block edges, and the hold nodes carry the labels XP_M, XP_N, XN_M and XN_N. XNC sits in the upper row with the bias, because a trial with a 4 x 4 um MIM in each channel's lower row put a top plate too close to a neighbour's m4 and merged PHB with NOUT.
 
-At commit bcfaf8f the block measures 33 339 um2. Magic and the kit's KLayout deck find no DRC error, and LVS and extraction pass in `signoff run`. Each hold capacitor is still one MIM cell at the end of the upper row, some distance from its channel. The common-centroid array with dummies is open in `signoff/pending`.
+At commit bf45642 the block measures 35 176 um2. Magic and the kit's KLayout deck find no DRC error, and LVS and extraction pass in `signoff run`. Each hold capacitor is still one MIM cell at the end of the upper row, some distance from its channel. The common-centroid array with dummies is open in `signoff/pending`.
