@@ -87,4 +87,22 @@ test tail-3 {the step at tt agrees with two settled holds within 0.5 %} -body {
     expr {abs($step - $settled) <= 0.005 * abs($settled)}
 } -result 1
 
+test tail-4 {the bench reads the hand values from a stand-in with a known tail} -body {
+    # diff = -0.66 V - 1 mV exp(-(t - 90 ns)/5 ns) after +0.66 V: at 5 ns
+    # 1 mV (e^-1 - e^-8) = 0.3675 mV, from 10 to 40 ns 1 mV (e^-2 - e^-8) =
+    # 0.1350 mV; V_B1 10 mV (e^-2 - e^-8) = 1.350 mV and 10 mV (e^-4 - e^-8)
+    # = 0.1798 mV; lines 5, 20 and 10 mV
+    set folder [file join [run_folder tail] stub]
+    set figures [lamhold::spice::run [lamhold::spice::deck benches/tail.sp tests/cases/tail_stub.sp tt] $folder]
+    set found {}
+    foreach {name expected} {step_mv -1320.0 band_mv 1.32 tail5_mv 0.3675 late_mv 0.1350
+            ibias_mv 5 nout_mv 20 nsw_mv 10 vb1_late_mv 1.350 vb1_end_mv 0.1798} {
+        set value [lamhold::levels::value $figures stub $name]
+        if {abs($value - $expected) > 0.01 * abs($expected)} {
+            lappend found "$name $value, expected $expected"
+        }
+    }
+    set found
+} -result {}
+
 cleanupTests
