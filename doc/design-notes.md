@@ -32,7 +32,7 @@ The B_in sinks now run all the time on NSW. XST on PHBB closes before XSW on PHB
 
 The B_out sinks cannot be steered, and their drains are the outputs, whose common mode rises by about 0.6 V at every hold edge. Their line NOUT is therefore fed through XROUT, which with the roughly 4 pF of the sinks' gates gives a time constant near 0.6 us, so the line does not move back within a hold. Left alone, the overlap charge from OUT would step NOUT up at every hold edge and down at every acquisition edge, and with that time constant its average would take several microseconds to come back after start-up. XNC, a 5.7 x 5.7 um MIM from PHB to NOUT, takes that charge back, because PHB falls by VDD at the same edge at which OUT rises. What is left is a step of NOUT at each edge that holds through the hold, so the B_out current changes between acquisition and hold but not within a hold.
 
-The tail bench (`benches/tail.sp`) holds -FS for four periods, acquires +FS at 80 ns and holds from 90 ns to 130 ns, at reltol 1e-5 and a 10 ps step. `tests/tail.test` judges it at tt, ss_hot and ff_cold. The band at 5 ns is 0.1 % of the full-scale output step of the run.
+The tail bench (`benches/tail.sp`) holds -FS for four periods, acquires +FS at 80 ns and holds from 90 ns to 130 ns, at reltol 1e-5 and a 10 ps step. `tests/tail.test` judges it at tt, ss_hot and ff_cold. The band at 5 ns is 0.1 % of the full-scale output step of the run. The same test runs the bench on a stand-in for `sha` with a known exponential tail (`tests/cases/tail_stub.sp`), whose figures must come within 1 % of their hand values.
 
 | Corner | Line excursion at the hold edge | Output at 5 ns, from its 40 ns value | Band | Output movement, 10 to 40 ns | V_B1 movement, 10 to 40 ns |
 |---|---|---|---|---|---|
