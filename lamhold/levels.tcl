@@ -5,6 +5,9 @@ namespace eval lamhold::levels {
     variable bench benches/levels.sp
     variable swing benches/swing.sp
 
+    # the variable naming the bench that gives each condition its figures
+    variable sources {1 bench 2 bench 3 bench 4 bench 5 bench 6 swing}
+
     # runs in this order, and the corners at which each condition is judged
     variable runs {tt ss_hot ff_cold ss_cold_3v0 ff_cold_3v0 ff_hot_3v0}
     variable judged {
@@ -27,6 +30,18 @@ namespace eval lamhold::levels {
         pair_area      20
         junction       0.2
     }
+}
+
+# the bench of a condition, as its file name
+proc lamhold::levels::source {condition} {
+    variable sources
+    variable [dict get $sources $condition]
+    return [file tail [set [dict get $sources $condition]]]
+}
+
+# a message of a run, led by its corner once
+proc lamhold::levels::named {corner message} {
+    return [expr {[string match "$corner:*" $message] ? $message : "$corner: $message"}]
 }
 
 # one figure as a finite number
@@ -703,7 +718,7 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
     lappend lines "| Check | Least margin | Corner | Worst at | Run |" "|---|---|---|---|---|"
     dict for {check entry} [lsort -stride 2 -index 0 [least $rows]] {
         lassign $entry corner row
-        set source [expr {[dict get $row condition] eq "6" ? $clocked : $name}]
+        set source [source [dict get $row condition]]
         lappend lines "| $check [dict get $row text] | [quantity [dict get $row margin] [dict get $row unit]]\
             | $corner | [dict get $row at] | $source, $corner, $commit |"
     }
@@ -714,7 +729,7 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
     lappend lines "|---|---|---|---|---|---|---|---|---|"
     set missed {}
     foreach {corner row} $rows {
-        set source [expr {[dict get $row condition] eq "6" ? $clocked : $name}]
+        set source [source [dict get $row condition]]
         set run "$source, $corner, $commit"
         if {[dict exists $row failed]} {
             lappend lines "| $corner | [dict get $row check] | not read | | | no | | [dict get $row failed] | $run |"
@@ -748,6 +763,7 @@ proc lamhold::levels::main {arguments} {
     variable root
     variable bench
     variable swing
+    variable sources
     variable runs
     variable judged
     if {[llength $arguments] > 1} {
@@ -783,12 +799,14 @@ proc lamhold::levels::main {arguments} {
         set figures {}
         set unread {}
         if {[catch {run $corner $netlist $given} found]} {
-            set message [expr {[string match "$corner:*" $found] ? $found : "$corner: $found"}]
+            set message [named $corner $found]
             puts stderr "lamhold levels: $message"
             incr failures
             dict set levels $corner failed $message
-            foreach condition {1 2 3 4 5} {
-                dict set unread $condition $message
+            foreach {condition which} $sources {
+                if {$which eq "bench"} {
+                    dict set unread $condition $message
+                }
             }
         } else {
             set figures $found
@@ -801,10 +819,14 @@ proc lamhold::levels::main {arguments} {
             }
         }
         if {[catch {run $corner $netlist $given $swing -swing} found]} {
-            set message [expr {[string match "$corner:*" $found] ? $found : "$corner: $found"}]
+            set message [named $corner $found]
             puts stderr "lamhold levels: $message"
             incr failures
-            dict set unread 6 $message
+            foreach {condition which} $sources {
+                if {$which eq "swing"} {
+                    dict set unread $condition $message
+                }
+            }
             dict set swings $corner failed $message
         } else {
             set figures [dict merge $figures $found]

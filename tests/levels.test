@@ -374,6 +374,14 @@ test levels-8.13 {the clocked bench takes the sizes' common mode, full scale and
     set line
 } -result {.param vcm=1.8 amp=0.25 ibias=40u}
 
+test levels-8.14 {each condition names the bench that gave its figures} -body {
+    set found {}
+    foreach condition {1 5 6} {
+        lappend found [lamhold::levels::source $condition]
+    }
+    set found
+} -result {levels.sp levels.sp swing.sp}
+
 # the clocked run at tt against second runs
 
 set clocked {}
