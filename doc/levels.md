@@ -27,12 +27,12 @@ The input common mode is 2.0 V, the full scale is 2.0 Vpp differential and the r
 
 | Corner | V_B1 in hold | V_B2 | V_M in acquisition | Sink drain | N in hold | OUT in acquisition | OUT in hold | Run |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.071 V | 1.672 V | 0.529 to 1.373 V | 0.509 to 1.338 V | 2.296 to 3.066 V | 0.614 V | 1.140 to 1.800 V | levels.sp, tt, a2c3367 |
-| ss_hot | 1.814 V | 1.543 V | 0.554 to 1.385 V | 0.522 to 1.313 V | 1.931 to 2.696 V | 0.510 V | 0.838 to 1.478 V | levels.sp, ss_hot, a2c3367 |
-| ff_cold | 2.356 V | 1.758 V | 0.527 to 1.382 V | 0.513 to 1.362 V | 2.618 to 3.390 V | 0.702 V | 1.432 to 2.107 V | levels.sp, ff_cold, a2c3367 |
-| ss_cold_3v0 | 1.696 V | 1.770 V | 0.423 to 1.261 V | 0.406 to 1.226 V | 2.161 to 2.926 V | 0.596 V | 0.930 to 1.581 V | levels.sp, ss_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 1.813 V | 1.657 V | 0.519 to 1.371 V | 0.503 to 1.338 V | 2.051 to 2.827 V | 0.606 V | 0.943 to 1.611 V | levels.sp, ff_cold_3v0, a2c3367 |
-| ff_hot_3v0 | 1.932 V | 1.432 V | 0.652 to 1.495 V | 0.622 to 1.427 V | 1.816 to 2.583 V | 0.522 V | 0.845 to 1.492 V | levels.sp, ff_hot_3v0, a2c3367 |
+| tt | 2.071 V | 1.672 V | 0.529 to 1.373 V | 0.509 to 1.338 V | 2.296 to 3.066 V | 0.614 V | 1.140 to 1.800 V | levels.sp, tt, 367cf42 |
+| ss_hot | 1.814 V | 1.543 V | 0.554 to 1.385 V | 0.522 to 1.313 V | 1.931 to 2.696 V | 0.510 V | 0.838 to 1.478 V | levels.sp, ss_hot, 367cf42 |
+| ff_cold | 2.356 V | 1.758 V | 0.527 to 1.382 V | 0.513 to 1.362 V | 2.618 to 3.390 V | 0.702 V | 1.432 to 2.107 V | levels.sp, ff_cold, 367cf42 |
+| ss_cold_3v0 | 1.696 V | 1.770 V | 0.423 to 1.261 V | 0.406 to 1.226 V | 2.161 to 2.926 V | 0.596 V | 0.930 to 1.581 V | levels.sp, ss_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 1.813 V | 1.657 V | 0.519 to 1.371 V | 0.503 to 1.338 V | 2.051 to 2.827 V | 0.606 V | 0.943 to 1.611 V | levels.sp, ff_cold_3v0, 367cf42 |
+| ff_hot_3v0 | 1.932 V | 1.432 V | 0.652 to 1.495 V | 0.622 to 1.427 V | 1.816 to 2.583 V | 0.522 V | 0.845 to 1.492 V | levels.sp, ff_hot_3v0, 367cf42 |
 
 ## Transient levels
 
@@ -40,12 +40,12 @@ Extremes over both channels of the clocked run, and the time from the falling CL
 
 | Corner | N | M | OUT | S2 pfet opens | S2 nfet opens | S1 closes | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 1.522 to 3.114 V | 0.511 to 2.280 V | 0.495 to 1.818 V | 289 ps | 393 ps | 1402 ps | swing.sp, tt, a2c3367 |
-| ss_hot | 1.366 to 2.767 V | 0.545 to 2.020 V | 0.374 to 1.498 V | 398 ps | 534 ps | 1994 ps | swing.sp, ss_hot, a2c3367 |
-| ff_cold | 1.577 to 3.422 V | 0.516 to 2.598 V | 0.556 to 2.121 V | 226 ps | 314 ps | 1055 ps | swing.sp, ff_cold, a2c3367 |
-| ss_cold_3v0 | 1.522 to 3.001 V | 0.406 to 1.883 V | 0.396 to 1.612 V | 308 ps | 380 ps | 1481 ps | swing.sp, ss_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 1.513 to 2.882 V | 0.493 to 2.043 V | 0.489 to 1.634 V | 266 ps | 348 ps | 1280 ps | swing.sp, ff_cold_3v0, a2c3367 |
-| ff_hot_3v0 | 1.293 to 2.643 V | 0.632 to 2.139 V | 0.416 to 1.510 V | 341 ps | 477 ps | 1722 ps | swing.sp, ff_hot_3v0, a2c3367 |
+| tt | 1.522 to 3.114 V | 0.511 to 2.280 V | 0.495 to 1.818 V | 289 ps | 393 ps | 1402 ps | swing.sp, tt, 367cf42 |
+| ss_hot | 1.366 to 2.767 V | 0.545 to 2.020 V | 0.374 to 1.498 V | 398 ps | 534 ps | 1994 ps | swing.sp, ss_hot, 367cf42 |
+| ff_cold | 1.577 to 3.422 V | 0.516 to 2.598 V | 0.556 to 2.121 V | 226 ps | 314 ps | 1055 ps | swing.sp, ff_cold, 367cf42 |
+| ss_cold_3v0 | 1.522 to 3.001 V | 0.406 to 1.883 V | 0.396 to 1.612 V | 308 ps | 380 ps | 1481 ps | swing.sp, ss_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 1.513 to 2.882 V | 0.493 to 2.043 V | 0.489 to 1.634 V | 266 ps | 348 ps | 1280 ps | swing.sp, ff_cold_3v0, 367cf42 |
+| ff_hot_3v0 | 1.293 to 2.643 V | 0.632 to 2.139 V | 0.416 to 1.510 V | 341 ps | 477 ps | 1722 ps | swing.sp, ff_hot_3v0, 367cf42 |
 
 ## Checks
 
@@ -97,132 +97,132 @@ The least margin of each check over the corners it is judged at:
 
 | Check | Least margin | Corner | Worst at | Run |
 |---|---|---|---|---|
-| 1a B_in in saturation, vds above vdsat | 1.38 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, a2c3367 |
-| 1b B_in sink in saturation, vds above vdsat | 259 mV | ss_cold_3v0 | acquisition, XN at +FS | levels.sp, ss_cold_3v0, a2c3367 |
-| 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 434 mV | ss_hot | hold, XP at +FS | levels.sp, ss_hot, a2c3367 |
-| 2b B_in current into M in hold | 787 nA | ss_hot | hold, XP at +FS | levels.sp, ss_hot, a2c3367 |
-| 3a B_out in saturation, vds above vdsat | 1.29 V | ff_cold_3v0 | hold, XN at +FS | levels.sp, ff_cold_3v0, a2c3367 |
-| 3b B_out sink in saturation, vds above vdsat | 281 mV | ss_hot | acquisition, XP at +FS | levels.sp, ss_hot, a2c3367 |
-| 3c S2 off in hold, vgs below vth | 2.38 V | ff_hot_3v0 | hold, XN at +FS | levels.sp, ff_hot_3v0, a2c3367 |
-| 3d S2 drain junction at N reverse biased | 1.43 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, a2c3367 |
-| 3e S2 pfet drain junction at N reverse biased, N below VDD | 74 mV | ss_cold_3v0 | hold, XN at +FS | levels.sp, ss_cold_3v0, a2c3367 |
-| 4a S1 overdrive in hold | 68.6 mV | ss_cold_3v0 | hold, XP at +FS | levels.sp, ss_cold_3v0, a2c3367 |
-| 4b S2 overdrive in acquisition, the better half | 143 mV | ff_cold_3v0 | acquisition, XP at +FS | levels.sp, ff_cold_3v0, a2c3367 |
-| 5a B_in gate area W*L | 0 um2 | tt |  | levels.sp, tt, a2c3367 |
-| 5b sink mirror pair sigma(dI/I) | 0.0714 % | ff_cold | acquisition, XP at +FS | levels.sp, ff_cold, a2c3367 |
-| 5c predicted 3 sigma pedestal | 1.35 mV | ff_cold |  | levels.sp, ff_cold, a2c3367 |
-| 6a S2 pfet drain junction at N in its n-well, highest level | 199 mV | ss_cold_3v0 | clocked run, XN | swing.sp, ss_cold_3v0, a2c3367 |
-| 6b S2 nfet drain junction at N, lowest level | 1.49 V | ff_hot_3v0 | clocked run, XP | swing.sp, ff_hot_3v0, a2c3367 |
-| 6c S1 drain junction at M in its n-well, highest level | 1.06 V | ff_hot_3v0 | clocked run, XP | swing.sp, ff_hot_3v0, a2c3367 |
-| 6d B_in source and sink switch junctions at M, lowest level | 606 mV | ss_cold_3v0 | clocked run, XP | swing.sp, ss_cold_3v0, a2c3367 |
-| 6e lowest OUT above the vdsat of the B_out sink | 145 mV | ss_hot | clocked run, XN | swing.sp, ss_hot, a2c3367 |
-| 6f highest OUT below VDD minus the vdsat of B_out | 1.27 V | ff_cold_3v0 | clocked run, XN | swing.sp, ff_cold_3v0, a2c3367 |
-| 6g S2 nfet half opens after the pfet half | 71.8 ps | ss_cold_3v0 | clocked run, hold edge at 50 ns | swing.sp, ss_cold_3v0, a2c3367 |
-| 6h S1 closes after S2 is open | 742 ps | ff_cold | clocked run, hold edge at 50 ns | swing.sp, ff_cold, a2c3367 |
+| 1a B_in in saturation, vds above vdsat | 1.38 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, 367cf42 |
+| 1b B_in sink in saturation, vds above vdsat | 259 mV | ss_cold_3v0 | acquisition, XN at +FS | levels.sp, ss_cold_3v0, 367cf42 |
+| 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 434 mV | ss_hot | hold, XP at +FS | levels.sp, ss_hot, 367cf42 |
+| 2b B_in current into M in hold | 787 nA | ss_hot | hold, XP at +FS | levels.sp, ss_hot, 367cf42 |
+| 3a B_out in saturation, vds above vdsat | 1.29 V | ff_cold_3v0 | hold, XN at +FS | levels.sp, ff_cold_3v0, 367cf42 |
+| 3b B_out sink in saturation, vds above vdsat | 281 mV | ss_hot | acquisition, XP at +FS | levels.sp, ss_hot, 367cf42 |
+| 3c S2 off in hold, vgs below vth | 2.38 V | ff_hot_3v0 | hold, XN at +FS | levels.sp, ff_hot_3v0, 367cf42 |
+| 3d S2 drain junction at N reverse biased | 1.43 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, 367cf42 |
+| 3e S2 pfet drain junction at N reverse biased, N below VDD | 74 mV | ss_cold_3v0 | hold, XN at +FS | levels.sp, ss_cold_3v0, 367cf42 |
+| 4a S1 overdrive in hold | 68.6 mV | ss_cold_3v0 | hold, XP at +FS | levels.sp, ss_cold_3v0, 367cf42 |
+| 4b S2 overdrive in acquisition, the better half | 143 mV | ff_cold_3v0 | acquisition, XP at +FS | levels.sp, ff_cold_3v0, 367cf42 |
+| 5a B_in gate area W*L | 0 um2 | tt |  | levels.sp, tt, 367cf42 |
+| 5b sink mirror pair sigma(dI/I) | 0.0714 % | ff_cold | acquisition, XP at +FS | levels.sp, ff_cold, 367cf42 |
+| 5c predicted 3 sigma pedestal | 1.35 mV | ff_cold |  | levels.sp, ff_cold, 367cf42 |
+| 6a S2 pfet drain junction at N in its n-well, highest level | 199 mV | ss_cold_3v0 | clocked run, XN | swing.sp, ss_cold_3v0, 367cf42 |
+| 6b S2 nfet drain junction at N, lowest level | 1.49 V | ff_hot_3v0 | clocked run, XP | swing.sp, ff_hot_3v0, 367cf42 |
+| 6c S1 drain junction at M in its n-well, highest level | 1.06 V | ff_hot_3v0 | clocked run, XP | swing.sp, ff_hot_3v0, 367cf42 |
+| 6d B_in source and sink switch junctions at M, lowest level | 606 mV | ss_cold_3v0 | clocked run, XP | swing.sp, ss_cold_3v0, 367cf42 |
+| 6e lowest OUT above the vdsat of the B_out sink | 145 mV | ss_hot | clocked run, XN | swing.sp, ss_hot, 367cf42 |
+| 6f highest OUT below VDD minus the vdsat of B_out | 1.27 V | ff_cold_3v0 | clocked run, XN | swing.sp, ff_cold_3v0, 367cf42 |
+| 6g S2 nfet half opens after the pfet half | 71.8 ps | ss_cold_3v0 | clocked run, hold edge at 50 ns | swing.sp, ss_cold_3v0, 367cf42 |
+| 6h S1 closes after S2 is open | 742 ps | ff_cold | clocked run, hold edge at 50 ns | swing.sp, ff_cold, 367cf42 |
 
 ## Results
 
 | Corner | Check | Figure | Limit | Margin | Met | Worst at | Note | Run |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | 1a B_in in saturation, vds above vdsat | 1.62 V | 127 mV | 1.49 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, a2c3367 |
-| ss_hot | 1b B_in sink in saturation, vds above vdsat | 521 mV | 235 mV | 287 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_hot, a2c3367 |
-| ss_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.74 V | 67.7 mV | 1.67 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 406 mV | 147 mV | 259 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.63 V | 62.9 mV | 1.57 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 503 mV | 147 mV | 356 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_cold_3v0, a2c3367 |
-| ff_hot_3v0 | 1a B_in in saturation, vds above vdsat | 1.5 V | 120 mV | 1.38 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 1b B_in sink in saturation, vds above vdsat | 622 mV | 234 mV | 388 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_hot_3v0, a2c3367 |
-| tt | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 698 mV | -68.4 mV | 767 mV | yes | hold, XP at +FS |  | levels.sp, tt, a2c3367 |
-| tt | 2b B_in current into M in hold | 16.3 pA | 1.52 uA | 1.52 uA | yes | hold, XP at +FS | 1.9 nV at the output | levels.sp, tt, a2c3367 |
-| ss_hot | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 430 mV | -4.65 mV | 434 mV | yes | hold, XP at +FS |  | levels.sp, ss_hot, a2c3367 |
-| ss_hot | 2b B_in current into M in hold | 156 nA | 943 nA | 787 nA | yes | hold, XP at +FS | 29.4 uV at the output | levels.sp, ss_hot, a2c3367 |
-| ff_cold | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 973 mV | -115 mV | 1.09 V | yes | hold, XP at +FS |  | levels.sp, ff_cold, a2c3367 |
-| ff_cold | 2b B_in current into M in hold | 20.6 aA | 2.53 uA | 2.53 uA | yes | hold, XP at +FS | 1.45 fV at the output | levels.sp, ff_cold, a2c3367 |
-| ss_hot | 3a B_out in saturation, vds above vdsat | 1.52 V | 185 mV | 1.34 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, a2c3367 |
-| ss_hot | 3b B_out sink in saturation, vds above vdsat | 510 mV | 229 mV | 281 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, a2c3367 |
-| ss_hot | 3c S2 off in hold, vgs below vth | -1.54 V | 1.08 V | 2.62 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, a2c3367 |
-| ss_hot | 3d S2 drain junction at N reverse biased | 1.54 V | 0 V | 1.54 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, a2c3367 |
-| ss_hot | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.7 V | 3 V | 304 mV | yes | hold, XN at +FS |  | levels.sp, ss_hot, a2c3367 |
-| ss_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.42 V | 105 mV | 1.31 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 596 mV | 145 mV | 451 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.77 V | 1.28 V | 3.05 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.77 V | 0 V | 1.77 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.93 V | 3 V | 74 mV | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.39 V | 96.9 mV | 1.29 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 606 mV | 144 mV | 462 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.66 V | 1.15 V | 2.81 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.66 V | 0 V | 1.66 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.83 V | 3 V | 173 mV | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, a2c3367 |
-| ff_hot_3v0 | 3a B_out in saturation, vds above vdsat | 1.51 V | 175 mV | 1.33 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 3b B_out sink in saturation, vds above vdsat | 522 mV | 227 mV | 295 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 3c S2 off in hold, vgs below vth | -1.43 V | 944 mV | 2.38 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 3d S2 drain junction at N reverse biased | 1.43 V | 0 V | 1.43 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.58 V | 3 V | 417 mV | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, a2c3367 |
-| ss_hot | 4a S1 overdrive in hold | 728 mV | 200 mV | 528 mV | yes | hold, XP at +FS | on-resistance 245 Ohm | levels.sp, ss_hot, a2c3367 |
-| ss_hot | 4b S2 overdrive in acquisition, the better half | 416 mV | 200 mV | 216 mV | yes | acquisition, XP at +FS | nfet 378 mV, pfet 416 mV, on-resistance 1.05 kOhm | levels.sp, ss_hot, a2c3367 |
-| ss_cold_3v0 | 4a S1 overdrive in hold | 269 mV | 200 mV | 68.6 mV | yes | hold, XP at +FS | on-resistance 330 Ohm | levels.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 369 mV | 200 mV | 169 mV | yes | acquisition, XP at +FS | nfet -54.1 mV, pfet 369 mV, on-resistance 2.37 kOhm | levels.sp, ss_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 4a S1 overdrive in hold | 510 mV | 200 mV | 310 mV | yes | hold, XP at +FS | on-resistance 164 Ohm | levels.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 343 mV | 200 mV | 143 mV | yes | acquisition, XP at +FS | nfet 190 mV, pfet 343 mV, on-resistance 748 Ohm | levels.sp, ff_cold_3v0, a2c3367 |
-| ff_hot_3v0 | 4a S1 overdrive in hold | 966 mV | 200 mV | 766 mV | yes | hold, XP at +FS | on-resistance 172 Ohm | levels.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 4b S2 overdrive in acquisition, the better half | 621 mV | 200 mV | 421 mV | yes | acquisition, XP at +FS | nfet 621 mV, pfet 385 mV, on-resistance 665 Ohm | levels.sp, ff_hot_3v0, a2c3367 |
-| tt | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, tt, a2c3367 |
-| tt | 5b sink mirror pair sigma(dI/I) | 0.349 % | 0.5 % | 0.151 % | yes | acquisition, XP at +FS |  | levels.sp, tt, a2c3367 |
-| tt | 5c predicted 3 sigma pedestal | 3.62 mV | 5 mV | 1.38 mV | yes |  | hold gain 0.782, B_in pair 1.52 mV, sinks 244 uV at the input | levels.sp, tt, a2c3367 |
-| ss_hot | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ss_hot, a2c3367 |
-| ss_hot | 5b sink mirror pair sigma(dI/I) | 0.274 % | 0.5 % | 0.226 % | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, a2c3367 |
-| ss_hot | 5c predicted 3 sigma pedestal | 3.57 mV | 5 mV | 1.43 mV | yes |  | hold gain 0.770, B_in pair 1.52 mV, sinks 256 uV at the input | levels.sp, ss_hot, a2c3367 |
-| ff_cold | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ff_cold, a2c3367 |
-| ff_cold | 5b sink mirror pair sigma(dI/I) | 0.429 % | 0.5 % | 0.0714 % | yes | acquisition, XP at +FS |  | levels.sp, ff_cold, a2c3367 |
-| ff_cold | 5c predicted 3 sigma pedestal | 3.65 mV | 5 mV | 1.35 mV | yes |  | hold gain 0.789, B_in pair 1.52 mV, sinks 227 uV at the input | levels.sp, ff_cold, a2c3367 |
-| tt | 6a S2 pfet drain junction at N in its n-well, highest level | 3.11 V | 3.5 V | 386 mV | yes | clocked run, XN |  | swing.sp, tt, a2c3367 |
-| tt | 6b S2 nfet drain junction at N, lowest level | 1.52 V | -200 mV | 1.72 V | yes | clocked run, XP |  | swing.sp, tt, a2c3367 |
-| tt | 6c S1 drain junction at M in its n-well, highest level | 2.28 V | 3.5 V | 1.22 V | yes | clocked run, XP |  | swing.sp, tt, a2c3367 |
-| tt | 6d B_in source and sink switch junctions at M, lowest level | 511 mV | -200 mV | 711 mV | yes | clocked run, XP |  | swing.sp, tt, a2c3367 |
-| tt | 6e lowest OUT above the vdsat of the B_out sink | 495 mV | 179 mV | 316 mV | yes | clocked run, XN |  | swing.sp, tt, a2c3367 |
-| tt | 6f highest OUT below VDD minus the vdsat of B_out | 1.82 V | 3.16 V | 1.35 V | yes | clocked run, XN |  | swing.sp, tt, a2c3367 |
-| tt | 6g S2 nfet half opens after the pfet half | 393 ps | 289 ps | 104 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 289 ps, S2 nfet 393 ps, S1 1.4 ns | swing.sp, tt, a2c3367 |
-| tt | 6h S1 closes after S2 is open | 1.4 ns | 393 ps | 1.01 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, tt, a2c3367 |
-| ss_hot | 6a S2 pfet drain junction at N in its n-well, highest level | 2.77 V | 3.2 V | 433 mV | yes | clocked run, XN |  | swing.sp, ss_hot, a2c3367 |
-| ss_hot | 6b S2 nfet drain junction at N, lowest level | 1.37 V | -200 mV | 1.57 V | yes | clocked run, XN |  | swing.sp, ss_hot, a2c3367 |
-| ss_hot | 6c S1 drain junction at M in its n-well, highest level | 2.02 V | 3.2 V | 1.18 V | yes | clocked run, XN |  | swing.sp, ss_hot, a2c3367 |
-| ss_hot | 6d B_in source and sink switch junctions at M, lowest level | 545 mV | -200 mV | 745 mV | yes | clocked run, XN |  | swing.sp, ss_hot, a2c3367 |
-| ss_hot | 6e lowest OUT above the vdsat of the B_out sink | 374 mV | 229 mV | 145 mV | yes | clocked run, XN |  | swing.sp, ss_hot, a2c3367 |
-| ss_hot | 6f highest OUT below VDD minus the vdsat of B_out | 1.5 V | 2.82 V | 1.32 V | yes | clocked run, XN |  | swing.sp, ss_hot, a2c3367 |
-| ss_hot | 6g S2 nfet half opens after the pfet half | 534 ps | 398 ps | 136 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 398 ps, S2 nfet 534 ps, S1 1.99 ns | swing.sp, ss_hot, a2c3367 |
-| ss_hot | 6h S1 closes after S2 is open | 1.99 ns | 534 ps | 1.46 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, ss_hot, a2c3367 |
-| ff_cold | 6a S2 pfet drain junction at N in its n-well, highest level | 3.42 V | 3.8 V | 378 mV | yes | clocked run, XN |  | swing.sp, ff_cold, a2c3367 |
-| ff_cold | 6b S2 nfet drain junction at N, lowest level | 1.58 V | -200 mV | 1.78 V | yes | clocked run, XP |  | swing.sp, ff_cold, a2c3367 |
-| ff_cold | 6c S1 drain junction at M in its n-well, highest level | 2.6 V | 3.8 V | 1.2 V | yes | clocked run, XN |  | swing.sp, ff_cold, a2c3367 |
-| ff_cold | 6d B_in source and sink switch junctions at M, lowest level | 516 mV | -200 mV | 716 mV | yes | clocked run, XP |  | swing.sp, ff_cold, a2c3367 |
-| ff_cold | 6e lowest OUT above the vdsat of the B_out sink | 556 mV | 144 mV | 412 mV | yes | clocked run, XP |  | swing.sp, ff_cold, a2c3367 |
-| ff_cold | 6f highest OUT below VDD minus the vdsat of B_out | 2.12 V | 3.5 V | 1.38 V | yes | clocked run, XN |  | swing.sp, ff_cold, a2c3367 |
-| ff_cold | 6g S2 nfet half opens after the pfet half | 314 ps | 226 ps | 87.7 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 226 ps, S2 nfet 314 ps, S1 1.06 ns | swing.sp, ff_cold, a2c3367 |
-| ff_cold | 6h S1 closes after S2 is open | 1.06 ns | 314 ps | 742 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_cold, a2c3367 |
-| ss_cold_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 3 V | 3.2 V | 199 mV | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.52 V | -200 mV | 1.72 V | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 6c S1 drain junction at M in its n-well, highest level | 1.88 V | 3.2 V | 1.32 V | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 406 mV | -200 mV | 606 mV | yes | clocked run, XP |  | swing.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 396 mV | 145 mV | 250 mV | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.61 V | 2.9 V | 1.28 V | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 6g S2 nfet half opens after the pfet half | 380 ps | 308 ps | 71.8 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 308 ps, S2 nfet 380 ps, S1 1.48 ns | swing.sp, ss_cold_3v0, a2c3367 |
-| ss_cold_3v0 | 6h S1 closes after S2 is open | 1.48 ns | 380 ps | 1.1 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, ss_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 2.88 V | 3.2 V | 318 mV | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.51 V | -200 mV | 1.71 V | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 6c S1 drain junction at M in its n-well, highest level | 2.04 V | 3.2 V | 1.16 V | yes | clocked run, XP |  | swing.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 493 mV | -200 mV | 693 mV | yes | clocked run, XP |  | swing.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 489 mV | 144 mV | 345 mV | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.63 V | 2.9 V | 1.27 V | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 6g S2 nfet half opens after the pfet half | 348 ps | 266 ps | 82.2 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 266 ps, S2 nfet 348 ps, S1 1.28 ns | swing.sp, ff_cold_3v0, a2c3367 |
-| ff_cold_3v0 | 6h S1 closes after S2 is open | 1.28 ns | 348 ps | 932 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_cold_3v0, a2c3367 |
-| ff_hot_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 2.64 V | 3.2 V | 557 mV | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.29 V | -200 mV | 1.49 V | yes | clocked run, XP |  | swing.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 6c S1 drain junction at M in its n-well, highest level | 2.14 V | 3.2 V | 1.06 V | yes | clocked run, XP |  | swing.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 632 mV | -200 mV | 832 mV | yes | clocked run, XP |  | swing.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 416 mV | 227 mV | 189 mV | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.51 V | 2.82 V | 1.32 V | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 6g S2 nfet half opens after the pfet half | 477 ps | 341 ps | 136 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 341 ps, S2 nfet 477 ps, S1 1.72 ns | swing.sp, ff_hot_3v0, a2c3367 |
-| ff_hot_3v0 | 6h S1 closes after S2 is open | 1.72 ns | 477 ps | 1.24 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_hot_3v0, a2c3367 |
+| ss_hot | 1a B_in in saturation, vds above vdsat | 1.62 V | 127 mV | 1.49 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 367cf42 |
+| ss_hot | 1b B_in sink in saturation, vds above vdsat | 521 mV | 235 mV | 287 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_hot, 367cf42 |
+| ss_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.74 V | 67.7 mV | 1.67 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 406 mV | 147 mV | 259 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.63 V | 62.9 mV | 1.57 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 503 mV | 147 mV | 356 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_cold_3v0, 367cf42 |
+| ff_hot_3v0 | 1a B_in in saturation, vds above vdsat | 1.5 V | 120 mV | 1.38 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 1b B_in sink in saturation, vds above vdsat | 622 mV | 234 mV | 388 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_hot_3v0, 367cf42 |
+| tt | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 698 mV | -68.4 mV | 767 mV | yes | hold, XP at +FS |  | levels.sp, tt, 367cf42 |
+| tt | 2b B_in current into M in hold | 16.3 pA | 1.52 uA | 1.52 uA | yes | hold, XP at +FS | 1.9 nV at the output | levels.sp, tt, 367cf42 |
+| ss_hot | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 430 mV | -4.65 mV | 434 mV | yes | hold, XP at +FS |  | levels.sp, ss_hot, 367cf42 |
+| ss_hot | 2b B_in current into M in hold | 156 nA | 943 nA | 787 nA | yes | hold, XP at +FS | 29.4 uV at the output | levels.sp, ss_hot, 367cf42 |
+| ff_cold | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 973 mV | -115 mV | 1.09 V | yes | hold, XP at +FS |  | levels.sp, ff_cold, 367cf42 |
+| ff_cold | 2b B_in current into M in hold | 20.6 aA | 2.53 uA | 2.53 uA | yes | hold, XP at +FS | 1.45 fV at the output | levels.sp, ff_cold, 367cf42 |
+| ss_hot | 3a B_out in saturation, vds above vdsat | 1.52 V | 185 mV | 1.34 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, 367cf42 |
+| ss_hot | 3b B_out sink in saturation, vds above vdsat | 510 mV | 229 mV | 281 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 367cf42 |
+| ss_hot | 3c S2 off in hold, vgs below vth | -1.54 V | 1.08 V | 2.62 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, 367cf42 |
+| ss_hot | 3d S2 drain junction at N reverse biased | 1.54 V | 0 V | 1.54 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 367cf42 |
+| ss_hot | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.7 V | 3 V | 304 mV | yes | hold, XN at +FS |  | levels.sp, ss_hot, 367cf42 |
+| ss_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.42 V | 105 mV | 1.31 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 596 mV | 145 mV | 451 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.77 V | 1.28 V | 3.05 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.77 V | 0 V | 1.77 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.93 V | 3 V | 74 mV | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.39 V | 96.9 mV | 1.29 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 606 mV | 144 mV | 462 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.66 V | 1.15 V | 2.81 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.66 V | 0 V | 1.66 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.83 V | 3 V | 173 mV | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 367cf42 |
+| ff_hot_3v0 | 3a B_out in saturation, vds above vdsat | 1.51 V | 175 mV | 1.33 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 3b B_out sink in saturation, vds above vdsat | 522 mV | 227 mV | 295 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 3c S2 off in hold, vgs below vth | -1.43 V | 944 mV | 2.38 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 3d S2 drain junction at N reverse biased | 1.43 V | 0 V | 1.43 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.58 V | 3 V | 417 mV | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 367cf42 |
+| ss_hot | 4a S1 overdrive in hold | 728 mV | 200 mV | 528 mV | yes | hold, XP at +FS | on-resistance 245 Ohm | levels.sp, ss_hot, 367cf42 |
+| ss_hot | 4b S2 overdrive in acquisition, the better half | 416 mV | 200 mV | 216 mV | yes | acquisition, XP at +FS | nfet 378 mV, pfet 416 mV, on-resistance 1.05 kOhm | levels.sp, ss_hot, 367cf42 |
+| ss_cold_3v0 | 4a S1 overdrive in hold | 269 mV | 200 mV | 68.6 mV | yes | hold, XP at +FS | on-resistance 330 Ohm | levels.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 369 mV | 200 mV | 169 mV | yes | acquisition, XP at +FS | nfet -54.1 mV, pfet 369 mV, on-resistance 2.37 kOhm | levels.sp, ss_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 4a S1 overdrive in hold | 510 mV | 200 mV | 310 mV | yes | hold, XP at +FS | on-resistance 164 Ohm | levels.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 343 mV | 200 mV | 143 mV | yes | acquisition, XP at +FS | nfet 190 mV, pfet 343 mV, on-resistance 748 Ohm | levels.sp, ff_cold_3v0, 367cf42 |
+| ff_hot_3v0 | 4a S1 overdrive in hold | 966 mV | 200 mV | 766 mV | yes | hold, XP at +FS | on-resistance 172 Ohm | levels.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 4b S2 overdrive in acquisition, the better half | 621 mV | 200 mV | 421 mV | yes | acquisition, XP at +FS | nfet 621 mV, pfet 385 mV, on-resistance 665 Ohm | levels.sp, ff_hot_3v0, 367cf42 |
+| tt | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, tt, 367cf42 |
+| tt | 5b sink mirror pair sigma(dI/I) | 0.349 % | 0.5 % | 0.151 % | yes | acquisition, XP at +FS |  | levels.sp, tt, 367cf42 |
+| tt | 5c predicted 3 sigma pedestal | 3.62 mV | 5 mV | 1.38 mV | yes |  | hold gain 0.782, B_in pair 1.52 mV, sinks 244 uV at the input | levels.sp, tt, 367cf42 |
+| ss_hot | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ss_hot, 367cf42 |
+| ss_hot | 5b sink mirror pair sigma(dI/I) | 0.274 % | 0.5 % | 0.226 % | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 367cf42 |
+| ss_hot | 5c predicted 3 sigma pedestal | 3.57 mV | 5 mV | 1.43 mV | yes |  | hold gain 0.770, B_in pair 1.52 mV, sinks 256 uV at the input | levels.sp, ss_hot, 367cf42 |
+| ff_cold | 5a B_in gate area W*L | 60 um2 | 60 um2 | 0 um2 | yes |  |  | levels.sp, ff_cold, 367cf42 |
+| ff_cold | 5b sink mirror pair sigma(dI/I) | 0.429 % | 0.5 % | 0.0714 % | yes | acquisition, XP at +FS |  | levels.sp, ff_cold, 367cf42 |
+| ff_cold | 5c predicted 3 sigma pedestal | 3.65 mV | 5 mV | 1.35 mV | yes |  | hold gain 0.789, B_in pair 1.52 mV, sinks 227 uV at the input | levels.sp, ff_cold, 367cf42 |
+| tt | 6a S2 pfet drain junction at N in its n-well, highest level | 3.11 V | 3.5 V | 386 mV | yes | clocked run, XN |  | swing.sp, tt, 367cf42 |
+| tt | 6b S2 nfet drain junction at N, lowest level | 1.52 V | -200 mV | 1.72 V | yes | clocked run, XP |  | swing.sp, tt, 367cf42 |
+| tt | 6c S1 drain junction at M in its n-well, highest level | 2.28 V | 3.5 V | 1.22 V | yes | clocked run, XP |  | swing.sp, tt, 367cf42 |
+| tt | 6d B_in source and sink switch junctions at M, lowest level | 511 mV | -200 mV | 711 mV | yes | clocked run, XP |  | swing.sp, tt, 367cf42 |
+| tt | 6e lowest OUT above the vdsat of the B_out sink | 495 mV | 179 mV | 316 mV | yes | clocked run, XN |  | swing.sp, tt, 367cf42 |
+| tt | 6f highest OUT below VDD minus the vdsat of B_out | 1.82 V | 3.16 V | 1.35 V | yes | clocked run, XN |  | swing.sp, tt, 367cf42 |
+| tt | 6g S2 nfet half opens after the pfet half | 393 ps | 289 ps | 104 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 289 ps, S2 nfet 393 ps, S1 1.4 ns | swing.sp, tt, 367cf42 |
+| tt | 6h S1 closes after S2 is open | 1.4 ns | 393 ps | 1.01 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, tt, 367cf42 |
+| ss_hot | 6a S2 pfet drain junction at N in its n-well, highest level | 2.77 V | 3.2 V | 433 mV | yes | clocked run, XN |  | swing.sp, ss_hot, 367cf42 |
+| ss_hot | 6b S2 nfet drain junction at N, lowest level | 1.37 V | -200 mV | 1.57 V | yes | clocked run, XN |  | swing.sp, ss_hot, 367cf42 |
+| ss_hot | 6c S1 drain junction at M in its n-well, highest level | 2.02 V | 3.2 V | 1.18 V | yes | clocked run, XN |  | swing.sp, ss_hot, 367cf42 |
+| ss_hot | 6d B_in source and sink switch junctions at M, lowest level | 545 mV | -200 mV | 745 mV | yes | clocked run, XN |  | swing.sp, ss_hot, 367cf42 |
+| ss_hot | 6e lowest OUT above the vdsat of the B_out sink | 374 mV | 229 mV | 145 mV | yes | clocked run, XN |  | swing.sp, ss_hot, 367cf42 |
+| ss_hot | 6f highest OUT below VDD minus the vdsat of B_out | 1.5 V | 2.82 V | 1.32 V | yes | clocked run, XN |  | swing.sp, ss_hot, 367cf42 |
+| ss_hot | 6g S2 nfet half opens after the pfet half | 534 ps | 398 ps | 136 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 398 ps, S2 nfet 534 ps, S1 1.99 ns | swing.sp, ss_hot, 367cf42 |
+| ss_hot | 6h S1 closes after S2 is open | 1.99 ns | 534 ps | 1.46 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, ss_hot, 367cf42 |
+| ff_cold | 6a S2 pfet drain junction at N in its n-well, highest level | 3.42 V | 3.8 V | 378 mV | yes | clocked run, XN |  | swing.sp, ff_cold, 367cf42 |
+| ff_cold | 6b S2 nfet drain junction at N, lowest level | 1.58 V | -200 mV | 1.78 V | yes | clocked run, XP |  | swing.sp, ff_cold, 367cf42 |
+| ff_cold | 6c S1 drain junction at M in its n-well, highest level | 2.6 V | 3.8 V | 1.2 V | yes | clocked run, XN |  | swing.sp, ff_cold, 367cf42 |
+| ff_cold | 6d B_in source and sink switch junctions at M, lowest level | 516 mV | -200 mV | 716 mV | yes | clocked run, XP |  | swing.sp, ff_cold, 367cf42 |
+| ff_cold | 6e lowest OUT above the vdsat of the B_out sink | 556 mV | 144 mV | 412 mV | yes | clocked run, XP |  | swing.sp, ff_cold, 367cf42 |
+| ff_cold | 6f highest OUT below VDD minus the vdsat of B_out | 2.12 V | 3.5 V | 1.38 V | yes | clocked run, XN |  | swing.sp, ff_cold, 367cf42 |
+| ff_cold | 6g S2 nfet half opens after the pfet half | 314 ps | 226 ps | 87.7 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 226 ps, S2 nfet 314 ps, S1 1.06 ns | swing.sp, ff_cold, 367cf42 |
+| ff_cold | 6h S1 closes after S2 is open | 1.06 ns | 314 ps | 742 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_cold, 367cf42 |
+| ss_cold_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 3 V | 3.2 V | 199 mV | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.52 V | -200 mV | 1.72 V | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 6c S1 drain junction at M in its n-well, highest level | 1.88 V | 3.2 V | 1.32 V | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 406 mV | -200 mV | 606 mV | yes | clocked run, XP |  | swing.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 396 mV | 145 mV | 250 mV | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.61 V | 2.9 V | 1.28 V | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 6g S2 nfet half opens after the pfet half | 380 ps | 308 ps | 71.8 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 308 ps, S2 nfet 380 ps, S1 1.48 ns | swing.sp, ss_cold_3v0, 367cf42 |
+| ss_cold_3v0 | 6h S1 closes after S2 is open | 1.48 ns | 380 ps | 1.1 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, ss_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 2.88 V | 3.2 V | 318 mV | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.51 V | -200 mV | 1.71 V | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 6c S1 drain junction at M in its n-well, highest level | 2.04 V | 3.2 V | 1.16 V | yes | clocked run, XP |  | swing.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 493 mV | -200 mV | 693 mV | yes | clocked run, XP |  | swing.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 489 mV | 144 mV | 345 mV | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.63 V | 2.9 V | 1.27 V | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 6g S2 nfet half opens after the pfet half | 348 ps | 266 ps | 82.2 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 266 ps, S2 nfet 348 ps, S1 1.28 ns | swing.sp, ff_cold_3v0, 367cf42 |
+| ff_cold_3v0 | 6h S1 closes after S2 is open | 1.28 ns | 348 ps | 932 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_cold_3v0, 367cf42 |
+| ff_hot_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 2.64 V | 3.2 V | 557 mV | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.29 V | -200 mV | 1.49 V | yes | clocked run, XP |  | swing.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 6c S1 drain junction at M in its n-well, highest level | 2.14 V | 3.2 V | 1.06 V | yes | clocked run, XP |  | swing.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 632 mV | -200 mV | 832 mV | yes | clocked run, XP |  | swing.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 416 mV | 227 mV | 189 mV | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.51 V | 2.82 V | 1.32 V | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 6g S2 nfet half opens after the pfet half | 477 ps | 341 ps | 136 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 341 ps, S2 nfet 477 ps, S1 1.72 ns | swing.sp, ff_hot_3v0, 367cf42 |
+| ff_hot_3v0 | 6h S1 closes after S2 is open | 1.72 ns | 477 ps | 1.24 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_hot_3v0, 367cf42 |
 
 ## Not met
 
