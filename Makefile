@@ -2,7 +2,7 @@
 SIZES ?= specs/sha.sizes.tcl
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sha netlist layout test signoff clean
+.PHONY: sha netlist layout test independent signoff clean
 
 sha: netlist layout
 
@@ -20,7 +20,12 @@ build/gds/sha.gds: $(SIZES) layout/sha.tcl layout/draw.tcl lamhold/topology.tcl 
 
 test: sha
 	tclsh tests/all.tcl
+	$(MAKE) independent
 	signoff run signoff/sha.toml
+
+independent:
+	python3 tests/independent/solves.py
+	python3 -m unittest discover -s tests/independent -p 'test_*.py'
 
 signoff: sha
 	signoff run signoff/sha.toml

@@ -91,6 +91,16 @@ First review
      - ``lamhold predict`` confirms the cut before the fault is used
      - open, ``lamhold:review:BU5`` (follower_bias_cut on settling)
 
+The lesser points of the first review were fixed in the plan. The 10 to 90 %
+bandwidth is angular: ``bandwidth`` in ``lamhold/equations.tcl`` returns
+ln 9/t_r in rad/s and ``bandwidth_hz`` about 0.35/t_r in Hz, held by
+``tests/equations.test`` cases 6.1 and 6.2 and against an .ac run by
+``tests/proof.test`` case proof-2. SciPy was missing on a new machine, so
+``.ci/run`` installs NumPy and SciPy for ``tests/independent``. The datasheet's
+quoting of characterisation runs and the comparison of the specification
+with the lock are open with ``lamhold:views:datasheet`` and
+``lamhold:tool:independent``.
+
 Second review
 -------------
 

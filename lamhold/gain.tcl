@@ -165,10 +165,10 @@ proc lamhold::gain::node_capacitance {s2 s2p bout a_out eta_out vn} {
 # Held differential gain, V/V and inverted, from the two follower gains
 # and C_H and C_N in the same unit.
 proc lamhold::gain::held {a_in a_out c_h c_n} {
-    foreach name {a_in a_out c_h c_n} {
+    foreach name {a_in a_out} {
         number held $name [set $name]
     }
-    return [expr {-$a_in * $a_out * $c_h / double($c_h + $c_n)}]
+    return [expr {-$a_in * $a_out * (1 - [lamhold::equations::gain_error $c_h $c_n])}]
 }
 
 # The prediction at tt from a sizes file and the operating-point figures of
@@ -217,7 +217,7 @@ proc lamhold::gain::predict {sizesfile figures source} {
         $a_out $eta_out $vn_hold]
 
     return [dict create eta_in $eta_in eta_out $eta_out a_in $a_in a_out $a_out \
-        c_h $c_h c_n $c_n divider [expr {$c_h / ($c_h + $c_n)}] \
+        c_h $c_h c_n $c_n divider [expr {1 - [lamhold::equations::gain_error $c_h $c_n]}] \
         gain [held $a_in $a_out $c_h $c_n]]
 }
 

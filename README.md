@@ -15,23 +15,24 @@ The sizes are hand-set for now in `specs/sha.sizes.tcl`, which both the netlist 
 
 ## Set-up
 
-The flow needs tclsh 8.6 with tcllib, ngspice, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the project's sign-off command, which is a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`.
+The flow needs tclsh 8.6 with tcllib, ngspice, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The tests also need python3 with NumPy and SciPy (`python3 -m pip install numpy==2.4.6 scipy==1.17.1`), which only `tests/independent` uses. It also needs `signoff`, the project's sign-off command, which is a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`.
 
 On a fresh machine, from the repository root:
 
     make          # netlist and layout from the sizes
-    make test     # tcltests, then signoff run signoff/sha.toml
+    make test     # tcltests, tests/independent, then signoff run signoff/sha.toml
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | specs/sha.sizes.tcl | starting sizes and levels |
-| lamhold/, bin/lamhold | the tool (`bin/lamhold netlist`, `bin/lamhold levels`) |
+| lamhold/, bin/lamhold | the tool (`bin/lamhold netlist`, `bin/lamhold levels`) and its design equations (`lamhold/equations.tcl`) |
 | layout/ | Magic Tcl that places the kit's generated devices and routes them |
 | benches/ | ngspice decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltests, their inputs in tests/cases and planted faults in tests/faults |
+| tests/independent | the design equations solved a second way with SciPy |
 | doc/ | design notes, the level report and the design review |
 
 `make` writes `build/netlist/sha.spice`, `build/mag/sha.mag` and `build/gds/sha.gds`. Nothing under `build/` is committed.
