@@ -165,6 +165,53 @@ At tt the hand sum is now 0.2 % over the schematic. The old sum leaned on the B_
 
 The run gives -0.6599 at +FS and +0.6599 at -FS (`hold.sp`, tt, schematic, commit bf45642), 0.2 % from the prediction. The held output is inverted, as the series capacitor makes it.
 
+## Design equations
+
+Every prediction of the tool comes from `lamhold/equations.tcl`. Each function takes and returns SI units (ohm, S, F, Hz, rad/s, V, K, s) except the gain error and HD3, which take two capacitances in any one unit. A value outside an equation's range is an error that names the argument, so a prediction is never made from a formula that does not apply.
+
+| Function | Equation | Source |
+|---|---|---|
+| gain_error | C_PY/(C_H + C_PY) | bipolar paper, Appendix, eq. 4 |
+| feedthrough | (R_M + 1/gm) C_j w, refused above 0.1 | bipolar paper, Section V-A, eq. 1 |
+| hd3 | -(alpha2/12)(C0/C_H) A^2, refused for C0 >= C_H | bipolar paper, Appendix, eqs. 6 and 7 |
+| kt_noise, kt_noise_differential | sqrt(kT/C) and sqrt(2kT/C) | time-constant paper, Section 2.2 |
+| settling_ratio, settles | tau2/tau1 > (N + 1) ln 2 | time-constant paper, Section 3.1 |
+| bandwidth, bandwidth_hz | ln 9/t_r rad/s and ln 9/(2 pi t_r) Hz | time-constant paper, Section V, eq. 9 |
+| rise_time, aperture | t_r from tau1 and tau2, and tau2 from tau1 and t_r | time-constant paper, Section V, eqs. 10 and 11 |
+| strobe_root | non-zero root of 2x + 1 = e^x, 1.2564 | time-constant paper, Section IV, eq. 8 |
+| strobe_optimum | tau2/tau1 of the greatest SNR at a fixed bandwidth, 1.5008 | time-constant paper, Section V, eqs. 10 to 13 |
+| acquisition | slew of the step by the sink current, then settling to 0.1 % of full scale | review OR3 and BU5 |
+
+A few readings need care. HD3 carries a sign. Eq. 6 gives -2A cos wt plus (2/3) alpha2 (C0/C_H) A^3 cos^3 wt, so for a positive alpha2 the third harmonic is in antiphase with the fundamental, and `hd3` returns the harmonic over the fundamental, negative for a positive alpha2. A is the peak on one side, 0.5 V at our 2 Vpp differential full scale, and alpha2 is taken about the hold operating point. The review's figures (c0 = 36.7 fF, alpha2 = +0.029 /V^2, C_H = 0.5 pF) give -87.06 dB. Eq. 7 assumes C0 much smaller than C_H. Carrying C_H + C0 through eq. 5 instead scales the term by (C_H/(C_H + C0))^3, which is -1.8 dB at those figures, so a third of the hd3_model row's 3 dB may go to this alone.
+
+The paper's 2.20 in eq. 9 is ln 9 rounded, the 10 to 90 % rise of a first-order step being tau ln 9. The bandwidth is angular, so 1 ns of rise is 2.197 Grad/s or 350 MHz. The converted text of eq. 11 shows the exponent as -t_r/tau1, which takes a logarithm of a number above one and gives a negative aperture. We read it as +t_r/tau1, and `aperture` refuses a rise time of tau1 ln 9 or more, which no aperture reaches. Eq. 12 as converted puts the held signal under the square root. In that form the SNR falls steadily with t_r/tau1, so its only optimum is tau2/tau1 = 0, whereas eq. 5 (SNR proportional to sqrt(tau1) times the held signal) gives the paper's 1.50. `strobe_optimum` maximises eq. 5 at a fixed rise time by Newton iteration on the derivative of its logarithm.
+
+Both Newton iterations run at most 50 steps and stop when a step falls below 1e-14 of the root. A start that does not converge, leaves the range of the equation or lands on the wrong root (zero for eq. 8, a minimum for eq. 13) is an error. `tests/independent/solves.py` solves the same figures with SciPy, eq. 8 by Lambert's W (lower branch) and by brentq, eq. 13 by minimize_scalar on eq. 5 with tau2 taken from eq. 10 by brentq, and one point of eq. 11 by brentq on eq. 10. All agree with the Tcl values within 1e-6:
+
+| Figure | Tcl | SciPy |
+|---|---|---|
+| root of 2x + 1 = e^x | 1.25643120863 | 1.25643120863 (Lambert W and brentq) |
+| constant-bandwidth optimum | 1.50078986332 | 1.50078983844 |
+| aperture at tau1 = 1 ns, t_r = 1.12 ns | 1.49940619485 ns | 1.49940619485 ns |
+
+The acquisition time follows the classic slew-then-settle model. The sink discharges C_H and the M-node capacitance at I_sink until the follower takes over, about I_sink/gm from the final value, and the rest settles with C/gm to 0.1 % of the full-scale step. For 1.2 V into 0.8 pF at 300 uA and 3 mS that is 2.93 ns of slew and 1.23 ns of settling. `tests/equations.test` holds a hand case of every function, a case on each side of every limit that an equation sets (|H| of 0.1, C0 = C_H, the settling ratio, tau1 ln 9, the 0.1 % band), and a missing, negative or garbled argument for each function.
+
+### Second simulations
+
+The two equations that describe a circuit without a bench of their own are checked against ngspice on S2's pfet half (10/0.5 um, 2 fingers, fully on at 2.0 V) into the 15.6 x 15.6 um MIM hold capacitor, `tests/cases/rc_pfet.sp`. The deck measures the capacitance and resistance at the node from its admittance at 1 MHz, integrates .noise at the node from 1 kHz to 10 THz, finds the 3 dB frequency of the .ac, and times the 10 to 90 % rise of a 1 mV step. `tests/proof.test` runs it at tt.
+
+| Check | Band | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| .noise over kt_noise(C_node) | within 10 % | 0.920 (83.28 against 90.54 uV) | 0.922 | 0.918 |
+| 2 pi f_3dB over bandwidth(t_r) | within 1 % | 1.0022 | 1.0021 | 1.0023 |
+| 2 pi f_3dB R C | within 1 % | 1.00002 | 1.00002 | 1.00002 |
+
+C is 505.5 fF at tt (496.1 fF of MIM and the switch's own junction) and R is 1711 ohm. The runs are `tests/proof.test` at tt and the same deck through `lamhold::spice::run` at ss_hot and ff_cold, at commit 96ece1c.
+
+The kT/C band is the 10 % that the plan's noise bench uses before it sizes a trnoise source. The pfet reads 8 % low in amplitude (0.85 in power) at all three corners. The same deck with a 1711 ohm resistor in place of the switch reads kT/C within 0.5 % (`tests/proof.test` case proof-4), so the shortfall is the switch's noise model and not the integration. The kit's g5v0d10v5 cards use tnoimod = 1. We keep a pfet for the check because the fully-on nfet reads low or nan in .noise. The noise bench will meet the same 8 % when it integrates through the pfet half of S2.
+
+The bandwidth band is 1 %, tight enough to catch 2 pi or the paper's rounding taken the wrong way. The step is 1 mV because the on-resistance moves with the size of the step, which would otherwise take part of the band.
+
 ## Layout
 
 `layout/sha.tcl` places every device as a cell of the kit's Magic generators with guard rings. Channel P sits left of the centre line in the lower row and channel N is its mirror image. The hold capacitors, the bias and the phase generator are in the upper row, and one routing channel between the rows carries an m2 track per net. Every device net has an m2 strap over the device and one m3 riser to its track, and no two risers share an x position, so the channel needs no vertical constraints. Most risers of channel N are the exact mirror of channel P, and where the upper row leaves no mirrored pair free a riser takes the nearest free slot. Pins are labelled on m2 at the block edges, and the hold nodes carry the labels XP_M, XP_N, XN_M and XN_N. XNC sits in the upper row with the bias, because a trial with a 4 x 4 um MIM in each channel's lower row put a top plate too close to a neighbour's m4 and merged PHB with NOUT.
