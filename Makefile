@@ -2,7 +2,7 @@
 SIZES ?= specs/sha.sizes.tcl
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sha netlist layout test independent signoff clean
+.PHONY: sha netlist layout extract test independent signoff clean
 
 sha: netlist layout
 
@@ -18,7 +18,14 @@ build/gds/sha.gds: $(SIZES) layout/sha.tcl layout/draw.tcl lamhold/topology.tcl 
 	LAMHOLD_SIZES=$(SIZES) $(MAGIC) layout/sha.tcl < /dev/null > build/layout.log 2>&1 || (tail -5 build/layout.log; exit 1)
 	test -s $@
 
-test: sha
+extract: build/pex/sha.spice
+
+build/pex/sha.spice: build/gds/sha.gds layout/extract.tcl
+	mkdir -p build/pex
+	$(MAGIC) layout/extract.tcl < /dev/null > build/pex/extract.log 2>&1 || (tail -5 build/pex/extract.log; exit 1)
+	test -s $@
+
+test: sha extract
 	tclsh tests/all.tcl
 	$(MAKE) independent
 	signoff run signoff/sha.toml

@@ -24,7 +24,8 @@ First review
      - the alpha fit named devices and could not run on the extracted netlist
      - high
      - the fit reads the flat ``sha`` subcircuit with N brought out as a port
-     - open, ``lamhold:review:OR1`` (fit on both netlists, C0 against a hand sum)
+     - ``tests/fit.test`` fits both netlists (cases 5.5 and 5.6); C0 against
+       the hand sum misses its band and is listed in ``lamhold:proof:c0_hand``
    * - OR2
      - the supply figure was negative
      - medium
@@ -59,7 +60,8 @@ First review
      - the noise goal could not be read on the extracted netlist
      - medium
      - C_N from a one-frequency .ac on the extracted netlist
-     - open, ``lamhold:review:LM3`` (C_N against a hand sum, hold_cap_quarter on goals)
+     - ``tests/fit.test`` case 5.2 (C_N against C_H and the hand sum); open,
+       ``lamhold:review:LM3`` (hold_cap_quarter on goals)
    * - LM4
      - pending rows for ldo and crossing misses broke the lock or CI
      - low
@@ -79,7 +81,10 @@ First review
      - the HD3 term was below what the bench could resolve
      - high
      - the hd3_model bench drives M from an ideal source at tight tolerances
-     - open, ``lamhold:review:BU3`` (the standard error, both alpha2 faults)
+     - the hd3_model bench prints the standard error at tt and fails when it
+       is not 10 dB below the term; alpha2_sign is caught; open,
+       ``lamhold:review:BU3`` (alpha2_doubled, not catchable while
+       ``sha:spec:hd3_model`` misses)
    * - BU4
      - a quartered C_H failed no row
      - medium

@@ -2,7 +2,7 @@
 # equation's range is an error that names the argument, never a number.
 
 namespace eval lamhold::equations {
-    namespace export gain_error feedthrough decibels hd3 kt_noise kt_noise_differential \
+    namespace export gain_error feedthrough decibels hd3 hd3_divided kt_noise kt_noise_differential \
         settling_ratio settles bandwidth bandwidth_hz rise_time aperture newton \
         strobe_root strobe_optimum acquisition
 
@@ -96,6 +96,13 @@ proc lamhold::equations::hd3 {alpha2 c0 c_h amplitude} {
         fail hd3 c0 "eq. 7 needs C0 well below C_H, got C0 = $c0 and C_H = $c_h"
     }
     return [expr {-$alpha2 / 12.0 * $c0 / $c_h * $amplitude * $amplitude}]
+}
+
+# The same harmonic with C_H + C0 carried through eq. 5 in place of C_H,
+# -(alpha2/12) C0 C_H^2/(C_H + C0)^3 A^2, for a C0 that is not small.
+proc lamhold::equations::hd3_divided {alpha2 c0 c_h amplitude} {
+    require hd3_divided alpha2 any c0 nonnegative c_h positive amplitude nonnegative
+    return [expr {-$alpha2 / 12.0 * $c0 * $c_h * $c_h / pow($c_h + $c0, 3) * $amplitude * $amplitude}]
 }
 
 # Sampled thermal noise kT/C, V rms, for C in F and T in K (the time-constant

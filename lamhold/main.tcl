@@ -3,7 +3,8 @@
 namespace eval lamhold {}
 
 proc lamhold::usage {} {
-    return "usage: lamhold netlist \[SIZES\] \[OUTPUT\] | lamhold levels \[SIZES\]"
+    return "usage: lamhold netlist \[SIZES\] \[OUTPUT\] | lamhold levels \[SIZES\]\
+ | lamhold fit NETLIST \[CORNER\] \[SIZES\] | lamhold hd3_model \[NETLIST CORNER\] \[SIZES\]"
 }
 
 proc lamhold::main {arguments} {
@@ -27,6 +28,9 @@ proc lamhold::main {arguments} {
         }
         levels {
             return [levels::main $rest]
+        }
+        fit - hd3_model {
+            return [fit::main $command $rest]
         }
         default {
             puts stderr [usage]

@@ -107,6 +107,19 @@ test equations-3.7 {a garbled alpha2 fails} -body {
     hd3 0.029/V2 36.7 500 0.5
 } -returnCodes error -result {hd3: alpha2: expected a finite number, got '0.029/V2'}
 
+# with C_H + C0 kept: 36.7 * 500^2/536.7^3 = 0.059349, against 36.7/500 =
+# 0.0734, so -1.85 dB from eq. 7
+
+test equations-3.8 {HD3 with C_H + C0 kept is (C_H/(C_H + C0))^3 of eq. 7} -body {
+    set ratio [hd3_divided 0.029 36.7 500 0.5]
+    list [near $ratio [expr {-0.029 / 12 * 0.0593487 * 0.25}] 1e-5] \
+        [format %.2f [expr {[decibels $ratio] - [decibels [hd3 0.029 36.7 500 0.5]]}]]
+} -result {1 -1.85}
+
+test equations-3.9 {a negative C0 fails} -body {
+    hd3_divided 0.029 -1 500 0.5
+} -returnCodes error -result {hd3_divided: c0: expected 0 or more, got -1}
+
 # kT/C: 1.380649e-23 * 300.15 / 0.5e-12 = 8.2880e-9 V^2, 91.04 uV, and
 # 128.75 uV for two channels
 

@@ -27,12 +27,13 @@ On a fresh machine, from the repository root:
 | Path | Contents |
 |---|---|
 | specs/sha.sizes.tcl | starting sizes and levels |
-| lamhold/, bin/lamhold | the tool (`bin/lamhold netlist`, `bin/lamhold levels`) and its design equations (`lamhold/equations.tcl`) |
-| layout/ | Magic Tcl that places the kit's generated devices and routes them |
+| lamhold/, bin/lamhold | the tool (`bin/lamhold netlist`, `levels`, `fit` and `hd3_model`) and its design equations (`lamhold/equations.tcl`) |
+| layout/ | Magic Tcl that places the kit's generated devices and routes them, and extracts the layout (`make extract`) |
 | benches/ | ngspice decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltests, their inputs in tests/cases and planted faults in tests/faults |
 | tests/independent | the design equations solved a second way with SciPy |
+| tests/misses | cases that fail today, each with its row in `signoff/pending`; they run and print, and are counted as skipped |
 | doc/ | design notes, the level report and the design review |
 
-`make` writes `build/netlist/sha.spice`, `build/mag/sha.mag` and `build/gds/sha.gds`. Nothing under `build/` is committed.
+`make` writes `build/netlist/sha.spice`, `build/mag/sha.mag` and `build/gds/sha.gds`, and `make extract` writes `build/pex/sha.spice`, which the tests read beside the schematic. Nothing under `build/` is committed.

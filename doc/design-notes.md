@@ -212,6 +212,32 @@ The kT/C band is the 10 % that the plan's noise bench uses before it sizes a trn
 
 The bandwidth band is 1 %, tight enough to catch 2 pi or the paper's rounding taken the wrong way. The step is 1 mV because the on-resistance moves with the size of the step, which would otherwise take part of the band.
 
+## Capacitance at N and the HD3 model
+
+The distortion of the series sampler comes from the voltage dependence of the parasitic capacitance at N (the bipolar paper, Section V-B and the Appendix). `lamhold/fit.tcl` measures it on any netlist of `sha`, schematic or extracted, without naming a device, because extracted devices are renumbered. It copies the `sha` subcircuit flat, writing out the channel, bias and phase cells of the schematic with their nets named as Magic labels them (`xp_n`, `xn_m`), and brings the four hold nodes out as ports. A first run takes M and N from a settled acquisition into hold at -FS, zero and +FS. A second run holds the copy with CLK low, forces N of one channel at a time to each of 9 levels over its held range, and reads the current of a one-frequency .ac at 1 MHz. M is carried along with N through 1 F from a second AC source, so no current flows in C_H and the reading is the parasitic C_P(V) alone. With M left at AC ground through S1, the same .ac gives C_N, the whole capacitance at N, whose kT/C is the noise figure of the plan's noise goal. A quadratic c0 + c1 v + c2 v^2 about the hold level at zero input gives alpha1 = c1/c0 and alpha2 = c2/c0.
+
+`bin/lamhold fit NETLIST [CORNER]` prints the fit. `bin/lamhold hd3_model` is the `hd3_model` command bench of `signoff/sha.toml`. It drives M of the same copy from an ideal source at 21 levels over the full-scale range of M (0.422 V peak on each side at tt) with reltol = 1e-6 and vntol = 1e-9, holds each level from its own operating point, and reads the held differential N 10 ns after the CLK edge. A cubic in the offset of M, scaled to full scale, gives the signed HD3 as e3/(4 e1), which is compared with eq. 7. The bench fails when the standard error of the cubic term is not 10 dB below the predicted term. Once, the same core was driven at the 51 samples of a coherent cosine of 5 cycles, and the DFT of the held values gave -85.62 dB and the same sign, against -85.64 dB from the regression (`tests/fit.test` case 6.2).
+
+| Figure at tt | Schematic | Extracted, `make extract` | Extracted, signoff |
+|---|---|---|---|
+| c0 (mean of both channels) | 48.2 fF | 84.9 fF | 88.4 fF |
+| alpha1 | -0.0084 /V | -0.0100 /V | -0.0102 /V |
+| alpha2 | +0.0497 /V^2 | +0.0254 /V^2 | +0.0241 /V^2 |
+| c2 = alpha2 c0 | 2.40 fF/V^2 | 2.16 fF/V^2 | 2.13 fF/V^2 |
+| C_H (C_N less c0) | 496.1 fF | 522.4 fF | 522.4 fF |
+| C_N | 544.3 fF | 607.3 fF | 610.9 fF |
+| sqrt(kT/C_N) | 87.25 uV | 82.60 uV | 82.37 uV |
+| HD3, eq. 7 | -82.90 dB | | -84.37 dB |
+| HD3, measured | -85.64 dB | | -88.75 dB |
+| hd3_error_db | -2.74 dB | | -4.37 dB |
+| standard error of the cubic term | -137.3 dB | | -140.4 dB |
+
+The schematic and `make extract` columns are `bin/lamhold fit` and `tests/fit.test` on the netlists of commit COMMIT. The signoff column is the `hd3_model` bench of `signoff run signoff/sha.toml` on the same commit. The two extractions differ by 4 % in c0. The residual of the quadratic is under 0.03 % of c0 on every netlist.
+
+The extracted wiring adds mostly linear capacitance at N (XP_N also couples 10 fF to CLK, which XN_N does not), so c0 nearly doubles and alpha2 halves. The two netlists are therefore compared on c2, which the wiring leaves alone. Its band is 15 %, and the extracted c2 is 10 % under the schematic's. C_N of the schematic is within 2.0 % of C_H plus the hand sum of `lamhold/gain.tcl` (533.9 fF), inside a 5 % band. C0 alone is not. The fit reads 48.2 fF against 37.7 fF from the hand sum, a 22 % miss against a 10 % band, listed in `tests/misses` and in `signoff/pending` as `lamhold:proof:c0_hand`. The largest gap is B_out's gate-to-bulk capacitance, which the kit's model gives as 10.0 fF at the hold level (an operating point of the capacitance run, tt, schematic) where the hand sum's saturation charge gives 2.8 fF. The hand gain of the held-gain section still lands within 0.2 %, so other terms of that prediction must lean the other way.
+
+Eq. 7 meets its 3 dB band on the schematic and misses it on the extracted block, so `sha:spec:hd3_model` is open. The miss follows from the assumption C0 much smaller than C_H, which no longer holds with 88 fF at N. Keeping C_H + C0 through eq. 5 (`hd3_divided`, the bench's hd3_divided_error_db) accounts for -4.08 dB of the -4.37 dB. The row is judged on eq. 7 as the specification states it, so the way to meet it is less capacitance at N, and the N routes to the hold capacitors at the far end of the upper row are the obvious place to look (`lamhold:layout:hold_array`). The sign row is met. The planted fault alpha2_sign flips the sign of alpha2 in the fit and fails `spec:hd3_model_sign`. alpha2_doubled moves the prediction by 6 dB but cannot be caught while the row it fails already fails on the clean block, so it is open as `sha:faults:alpha2_doubled`.
+
 ## Layout
 
 `layout/sha.tcl` places every device as a cell of the kit's Magic generators with guard rings. Channel P sits left of the centre line in the lower row and channel N is its mirror image. The hold capacitors, the bias and the phase generator are in the upper row, and one routing channel between the rows carries an m2 track per net. Every device net has an m2 strap over the device and one m3 riser to its track, and no two risers share an x position, so the channel needs no vertical constraints. Most risers of channel N are the exact mirror of channel P, and where the upper row leaves no mirrored pair free a riser takes the nearest free slot. Pins are labelled on m2 at the block edges, and the hold nodes carry the labels XP_M, XP_N, XN_M and XN_N. XNC sits in the upper row with the bias, because a trial with a 4 x 4 um MIM in each channel's lower row put a top plate too close to a neighbour's m4 and merged PHB with NOUT.
