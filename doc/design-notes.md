@@ -232,7 +232,7 @@ The distortion of the series sampler comes from the voltage dependence of the pa
 | hd3_error_db | -2.74 dB | | -4.37 dB |
 | standard error of the cubic term | -137.3 dB | | -140.4 dB |
 
-The schematic and `make extract` columns are `bin/lamhold fit` and `tests/fit.test` on the netlists of commit COMMIT. The signoff column is the `hd3_model` bench of `signoff run signoff/sha.toml` on the same commit. The two extractions differ by 4 % in c0. The residual of the quadratic is under 0.03 % of c0 on every netlist.
+The schematic and `make extract` columns are `bin/lamhold fit` and `tests/fit.test` on the netlists of commit 02d6557. The signoff column is the `hd3_model` bench of `signoff run signoff/sha.toml` on the same commit. The two extractions differ by 4 % in c0. The residual of the quadratic is under 0.03 % of c0 on every netlist.
 
 The extracted wiring adds mostly linear capacitance at N (XP_N also couples 10 fF to CLK, which XN_N does not), so c0 nearly doubles and alpha2 halves. The two netlists are therefore compared on c2, which the wiring leaves alone. Its band is 15 %, and the extracted c2 is 10 % under the schematic's. C_N of the schematic is within 2.0 % of C_H plus the hand sum of `lamhold/gain.tcl` (533.9 fF), inside a 5 % band. C0 alone is not. The fit reads 48.2 fF against 37.7 fF from the hand sum, a 22 % miss against a 10 % band, listed in `tests/misses` and in `signoff/pending` as `lamhold:proof:c0_hand`. The largest gap is B_out's gate-to-bulk capacitance, which the kit's model gives as 10.0 fF at the hold level (an operating point of the capacitance run, tt, schematic) where the hand sum's saturation charge gives 2.8 fF. The hand gain of the held-gain section still lands within 0.2 %, so other terms of that prediction must lean the other way.
 
