@@ -32,6 +32,7 @@ test: sha extract
 
 independent:
 	python3 tests/independent/solves.py
+	python3 tests/independent/spec_lock.py
 	python3 -m unittest discover -s tests/independent -p 'test_*.py'
 
 signoff: sha

@@ -36,7 +36,7 @@ foreach polarity pos neg
     let acq_{$polarity}_{$channel}_m = v(xdut.{$channel}.m)
     let acq_{$polarity}_{$channel}_sd = v(xdut.{$channel}.sd)
     let acq_{$polarity}_{$channel}_n = v(xdut.{$channel}.n)
-    foreach figure vds vdsat vgs vth id gm
+    foreach figure vds vdsat vgs vth id gm gds
       let acq_{$polarity}_{$channel}_bin_{$figure} = @m.xdut.{$channel}.xbin.{$nfet}[{$figure}]
       let acq_{$polarity}_{$channel}_sink_{$figure} = @m.xdut.{$channel}.xsink.{$nfet}[{$figure}]
       let acq_{$polarity}_{$channel}_s2_{$figure} = @m.xdut.{$channel}.xs2.{$nfet}[{$figure}]
@@ -47,12 +47,8 @@ foreach polarity pos neg
       print acq_{$polarity}_{$channel}_s2_{$figure} acq_{$polarity}_{$channel}_bout_{$figure}
       print acq_{$polarity}_{$channel}_osink_{$figure} acq_{$polarity}_{$channel}_s2p_{$figure}
     end
-    let acq_{$polarity}_{$channel}_s2_gds = @m.xdut.{$channel}.xs2.{$nfet}[gds]
-    let acq_{$polarity}_{$channel}_s2p_gds = @m.xdut.{$channel}.xs2p.{$pfet}[gds]
-    print acq_{$polarity}_{$channel}_s2p_gds
     print acq_{$polarity}_{$channel}_m acq_{$polarity}_{$channel}_sd
     print acq_{$polarity}_{$channel}_n
-    print acq_{$polarity}_{$channel}_s2_gds
   end
 
   * hold, 10 ns after the CLK edge
@@ -69,7 +65,7 @@ foreach polarity pos neg
     let hold_{$polarity}_{$channel}_m = v(xdut.{$channel}.m)[length(time)-1]
     let hold_{$polarity}_{$channel}_n = v(xdut.{$channel}.n)[length(time)-1]
     print hold_{$polarity}_{$channel}_m hold_{$polarity}_{$channel}_n
-    foreach figure vds vdsat vgs vth id gds
+    foreach figure vds vdsat vgs vth id gds gm gmbs cgs
       let hold_{$polarity}_{$channel}_bin_{$figure} = @m.xdut.{$channel}.xbin.{$nfet}[{$figure}]
       let hold_{$polarity}_{$channel}_s1_{$figure} = @m.xdut.{$channel}.xs1.{$pfet}[{$figure}]
       let hold_{$polarity}_{$channel}_s2_{$figure} = @m.xdut.{$channel}.xs2.{$nfet}[{$figure}]

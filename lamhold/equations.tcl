@@ -2,7 +2,7 @@
 # equation's range is an error that names the argument, never a number.
 
 namespace eval lamhold::equations {
-    namespace export gain_error feedthrough decibels hd3 hd3_divided kt_noise kt_noise_differential \
+    namespace export gain_error feedthrough feedthrough_node decibels hd3 hd3_divided kt_noise kt_noise_differential \
         settling_ratio settles bandwidth bandwidth_hz rise_time aperture newton \
         strobe_root strobe_optimum acquisition
 
@@ -71,6 +71,19 @@ proc lamhold::equations::feedthrough {r_m gm c_j frequency} {
     # eq. 1 is the high-pass well below its pole only
     if {$magnitude > 0.1} {
         fail feedthrough frequency "|H| = [format %.4g $magnitude] is not far below the pole of the high-pass, so eq. 1 does not hold"
+    }
+    return $magnitude
+}
+
+# Feedthrough to a node held through r_m (ohm) from a source coupled by C_j
+# (F) and a conductance g_sub (S) in parallel, r_m |g_sub + jwC_j|, V/V,
+# at the frequency in Hz. It is eq. 1 with the shunt's 1/gm left out and
+# a conducting input device added.
+proc lamhold::equations::feedthrough_node {r_m c_j g_sub frequency} {
+    require feedthrough_node r_m nonnegative c_j nonnegative g_sub nonnegative frequency nonnegative
+    set magnitude [expr {$r_m * hypot($g_sub, $c_j * 2 * acos(-1) * $frequency)}]
+    if {$magnitude > 0.1} {
+        fail feedthrough_node r_m "|H| = [format %.4g $magnitude] is not far below one, so the node is not held"
     }
     return $magnitude
 }

@@ -4,7 +4,9 @@ namespace eval lamhold {}
 
 proc lamhold::usage {} {
     return "usage: lamhold netlist \[SIZES\] \[OUTPUT\] | lamhold levels \[SIZES\]\
- | lamhold fit NETLIST \[CORNER\] \[SIZES\] | lamhold hd3_model \[NETLIST CORNER\] \[SIZES\]"
+ | lamhold fit NETLIST \[CORNER\] \[SIZES\] | lamhold hd3_model \[NETLIST CORNER\] \[SIZES\]\
+ | lamhold spec \[--json\] SPEC\
+ | lamhold predict \[--json\] \[SIZES\]"
 }
 
 proc lamhold::main {arguments} {
@@ -31,6 +33,12 @@ proc lamhold::main {arguments} {
         }
         fit - hd3_model {
             return [fit::main $command $rest]
+        }
+        predict {
+            return [predict::main $rest]
+        }
+        spec {
+            return [spec::main $rest]
         }
         default {
             puts stderr [usage]

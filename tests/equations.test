@@ -73,6 +73,18 @@ test equations-2.8 {zero has no value in dB} -body {
     decibels 0
 } -returnCodes error -result {decibels: ratio: 0 has no value in dB}
 
+# a held node: 150 ohm from 34.5 fF at 24 MHz is 150 * 5.2025e-6 = 7.8037e-4,
+# and 4e-6 S of subthreshold conduction adds in quadrature to 9.8437e-4
+
+test equations-2.9 {feedthrough to a node held through S1} -body {
+    list [near [feedthrough_node 150 34.5e-15 0 24e6] 7.80372e-4 1e-5] \
+        [near [feedthrough_node 150 34.5e-15 4e-6 24e6] 9.84368e-4 1e-5]
+} -result {1 1}
+
+test equations-2.10 {a negative conductance fails} -body {
+    feedthrough_node 150 34.5e-15 -1e-9 24e6
+} -returnCodes error -result {feedthrough_node: g_sub: expected 0 or more, got -1e-9}
+
 # HD3: c0 = 36.7 fF and alpha2 = +0.029 /V^2 at C_H = 0.5 pF and 0.5 V peak,
 # 0.029/12 * 36.7/500 * 0.25 = 4.4346e-5, -87.06 dB, in antiphase
 

@@ -1,0 +1,236 @@
+# Predictions of what each bench of sha will measure, from the design
+# equations and the operating points of the level bench
+
+namespace eval lamhold::predict {
+    variable corners {tt ss_hot ff_cold}
+
+    # the sampler's conditions: 50 MS/s, the feedthrough tone at 24 MHz,
+    # 0.5 pF on each output, and the settling band of the specification
+    variable rate 50e6
+    variable tone 24e6
+    variable load 0.5e-12
+    variable accuracy 1e-3
+
+    # relative bands of the predictions, given in the design notes
+    variable bands {
+        supply_ma 0.10 held_gain 0.10 kt_uv 0.10 feedthrough_db 3.0 settle_ns 0.5
+        acquisition_ns 0.5 pedestal_mv 0.5 hd3_dbc 3.0
+    }
+}
+
+proc lamhold::predict::fail {source key message} {
+    return -code error -errorcode {LAMHOLD PREDICT} "$source: $key: $message"
+}
+
+# A named figure of a dict, or an error naming the source and the key.
+proc lamhold::predict::take {values source args} {
+    set found {}
+    foreach name $args {
+        if {![dict exists $values $name]} {
+            fail $source $name missing
+        }
+        set value [dict get $values $name]
+        if {![string is double -strict $value]} {
+            fail $source $name "expected a number, got '$value'"
+        }
+        lappend found $value
+    }
+    return $found
+}
+
+# Feedthrough in hold, output tone over input tone, dimensionless. M is held
+# through S1 (r_s1, ohm) and fed by B_in's gate-source capacitance (c_j, F)
+# and, near the input peak, its subthreshold transconductance (g_sub, S).
+# The two channels move V_B1 in antiphase, so its buffer drops out. M then
+# reaches the output through the hold gain.
+proc lamhold::predict::feedthrough {values source} {
+    variable tone
+    lassign [take $values $source r_s1 c_j g_sub gain] r_s1 c_j g_sub gain
+    set node [lamhold::equations::feedthrough_node $r_s1 $c_j $g_sub $tone]
+    return [expr {$node * $gain}]
+}
+
+# Settling of the held output to 0.1 % of its full-scale step, in s, from
+# the moment S1 closes: B_out (gm and gmbs, S) charges the load and its
+# own source junction (F) by a step that the follower sources, so it does
+# not slew.
+proc lamhold::predict::settling {values source} {
+    variable accuracy
+    lassign [take $values $source gm gmbs load step fullscale] gm gmbs load step fullscale
+    set time [expr {$load / ($gm + $gmbs)}]
+    set band [expr {$accuracy * $fullscale}]
+    return [expr {$step > $band ? $time * log($step / $band) : 0.0}]
+}
+
+# Acquisition of the largest step at M (V), 0.1 % of the full-scale span at
+# M (V), into C_H and the capacitance at N (F), by the sink current (A) and
+# B_in's gm (S), against the window (s). Returns {time finished}.
+proc lamhold::predict::acquisition {values source} {
+    lassign [take $values $source step span capacitance current gm window] step span capacitance current gm window
+    set time [dict get [lamhold::equations::acquisition $step $span $capacitance $current $gm] total]
+    return [list $time [expr {$time < $window}]]
+}
+
+# Pedestal at 3 sigma, V, at the output: the B_in pair's sigma(dV_GS) and
+# the sinks' sigma(dI/I) over B_in's gm/Id, through the hold gain.
+proc lamhold::predict::pedestal {values source} {
+    lassign [take $values $source pair_sigma sink_sigma efficiency gain] pair sink efficiency gain
+    return [expr {3 * $gain * hypot($pair, $sink / $efficiency)}]
+}
+
+# The figures that the predictions need from one run of the level bench.
+# The channel at the positive input is read in hold, where its input peaks.
+proc lamhold::predict::operating {sizes figures corner} {
+    set source "$corner level run"
+    set value {}
+    foreach name {acq_pos_xp_m acq_pos_xn_m acq_neg_xp_m hold_pos_vb1 acq_pos_xp_sink_id acq_pos_xn_sink_id
+            acq_pos_xn_bin_gm acq_pos_xn_bin_id hold_pos_xp_s1_gds hold_pos_xp_bin_gm hold_pos_xp_bin_cgs
+            hold_pos_xp_bout_gm hold_pos_xp_bout_gmbs hold_pos_xp_out hold_pos_xn_out acq_pos_xp_out
+            acq_pos_xp_bin_gds acq_pos_xp_sink_gds acq_pos_xp_bin_gm hold_pos_xp_bout_gds hold_pos_xp_osink_gds
+            hold_pos_xp_n hold_pos_xn_n} {
+        dict set value $name [lindex [take $figures $source $name] 0]
+    }
+    return $value
+}
+
+# Every prediction at one corner, from the sizes, the level bench's figures
+# and the fit of the schematic at that corner.
+proc lamhold::predict::corner {sizesfile netlist corner folder} {
+    variable rate
+    variable load
+    set sizes [lamhold::sizes::read $sizesfile]
+    set levels [dict get $sizes levels]
+    set figures [lamhold::levels::run $corner $netlist $levels {} _predict]
+    set op [operating $sizes $figures $corner]
+    dict with op {}
+    set source "$corner level run"
+    set entry [dict get $lamhold::spice::corners $corner]
+    set result [dict create corner $corner]
+
+    # supply, the hand sum at the corner's VDD
+    dict set result supply_ma [dict get [lamhold::supply::terms $sizes [dict get $entry vdd] $rate] total]
+
+    # held gain, the hand prediction of lamhold/gain.tcl on this run's levels
+    set hold [dict create vm_acq [expr {($acq_pos_xp_m + $acq_neg_xp_m) / 2}] \
+        vout_hold [expr {($hold_pos_xp_out + $hold_pos_xn_out) / 2}] \
+        vn_hold [expr {($hold_pos_xp_n + $hold_pos_xn_n) / 2}] \
+        load_in [expr {($acq_pos_xp_bin_gds + $acq_pos_xp_sink_gds) / $acq_pos_xp_bin_gm}] \
+        load_out [expr {($hold_pos_xp_bout_gds + $hold_pos_xp_osink_gds) / $hold_pos_xp_bout_gm}]]
+    set gain [lamhold::gain::predict $sizesfile $hold $source]
+    dict set result held_gain [dict get $gain gain]
+    set c_h [expr {1e-15 * [dict get $gain c_h]}]
+    set c_n [expr {1e-15 * [dict get $gain c_n]}]
+    set through [expr {abs([dict get $gain gain])}]
+
+    # kT/C at N
+    dict set result kt_uv [expr {1e6 * [lamhold::equations::kt_noise [expr {$c_h + $c_n}] \
+        [expr {[dict get $entry temp] + 273.15}]]}]
+
+    # feedthrough at the input peak; the overlap of B_in's source is added
+    # to the intrinsic capacitance that the model reports
+    set bin [dict get $sizes channel bin]
+    set overlap [expr {[dict get $lamhold::supply::models nfet cgdo] * [dict get $bin w] * [dict get $bin nf] * 1e-6}]
+    set ratio [feedthrough [dict create r_s1 [expr {1.0 / $hold_pos_xp_s1_gds}] \
+        c_j [expr {$overlap + abs($hold_pos_xp_bin_cgs)}] g_sub $hold_pos_xp_bin_gm gain $through] $source]
+    dict set result feedthrough_db [lamhold::equations::decibels $ratio]
+
+    # hold settling of the differential output into the load and B_out's source junction
+    set bout [dict get $sizes channel bout]
+    lassign [lamhold::netlist::junctions [dict get $bout w] [dict get $bout nf]] - - area
+    set junction [expr {[dict get $lamhold::supply::models nfet cjs] * $area * 1e-12}]
+    set fullscale [expr {[dict get $levels fs_diff_vpp] * $through}]
+    dict set result settle_ns [expr {1e9 * [settling [dict create gm $hold_pos_xp_bout_gm gmbs $hold_pos_xp_bout_gmbs \
+        load [expr {$load + $junction}] step $fullscale fullscale $fullscale] $source]}]
+
+    # acquisition of the largest step at M, from V_B1 to the lowest V_M,
+    # within the half period
+    set step [expr {$hold_pos_vb1 - $acq_pos_xn_m}]
+    set span [expr {$acq_pos_xp_m - $acq_pos_xn_m}]
+    set window [expr {0.5 / $rate}]
+    lassign [acquisition [dict create step $step span $span capacitance [expr {$c_h + $c_n}] \
+        current $acq_pos_xn_sink_id gm $acq_pos_xn_bin_gm window $window] $source] time finished
+    dict set result acquisition_ns [expr {1e9 * $time}]
+    dict set result acquisition_window_ns [expr {1e9 * $window}]
+    dict set result acquisition_finished $finished
+
+    # pedestal, the budget of condition 5
+    set pair [dict get $lamhold::levels::limits pair_sigma]
+    set reference [dict get $lamhold::levels::limits pair_area]
+    set sink [dict get $sizes channel sink]
+    set binarea [expr {[dict get $bin w] * [dict get $bin l] * [dict get $bin nf]}]
+    set sinkarea [expr {[dict get $sink w] * [dict get $sink l] * [dict get $sink nf]}]
+    dict set result pedestal_mv [expr {1e3 * [pedestal [dict create \
+        pair_sigma [expr {$pair * sqrt($reference / $binarea)}] \
+        sink_sigma [expr {$acq_pos_xn_sink_id > 0 ? [dict get $figures acq_pos_xn_sink_gm] / $acq_pos_xn_sink_id * $pair * sqrt($reference / $sinkarea) : 0}] \
+        efficiency [expr {$acq_pos_xn_bin_gm / $acq_pos_xn_bin_id}] gain $through] $source]}]
+
+    # HD3 of the full-scale input at M from the fit of this corner
+    set fitted [lamhold::fit::fit $netlist $corner $levels $folder/$corner]
+    set amplitude [expr {abs([dict get $fitted figures mp_acq_plus] - [dict get $fitted figures mp_acq_minus]) / 2}]
+    set hd3 [lamhold::equations::hd3 [dict get $fitted alpha2] [dict get $fitted c0] [dict get $fitted c_h] $amplitude]
+    dict set result hd3 $hd3
+    dict set result hd3_dbc [lamhold::equations::decibels $hd3]
+    dict set result alpha2 [dict get $fitted alpha2]
+    return $result
+}
+
+# bin/lamhold predict [--json] [SIZES]
+proc lamhold::predict::main {arguments} {
+    variable corners
+    variable bands
+    set json 0
+    if {[lindex $arguments 0] eq "--json"} {
+        set json 1
+        set arguments [lrange $arguments 1 end]
+    }
+    if {[llength $arguments] > 1} {
+        puts stderr [lamhold::usage]
+        return 2
+    }
+    set sizesfile [lindex $arguments 0]
+    if {$sizesfile eq ""} {
+        set sizesfile specs/sha.sizes.tcl
+    }
+    set results {}
+    if {[catch {
+        set netlist [lamhold::netlist::write $sizesfile build/predict/sha.spice]
+        foreach corner $corners {
+            lappend results [corner $sizesfile $netlist $corner build/predict]
+        }
+    } message]} {
+        puts stderr "lamhold predict: $message"
+        return 1
+    }
+
+    set keys {supply_ma held_gain kt_uv feedthrough_db settle_ns acquisition_ns acquisition_finished pedestal_mv hd3_dbc hd3}
+    if {$json} {
+        package require json::write
+        set rows {}
+        foreach result $results {
+            set fields {}
+            foreach key $keys {
+                lappend fields $key [dict get $result $key]
+            }
+            lappend rows [dict get $result corner] [json::write object {*}$fields]
+        }
+        set bandfields {}
+        dict for {key band} $bands {
+            lappend bandfields $key $band
+        }
+        puts [json::write object sizes [json::write string $sizesfile] \
+            corners [json::write object {*}$rows] bands [json::write object {*}$bandfields]]
+        return 0
+    }
+    puts [format "%-22s %12s %12s %12s  %s" figure {*}$corners band]
+    foreach key $keys {
+        set line [format "%-22s" $key]
+        foreach result $results {
+            append line [format " %12.5g" [dict get $result $key]]
+        }
+        if {[dict exists $bands $key]} {
+            append line "  [dict get $bands $key]"
+        }
+        puts $line
+    }
+    return 0
+}

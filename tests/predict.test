@@ -1,0 +1,111 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc near {value expected relative} {
+    if {abs($value - $expected) <= $relative * abs($expected)} {
+        return 1
+    }
+    return "$value against $expected"
+}
+
+# feedthrough: 150 ohm from 34.5 fF at 24 MHz is 7.8037e-4 at M, and 0.8
+# of it at the output, 6.2430e-4 or -64.09 dB
+
+test predict-1.1 {feedthrough through S1 and the hold gain} -body {
+    set ratio [lamhold::predict::feedthrough {r_s1 150 c_j 34.5e-15 g_sub 0 gain 0.8} hand]
+    list [near $ratio 6.24297e-4 1e-5] [format %.2f [lamhold::equations::decibels $ratio]]
+} -result {1 -64.09}
+
+test predict-1.2 {B_in conducting at the input peak raises the feedthrough} -body {
+    set cut [lamhold::predict::feedthrough {r_s1 150 c_j 34.5e-15 g_sub 0 gain 0.8} hand]
+    set leaking [lamhold::predict::feedthrough {r_s1 150 c_j 34.5e-15 g_sub 4e-6 gain 0.8} hand]
+    format %.3f [expr {[lamhold::equations::decibels $leaking] - [lamhold::equations::decibels $cut]}]
+} -result 2.017
+
+test predict-1.3 {a missing S1 conductance fails with the key} -body {
+    lamhold::predict::feedthrough {c_j 34.5e-15 g_sub 0 gain 0.8} {tt level run}
+} -returnCodes error -result {tt level run: r_s1: missing}
+
+# hold settling: 0.52 pF over 4.0 + 0.6 mS is 113.04 ps, and a full-scale
+# step takes ln 1000 = 6.9078 of those to 0.1 %, 0.78088 ns
+
+test predict-2.1 {hold settling of a full-scale step} -body {
+    near [lamhold::predict::settling {gm 4e-3 gmbs 6e-4 load 0.52e-12 step 1.32 fullscale 1.32} hand] 0.780877e-9 1e-5
+} -result 1
+
+test predict-2.2 {a step inside the band settles at once} -body {
+    lamhold::predict::settling {gm 4e-3 gmbs 6e-4 load 0.52e-12 step 0.0013 fullscale 1.32} hand
+} -result 0.0
+
+test predict-2.3 {a garbled gm fails with the key} -body {
+    lamhold::predict::settling {gm 4mS gmbs 6e-4 load 0.52e-12 step 1.32 fullscale 1.32} hand
+} -returnCodes error -result {hand: gm: expected a number, got '4mS'}
+
+# acquisition: 1.25 V at 300 uA into 0.55 pF with gm = 4.6 mS; the follower
+# takes over 65.2 mV from the end, so the slew is 0.55p * 1.1848/300u =
+# 2.1721 ns, then 0.55p/4.6m * ln(65.217m/0.84m) = 0.5204 ns, 2.6925 ns in
+# all inside 10 ns
+
+test predict-3.1 {acquisition of the largest step} -body {
+    lassign [lamhold::predict::acquisition {step 1.25 span 0.84 capacitance 0.55e-12 current 300e-6 gm 4.6e-3 window 10e-9} hand] time finished
+    list [near $time 2.69246e-9 1e-4] $finished
+} -result {1 1}
+
+test predict-3.2 {a sink cut to 30 uA does not finish in 10 ns} -body {
+    lassign [lamhold::predict::acquisition {step 1.25 span 0.84 capacitance 0.55e-12 current 30e-6 gm 4.6e-3 window 10e-9} hand] time finished
+    list [expr {$time > 20e-9}] $finished
+} -result {1 0}
+
+# pedestal: 1.524 mV of B_in pair and 0.3 % of sink pair over gm/Id = 14.5 /V
+# (0.2069 mV) make 1.5380 mV, 3.691 mV at 3 sigma through a gain of 0.8
+
+test predict-4.1 {pedestal at 3 sigma} -body {
+    near [lamhold::predict::pedestal {pair_sigma 1.524e-3 sink_sigma 0.003 efficiency 14.5 gain 0.8} hand] 3.69115e-3 1e-4
+} -result 1
+
+test predict-4.2 {the B_in pair alone, four times the area, halves the pedestal} -body {
+    set full [lamhold::predict::pedestal {pair_sigma 1.524e-3 sink_sigma 0 efficiency 14.5 gain 0.8} hand]
+    set large [lamhold::predict::pedestal {pair_sigma 0.762e-3 sink_sigma 0 efficiency 14.5 gain 0.8} hand]
+    format %.6f [expr {$large / $full}]
+} -result 0.500000
+
+# the cut of review BU5: one sink finger of twelve at ss_hot
+
+test predict-5.1 {a sink cut to one finger leaves the acquisition unfinished at ss_hot} -body {
+    set sizes [lamhold::sizes::read specs/sha.sizes.tcl]
+    dict set sizes channel sink nf 1
+    set folder [run_folder predict]
+    file mkdir $folder
+    set channel [open $folder/cut.tcl w]
+    puts $channel $sizes
+    close $channel
+    set netlist [lamhold::netlist::write $folder/cut.tcl $folder/cut.spice]
+    set result [lamhold::predict::corner $folder/cut.tcl $netlist ss_hot $folder]
+    list [dict get $result acquisition_finished] [expr {[dict get $result acquisition_ns] > 10}]
+} -result {0 1}
+
+# every figure at the three corners, as JSON
+
+test predict-6.1 {predict --json gives every figure at every corner} -body {
+    package require json
+    set text [exec tclsh bin/lamhold predict --json]
+    set data [json::json2dict $text]
+    set found {}
+    foreach corner {tt ss_hot ff_cold} {
+        foreach key {supply_ma held_gain kt_uv feedthrough_db settle_ns acquisition_ns acquisition_finished pedestal_mv hd3_dbc hd3} {
+            if {![string is double -strict [dict get $data corners $corner $key]]} {
+                lappend found $corner.$key
+            }
+        }
+    }
+    set found
+} -result {}
+
+# the predictions of figures that the project measures today, at tt
+
+test predict-7.1 {the supply and held gain predictions at tt lie within their bands of the benches} -body {
+    set result [lamhold::predict::corner specs/sha.sizes.tcl build/netlist/sha.spice tt [run_folder predict]]
+    # supply.sp 2.014 mA and hold.sp -0.6599, tt, schematic
+    list [near [dict get $result supply_ma] 2.014 0.10] [near [dict get $result held_gain] -0.6599 0.10]
+} -result {1 1}
+
+cleanupTests

@@ -26,13 +26,14 @@ On a fresh machine, from the repository root:
 
 | Path | Contents |
 |---|---|
+| specs/sha.spec | the specification: conditions, corners and every row of `signoff/sha.limits.toml` with its unit (`bin/lamhold spec --json`) |
 | specs/sha.sizes.tcl | starting sizes and levels |
-| lamhold/, bin/lamhold | the tool (`bin/lamhold netlist`, `levels`, `fit` and `hd3_model`) and its design equations (`lamhold/equations.tcl`) |
+| lamhold/, bin/lamhold | the tool (`bin/lamhold netlist`, `levels`, `fit`, `hd3_model`, `spec` and `predict`) and its design equations (`lamhold/equations.tcl`) |
 | layout/ | Magic Tcl that places the kit's generated devices and routes them, and extracts the layout (`make extract`) |
 | benches/ | ngspice decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltests, their inputs in tests/cases and planted faults in tests/faults |
-| tests/independent | the design equations solved a second way with SciPy |
+| tests/independent | the design equations solved a second way with SciPy, and the specification checked against the lock |
 | tests/misses | cases that fail today, each with its row in `signoff/pending`; they run and print, and are counted as skipped |
 | doc/ | design notes, the level report and the design review |
 
