@@ -238,6 +238,38 @@ The extracted wiring adds mostly linear capacitance at N (XP_N also couples 10 f
 
 Eq. 7 meets its 3 dB band on the schematic and misses it on the extracted block, so `sha:spec:hd3_model` is open. The miss follows from the assumption C0 much smaller than C_H, which no longer holds with 88 fF at N. Keeping C_H + C0 through eq. 5 (`hd3_divided`, the bench's hd3_divided_error_db) accounts for -4.08 dB of the -4.37 dB. The row is judged on eq. 7 as the specification states it, so the way to meet it is less capacitance at N, and the N routes to the hold capacitors at the far end of the upper row are the obvious place to look (`lamhold:layout:hold_array`). The sign row is met. The planted fault alpha2_sign flips the sign of alpha2 in the fit and fails `spec:hd3_model_sign`. alpha2_doubled moves the prediction by 6 dB but cannot be caught while the row it fails already fails on the clean block, so it is open as `sha:faults:alpha2_doubled`.
 
+## Predictions
+
+`bin/lamhold predict [SIZES]` says beforehand what each bench will measure, at tt, ss_hot and ff_cold, and `--json` writes the same for the datasheet. It writes the netlist of the sizes, runs the level bench and the capacitance fit at each corner, and puts their operating points into the design equations. The supply figure is the hand sum of the supply section and the held gain the hand prediction of the held-gain section, both evaluated on the corner's levels with tt parameters.
+
+| Figure | How it is predicted | Band |
+|---|---|---|
+| supply_ma | hand sum at the corner's VDD, 50 MS/s | 10 %, the band of the supply test |
+| held_gain | follower gains and C_H/(C_H + C_N) by hand | 10 %, the band of the held-gain test |
+| kt_uv | kT over C_H plus the hand sum at N, at the corner's temperature | 10 %, the band of the noise bench |
+| feedthrough_db | R_S1 times B_in's gate-source capacitance and subthreshold gm at the input peak, through the hold gain | 3 dB |
+| settle_ns | B_out's C_L/(gm + gmbs) times ln of the full-scale step over the 0.1 % band, from the moment S1 closes | 50 % |
+| acquisition_ns | the largest step at M slewed by the sink current, then settled to 0.1 % of the span at M with (C_H + C_N)/gm of B_in, against the 10 ns half period | 50 % |
+| pedestal_mv | 3 sigma of the B_in pair and of the sinks through B_in's gm/Id, through the hold gain (condition 5) | 50 % |
+| hd3_dbc | eq. 7 with the fitted alpha2 and the full-scale amplitude at M | 3 dB, the band of the hd3_model row |
+
+The settling, acquisition and pedestal bands are wide because each model leaves out a known term. Settling starts at S1 and not at the CLK edge, and ignores M's own time constant through S1. Acquisition takes N as clamped and counts no parasitic at M. The pedestal leaves out the mismatch of charge injection and of C_H. The benches that measure these are not built, so the bands are first guesses and will be checked when they are.
+
+| Figure | tt | ss_hot | ff_cold | Measured |
+|---|---|---|---|---|
+| supply_ma | 2.018 | 1.998 | 2.038 | 2.014, 1.959, 2.103 mA (supply.sp, schematic) |
+| held_gain | -0.6627 | -0.6511 | -0.6726 | -0.6599 at tt (hold.sp, schematic) |
+| kt_uv | 88.12 | 101.4 | 77.71 | 87.25 uV at tt from the fit's C_N (schematic) |
+| feedthrough_db | -65.76 | -55.86 | -70.48 | |
+| settle_ns | 0.764 | 1.038 | 0.556 | |
+| acquisition_ns | 3.02 | 2.75 | 3.33 | |
+| pedestal_mv | 3.07 | 3.02 | 3.11 | |
+| hd3_dbc | -82.90 | -83.47 | -81.99 | -85.64 dB at tt (hd3_model core, schematic) |
+
+The predictions are `bin/lamhold predict` at commit ab384f8. The measured supply and held gain are the figures of the supply and held-gain sections above, and the others come from the previous section. Every measured figure lies inside its band. The feedthrough at ss_hot is the figure to watch, 0.9 dB inside the -55 dB row (review BU2). V_B1 sits lowest there (1.81 V in hold against 2.07 V at tt), so B_in has a gm of 2.5 uS at the input peak against 0.35 nS at tt, and S1 is weaker too (245 against 149 ohm).
+
+A sink cut to one finger of twelve gives an acquisition of 27.3 ns at ss_hot against the 10 ns window, and `predict` reports it unfinished (`tests/predict.test` case 5.1). That is the cut that the follower_bias_cut fault will use, once the settling bench exists.
+
 ## Layout
 
 `layout/sha.tcl` places every device as a cell of the kit's Magic generators with guard rings. Channel P sits left of the centre line in the lower row and channel N is its mirror image. The hold capacitors, the bias and the phase generator are in the upper row, and one routing channel between the rows carries an m2 track per net. Every device net has an m2 strap over the device and one m3 riser to its track, and no two risers share an x position, so the channel needs no vertical constraints. Most risers of channel N are the exact mirror of channel P, and where the upper row leaves no mirrored pair free a riser takes the nearest free slot. Pins are labelled on m2 at the block edges, and the hold nodes carry the labels XP_M, XP_N, XN_M and XN_N. XNC sits in the upper row with the bias, because a trial with a 4 x 4 um MIM in each channel's lower row put a top plate too close to a neighbour's m4 and merged PHB with NOUT.
