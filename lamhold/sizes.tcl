@@ -92,9 +92,9 @@ proc lamhold::sizes::device {file key entry} {
 }
 
 # The sizes file as a dict, or an error naming the file and the key.
-proc lamhold::sizes::read {file} {
-    variable levels
-    set devices [needed]
+# The dict of a file written as a Tcl dict, whose full-line comments are
+# allowed. The sizes file and the specification are both read this way.
+proc lamhold::sizes::load {file} {
     if {![file readable $file]} {
         fail $file file "cannot be read"
     }
@@ -102,7 +102,6 @@ proc lamhold::sizes::read {file} {
     set text [::read $channel]
     close $channel
 
-    # full-line comments are allowed in the file
     set body {}
     foreach line [split $text \n] {
         if {![string match "#*" [string trimleft $line]]} {
@@ -112,6 +111,13 @@ proc lamhold::sizes::read {file} {
     if {[catch {dict size $body}] || [llength $body] % 2} {
         fail $file file "is not a Tcl dict"
     }
+    return $body
+}
+
+proc lamhold::sizes::read {file} {
+    variable levels
+    set devices [needed]
+    set body [load $file]
 
     foreach name [dict keys $body] {
         if {$name ne "levels" && ![dict exists $devices $name]} {

@@ -303,23 +303,7 @@ proc lamhold::spec::rows {file body corners units_variable} {
 # The specification as a dict of conditions, corners, rows and the unit of every number,
 # or an error naming the file and the key.
 proc lamhold::spec::read {file} {
-    if {![file readable $file]} {
-        fail $file file "cannot be read"
-    }
-    set channel [open $file]
-    set text [::read $channel]
-    close $channel
-
-    # full-line comments are allowed in the file
-    set body {}
-    foreach line [split $text \n] {
-        if {![string match "#*" [string trimleft $line]]} {
-            append body $line \n
-        }
-    }
-    if {[catch {dict size $body}] || [llength $body] % 2} {
-        fail $file file "is not a Tcl dict"
-    }
+    set body [lamhold::sizes::load $file]
     foreach name [dict keys $body] {
         if {$name ni {conditions corners rows}} {
             fail $file $name "unknown key"
