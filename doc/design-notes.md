@@ -245,7 +245,7 @@ Eq. 7 meets its 3 dB band on the schematic and misses it on the extracted block,
 | Figure | How it is predicted | Band |
 |---|---|---|
 | supply_ma | hand sum at the corner's VDD, 50 MS/s | 10 %, the band of the supply test |
-| held_gain | follower gains and C_H/(C_H + C_N) by hand | 10 %, the band of the held-gain test |
+| held_gain | follower gains and C_H/(C_H + C_N) from the closed-form prediction of `lamhold/gain.tcl` | 10 %, the band of the held-gain test |
 | kt_uv | kT over C_H plus the hand sum at N, at the corner's temperature | 10 %, the band of the noise bench |
 | feedthrough_db | R_S1 times B_in's gate-source capacitance and subthreshold gm at the input peak, through the hold gain | 3 dB |
 | settle_ns | B_out's C_L/(gm + gmbs) times ln of the full-scale step over the 0.1 % band, from the moment S1 closes | 50 % |
