@@ -80,12 +80,12 @@ proc lamhold::predict::pedestal {values source} {
 
 # The figures that the predictions need from one run of the level bench.
 # The channel at the positive input is read in hold, where its input peaks.
-proc lamhold::predict::operating {sizes figures corner} {
+proc lamhold::predict::operating {figures corner} {
     set source "$corner level run"
     set value {}
-    foreach name {acq_pos_xp_m acq_pos_xn_m acq_neg_xp_m hold_pos_vb1 acq_pos_xp_sink_id acq_pos_xn_sink_id
+    foreach name {acq_pos_xp_m acq_pos_xn_m acq_neg_xp_m hold_pos_vb1 acq_pos_xn_sink_id acq_pos_xn_sink_gm
             acq_pos_xn_bin_gm acq_pos_xn_bin_id hold_pos_xp_s1_gds hold_pos_xp_bin_gm hold_pos_xp_bin_cgs
-            hold_pos_xp_bout_gm hold_pos_xp_bout_gmbs hold_pos_xp_out hold_pos_xn_out acq_pos_xp_out
+            hold_pos_xp_bout_gm hold_pos_xp_bout_gmbs hold_pos_xp_out hold_pos_xn_out
             acq_pos_xp_bin_gds acq_pos_xp_sink_gds acq_pos_xp_bin_gm hold_pos_xp_bout_gds hold_pos_xp_osink_gds
             hold_pos_xp_n hold_pos_xn_n} {
         dict set value $name [lindex [take $figures $source $name] 0]
@@ -101,7 +101,7 @@ proc lamhold::predict::corner {sizesfile netlist corner folder} {
     set sizes [lamhold::sizes::read $sizesfile]
     set levels [dict get $sizes levels]
     set figures [lamhold::levels::run $corner $netlist $levels {} _predict]
-    set op [operating $sizes $figures $corner]
+    set op [operating $figures $corner]
     dict with op {}
     set source "$corner level run"
     set entry [dict get $lamhold::spice::corners $corner]
@@ -154,6 +154,11 @@ proc lamhold::predict::corner {sizesfile netlist corner folder} {
     dict set result acquisition_finished $finished
 
     # pedestal, the budget of condition 5
+    foreach name {acq_pos_xn_sink_id acq_pos_xn_bin_id} {
+        if {[set $name] <= 0} {
+            fail $source $name "expected a positive current, got [set $name]"
+        }
+    }
     set pair [dict get $lamhold::levels::limits pair_sigma]
     set reference [dict get $lamhold::levels::limits pair_area]
     set sink [dict get $sizes channel sink]
@@ -161,7 +166,7 @@ proc lamhold::predict::corner {sizesfile netlist corner folder} {
     set sinkarea [expr {[dict get $sink w] * [dict get $sink l] * [dict get $sink nf]}]
     dict set result pedestal_mv [expr {1e3 * [pedestal [dict create \
         pair_sigma [expr {$pair * sqrt($reference / $binarea)}] \
-        sink_sigma [expr {$acq_pos_xn_sink_id > 0 ? [dict get $figures acq_pos_xn_sink_gm] / $acq_pos_xn_sink_id * $pair * sqrt($reference / $sinkarea) : 0}] \
+        sink_sigma [expr {$acq_pos_xn_sink_gm / $acq_pos_xn_sink_id * $pair * sqrt($reference / $sinkarea)}] \
         efficiency [expr {$acq_pos_xn_bin_gm / $acq_pos_xn_bin_id}] gain $through] $source]}]
 
     # HD3 of the full-scale input at M from the fit of this corner
