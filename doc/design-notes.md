@@ -173,7 +173,9 @@ Every prediction of the tool comes from `lamhold/equations.tcl`. Each function t
 |---|---|---|
 | gain_error | C_PY/(C_H + C_PY) | bipolar paper, Appendix, eq. 4 |
 | feedthrough | (R_M + 1/gm) C_j w, refused above 0.1 | bipolar paper, Section V-A, eq. 1 |
+| feedthrough_node | R_M \|g_sub + jwC_j\|, a node held through R_M from a conducting input device | eq. 1 without the shunt's 1/gm |
 | hd3 | -(alpha2/12)(C0/C_H) A^2, refused for C0 >= C_H | bipolar paper, Appendix, eqs. 6 and 7 |
+| hd3_divided | -(alpha2/12) C0 C_H^2/(C_H + C0)^3 A^2, eq. 5 with C_H + C0 kept | bipolar paper, Appendix, eq. 5 |
 | kt_noise, kt_noise_differential | sqrt(kT/C) and sqrt(2kT/C) | time-constant paper, Section 2.2 |
 | settling_ratio, settles | tau2/tau1 > (N + 1) ln 2 | time-constant paper, Section 3.1 |
 | bandwidth, bandwidth_hz | ln 9/t_r rad/s and ln 9/(2 pi t_r) Hz | time-constant paper, Section V, eq. 9 |
