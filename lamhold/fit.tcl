@@ -496,11 +496,9 @@ proc lamhold::fit::hd3 {netlist corner levels folder} {
     set figures [dict get $fitted figures]
 
     # drive of M from the levels of the fit
-    set centre [expr {([dict get $figures mp_acq_zero] + [dict get $figures mn_acq_zero]) / 2.0}]
-    set amplitude [expr {abs([dict get $figures mp_acq_plus] - [dict get $figures mp_acq_minus]) / 2.0}]
-    set hold [expr {([dict get $figures mp_hold_zero] + [dict get $figures mn_hold_zero]) / 2.0}]
-    set offsets [spread [expr {-$amplitude}] $amplitude $steps]
-    set drive [dict create centre $centre amplitude $amplitude hold $hold offsets $offsets]
+    set drive [drive $figures [spread -1 1 $steps]]
+    set amplitude [dict get $drive amplitude]
+    set offsets [dict get $drive offsets]
 
     set header [header $corner]
     set source $folder/core/run.log
@@ -529,6 +527,17 @@ proc lamhold::fit::hd3 {netlist corner levels folder} {
         residual_uv [expr {1e6 * $rms}]]
 }
 
+# The drive of M from the levels of the fit: its level at zero input, the
+# full-scale amplitude on each side, its hold level, and an offset for each
+# fraction of full scale given.
+proc lamhold::fit::drive {figures sides} {
+    set centre [expr {([dict get $figures mp_acq_zero] + [dict get $figures mn_acq_zero]) / 2.0}]
+    set amplitude [expr {abs([dict get $figures mp_acq_plus] - [dict get $figures mp_acq_minus]) / 2.0}]
+    set hold [expr {([dict get $figures mp_hold_zero] + [dict get $figures mn_hold_zero]) / 2.0}]
+    set offsets [lmap side $sides {expr {$side * $amplitude}}]
+    return [dict create centre $centre amplitude $amplitude hold $hold offsets $offsets]
+}
+
 # HD3 of the same core from a held-sample DFT: M is driven at each of count
 # samples of a full-scale cosine of the given number of cycles, which must
 # be coherent. For a cosine drive the DFT of the held values is real at
@@ -538,14 +547,12 @@ proc lamhold::fit::dft_hd3 {netlist corner levels folder count cycles} {
         fail lamhold::fit cycles "$cycles cycles in $count samples are not coherent below the third harmonic"
     }
     lassign [held_range $netlist $corner $levels $folder] figures
-    set centre [expr {([dict get $figures mp_acq_zero] + [dict get $figures mn_acq_zero]) / 2.0}]
-    set amplitude [expr {abs([dict get $figures mp_acq_plus] - [dict get $figures mp_acq_minus]) / 2.0}]
-    set hold [expr {([dict get $figures mp_hold_zero] + [dict get $figures mn_hold_zero]) / 2.0}]
-    set offsets {}
+    set sides {}
     for {set index 0} {$index < $count} {incr index} {
-        lappend offsets [expr {$amplitude * cos(2 * acos(-1) * $cycles * $index / $count)}]
+        lappend sides [expr {cos(2 * acos(-1) * $cycles * $index / $count)}]
     }
-    set drive [dict create centre $centre amplitude $amplitude hold $hold offsets $offsets]
+    set drive [drive $figures $sides]
+    set amplitude [dict get $drive amplitude]
     set source $folder/dft/run.log
     set found [lamhold::spice::run [core_deck [header $corner] [probe $netlist] $levels $drive] $folder/dft]
     set held {}

@@ -266,6 +266,16 @@ proc lamhold::levels::condition4 {figures corner} {
     return $rows
 }
 
+# Gate areas of B_in and its sink, {bin um2 sink um2}, from the sizes.
+proc lamhold::levels::areas {sizes} {
+    set areas {}
+    foreach name {bin sink} {
+        set size [dict get $sizes channel $name]
+        dict set areas $name [expr {[dict get $size w] * [dict get $size nf] * [dict get $size l]}]
+    }
+    return $areas
+}
+
 # Pedestal mismatch budget, with areas {bin um2 sink um2} from the sizes
 proc lamhold::levels::condition5 {figures corner areas} {
     variable limits
@@ -785,11 +795,7 @@ proc lamhold::levels::main {arguments} {
     }
     set given [dict get $sizes levels]
     set fullscale [expr {[dict get $given fs_diff_vpp] / 2.0}]
-    set areas {}
-    foreach name {bin sink} {
-        set size [dict get $sizes channel $name]
-        dict set areas $name [expr {[dict get $size w] * [dict get $size nf] * [dict get $size l]}]
-    }
+    set areas [areas $sizes]
 
     set rows {}
     set levels {}

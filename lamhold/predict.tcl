@@ -71,20 +71,13 @@ proc lamhold::predict::acquisition {values source} {
     return [list $time [expr {$time < $window}]]
 }
 
-# Pedestal at 3 sigma, V, at the output: the B_in pair's sigma(dV_GS) and
-# the sinks' sigma(dI/I) over B_in's gm/Id, through the hold gain.
-proc lamhold::predict::pedestal {values source} {
-    lassign [take $values $source pair_sigma sink_sigma efficiency gain] pair sink efficiency gain
-    return [expr {3 * $gain * hypot($pair, $sink / $efficiency)}]
-}
-
 # The figures that the predictions need from one run of the level bench.
 # The channel at the positive input is read in hold, where its input peaks.
 proc lamhold::predict::operating {figures corner} {
     set source "$corner level run"
     set value {}
-    foreach name {acq_pos_xp_m acq_pos_xn_m acq_neg_xp_m hold_pos_vb1 acq_pos_xn_sink_id acq_pos_xn_sink_gm
-            acq_pos_xn_bin_gm acq_pos_xn_bin_id hold_pos_xp_s1_gds hold_pos_xp_bin_gm hold_pos_xp_bin_cgs
+    foreach name {acq_pos_xp_m acq_pos_xn_m acq_neg_xp_m hold_pos_vb1 acq_pos_xn_sink_id
+            acq_pos_xn_bin_gm hold_pos_xp_s1_gds hold_pos_xp_bin_gm hold_pos_xp_bin_cgs
             hold_pos_xp_bout_gm hold_pos_xp_bout_gmbs hold_pos_xp_out hold_pos_xn_out
             acq_pos_xp_bin_gds acq_pos_xp_sink_gds acq_pos_xp_bin_gm hold_pos_xp_bout_gds hold_pos_xp_osink_gds
             hold_pos_xp_n hold_pos_xn_n} {
@@ -153,21 +146,17 @@ proc lamhold::predict::corner {sizesfile netlist corner folder} {
     dict set result acquisition_window_ns [expr {1e9 * $window}]
     dict set result acquisition_finished $finished
 
-    # pedestal, the budget of condition 5
-    foreach name {acq_pos_xn_sink_id acq_pos_xn_bin_id} {
-        if {[set $name] <= 0} {
-            fail $source $name "expected a positive current, got [set $name]"
+    # pedestal, row 5c of the level checks on this run
+    set pedestal {}
+    foreach row [lamhold::levels::condition5 $figures $corner [lamhold::levels::areas $sizes]] {
+        if {[dict get $row check] eq "5c"} {
+            set pedestal [dict get $row figure]
         }
     }
-    set pair [dict get $lamhold::levels::limits pair_sigma]
-    set reference [dict get $lamhold::levels::limits pair_area]
-    set sink [dict get $sizes channel sink]
-    set binarea [expr {[dict get $bin w] * [dict get $bin l] * [dict get $bin nf]}]
-    set sinkarea [expr {[dict get $sink w] * [dict get $sink l] * [dict get $sink nf]}]
-    dict set result pedestal_mv [expr {1e3 * [pedestal [dict create \
-        pair_sigma [expr {$pair * sqrt($reference / $binarea)}] \
-        sink_sigma [expr {$acq_pos_xn_sink_gm / $acq_pos_xn_sink_id * $pair * sqrt($reference / $sinkarea)}] \
-        efficiency [expr {$acq_pos_xn_bin_gm / $acq_pos_xn_bin_id}] gain $through] $source]}]
+    if {$pedestal eq ""} {
+        fail $source 5c "condition 5 gave no predicted pedestal"
+    }
+    dict set result pedestal_mv [expr {1e3 * $pedestal}]
 
     # HD3 of the full-scale input at M from the fit of this corner
     set fitted [lamhold::fit::fit $netlist $corner $levels $folder/$corner]

@@ -55,18 +55,8 @@ test predict-3.2 {a sink cut to 30 uA does not finish in 10 ns} -body {
     list [expr {$time > 20e-9}] $finished
 } -result {1 0}
 
-# pedestal: 1.524 mV of B_in pair and 0.3 % of sink pair over gm/Id = 14.5 /V
-# (0.2069 mV) make 1.5380 mV, 3.691 mV at 3 sigma through a gain of 0.8
-
-test predict-4.1 {pedestal at 3 sigma} -body {
-    near [lamhold::predict::pedestal {pair_sigma 1.524e-3 sink_sigma 0.003 efficiency 14.5 gain 0.8} hand] 3.69115e-3 1e-4
-} -result 1
-
-test predict-4.2 {the B_in pair alone, four times the area, halves the pedestal} -body {
-    set full [lamhold::predict::pedestal {pair_sigma 1.524e-3 sink_sigma 0 efficiency 14.5 gain 0.8} hand]
-    set large [lamhold::predict::pedestal {pair_sigma 0.762e-3 sink_sigma 0 efficiency 14.5 gain 0.8} hand]
-    format %.6f [expr {$large / $full}]
-} -result 0.500000
+# the pedestal is row 5c of condition 5, whose hand case is levels-5.4 of
+# tests/levels.test
 
 # the cut of review BU5: one sink finger of twelve at ss_hot
 
@@ -85,10 +75,17 @@ test predict-5.1 {a sink cut to one finger leaves the acquisition unfinished at 
 
 # every figure at the three corners, as JSON
 
+proc predicted {} {
+    global predicted
+    if {![info exists predicted]} {
+        package require json
+        set predicted [json::json2dict [exec tclsh bin/lamhold predict --json]]
+    }
+    return $predicted
+}
+
 test predict-6.1 {predict --json gives every figure at every corner} -body {
-    package require json
-    set text [exec tclsh bin/lamhold predict --json]
-    set data [json::json2dict $text]
+    set data [predicted]
     set found {}
     foreach corner {tt ss_hot ff_cold} {
         foreach key {supply_ma held_gain kt_uv feedthrough_db settle_ns acquisition_ns acquisition_finished pedestal_mv hd3_dbc hd3} {
@@ -103,7 +100,7 @@ test predict-6.1 {predict --json gives every figure at every corner} -body {
 # the predictions of figures that the project measures today, at tt
 
 test predict-7.1 {the supply and held gain predictions at tt lie within their bands of the benches} -body {
-    set result [lamhold::predict::corner specs/sha.sizes.tcl build/netlist/sha.spice tt [run_folder predict]]
+    set result [dict get [predicted] corners tt]
     # supply.sp 2.014 mA and hold.sp -0.6599, tt, schematic
     list [near [dict get $result supply_ma] 2.014 0.10] [near [dict get $result held_gain] -0.6599 0.10]
 } -result {1 1}
