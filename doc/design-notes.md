@@ -252,7 +252,7 @@ Eq. 7 meets its 3 dB band on the schematic and misses it on the extracted block,
 | feedthrough_db | R_S1 times B_in's gate-source capacitance and subthreshold gm at the input peak, through the hold gain | 3 dB |
 | settle_ns | B_out's C_L/(gm + gmbs) times ln of the full-scale step over the 0.1 % band, from the moment S1 closes | 50 % |
 | acquisition_ns | the largest step at M slewed by the sink current, then settled to 0.1 % of the span at M with (C_H + C_N)/gm of B_in, against the 10 ns half period | 50 % |
-| pedestal_mv | 3 sigma of the B_in pair and of the sinks through B_in's gm/Id, through the hold gain (condition 5) | 50 % |
+| pedestal_mv | check 5c of the level report: 3 sigma of the B_in pair and of the sinks through B_in's least gm/Id, through the greatest hold gain of the run | 50 % |
 | hd3_dbc | eq. 7 with the fitted alpha2 and the full-scale amplitude at M | 3 dB, the band of the hd3_model row |
 
 The settling, acquisition and pedestal bands are wide because each model leaves out a known term. Settling starts at S1 and not at the CLK edge, and ignores M's own time constant through S1. Acquisition takes N as clamped and counts no parasitic at M. The pedestal leaves out the mismatch of charge injection and of C_H. The benches that measure these are not built, so the bands are first guesses and will be checked when they are.
@@ -265,10 +265,10 @@ The settling, acquisition and pedestal bands are wide because each model leaves 
 | feedthrough_db | -65.76 | -55.86 | -70.48 | |
 | settle_ns | 0.764 | 1.038 | 0.556 | |
 | acquisition_ns | 3.02 | 2.75 | 3.33 | |
-| pedestal_mv | 3.07 | 3.02 | 3.11 | |
+| pedestal_mv | 3.62 | 3.57 | 3.65 | |
 | hd3_dbc | -82.90 | -83.47 | -81.99 | -85.64 dB at tt (hd3_model core, schematic) |
 
-The predictions are `bin/lamhold predict` at commit ab384f8. The measured supply and held gain are the figures of the supply and held-gain sections above, and the others come from the previous section. Every measured figure lies inside its band. The feedthrough at ss_hot is the figure to watch, 0.9 dB inside the -55 dB row (review BU2). V_B1 sits lowest there (1.81 V in hold against 2.07 V at tt), so B_in has a gm of 2.5 uS at the input peak against 0.35 nS at tt, and S1 is weaker too (245 against 149 ohm).
+The predictions are `bin/lamhold predict` at commit 609aea1 (the pedestal row) and ab384f8 (the others, unchanged since). The measured supply and held gain are the figures of the supply and held-gain sections above, and the others come from the previous section. Every measured figure lies inside its band. The feedthrough at ss_hot is the figure to watch, 0.9 dB inside the -55 dB row (review BU2). V_B1 sits lowest there (1.81 V in hold against 2.07 V at tt), so B_in has a gm of 2.5 uS at the input peak against 0.35 nS at tt, and S1 is weaker too (245 against 149 ohm).
 
 A sink cut to one finger of twelve gives an acquisition of 27.3 ns at ss_hot against the 10 ns window, and `predict` reports it unfinished (`tests/predict.test` case 5.1). That is the cut that the follower_bias_cut fault will use, once the settling bench exists.
 
