@@ -1,15 +1,38 @@
-# sha: sizes to netlist and layout, then the tests and the sign-off
-SIZES ?= specs/sha.sizes.tcl
+# sha: the specification sized into netlist and layout, then the tests and the sign-off
+SPEC ?= specs/sha.spec
+SIZES = build/sha/sizes.tcl
+TOOL = $(wildcard lamhold/*.tcl) bin/lamhold
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sha netlist layout extract test independent signoff clean
+.PHONY: sha spec size netlist layout extract test independent signoff size-time clean
 
-sha: netlist layout
+sha: spec size netlist layout
+
+spec: build/sha/spec.json
+
+build/sha/spec.json: $(SPEC) lamhold/spec.tcl lamhold/sizes.tcl
+	mkdir -p build/sha
+	tclsh bin/lamhold spec --json $(SPEC) > $@.part
+	mv $@.part $@
+
+size: $(SIZES)
+
+$(SIZES): $(SPEC) $(TOOL) benches/levels.sp benches/swing.sp build/sha/spec.json
+	tclsh bin/lamhold size $(SPEC)
+	cp build/sha/sizing.md doc/sizing.md
 
 netlist: build/netlist/sha.spice
 
 build/netlist/sha.spice: $(SIZES) lamhold/netlist.tcl lamhold/topology.tcl lamhold/sizes.tcl
 	tclsh bin/lamhold netlist $(SIZES) $@
+
+# wall time and ngspice runs of one sizing from scratch, as a benchmark
+size-time:
+	rm -rf build/size-time
+	mkdir -p build/size-time
+	LAMHOLD_BUILD=build/size-time tclsh bin/lamhold size $(SPEC) > build/size-time/size.out
+	tail -1 build/size-time/size.out
+	rm -rf build/size-time
 
 layout: build/gds/sha.gds
 

@@ -53,10 +53,11 @@ let swing_xn_bout_vdsat = @m.xdut.xn.xbout.{$nfet}[vdsat]
 print swing_xp_bout_vdsat swing_xn_bout_vdsat
 
 * the hold edge at 50 ns: each gate through the level where its device turns off
-meas tran clk_fall when v(clk)=$half fall=3
-meas tran s2p_off when v(xdut.phab)=$s2p_at rise=3
-meas tran s2n_off when v(xdut.pha)=$s2n_at fall=3
-meas tran s1_on when v(xdut.phb)=$s1_at fall=3
+* a gate that never passes its level fails the measure and voids the run
+meas tran clk_fall when v(clk)=$half fall=1 td=49n
+meas tran s2p_off when v(xdut.phab)=$s2p_at rise=1 td=49n
+meas tran s2n_off when v(xdut.pha)=$s2n_at fall=1 td=49n
+meas tran s1_on when v(xdut.phb)=$s1_at fall=1 td=49n
 let swing_s2p_open_ps = 1e12*(s2p_off - clk_fall)
 let swing_s2n_open_ps = 1e12*(s2n_off - clk_fall)
 let swing_s1_close_ps = 1e12*(s1_on - clk_fall)

@@ -635,7 +635,7 @@ proc lamhold::fit::main {command arguments} {
         set temperature [dict get $lamhold::spice::corners $corner temp]
     }
     if {$sizes eq ""} {
-        set sizes specs/sha.sizes.tcl
+        set sizes build/sha/sizes.tcl
     }
 
     if {[catch {

@@ -12,7 +12,7 @@ namespace eval lamhold::levels {
     variable runs {tt ss_hot ff_cold ss_cold_3v0 ff_cold_3v0 ff_hot_3v0}
     variable judged {
         1 {ss_cold_3v0 ss_hot ff_cold_3v0 ff_hot_3v0}
-        2 {tt ss_hot ff_cold}
+        2 {tt ss_hot ff_cold ss_cold_3v0 ff_cold_3v0 ff_hot_3v0}
         3 {ss_cold_3v0 ss_hot ff_cold_3v0 ff_hot_3v0}
         4 {ss_cold_3v0 ss_hot ff_cold_3v0 ff_hot_3v0}
         5 {tt ss_hot ff_cold}
@@ -782,7 +782,7 @@ proc lamhold::levels::main {arguments} {
     }
     set sizesfile [lindex $arguments 0]
     if {$sizesfile eq {}} {
-        set sizesfile specs/sha.sizes.tcl
+        set sizesfile build/sha/sizes.tcl
     }
 
     if {[catch {

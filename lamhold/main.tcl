@@ -6,7 +6,8 @@ proc lamhold::usage {} {
     return "usage: lamhold netlist \[SIZES\] \[OUTPUT\] | lamhold levels \[SIZES\]\
  | lamhold fit NETLIST \[CORNER\] \[SIZES\] | lamhold hd3_model \[NETLIST CORNER\] \[SIZES\]\
  | lamhold spec \[--json\] SPEC\
- | lamhold predict \[--json\] \[SIZES\]"
+ | lamhold predict \[--json\] \[SIZES\]\
+ | lamhold size \[--channels LIST\] SPEC"
 }
 
 proc lamhold::main {arguments} {
@@ -19,7 +20,7 @@ proc lamhold::main {arguments} {
                 return 2
             }
             lassign $rest sizes output
-            if {$sizes eq ""} {set sizes specs/sha.sizes.tcl}
+            if {$sizes eq ""} {set sizes build/sha/sizes.tcl}
             if {$output eq ""} {set output build/netlist/sha.spice}
             if {[catch {netlist::write $sizes $output} message]} {
                 puts stderr "lamhold netlist: $message"
@@ -39,6 +40,9 @@ proc lamhold::main {arguments} {
         }
         spec {
             return [spec::main $rest]
+        }
+        size {
+            return [sizer::main $rest]
         }
         default {
             puts stderr [usage]

@@ -86,14 +86,21 @@ proc lamhold::predict::operating {figures corner} {
     return $value
 }
 
-# Every prediction at one corner, from the sizes, the level bench's figures
-# and the fit of the schematic at that corner.
+# Every prediction at one corner, from a run of the level bench and the fit
+# of the schematic at that corner.
 proc lamhold::predict::corner {sizesfile netlist corner folder} {
+    set levels [dict get [lamhold::sizes::read $sizesfile] levels]
+    set figures [lamhold::levels::run $corner $netlist $levels {} _predict]
+    set fitted [lamhold::fit::fit $netlist $corner $levels $folder/$corner]
+    return [estimate $sizesfile $figures $corner $fitted]
+}
+
+# Every prediction at one corner from the level bench's figures and the fit.
+proc lamhold::predict::estimate {sizesfile figures corner fitted} {
     variable rate
     variable load
     set sizes [lamhold::sizes::read $sizesfile]
     set levels [dict get $sizes levels]
-    set figures [lamhold::levels::run $corner $netlist $levels {} _predict]
     set op [operating $figures $corner]
     dict with op {}
     set source "$corner level run"
@@ -159,7 +166,6 @@ proc lamhold::predict::corner {sizesfile netlist corner folder} {
     dict set result pedestal_mv [expr {1e3 * $pedestal}]
 
     # HD3 of the full-scale input at M from the fit of this corner
-    set fitted [lamhold::fit::fit $netlist $corner $levels $folder/$corner]
     set amplitude [expr {abs([dict get $fitted figures mp_acq_plus] - [dict get $fitted figures mp_acq_minus]) / 2}]
     set hd3 [lamhold::equations::hd3 [dict get $fitted alpha2] [dict get $fitted c0] [dict get $fitted c_h] $amplitude]
     dict set result hd3 $hd3
@@ -183,7 +189,7 @@ proc lamhold::predict::main {arguments} {
     }
     set sizesfile [lindex $arguments 0]
     if {$sizesfile eq ""} {
-        set sizesfile specs/sha.sizes.tcl
+        set sizesfile build/sha/sizes.tcl
     }
     set results {}
     if {[catch {

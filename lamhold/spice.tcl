@@ -11,6 +11,9 @@ namespace eval lamhold::spice {
         ff_cold_3v0 {section ff vdd 3.0 temp -40}
         ff_hot_3v0  {section ff vdd 3.0 temp 125}
     }
+
+    # ngspice runs made by this process
+    variable count 0
 }
 
 proc lamhold::spice::pdk {} {
@@ -95,8 +98,8 @@ proc lamhold::spice::deck {bench netlist corner} {
         {*}[lrange $lines 1 end]] \n]
 }
 
-# Runs a deck in its own folder and returns what it printed as name = value.
-proc lamhold::spice::run {text folder} {
+# Writes a deck and its .spiceinit into a fresh folder.
+proc lamhold::spice::prepare {text folder} {
     file delete -force $folder
     file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
@@ -105,13 +108,10 @@ proc lamhold::spice::run {text folder} {
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
     close $channel
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    set channel [open [file join $folder run.log] w]
-    puts $channel $output
-    close $channel
+}
+
+# What a finished run printed as name = value, or an error naming its log.
+proc lamhold::spice::collect {folder output failed} {
     if {$failed} {
         error "$folder/deck.sp: ngspice failed, see $folder/run.log"
     }
@@ -121,6 +121,86 @@ proc lamhold::spice::run {text folder} {
         }
     }
     return [figures $output "$folder/run.log"]
+}
+
+# Runs a deck in its own folder and returns what it printed as name = value.
+proc lamhold::spice::run {text folder} {
+    variable count
+    prepare $text $folder
+    incr count
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    set channel [open [file join $folder run.log] w]
+    puts $channel $output
+    close $channel
+    return [collect $folder $output $failed]
+}
+
+# How many runs go side by side: LAMHOLD_JOBS, or one per processor.
+proc lamhold::spice::workers {} {
+    global env
+    if {[info exists env(LAMHOLD_JOBS)]} {
+        set count $env(LAMHOLD_JOBS)
+        if {![string is integer -strict $count] || $count < 1} {
+            error "LAMHOLD_JOBS: expected a whole number of 1 or more, got '$count'"
+        }
+        return $count
+    }
+    if {[catch {exec getconf _NPROCESSORS_ONLN} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Starts decks side by side, each {text folder} in its own folder, and
+# returns the handle that `wait` takes.
+proc lamhold::spice::start {jobs} {
+    variable count
+    set running {}
+    foreach job $jobs {
+        lassign $job text folder
+        prepare $text $folder
+        set command "cd [list [file normalize $folder]] && exec ngspice -b deck.sp > run.log 2>&1"
+        lappend running [list $folder [open |[list sh -c $command] r]]
+        incr count
+    }
+    return $running
+}
+
+# Waits for every run of a handle. Returns one {ok figures} or
+# {error message} per deck, in the order started.
+proc lamhold::spice::wait {running} {
+    set results {}
+    foreach entry $running {
+        lassign $entry folder pipe
+        set failed [catch {close $pipe}]
+        if {[catch {
+            set channel [open [file join $folder run.log]]
+            set output [read $channel]
+            close $channel
+            collect $folder $output $failed
+        } figures]} {
+            lappend results [list error $figures]
+        } else {
+            lappend results [list ok $figures]
+        }
+    }
+    return $results
+}
+
+# Runs decks side by side, at most `workers` at once, as `wait` returns them.
+proc lamhold::spice::batch {jobs {workers {}}} {
+    if {$workers eq {}} {
+        set workers [workers]
+    }
+    set results {}
+    for {set first 0} {$first < [llength $jobs]} {incr first $workers} {
+        set chunk [lrange $jobs $first [expr {$first + $workers - 1}]]
+        lappend results {*}[wait [start $chunk]]
+    }
+    return $results
 }
 
 # Every "name = number" line of ngspice's output.

@@ -9,7 +9,7 @@ source $root/layout/draw.tcl
 if {[info exists env(LAMHOLD_SIZES)]} {
     set sizesfile $env(LAMHOLD_SIZES)
 } else {
-    set sizesfile specs/sha.sizes.tcl
+    set sizesfile build/sha/sizes.tcl
 }
 
 # Magic carries on after a script error, so every step is caught and

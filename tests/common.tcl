@@ -7,6 +7,11 @@ lappend auto_path $root
 package require lamhold
 cd $root
 
+# the sized block that `make size` writes, and the hand-set sizes that the
+# hand cases were worked out on
+set block [file join $root build sha sizes.tcl]
+set handset [file join $root tests cases sha.sizes.tcl]
+
 # a folder of its own for each run, under build/tests
 proc run_folder {name} {
     global root

@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set sizes specs/sha.sizes.tcl
+set sizes $block
 set levels [dict get [lamhold::sizes::read $sizes] levels]
 
 # bands given in the design notes

@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set sizes specs/sha.sizes.tcl
+set sizes $block
 
 # figures of the tt run at +FS
 set plus_figures {
@@ -47,7 +47,8 @@ proc hold_check {side} {
 # The spec sizes with the channel set to the values the hand cases were
 # worked with, then each path set to its value, or removed where it is "-"
 proc hand_sizes {name args} {
-    set sizes [lamhold::sizes::read specs/sha.sizes.tcl]
+    global handset
+    set sizes [lamhold::sizes::read $handset]
     dict set sizes channel bin {type nfet w 15 l 0.5 nf 8}
     dict set sizes channel bout {type nfet w 10 l 0.5 nf 6}
     dict set sizes channel s2 {type nfet w 5 l 0.5 nf 2}

@@ -1,12 +1,12 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 proc copy_sizes {name edit} {
-    set channel [open specs/sha.sizes.tcl]
+    set channel [open tests/cases/sha.sizes.tcl]
     set text [read $channel]
     close $channel
     set edited [string map $edit $text]
     if {$edited eq $text} {
-        error "the edit [list $edit] changes nothing in specs/sha.sizes.tcl"
+        error "the edit [list $edit] changes nothing in tests/cases/sha.sizes.tcl"
     }
     set text $edited
     set folder [run_folder netlist]
@@ -20,7 +20,7 @@ proc copy_sizes {name edit} {
 
 test netlist-1 {the netlist has every cell and only kit devices} -body {
     set output [file join [run_folder netlist] sha.spice]
-    lamhold::netlist::write specs/sha.sizes.tcl $output
+    lamhold::netlist::write tests/cases/sha.sizes.tcl $output
     set channel [open $output]
     set text [read $channel]
     close $channel
@@ -38,7 +38,7 @@ test netlist-1 {the netlist has every cell and only kit devices} -body {
 
 test netlist-2 {the top cell has the pins of the plan in order} -body {
     set output [file join [run_folder netlist] sha.spice]
-    lamhold::netlist::write specs/sha.sizes.tcl $output
+    lamhold::netlist::write tests/cases/sha.sizes.tcl $output
     set channel [open $output]
     set text [read $channel]
     close $channel
@@ -47,7 +47,7 @@ test netlist-2 {the top cell has the pins of the plan in order} -body {
 } -result {VDD VSS INP INN OUTP OUTN CLK IBIAS}
 
 test netlist-3 {B_in meets the pedestal budget of 60 um2} -body {
-    set sizes [lamhold::sizes::read specs/sha.sizes.tcl]
+    set sizes [lamhold::sizes::read tests/cases/sha.sizes.tcl]
     set bin [dict get $sizes channel bin]
     expr {[dict get $bin w] * [dict get $bin nf] * [dict get $bin l] >= 60}
 } -result 1
@@ -73,12 +73,12 @@ test netlist-6 {a length just under the kit minimum fails} -body {
 } -result 1
 
 test netlist-7 {the kit minimum length itself is taken} -body {
-    set sizes [lamhold::sizes::read specs/sha.sizes.tcl]
+    set sizes [lamhold::sizes::read tests/cases/sha.sizes.tcl]
     dict get $sizes channel s2 l
 } -result 0.5
 
 test netlist-8 {a missing device fails with the file and key} -body {
-    regexp -line {^\s*osink .*$} [read [set channel [open specs/sha.sizes.tcl]]][close $channel] line
+    regexp -line {^\s*osink .*$} [read [set channel [open tests/cases/sha.sizes.tcl]]][close $channel] line
     set file [copy_sizes nodevice [list $line ""]]
     catch {lamhold::sizes::read $file} message
     set message

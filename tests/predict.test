@@ -58,10 +58,10 @@ test predict-3.2 {a sink cut to 30 uA does not finish in 10 ns} -body {
 # the pedestal is row 5c of condition 5, whose hand case is levels-5.4 of
 # tests/levels.test
 
-# the cut of review BU5: one sink finger of twelve at ss_hot
+# the cut of review BU5: the sized block's sink cut to one finger at ss_hot
 
 test predict-5.1 {a sink cut to one finger leaves the acquisition unfinished at ss_hot} -body {
-    set sizes [lamhold::sizes::read specs/sha.sizes.tcl]
+    set sizes [lamhold::sizes::read $block]
     dict set sizes channel sink nf 1
     set folder [run_folder predict]
     file mkdir $folder
@@ -97,12 +97,28 @@ test predict-6.1 {predict --json gives every figure at every corner} -body {
     set found
 } -result {}
 
-# the predictions of figures that the project measures today, at tt
+# the predictions of figures that the project measures today, against the
+# supply and hold benches on the same sizes at tt
 
 test predict-7.1 {the supply and held gain predictions at tt lie within their bands of the benches} -body {
     set result [dict get [predicted] corners tt]
-    # supply.sp 2.014 mA and hold.sp -0.6599, tt, schematic
-    list [near [dict get $result supply_ma] 2.014 0.10] [near [dict get $result held_gain] -0.6599 0.10]
+    set folder [run_folder predict-benches]
+    set netlist [lamhold::netlist::write $block [file join $folder sha.spice]]
+    set figures [lamhold::spice::run [lamhold::spice::deck benches/supply.sp $netlist tt] $folder/supply]
+    set supply [lamhold::spice::figure $figures idd_ma $folder/supply/run.log]
+
+    set levels [dict get [lamhold::sizes::read $block] levels]
+    set vin [expr {[dict get $levels fs_diff_vpp] / 2.0}]
+    set text [lamhold::spice::deck benches/hold.sp $netlist tt]
+    set line ".param vin=$vin vcm=[dict get $levels vcm_v] ibias=[dict get $levels ibias_ua]u"
+    if {[regsub -line {^\.param vin=.*$} $text $line text] != 1} {
+        error "benches/hold.sp: no .param vin line"
+    }
+    set figures [lamhold::spice::run $text $folder/hold]
+    set gain [expr {[lamhold::spice::figure $figures held_v $folder/hold/run.log] / $vin}]
+    puts [format "predict-7.1: supply %.3f mA against %.3f mA, held gain %.4f against %.4f" \
+        [dict get $result supply_ma] $supply [dict get $result held_gain] $gain]
+    list [near [dict get $result supply_ma] $supply 0.10] [near [dict get $result held_gain] $gain 0.10]
 } -result {1 1}
 
 cleanupTests

@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set sizes [lamhold::sizes::read specs/sha.sizes.tcl]
+set sizes [lamhold::sizes::read $handset]
 
 proc hand {sizes args} {
     lassign {3.3 50e6} vdd frequency
@@ -19,11 +19,11 @@ proc failure {script} {
 
 test supply-1 {the supply bench at tt agrees with the hand sum within 10 %} -body {
     set folder [run_folder supply]
-    set netlist [lamhold::netlist::write specs/sha.sizes.tcl [file join $folder sha.spice]]
+    set netlist [lamhold::netlist::write $block [file join $folder sha.spice]]
     set figures [lamhold::spice::run [lamhold::spice::deck benches/supply.sp $netlist tt] \
         [file join $folder tt]]
     set bench [lamhold::spice::figure $figures idd_ma $folder/tt/run.log]
-    set total [dict get [hand $sizes] total]
+    set total [dict get [hand [lamhold::sizes::read $block]] total]
     puts "supply-1: bench [format %.3f $bench] mA, hand sum [format %.3f $total] mA"
     expr {abs($total - $bench) <= 0.1 * $bench}
 } -result 1

@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set sizes specs/sha.sizes.tcl
+set sizes $block
 
 proc tail_figures {args} {
     set figures {late_mv 0.05 tail5_mv 0.2 band_mv 1.3 step_mv -1300}

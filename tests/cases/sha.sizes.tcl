@@ -1,5 +1,5 @@
-# Starting sizes and levels of sha, nfet channel. A Tcl dict; w is the width of one finger.
-# Lengths and widths in um, currents in uA, voltages in V. The sizer replaces this file.
+# The hand-set sizes and levels of sha, nfet channel, as the tests use them. A Tcl dict;
+# w is the width of one finger. Lengths and widths in um, currents in uA, voltages in V.
 levels {
     ibias_ua     50
     vcm_v        2.0
