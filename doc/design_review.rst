@@ -82,9 +82,9 @@ First review
      - high
      - the hd3_model bench drives M from an ideal source at tight tolerances
      - the hd3_model bench prints the standard error at tt and fails when it
-       is not 10 dB below the term; alpha2_sign is caught; open,
-       ``lamhold:review:BU3`` (alpha2_doubled, not catchable while
-       ``sha:spec:hd3_model`` misses)
+       is not 10 dB below the term (-141.0 dB against a -91.0 dB term on the
+       sized block); alpha2_sign fails ``spec:hd3_model_sign`` and
+       alpha2_doubled fails ``spec:hd3_model`` in the faults check
    * - BU4
      - a quartered C_H failed no row
      - medium

@@ -162,14 +162,14 @@ test sizer-4.1 {the sink from the acquisition of the largest step} -body {
         [format %.4f [expr {1e9 * [dict get $note budget]}]]
 } -result {11 3.306 3.3333}
 
-# B_out: 3.6 mS at 6 fingers into 0.5 pF and its source junction, 1.937 ns
-# at 3 fingers and 2.892 ns at 2, against 3.5 ns over 1.5
+# B_out: 3.6 mS at 6 fingers into 0.5 pF and its source junction, 1.453 ns
+# at 4 fingers and 1.937 ns at 3, against 2.5 ns over 1.5
 
 test sizer-5.1 {B_out and its sink from hold settling} -body {
     lassign [lamhold::sizer::rule_bout $seed [figures ss_hot] $targets] sizes note
     list [dict get $sizes channel bout nf] [dict get $sizes channel osink nf] \
         [format %.3f [expr {1e9 * [dict get $note time]}]]
-} -result {3 8 1.937}
+} -result {4 11 1.453}
 
 # S2: 1000 ohm at 2 fingers into 536.1 fF, ln 1850 time constants, 2.689 ns
 # at 3 fingers and 4.03 ns at 2

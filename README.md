@@ -6,12 +6,12 @@ Lamhold is a Tcl sizing tool for ADC front ends on SKY130. Its first block is `s
 |---|---|---|
 | VDD | supply | 3.3 V (3.0 V to 3.6 V) |
 | VSS | supply | ground and substrate |
-| INP, INN | input | 2 Vpp differential full scale about 2.0 V |
+| INP, INN | input | 2 Vpp differential full scale about the common mode that the sizer chooses (`levels.vcm_v` of `build/sha/sizes.tcl`) |
 | OUTP, OUTN | output | held outputs, 0.5 pF load each |
 | CLK | input | 3.3 V clock, acquisition while high |
 | IBIAS | input | 50 uA reference current into the block |
 
-The sizes are hand-set for now in `specs/sha.sizes.tcl`, which both the netlist writer and the Magic layout read. The sizer will replace that file.
+`bin/lamhold size specs/sha.spec` sizes the block from its specification and writes `build/sha/sizes.tcl`, which both the netlist writer and the Magic layout read. It sizes the nfet and the pfet channel and keeps the one with the larger least margin over the level conditions, as `doc/sizing.md` reports. The supply bench is a plain ngspice deck so far, as are the held-gain and level benches.
 
 ## Set-up
 
@@ -19,7 +19,7 @@ The flow needs tclsh 8.6 with tcllib, ngspice, Magic, netgen, KLayout and the sk
 
 On a fresh machine, from the repository root:
 
-    make          # netlist and layout from the sizes
+    make          # specification, sizes, netlist and layout
     make test     # tcltests, tests/independent, then signoff run signoff/sha.toml
 
 ## Files
@@ -27,14 +27,13 @@ On a fresh machine, from the repository root:
 | Path | Contents |
 |---|---|
 | specs/sha.spec | the specification: conditions, corners and every row of `signoff/sha.limits.toml` with its unit (`bin/lamhold spec --json`) |
-| specs/sha.sizes.tcl | starting sizes and levels |
-| lamhold/, bin/lamhold | the tool (`bin/lamhold netlist`, `levels`, `fit`, `hd3_model`, `spec` and `predict`) and its design equations (`lamhold/equations.tcl`) |
+| lamhold/, bin/lamhold | the tool (`bin/lamhold size`, `netlist`, `levels`, `fit`, `hd3_model`, `spec` and `predict`) and its design equations (`lamhold/equations.tcl`) |
 | layout/ | Magic Tcl that places the kit's generated devices and routes them, and extracts the layout (`make extract`) |
 | benches/ | ngspice decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltests, their inputs in tests/cases and planted faults in tests/faults |
 | tests/independent | the design equations solved a second way with SciPy, and the specification checked against the lock |
 | tests/misses | cases that fail today, each with its row in `signoff/pending`; they run and print, and are counted as skipped |
-| doc/ | design notes, the level report and the design review |
+| doc/ | design notes, the sizing and level reports and the design review |
 
-`make` writes `build/netlist/sha.spice`, `build/mag/sha.mag` and `build/gds/sha.gds`, and `make extract` writes `build/pex/sha.spice`, which the tests read beside the schematic. Nothing under `build/` is committed.
+`make` writes `build/sha/sizes.tcl`, `build/netlist/sha.spice`, `build/mag/sha.mag` and `build/gds/sha.gds`, and copies the sizing report to `doc/sizing.md`. `make size-time` prints the wall time and the ngspice runs of one sizing from scratch. `make extract` writes `build/pex/sha.spice`, which the tests read beside the schematic. Nothing under `build/` is committed.

@@ -1,8 +1,8 @@
 # Design notes for sha
 
-`sha` is the nfet channel of the plan, with starting sizes set from hand calculations. Each channel has an input follower B_in (XBIN) that drives node M during acquisition, a sink (XSINK) that reaches M through a switch (XSW) while PHB is high and is steered to V_X through XST while PHBB is high, a pfet S1 (XS1) that pulls M to V_B1 in hold, the hold capacitor C_H (XCH, a 0.5 pF MIM with its bottom plate on M), the clamp S2 that holds N at V_B2 during acquisition, and an output follower B_out (XBOUT) with its sink (XOSINK). S2 is a transmission gate, an nfet XS2 on PHA beside a pfet XS2P on PHAB. The bias cell makes V_B1, V_B2 and V_X and the three gate lines of the sinks, and the phase cell makes PHA, PHAB, PHB and PHBB from CLK.
+`sha` is the nfet channel of the plan, sized by `bin/lamhold size` from `specs/sha.spec`. Each channel has an input follower B_in (XBIN) that drives node M during acquisition, a sink (XSINK) that reaches M through a switch (XSW) while PHB is high and is steered to V_X through XST while PHBB is high, a pfet S1 (XS1) that pulls M to V_B1 in hold, the hold capacitor C_H (XCH, a MIM with its bottom plate on M), the clamp S2 that holds N at V_B2 during acquisition, and an output follower B_out (XBOUT) with its sink (XOSINK). S2 is a transmission gate, an nfet XS2 on PHA beside a pfet XS2P on PHAB. The bias cell makes V_B1, V_B2 and V_X and the three gate lines of the sinks, and the phase cell makes PHA, PHAB, PHB and PHBB from CLK.
 
-The sizes are in `specs/sha.sizes.tcl`. The sizer will replace them, so every choice below is a starting point and not an optimum.
+The sections on levels, bias lines, phases and hand sizing describe the hand-set starting point, which is kept in `tests/cases/sha.sizes.tcl` for the hand cases of the tests. The section on sizing gives the rules that replace it.
 
 ## Levels
 
@@ -271,6 +271,26 @@ The settling, acquisition and pedestal bands are wide because each model leaves 
 The predictions are `bin/lamhold predict` at commit 609aea1 (the pedestal row) and ab384f8 (the others, unchanged since). The measured supply and held gain are the figures of the supply and held-gain sections above, and the others come from the previous section. Every measured figure lies inside its band. The feedthrough at ss_hot is the figure to watch, 0.9 dB inside the -55 dB row (review BU2). V_B1 sits lowest there (1.81 V in hold against 2.07 V at tt), so B_in has a gm of 2.5 uS at the input peak against 0.35 nS at tt, and S1 is weaker too (245 against 149 ohm).
 
 A sink cut to one finger of twelve gives an acquisition of 27.3 ns at ss_hot against the 10 ns window, and `predict` reports it unfinished (`tests/predict.test` case 5.1). That is the cut that the follower_bias_cut fault will use, once the settling bench exists.
+
+## Sizing
+
+`bin/lamhold size specs/sha.spec`, which `make` runs, sizes each channel from its seed and writes `build/sha/sizes.tcl` and `build/netlist/sha.spice`, and `doc/sizing.md` with every rule's figures. The nfet seed is the hand-set sizes. A pass runs the level bench at tt, ss_hot and ff_cold and the capacitance fit at tt, then applies the device rules below in order, each to the operating points of its own corner. A round repeats the pass until the sizes stop changing or three passes are done, then sets the levels. Two rounds are run, and the sized channel is then checked against conditions 1 to 6 at all six level corners and predicted at the three corners of the specification. The rules change only finger counts, the side of C_H, the input common mode and the foot of the V_B2 ladder, so lengths, finger widths, the rest of the bias and the phase generator stay as seeded.
+
+| Sized | Rule | Corner |
+|---|---|---|
+| C_H | the largest of three needs: eq. 7 within 2 dB with the routes at N added, HD3 of eq. 7 10 dB under the thd row at the full-scale swing of M, and sqrt(kT/C_N) 6 dB under the sndr row at 125 C | tt, the noise at the hottest corner |
+| S1 | feedthrough of eq. 4 with B_in's subthreshold gm at the input peak (`feedthrough_node`), 3 dB under the feedthrough row | ss_hot |
+| B_in fingers | W*L for a 3 sigma pedestal (check 5c) of the pedestal row over 1.5, with the sinks' share as the run gives it | tt, ss_hot and ff_cold, the largest |
+| B_in sink | slew of the largest step from V_B1 plus settling to 0.1 % with B_in's gm, in half of the 10 ns window over 1.5 | ss_hot |
+| B_out and its sink | hold settling to 0.1 % into 0.5 pF and B_out's source junction, in the settling row less 2.5 ns to S1 closing, over 1.5, both scaled together | ss_hot |
+| S2 | N clamped back to V_B2 to 0.1 % of the span at M, through S2 into C_H plus C0, in the other half of the window over 1.5 | ss_hot |
+| input common mode, ladder foot | the least margin in V of conditions 1 to 4, check 2b in V and the drive of S2's nfet half made greatest | all six |
+
+The factor of 1.5 is the 50 % band of the settling, acquisition and pedestal predictions, and the 3 dB of feedthrough is its band, so a prediction at its target still meets the row at the edge of its band. The C_H rule that binds is eq. 7 itself. The hd3_model row compares the measured HD3 with eq. 7, which drops (1 + C0/C_H)^3, so C0 of about 88 fF on the extracted block cost 4.1 dB at C_H = 0.5 pF. The rule keeps that factor under 2 dB with C0 from the fit plus 40 fF, the routes that extraction added at N (88.4 fF against 48.2 fF at tt, commit 02d6557). The other two needs are far smaller (about 80 fF for HD3 and 15 fF for noise), so the noise goal at C_H/4 is not what the C_H rule guards.
+
+S2 and C_H pull on each other through C0, because a larger S2 adds junction at N and a larger C_H needs a larger S2 to clamp N in time. That is why the window is split evenly between M and N. The level rule takes the margins of conditions 1 to 4 at a base point and at two steps (0.1 V of common mode, 1 um of ladder foot), treats each as linear in both, and takes the point whose least margin is greatest, then the next least. Margins that neither step moves (S1's overdrive, set by V_B1) stay in the report but do not steer. Check 2b is in A, so the rule reads it in V as id/gm ln(ceiling/id) of B_in in hold, the rise of B_in's gate that would bring its current to the ceiling. Without it the first trial lifted the common mode by 0.3 V for N's headroom under VDD and left no S1 able to hold the feedthrough. The drive of S2's nfet half is in the same set, because at ss_cold_3v0 with V_B2 at 1.73 V the nfet half never turned on and the pfet half sampled (check 6g).
+
+`make size-time` sizes from scratch in a folder of its own and prints the wall time and the count of ngspice runs. Runs go side by side, one per processor or `LAMHOLD_JOBS`, each in its own folder and each with one thread.
 
 ## Layout
 
