@@ -55,7 +55,9 @@ First review
      - conditions 1, 3 and 4 were checked at the wrong corner
      - medium
      - they are judged at ss and ff, each at -40 C and 125 C and 3.0 V
-     - open, ``lamhold:review:LM2``; ``doc/levels.md`` checks the hand sizes at the four ends
+     - ``bin/lamhold size`` judges conditions 1, 3 and 4 at the four ends and
+       condition 2 at all six level corners for each channel (``doc/sizing.md``);
+       the crossing runs are open with ``lamhold:crossings``
    * - LM3
      - the noise goal could not be read on the extracted netlist
      - medium
