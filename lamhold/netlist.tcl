@@ -41,8 +41,10 @@ proc lamhold::netlist::card {instance type size pins} {
 
 # The netlist text of every cell, subcells first.
 proc lamhold::netlist::text {sizes source} {
-    set lines [list "* sha, written by lamhold netlist from $source; do not edit" ""]
-    dict for {cell body} $lamhold::topology::cells {
+    set polarity [lamhold::sizes::polarity $sizes]
+    set name [expr {$polarity eq "nfet" ? "sha" : "sha, $polarity channel"}]
+    set lines [list "* $name, written by lamhold netlist from $source; do not edit" ""]
+    dict for {cell body} [lamhold::topology::cells_of $polarity] {
         lappend lines ".subckt $cell [join [dict get $body ports]]"
         if {[dict exists $body devices]} {
             set section [dict get $sizes [dict get $body sizes]]

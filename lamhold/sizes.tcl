@@ -4,12 +4,13 @@ namespace eval lamhold::sizes {
     namespace export read
     variable grid 0.005
     variable levels {ibias_ua vcm_v fs_diff_vpp}
+    variable polarities {nfet pfet}
 }
 
-# Size entries that the cells use, by section of the sizes file.
-proc lamhold::sizes::needed {} {
+# Size entries that the cells of a polarity use, by section of the sizes file.
+proc lamhold::sizes::needed {{polarity nfet}} {
     set sections {}
-    dict for {cell body} $lamhold::topology::cells {
+    dict for {cell body} [lamhold::topology::cells_of $polarity] {
         if {![dict exists $body sizes]} continue
         set section [dict get $body sizes]
         foreach {instance key pins} [dict get $body devices] {
@@ -114,13 +115,35 @@ proc lamhold::sizes::load {file} {
     return $body
 }
 
+# The polarity of the channel of a sizes dict, nfet when it names none.
+proc lamhold::sizes::polarity {sizes} {
+    if {[dict exists $sizes polarity]} {
+        return [dict get $sizes polarity]
+    }
+    return nfet
+}
+
+# An error naming the file unless the sizes are of the given polarity.
+proc lamhold::sizes::require {file sizes wanted reason} {
+    set polarity [polarity $sizes]
+    if {$polarity ne $wanted} {
+        fail $file polarity "$reason, got $polarity"
+    }
+    return $sizes
+}
+
 proc lamhold::sizes::read {file} {
     variable levels
-    set devices [needed]
+    variable polarities
     set body [load $file]
+    set polarity [polarity $body]
+    if {$polarity ni $polarities} {
+        fail $file polarity "expected nfet or pfet, got '$polarity'"
+    }
+    set devices [needed $polarity]
 
     foreach name [dict keys $body] {
-        if {$name ne "levels" && ![dict exists $devices $name]} {
+        if {$name ni {levels polarity} && ![dict exists $devices $name]} {
             fail $file $name "unknown section"
         }
     }
@@ -164,6 +187,16 @@ proc lamhold::sizes::read {file} {
                 fail $file $cell.$name "missing"
             }
             device $file $cell.$name [dict get $entries $name]
+        }
+    }
+
+    # the pins of the channel and the bias suit one device type only
+    dict for {section kinds} [dict get $lamhold::topology::types $polarity] {
+        dict for {name type} $kinds {
+            set given [dict get $body $section $name type]
+            if {$given ne $type} {
+                fail $file $section.$name.type "the $polarity channel needs a $type here, got $given"
+            }
         }
     }
     return $body

@@ -16,6 +16,7 @@ if {[info exists env(LAMHOLD_SIZES)]} {
 # turned into an exit code.
 if {[catch {
     set sizes [lamhold::sizes::read $sizesfile]
+    lamhold::sizes::require $sizesfile $sizes nfet "the layout draws the nfet channel only"
     file delete -force build/mag build/gds/sha.gds
     file mkdir build/mag build/gds
     cd build/mag
