@@ -4,6 +4,16 @@ namespace eval lamhold::levels {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable bench benches/levels.sp
     variable swing benches/swing.sp
+    variable pfetbench benches/levels_pfet.sp
+
+    # what the pfet level bench prints, by mode: the levels of the block,
+    # the nodes of each channel, and the figures of each device
+    variable printed {
+        acq  {levels {vb1 vb2} nodes {m sd n out} devices {bin sink s2 s2p bout osink}
+              figures {vds vdsat vgs vth id gm gds}}
+        hold {levels {vb1 vdd} nodes {m n out} devices {bin s1 s2 s2p bout osink}
+              figures {vds vdsat vgs vth id gds gm gmbs cgs cgb}}
+    }
 
     # the variable naming the bench that gives each condition its figures
     variable sources {1 bench 2 bench 3 bench 4 bench 5 bench 6 swing}
@@ -19,6 +29,12 @@ namespace eval lamhold::levels {
         6 {tt ss_hot ff_cold ss_cold_3v0 ff_cold_3v0 ff_hot_3v0}
     }
 
+    # conditions that the benches of a polarity cannot judge, with the reason
+    variable unjudged {
+        nfet {}
+        pfet {6 "benches/swing.sp reads the devices of the nfet channel and has no pfet form"}
+    }
+
     # limits, in V, A and um2
     variable limits {
         overdrive      0.2
@@ -27,6 +43,7 @@ namespace eval lamhold::levels {
         mirror_sigma   0.005
         pedestal       5e-3
         pair_sigma     2.64e-3
+        pair_sigma_pfet 3.70e-3
         pair_area      20
         junction       0.2
     }
@@ -276,8 +293,22 @@ proc lamhold::levels::areas {sizes} {
     return $areas
 }
 
+# The pair's sigma(dV_GS) at pair_area, and the least B_in area, for the
+# devices of a channel. The pfet channel's B_in must match as well as an
+# nfet pair of bin_area, so its area scales with the square of the sigmas.
+proc lamhold::levels::matching {polarity} {
+    variable limits
+    set nfet [dict get $limits pair_sigma]
+    switch -- $polarity {
+        nfet {set pair $nfet}
+        pfet {set pair [dict get $limits pair_sigma_pfet]}
+        default {error "polarity: expected nfet or pfet, got '$polarity'"}
+    }
+    return [list $pair [expr {[dict get $limits bin_area] * ($pair / $nfet) ** 2}]]
+}
+
 # Pedestal mismatch budget, with areas {bin um2 sink um2} from the sizes
-proc lamhold::levels::condition5 {figures corner areas} {
+proc lamhold::levels::condition5 {figures corner areas {polarity nfet}} {
     variable limits
     foreach name {bin sink} {
         if {![dict exists $areas $name]
@@ -286,11 +317,10 @@ proc lamhold::levels::condition5 {figures corner areas} {
             error "$corner: area of $name is missing or not positive"
         }
     }
-    set pair [dict get $limits pair_sigma]
+    lassign [matching $polarity] pair least
     set reference [expr {double([dict get $limits pair_area])}]
     set binarea [expr {double([dict get $areas bin])}]
-    set rows [list [row 5a "B_in gate area W*L" $binarea [dict get $limits bin_area] \
-        [expr {$binarea - [dict get $limits bin_area]}] um2 {}]]
+    set rows [list [row 5a "B_in gate area W*L" $binarea $least [expr {$binarea - $least}] um2 {}]]
 
     # only the threshold is mismatched in the kit, so dI/I = (gm/Id) dVGS
     set sinkpair [expr {$pair * sqrt($reference / [dict get $areas sink])}]
@@ -397,11 +427,12 @@ proc lamhold::levels::levels {figures corner} {
 # Rows of every condition judged at a corner. A condition that cannot be read
 # gives one failed row and never a margin, and so does one whose bench did not
 # run (unread, as condition -> message).
-proc lamhold::levels::evaluate {corner figures fullscale areas {unread {}}} {
+proc lamhold::levels::evaluate {corner figures fullscale areas {unread {}} {polarity nfet}} {
     variable judged
+    variable unjudged
     set rows {}
     dict for {condition corners} $judged {
-        if {$corner ni $corners} continue
+        if {$corner ni $corners || [dict exists [dict get $unjudged $polarity] $condition]} continue
         if {[dict exists $unread $condition]} {
             lappend rows [dict create check $condition condition $condition \
                 text "condition $condition" failed [dict get $unread $condition] unread 1]
@@ -410,7 +441,7 @@ proc lamhold::levels::evaluate {corner figures fullscale areas {unread {}}} {
         set arguments [list $figures $corner]
         switch -- $condition {
             2 {lappend arguments $fullscale}
-            5 {lappend arguments $areas}
+            5 {lappend arguments $areas $polarity}
         }
         if {[catch {condition$condition {*}$arguments} result]} {
             lappend rows [dict create check $condition condition $condition \
@@ -489,13 +520,87 @@ proc lamhold::levels::deck {netlist corner levels {file {}}} {
     return $text
 }
 
-proc lamhold::levels::run {corner netlist levels {file {}} {folder {}}} {
-    variable root
-    set folder [file join $root build levels $corner$folder]
-    return [lamhold::spice::run [deck $netlist $corner $levels $file] $folder]
+# the level bench of a polarity, as its file name
+proc lamhold::levels::benchfile {polarity} {
+    variable bench
+    variable pfetbench
+    switch -- $polarity {
+        nfet {return $bench}
+        pfet {return $pfetbench}
+    }
+    error "polarity: expected nfet or pfet, got '$polarity'"
 }
 
-proc lamhold::levels::table {rows run} {
+# Figures of the pfet channel as the nfet channel would show them: every
+# node at VDD - v, pos and neg swapped so that XP's M is highest at pos, and
+# the two halves of S2 swapped so that s2 is the half whose drain junction
+# is on the rail N moves away from. ngspice gives every figure of the kit's
+# BSIM4 devices times the device type, so a pfet's vds, vgs, vth, vdsat and
+# id already carry the signs of an nfet, and an nfet's those of a pfet.
+# Device figures therefore keep their values.
+proc lamhold::levels::mirror {figures} {
+    variable printed
+    dict for {mode list} $printed {
+        foreach polarity {pos neg} {
+            set names [lmap level [dict get $list levels] {string cat ${mode}_${polarity}_$level}]
+            foreach channel {xp xn} {
+                foreach node [dict get $list nodes] {
+                    lappend names ${mode}_${polarity}_${channel}_$node
+                }
+                foreach device [dict get $list devices] {
+                    foreach figure [dict get $list figures] {
+                        lappend names ${mode}_${polarity}_${channel}_${device}_$figure
+                    }
+                }
+            }
+            foreach name $names {
+                if {![dict exists $figures $name]} {
+                    error "figure $name is missing from the pfet run"
+                }
+            }
+        }
+    }
+
+    set mirrored {}
+    dict for {name text} $figures {
+        if {![regexp {^(acq|hold)_(pos|neg)_(.+)$} $name -> mode polarity rest]} {
+            error "figure $name is not a figure of the pfet level bench"
+        }
+        if {![string is double -strict $text] || [catch {expr {double($text)}} value]
+                || $value != $value || abs($value) == Inf} {
+            error "figure $name is not a number: '$text'"
+        }
+        set supply [dict get $figures hold_${polarity}_vdd]
+        set place ${mode}_[dict get {pos neg neg pos} $polarity]
+        if {$rest eq "vdd"} {
+            dict set mirrored ${place}_$rest $value
+        } elseif {[regexp {^(vb1|vb2|x[pn]_(m|sd|n|out))$} $rest]} {
+            dict set mirrored ${place}_$rest [expr {$supply - $value}]
+        } elseif {[regexp {^(x[pn])_(s2p|s2)_(.+)$} $rest -> channel device figure]} {
+            set device [dict get {s2 s2p s2p s2} $device]
+            dict set mirrored ${place}_${channel}_${device}_$figure $value
+        } else {
+            dict set mirrored ${place}_$rest $value
+        }
+    }
+    return $mirrored
+}
+
+proc lamhold::levels::run {corner netlist levels {file {}} {folder {}} {polarity nfet}} {
+    variable root
+    if {$file eq {}} {
+        set file [benchfile $polarity]
+    }
+    if {$polarity eq "nfet"} {
+        set folder [file join $root build levels $corner$folder]
+        return [lamhold::spice::run [deck $netlist $corner $levels $file] $folder]
+    }
+    benchfile $polarity
+    set folder [file join $root build levels ${corner}_$polarity$folder]
+    return [mirror [lamhold::spice::run [deck $netlist $corner $levels $file] $folder]]
+}
+
+proc lamhold::levels::table {rows run {unjudged {}}} {
     set lines [list [format "%-12s %-4s %-12s %-12s %-12s %-8s %s" \
         corner check figure limit margin status "worst at"]]
     foreach {corner row} $rows {
@@ -509,6 +614,9 @@ proc lamhold::levels::table {rows run} {
             [quantity [dict get $row figure] $unit] [quantity [dict get $row limit] $unit] \
             [quantity [dict get $row margin] $unit] [expr {[met $row] ? "met" : "NOT MET"}] \
             [dict get $row at]]
+    }
+    dict for {condition reason} $unjudged {
+        lappend lines [format "%-12s %-4s %s" all $condition "NOT JUDGED: $reason"]
     }
     lappend lines "" "least margins"
     dict for {check entry} [lsort -stride 2 -index 0 [least $rows]] {
@@ -539,25 +647,43 @@ proc lamhold::levels::unread {table corner} {
 }
 
 # report in Markdown
-proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} {
-    variable bench
+proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}} {polarity nfet}} {
     variable swing
     variable judged
     variable runs
     variable limits
+    variable unjudged
+    set skipped [dict get $unjudged $polarity]
+    set bench [benchfile $polarity]
     set name [file tail $bench]
     set clocked [file tail $swing]
-    set lines [list "Generated by `bin/lamhold levels` from $sizesfile, $bench and $swing, do not edit." ""]
-    lappend lines "# Levels of sha against conditions 1 to 6" ""
-    lappend lines "This note gives the levels of the nfet channel of `sha` and checks them against\
-        conditions 1 to 5 of the architecture, and against condition 6, our own check of the\
-        transient levels. We run `$bench` and `$swing` on the schematic netlist written\
-        from `$sizesfile`. In `$name`, acquisition is the operating point with CLK high and hold is\
-        read 10 ns after one falling CLK edge, which is the end of a hold phase at 50 MS/s. Both are\
-        run with the input at +FS and at -FS, so each channel is seen with its input at the top and\
-        at the bottom of the range. `$clocked` clocks the block at 50 MS/s for 100 ns with the input\
-        swapped between +FS and -FS at every acquisition edge, and takes the extremes of N, M and OUT\
-        after the first hold edge. Every figure names its run (bench, corner and commit)." ""
+    if {$polarity eq "pfet"} {
+        set lines [list "Generated by `bin/lamhold levels` from $sizesfile and $bench, do not edit." ""]
+        lappend lines "# Levels of the pfet channel of sha against conditions 1 to 5" ""
+        lappend lines "This note gives the levels of the pfet channel of `sha` and checks them against\
+            conditions 1 to 5 of the architecture. We run `$bench` on the schematic netlist written\
+            from `$sizesfile`. Acquisition is the operating point with CLK high and hold is read 10 ns\
+            after one falling CLK edge. Both are run with the input at +FS and at -FS." ""
+        lappend lines "The checks are those of the nfet channel, run on the pfet channel's figures\
+            turned upside down. Every node voltage v becomes VDD - v, +FS and -FS swap, and the\
+            two halves of S2 swap, so that the pfet channel looks like an nfet channel to the checks.\
+            The device figures need no change, because ngspice gives every figure of the kit's\
+            devices times the device type. The levels, places and the figures of checks 3d and 3e\
+            below are turned back into the pfet channel's own terms, and the margins are the same in\
+            both. Condition 6 is not judged, because [dict get $skipped 6]." ""
+    } else {
+        set lines [list "Generated by `bin/lamhold levels` from $sizesfile, $bench and $swing, do not edit." ""]
+        lappend lines "# Levels of sha against conditions 1 to 6" ""
+        lappend lines "This note gives the levels of the nfet channel of `sha` and checks them against\
+            conditions 1 to 5 of the architecture, and against condition 6, our own check of the\
+            transient levels. We run `$bench` and `$swing` on the schematic netlist written\
+            from `$sizesfile`. In `$name`, acquisition is the operating point with CLK high and hold is\
+            read 10 ns after one falling CLK edge, which is the end of a hold phase at 50 MS/s. Both are\
+            run with the input at +FS and at -FS, so each channel is seen with its input at the top and\
+            at the bottom of the range. `$clocked` clocks the block at 50 MS/s for 100 ns with the input\
+            swapped between +FS and -FS at every acquisition edge, and takes the extremes of N, M and OUT\
+            after the first hold edge. Every figure names its run (bench, corner and commit)." ""
+    }
 
     lappend lines "## Sizes" "" "The channel as sized in `$sizesfile`. W is the total over the fingers." ""
     lappend lines "| Device | Type | W (um) | L (um) | Fingers |" "|---|---|---|---|---|"
@@ -602,41 +728,43 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
     }
     lappend lines ""
 
-    lappend lines "## Transient levels" ""
-    lappend lines "Extremes over both channels of the clocked run, and the time from the falling CLK edge\
-        at 50 ns to where each switch's gate passes the threshold that turns it off (S2) or on (S1),\
-        read from the operating point at the switch's source level." ""
-    lappend lines "| Corner | N | M | OUT | S2 pfet opens | S2 nfet opens | S1 closes | Run |"
-    lappend lines "|---|---|---|---|---|---|---|---|"
-    foreach corner $runs {
-        set run "$clocked, $corner, $commit"
-        set reason [unread $swings $corner]
-        if {$reason ne {}} {
-            lappend lines "| $corner | not read: $reason |[string repeat { |} 5] $run |"
-            continue
-        }
-        set values [dict get $swings $corner]
-        set cells {}
-        if {[catch {
-            foreach node {n m out} {
-                set low {}
-                set high {}
-                foreach channel {xp xn} {
-                    lappend low [value $values $corner swing_${channel}_${node}_min]
-                    lappend high [value $values $corner swing_${channel}_${node}_max]
+    if {![dict exists $skipped 6]} {
+        lappend lines "## Transient levels" ""
+        lappend lines "Extremes over both channels of the clocked run, and the time from the falling CLK edge\
+            at 50 ns to where each switch's gate passes the threshold that turns it off (S2) or on (S1),\
+            read from the operating point at the switch's source level." ""
+        lappend lines "| Corner | N | M | OUT | S2 pfet opens | S2 nfet opens | S1 closes | Run |"
+        lappend lines "|---|---|---|---|---|---|---|---|"
+        foreach corner $runs {
+            set run "$clocked, $corner, $commit"
+            set reason [unread $swings $corner]
+            if {$reason ne {}} {
+                lappend lines "| $corner | not read: $reason |[string repeat { |} 5] $run |"
+                continue
+            }
+            set values [dict get $swings $corner]
+            set cells {}
+            if {[catch {
+                foreach node {n m out} {
+                    set low {}
+                    set high {}
+                    foreach channel {xp xn} {
+                        lappend low [value $values $corner swing_${channel}_${node}_min]
+                        lappend high [value $values $corner swing_${channel}_${node}_max]
+                    }
+                    lappend cells [span [tcl::mathfunc::min {*}$low] [tcl::mathfunc::max {*}$high]]
                 }
-                lappend cells [span [tcl::mathfunc::min {*}$low] [tcl::mathfunc::max {*}$high]]
+                foreach key {s2p_open s2n_open s1_close} {
+                    lappend cells [format "%.0f ps" [value $values $corner swing_${key}_ps]]
+                }
+            } message]} {
+                lappend lines "| $corner | not read: $message |[string repeat { |} 5] $run |"
+                continue
             }
-            foreach key {s2p_open s2n_open s1_close} {
-                lappend cells [format "%.0f ps" [value $values $corner swing_${key}_ps]]
-            }
-        } message]} {
-            lappend lines "| $corner | not read: $message |[string repeat { |} 5] $run |"
-            continue
+            lappend lines "| $corner | [join $cells { | }] | $run |"
         }
-        lappend lines "| $corner | [join $cells { | }] | $run |"
+        lappend lines ""
     }
-    lappend lines ""
 
     lappend lines "## Checks" ""
     lappend lines "Each check gives a margin that is positive when it is met. Saturation is read as vds\
@@ -667,32 +795,64 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
         6g {time at which the nfet half of S2 opens} {time at which the pfet half opens}
         6h {time at which S1 closes} {time at which the later half of S2 opens}
     }
+    if {$polarity eq "pfet"} {
+        set text {
+            1a {vds of B_in in acquisition} {vdsat}
+            1b {vds of the B_in source in acquisition, least at the highest V_M} {vdsat}
+            2a {V_M in acquisition minus V_B1 in hold} {V_GS of B_in in acquisition minus its threshold in hold, both as magnitudes}
+            2b {current of B_in in hold, greatest at the bottom input} {the current that puts LEAKAGE_DB of the full-scale peak at the output through the on-resistance of S1 and the hold gain}
+            3a {vds of B_out in hold} {vdsat}
+            3b {vds of the B_out source in hold and in acquisition} {vdsat}
+            3c {vgs of the pfet half of S2 in hold} {vth}
+            3d {highest N, below VDD for the S2 pfet drain junction in its n-well} {VDD}
+            3e {lowest N, the reverse bias of the S2 nfet drain junction, which also keeps the nfet half off} {0 V}
+            4a {V_GS - V_th of S1 in hold, source on V_B1} {OVERDRIVE}
+            4b {V_GS - V_th of the better half of S2 in acquisition, source on V_B2} {OVERDRIVE}
+            5a {W*L of B_in} {BIN_AREA}
+            5b {sigma(dI/I) between the sources of the two channels, (gm/Id) times the pair's sigma(dV_GS)} {MIRROR_SIGMA}
+            5c {3 sigma of the pedestal, the hold gain times the B_in pair and the sources' share in quadrature} {PEDESTAL}
+        }
+    }
+    lassign [matching $polarity] pair least
     set map [list LEAKAGE_DB "[dict get $limits leakage_db] dB" \
         OVERDRIVE [quantity [dict get $limits overdrive] V] \
-        BIN_AREA "[dict get $limits bin_area] um2" \
+        BIN_AREA "[format %.4g $least] um2" \
         MIRROR_SIGMA [quantity [dict get $limits mirror_sigma] ratio] \
         PEDESTAL [quantity [dict get $limits pedestal] V] \
         JUNCTION [quantity [dict get $limits junction] V]]
     foreach {check figure limit} $text {
         set corners [join [dict get $judged [string index $check 0]] {, }]
+        if {[dict exists $skipped [string index $check 0]]} continue
         lappend lines "| $check | $figure | [string map $map $limit] | $corners |"
     }
-    lappend lines "" "The pair's sigma(dV_GS) is [quantity [dict get $limits pair_sigma] V] at\
-        [dict get $limits pair_area] um2 (an nfet pair at W/L = 40/0.5 um, forty kit mismatch\
-        samples) and scales as 1/sqrt(WL). The kit mismatches the threshold only, so a current\
-        error is gm/Id times it. The two sinks are compared with each other and not with the\
-        reference, because the reference is shared and its error is common to both channels." ""
+    if {$polarity eq "pfet"} {
+        lappend lines "" "The pair's sigma(dV_GS) is [quantity $pair V] at [dict get $limits pair_area] um2\
+            (a pfet pair at W/L = 40/0.5 um, forty kit mismatch samples of `benches/pair_mismatch.sp`)\
+            and scales as 1/sqrt(WL). Check 5a asks for the B_in area at which the pair matches as\
+            well as an nfet pair of [dict get $limits bin_area] um2 (sigma\
+            [quantity [dict get $limits pair_sigma] V] at [dict get $limits pair_area] um2). The sources\
+            are compared with each other and not with their reference, whose error is common to both\
+            channels." ""
+    } else {
+        lappend lines "" "The pair's sigma(dV_GS) is [quantity [dict get $limits pair_sigma] V] at\
+            [dict get $limits pair_area] um2 (an nfet pair at W/L = 40/0.5 um, forty kit mismatch\
+            samples) and scales as 1/sqrt(WL). The kit mismatches the threshold only, so a current\
+            error is gm/Id times it. The two sinks are compared with each other and not with the\
+            reference, because the reference is shared and its error is common to both channels." ""
+    }
     lappend lines "We hold the leakage of check 2b 20 dB under the feedthrough row, because the\
         capacitive path through B_in draws on the same row. The overdrive limit keeps both\
         switches in strong inversion, where the on-resistance follows the overdrive and not the\
         tail of the threshold. The on-resistance is given beside it." ""
-    lappend lines "Condition 6 allows [quantity [dict get $limits junction] V] of forward bias on the drain\
-        junctions at N and M. At that bias the drain of S2's pfet half (2.9 um2, 21.16 um) conducts\
-        2.7 nA at ff, 125 C and 3.0 V in the kit's diode model, which would take 51 uV from the 0.53 pF at N over\
-        a whole 10 ns hold. The B_out rows keep both devices of the output follower in saturation\
-        through the edges, where the static rows 3a and 3b see only settled levels. Check 6g makes\
-        the nfet half of S2 the one that samples, and 6h keeps S1 from pulling M before N is\
-        floating." ""
+    if {![dict exists $skipped 6]} {
+        lappend lines "Condition 6 allows [quantity [dict get $limits junction] V] of forward bias on the drain\
+            junctions at N and M. At that bias the drain of S2's pfet half (2.9 um2, 21.16 um) conducts\
+            2.7 nA at ff, 125 C and 3.0 V in the kit's diode model, which would take 51 uV from the 0.53 pF at N over\
+            a whole 10 ns hold. The B_out rows keep both devices of the output follower in saturation\
+            through the edges, where the static rows 3a and 3b see only settled levels. Check 6g makes\
+            the nfet half of S2 the one that samples, and 6h keeps S1 from pulling M before N is\
+            floating." ""
+    }
 
     lappend lines "## Summary" ""
     lappend lines "| Condition | [join $runs { | }] |"
@@ -700,7 +860,7 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
     dict for {condition corners} $judged {
         set cells {}
         foreach corner $runs {
-            if {$corner ni $corners} {
+            if {$corner ni $corners || [dict exists $skipped $condition]} {
                 lappend cells "not judged"
                 continue
             }
@@ -728,7 +888,7 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
     lappend lines "| Check | Least margin | Corner | Worst at | Run |" "|---|---|---|---|---|"
     dict for {check entry} [lsort -stride 2 -index 0 [least $rows]] {
         lassign $entry corner row
-        set source [source [dict get $row condition]]
+        set source [expr {$polarity eq "nfet" ? [source [dict get $row condition]] : $name}]
         lappend lines "| $check [dict get $row text] | [quantity [dict get $row margin] [dict get $row unit]]\
             | $corner | [dict get $row at] | $source, $corner, $commit |"
     }
@@ -739,7 +899,7 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
     lappend lines "|---|---|---|---|---|---|---|---|---|"
     set missed {}
     foreach {corner row} $rows {
-        set source [source [dict get $row condition]]
+        set source [expr {$polarity eq "nfet" ? [source [dict get $row condition]] : $name}]
         set run "$source, $corner, $commit"
         if {[dict exists $row failed]} {
             lappend lines "| $corner | [dict get $row check] | not read | | | no | | [dict get $row failed] | $run |"
@@ -758,6 +918,9 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
                 against $limit, a margin of $margin, at [dict get $row at] (run $run)."
         }
     }
+    dict for {condition reason} $skipped {
+        lappend missed "Condition $condition is not judged at any corner, because $reason."
+    }
     lappend lines "" "## Not met" ""
     if {$missed eq {}} {
         lappend lines "Every check is met at every corner it is judged at."
@@ -769,13 +932,59 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}}} 
     return [join $lines \n]\n
 }
 
+# Rows of the mirrored pfet channel in its own terms: the places with +FS
+# and -FS swapped back, and the node levels of checks 3d and 3e as the
+# channel has them, for a supply of vdd volts. Margins are unchanged.
+proc lamhold::levels::unmirror {rows vdd} {
+    set texts {
+        2a "V_M,min - V_B1 above the V_GS drop B_in needs to reach its hold threshold"
+        2b "B_in current into M in hold"
+        1b "B_in source in saturation, vds above vdsat"
+        3b "B_out source in saturation, vds above vdsat"
+        3c "S2 pfet half off in hold, vgs below vth"
+        3d "S2 pfet drain junction at N reverse biased, N below VDD"
+        3e "S2 nfet drain junction at N reverse biased, N above VSS"
+        5b "source mirror pair sigma(dI/I)"
+    }
+    set found {}
+    foreach row $rows {
+        if {[dict exists $row at]} {
+            dict set row at [string map {+FS -FS -FS +FS} [dict get $row at]]
+        }
+        set check [dict get $row check]
+        if {[dict exists $texts $check]} {
+            dict set row text [dict get $texts $check]
+        }
+        if {$check in {3d 3e} && ![dict exists $row failed]} {
+            dict set row figure [expr {$vdd - [dict get $row figure]}]
+            dict set row limit [expr {$vdd - [dict get $row limit]}]
+        }
+        lappend found $row
+    }
+    return $found
+}
+
+# The level table of mirrored figures in the pfet channel's own terms.
+proc lamhold::levels::unmirror_levels {values vdd} {
+    set found {}
+    dict for {key value} $values {
+        if {[llength $value] == 2} {
+            lassign $value low high
+            dict set found $key [list [expr {$vdd - $high}] [expr {$vdd - $low}]]
+        } else {
+            dict set found $key [expr {$vdd - $value}]
+        }
+    }
+    return $found
+}
+
 proc lamhold::levels::main {arguments} {
     variable root
-    variable bench
     variable swing
     variable sources
     variable runs
     variable judged
+    variable unjudged
     if {[llength $arguments] > 1} {
         puts stderr [lamhold::usage]
         return 2
@@ -787,12 +996,16 @@ proc lamhold::levels::main {arguments} {
 
     if {[catch {
         set sizes [lamhold::sizes::read $sizesfile]
-        set netlist [lamhold::netlist::write $sizesfile [file join $root build levels sha.spice]]
+        set polarity [lamhold::sizes::polarity $sizes]
+        set name [expr {$polarity eq "nfet" ? "sha.spice" : "sha_$polarity.spice"}]
+        set netlist [lamhold::netlist::write $sizesfile [file join $root build levels $name]]
         set commit [commit]
     } message]} {
         puts stderr "lamhold levels: $message"
         return 1
     }
+    set bench [benchfile $polarity]
+    set skipped [dict get $unjudged $polarity]
     set given [dict get $sizes levels]
     set fullscale [expr {[dict get $given fs_diff_vpp] / 2.0}]
     set areas [areas $sizes]
@@ -804,7 +1017,7 @@ proc lamhold::levels::main {arguments} {
     foreach corner $runs {
         set figures {}
         set unread {}
-        if {[catch {run $corner $netlist $given} found]} {
+        if {[catch {run $corner $netlist $given {} {} $polarity} found]} {
             set message [named $corner $found]
             puts stderr "lamhold levels: $message"
             incr failures
@@ -820,11 +1033,15 @@ proc lamhold::levels::main {arguments} {
                 puts stderr "lamhold levels: $values"
                 incr failures
                 dict set levels $corner failed $values
+            } elseif {$polarity eq "pfet"} {
+                dict set levels $corner [unmirror_levels $values [value $figures $corner hold_pos_vdd]]
             } else {
                 dict set levels $corner $values
             }
         }
-        if {[catch {run $corner $netlist $given $swing -swing} found]} {
+        if {[dict exists $skipped 6]} {
+            dict set swings $corner failed "not judged"
+        } elseif {[catch {run $corner $netlist $given $swing -swing} found]} {
             set message [named $corner $found]
             puts stderr "lamhold levels: $message"
             incr failures
@@ -838,7 +1055,11 @@ proc lamhold::levels::main {arguments} {
             set figures [dict merge $figures $found]
             dict set swings $corner $found
         }
-        foreach row [evaluate $corner $figures $fullscale $areas $unread] {
+        set evaluated [evaluate $corner $figures $fullscale $areas $unread $polarity]
+        if {$polarity eq "pfet" && [dict exists $figures hold_pos_vdd]} {
+            set evaluated [unmirror $evaluated [dict get $figures hold_pos_vdd]]
+        }
+        foreach row $evaluated {
             lappend rows $corner $row
         }
     }
@@ -864,17 +1085,29 @@ proc lamhold::levels::main {arguments} {
             incr missed
         }
     }
-    puts [table $ordered "[file tail $bench] and [file tail $swing] on $sizesfile, $commit"]
+    set benches [expr {[dict exists $skipped 6] ? [file tail $bench] : "[file tail $bench] and [file tail $swing]"}]
+    puts [table $ordered "$benches on $sizesfile, $commit" $skipped]
 
-    set output [file join $root doc levels.md]
+    set output [file join $root doc [expr {$polarity eq "nfet" ? "levels.md" : "levels_$polarity.md"}]]
     file mkdir [file dirname $output]
     set channel [open $output.part w]
-    puts -nonewline $channel [document $ordered $levels $sizes $sizesfile $commit $swings]
+    puts -nonewline $channel [document $ordered $levels $sizes $sizesfile $commit $swings $polarity]
     close $channel
     file rename -force $output.part $output
 
     if {$failures} {
         puts stderr "lamhold levels: $failures runs or conditions could not be read"
+        return 1
+    }
+
+    # a condition left unjudged is never a pass
+    dict for {condition reason} $skipped {
+        puts stderr "lamhold levels: condition $condition is not judged for the $polarity channel: $reason"
+    }
+    if {[dict size $skipped]} {
+        if {$missed} {
+            puts stderr "lamhold levels: $missed checks not met"
+        }
         return 1
     }
     if {$missed} {
