@@ -37,6 +37,12 @@ namespace eval lamhold::gain {
         {0.5 0.6  7  15 2.13933e-2   -1.936763e-8 -3.235752e-8 1.446336e-14}
     }
 
+    # dlc of phv_model, the same in every bin of sky130_fd_pr__pfet_g5v0d10v5
+    variable pfet {dlc 4.4983e-8}
+
+    # device types of B_in, B_out and S2 by the polarity of the channel
+    variable followers {nfet {bin nfet bout nfet s2 nfet} pfet {bin pfet bout pfet s2 nfet}}
+
     # sky130_fd_pr__cap_mim_m3_1 in continuous/models_capacitors.spice, with
     # sw_cap_mim_ca in F/um2 and sw_cap_mim_dw in um from parameters_cap_nom.spice
     variable mim {ca 2e-15 dw 0.15}
@@ -126,22 +132,29 @@ proc lamhold::gain::mim_capacitance {w l} {
 
 # Capacitance from N to fixed nodes in hold, in fF, for the size dicts of
 # both halves of S2 and of B_out, B_out's gain a_out and body factor
-# eta_out, and N at vn volts.
+# eta_out, and N at vn volts. B_out is an nfet unless its type says pfet.
 proc lamhold::gain::node_capacitance {s2 s2p bout a_out eta_out vn} {
     variable nfet
+    variable pfet
     foreach {key value} $nfet {
         set $key $value
     }
+    set type [expr {[dict exists $bout type] ? [dict get $bout type] : "nfet"}]
+    if {$type eq "pfet"} {
+        set dlc [dict get $pfet dlc]
+    }
+
     # oxide and overlap as the supply hand sum takes them; the kit's
     # cgso equals its cgdo
-    set toxe [dict get $lamhold::supply::models nfet toxe]
-    set cgdo [dict get $lamhold::supply::models nfet cgdo]
+    set toxe [dict get $lamhold::supply::models $type toxe]
+    set cgdo [dict get $lamhold::supply::models $type cgdo]
     set cgso $cgdo
     set cox [expr {$epsrox * 8.8541878e-12 / $toxe}]
 
     # S2 nfet drain, overlap and gate-edge junction
+    set overlap [dict get $lamhold::supply::models nfet cgdo]
     set width [expr {[dict get $s2 w] * [dict get $s2 nf] * 1e-6}]
-    set switch [expr {$cgdo * $width
+    set switch [expr {$overlap * $width
         + $cjswgs * $width * pow(1 + $vn / $pbswgs, -$mjswgs)}]
 
     # drain areas of both halves at zero bias, which overstates them a little
@@ -175,12 +188,14 @@ proc lamhold::gain::held {a_in a_out c_h c_n} {
 # the hold bench, whose source names the run. Gains in V/V, capacitances in fF.
 proc lamhold::gain::predict {sizesfile figures source} {
     variable inputs
+    variable followers
     set sizes [lamhold::sizes::read $sizesfile]
+    set polarity [lamhold::sizes::polarity $sizes]
     set channel [dict get $sizes channel]
-    foreach device {bin bout s2} {
+    dict for {device expected} [dict get $followers $polarity] {
         set type [dict get $channel $device type]
-        if {$type ne "nfet"} {
-            fail $sizesfile channel.$device.type "the hand gain covers the nfet channel only, got $type"
+        if {$type ne $expected} {
+            fail $sizesfile channel.$device.type "the hand gain of the $polarity channel needs a $expected, got $type"
         }
     }
 
@@ -200,10 +215,13 @@ proc lamhold::gain::predict {sizesfile figures source} {
         }
     }
 
-    # the followers, each with its body on VSS
+    # the nfet followers have their bodies on VSS, the pfet followers on
+    # their own sources, which leaves them no body effect
     foreach {device vsb name} [list bin $vm_acq eta_in bout $vout_hold eta_out] {
         set size [dict get $channel $device]
-        if {[catch {body_factor [dict get $size w] [dict get $size l] $vsb} $name]} {
+        if {$polarity eq "pfet"} {
+            set $name 0.0
+        } elseif {[catch {body_factor [dict get $size w] [dict get $size l] $vsb} $name]} {
             fail $sizesfile channel.$device [set $name]
         }
     }

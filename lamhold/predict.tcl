@@ -73,14 +73,20 @@ proc lamhold::predict::acquisition {values source} {
 
 # The figures that the predictions need from one run of the level bench.
 # The channel at the positive input is read in hold, where its input peaks.
-proc lamhold::predict::operating {figures corner} {
+# A pfet B_in has its body on M, so its gate-body capacitance is read at both
+# ends of the input as well.
+proc lamhold::predict::operating {figures corner {polarity nfet}} {
     set source "$corner level run"
     set value {}
-    foreach name {acq_pos_xp_m acq_pos_xn_m acq_neg_xp_m hold_pos_vb1 acq_pos_xn_sink_id
+    set names {acq_pos_xp_m acq_pos_xn_m acq_neg_xp_m hold_pos_vb1 acq_pos_xn_sink_id
             acq_pos_xn_bin_gm hold_pos_xp_s1_gds hold_pos_xp_bin_gm hold_pos_xp_bin_cgs
             hold_pos_xp_bout_gm hold_pos_xp_bout_gmbs hold_pos_xp_out hold_pos_xn_out
             acq_pos_xp_bin_gds acq_pos_xp_sink_gds acq_pos_xp_bin_gm hold_pos_xp_bout_gds hold_pos_xp_osink_gds
-            hold_pos_xp_n hold_pos_xn_n} {
+            hold_pos_xp_n hold_pos_xn_n}
+    if {$polarity eq "pfet"} {
+        lappend names hold_pos_vdd hold_pos_xp_bin_cgb hold_neg_xp_bin_cgs hold_neg_xp_bin_cgb
+    }
+    foreach name $names {
         dict set value $name [lindex [take $figures $source $name] 0]
     }
     return $value
@@ -92,9 +98,10 @@ proc lamhold::predict::corner {sizesfile netlist corner folder} {
     variable rate
     variable load
     set sizes [lamhold::sizes::read $sizesfile]
+    set polarity [lamhold::sizes::polarity $sizes]
     set levels [dict get $sizes levels]
-    set figures [lamhold::levels::run $corner $netlist $levels {} _predict]
-    set op [operating $figures $corner]
+    set figures [lamhold::levels::run $corner $netlist $levels {} _predict $polarity]
+    set op [operating $figures $corner $polarity]
     dict with op {}
     set source "$corner level run"
     set entry [dict get $lamhold::spice::corners $corner]
@@ -103,10 +110,15 @@ proc lamhold::predict::corner {sizesfile netlist corner folder} {
     # supply, the hand sum at the corner's VDD
     dict set result supply_ma [dict get [lamhold::supply::terms $sizes [dict get $entry vdd] $rate] total]
 
-    # held gain, the hand prediction of lamhold/gain.tcl on this run's levels
+    # held gain, the hand prediction of lamhold/gain.tcl on this run's
+    # levels; the junctions at N take the pfet channel's own level of N
+    set level [expr {($hold_pos_xp_n + $hold_pos_xn_n) / 2}]
+    if {$polarity eq "pfet"} {
+        set level [expr {$hold_pos_vdd - $level}]
+    }
     set hold [dict create vm_acq [expr {($acq_pos_xp_m + $acq_neg_xp_m) / 2}] \
         vout_hold [expr {($hold_pos_xp_out + $hold_pos_xn_out) / 2}] \
-        vn_hold [expr {($hold_pos_xp_n + $hold_pos_xn_n) / 2}] \
+        vn_hold $level \
         load_in [expr {($acq_pos_xp_bin_gds + $acq_pos_xp_sink_gds) / $acq_pos_xp_bin_gm}] \
         load_out [expr {($hold_pos_xp_bout_gds + $hold_pos_xp_osink_gds) / $hold_pos_xp_bout_gm}]]
     set gain [lamhold::gain::predict $sizesfile $hold $source]
@@ -122,15 +134,29 @@ proc lamhold::predict::corner {sizesfile netlist corner folder} {
     # feedthrough at the input peak; the overlap of B_in's source is added
     # to the intrinsic capacitance that the model reports
     set bin [dict get $sizes channel bin]
-    set overlap [expr {[dict get $lamhold::supply::models nfet cgdo] * [dict get $bin w] * [dict get $bin nf] * 1e-6}]
+    set overlap [expr {[dict get $lamhold::supply::models [dict get $bin type] cgdo] * [dict get $bin w] * [dict get $bin nf] * 1e-6}]
+    set gate [expr {abs($hold_pos_xp_bin_cgs)}]
+
+    # a pfet B_in couples through its body as well, from depletion at the
+    # input peak to accumulation at the other end, so both ends are averaged
+    if {$polarity eq "pfet"} {
+        set gate [expr {($gate + abs($hold_pos_xp_bin_cgb) + abs($hold_neg_xp_bin_cgs)
+            + abs($hold_neg_xp_bin_cgb)) / 2}]
+    }
     set ratio [feedthrough [dict create r_s1 [expr {1.0 / $hold_pos_xp_s1_gds}] \
-        c_j [expr {$overlap + abs($hold_pos_xp_bin_cgs)}] g_sub $hold_pos_xp_bin_gm gain $through] $source]
+        c_j [expr {$overlap + $gate}] g_sub $hold_pos_xp_bin_gm gain $through] $source]
     dict set result feedthrough_db [lamhold::equations::decibels $ratio]
 
-    # hold settling of the differential output into the load and B_out's source junction
+    # hold settling of the differential output into the load and the
+    # junction of B_out on OUT: its source to the substrate for an nfet, its
+    # drain to its own well for a pfet, whose body on OUT leaves no gmbs
     set bout [dict get $sizes channel bout]
-    lassign [lamhold::netlist::junctions [dict get $bout w] [dict get $bout nf]] - - area
-    set junction [expr {[dict get $lamhold::supply::models nfet cjs] * $area * 1e-12}]
+    lassign [lamhold::netlist::junctions [dict get $bout w] [dict get $bout nf]] drain - area
+    if {$polarity eq "pfet"} {
+        set area $drain
+        set hold_pos_xp_bout_gmbs 0.0
+    }
+    set junction [expr {[dict get $lamhold::supply::models [dict get $bout type] cjs] * $area * 1e-12}]
     set fullscale [expr {[dict get $levels fs_diff_vpp] * $through}]
     dict set result settle_ns [expr {1e9 * [settling [dict create gm $hold_pos_xp_bout_gm gmbs $hold_pos_xp_bout_gmbs \
         load [expr {$load + $junction}] step $fullscale fullscale $fullscale] $source]}]
@@ -148,7 +174,7 @@ proc lamhold::predict::corner {sizesfile netlist corner folder} {
 
     # pedestal, row 5c of the level checks on this run
     set pedestal {}
-    foreach row [lamhold::levels::condition5 $figures $corner [lamhold::levels::areas $sizes]] {
+    foreach row [lamhold::levels::condition5 $figures $corner [lamhold::levels::areas $sizes] $polarity] {
         if {[dict get $row check] eq "5c"} {
             set pedestal [dict get $row figure]
         }

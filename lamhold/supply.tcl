@@ -74,9 +74,10 @@ proc lamhold::supply::ratio {sizes device reference} {
 # Every fet of sha as {cell type w l drain gate}, in m, with nets named
 # as in the top cell.
 proc lamhold::supply::fets {sizes} {
+    set cells [lamhold::topology::cells_of [lamhold::sizes::polarity $sizes]]
     set found {}
-    foreach {instance cell nets} [dict get $lamhold::topology::cells sha cells] {
-        set body [dict get $lamhold::topology::cells $cell]
+    foreach {instance cell nets} [dict get $cells sha cells] {
+        set body [dict get $cells $cell]
         set top {}
         foreach port [dict get $body ports] net $nets {
             dict set top $port $net
@@ -149,20 +150,31 @@ proc lamhold::supply::terms {sizes vdd frequency} {
     positive frequency $frequency
     set ibias [expr {[positive levels.ibias_ua [lookup $sizes levels ibias_ua]] * 1e-3}]
     set channels 0
-    foreach {instance cell nets} [dict get $lamhold::topology::cells sha cells] {
+    foreach {instance cell nets} [dict get [lamhold::topology::cells_of [lamhold::sizes::polarity $sizes]] sha cells] {
         if {$cell eq "sha_channel"} {incr channels}
     }
 
-    # mirrors from IBIAS
+    # mirrors from IBIAS; the pfet channel takes its output sinks and the
+    # V_B1 buffer from the pfet line and the rest from IBIAS, the nfet
+    # channel the other way round
     set terms [dict create reference $ibias]
-    dict set terms output_sinks [expr {$channels * $ibias * [ratio $sizes {channel osink} {bias ref}]}]
-    dict set terms vb1_buffer [expr {$ibias * [ratio $sizes {bias b1sink} {bias ref}]}]
     set branch [expr {$ibias * [ratio $sizes {bias pdn} {bias ref}]}]
+    if {[lamhold::sizes::polarity $sizes] eq "pfet"} {
+        set sinking [list $branch {bias pref}]
+        set sourcing [list $ibias {bias ref}]
+    } else {
+        set sinking [list $ibias {bias ref}]
+        set sourcing [list $branch {bias pref}]
+    }
+    lassign $sinking current reference
+    dict set terms output_sinks [expr {$channels * $current * [ratio $sizes {channel osink} $reference]}]
+    dict set terms vb1_buffer [expr {$current * [ratio $sizes {bias b1sink} $reference]}]
     dict set terms vb2_reference $branch
-    dict set terms vb2_buffer [expr {$branch * [ratio $sizes {bias b2src} {bias pref}]}]
+    lassign $sourcing current reference
+    dict set terms vb2_buffer [expr {$current * [ratio $sizes {bias b2src} $reference]}]
 
     # the B_in sinks run all the time, steered to V_X in hold
-    set line [expr {$branch * [ratio $sizes {bias swsrc} {bias pref}]}]
+    set line [expr {$current * [ratio $sizes {bias swsrc} $reference]}]
     dict set terms sink_reference $line
     dict set terms sinks [expr {$channels * $line * [ratio $sizes {channel sink} {bias swref}]}]
 
