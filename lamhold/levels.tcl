@@ -6,6 +6,9 @@ namespace eval lamhold::levels {
     variable swing benches/swing.sp
     variable pfetbench benches/levels_pfet.sp
 
+    # the report of each polarity, under the root
+    variable reports {nfet doc/levels.md pfet doc/levels_pfet.md}
+
     # what the pfet level bench prints, by mode: the levels of the block,
     # the nodes of each channel, and the figures of each device
     variable printed {
@@ -572,15 +575,13 @@ proc lamhold::levels::mirror {figures} {
         }
         set supply [dict get $figures hold_${polarity}_vdd]
         set place ${mode}_[dict get {pos neg neg pos} $polarity]
-        if {$rest eq "vdd"} {
-            dict set mirrored ${place}_$rest $value
-        } elseif {[regexp {^(vb1|vb2|x[pn]_(m|sd|n|out))$} $rest]} {
+        if {[regexp {^(vb1|vb2|x[pn]_(m|sd|n|out))$} $rest]} {
             dict set mirrored ${place}_$rest [expr {$supply - $value}]
         } elseif {[regexp {^(x[pn])_(s2p|s2)_(.+)$} $rest -> channel device figure]} {
             set device [dict get {s2 s2p s2p s2} $device]
-            dict set mirrored ${place}_${channel}_${device}_$figure $value
+            dict set mirrored ${place}_${channel}_${device}_$figure $text
         } else {
-            dict set mirrored ${place}_$rest $value
+            dict set mirrored ${place}_$rest $text
         }
     }
     return $mirrored
@@ -985,6 +986,7 @@ proc lamhold::levels::main {arguments} {
     variable runs
     variable judged
     variable unjudged
+    variable reports
     if {[llength $arguments] > 1} {
         puts stderr [lamhold::usage]
         return 2
@@ -1088,7 +1090,7 @@ proc lamhold::levels::main {arguments} {
     set benches [expr {[dict exists $skipped 6] ? [file tail $bench] : "[file tail $bench] and [file tail $swing]"}]
     puts [table $ordered "$benches on $sizesfile, $commit" $skipped]
 
-    set output [file join $root doc [expr {$polarity eq "nfet" ? "levels.md" : "levels_$polarity.md"}]]
+    set output [file join $root [dict get $reports $polarity]]
     file mkdir [file dirname $output]
     set channel [open $output.part w]
     puts -nonewline $channel [document $ordered $levels $sizes $sizesfile $commit $swings $polarity]

@@ -139,4 +139,50 @@ test function-14 {a zero prediction has no band} -body {
     set message
 } -result {deviation: predicted: a zero prediction has no relative band}
 
+# the pfet channel, whose followers have their bodies on their sources
+
+set pfet_sizes tests/cases/sha_pfet.sizes.tcl
+
+test function-15 {pfet prediction from written figures, without body effect} -body {
+    # 1/1.025 and 1/1.03; C_N = 9.525 fF of S2 (N at 0.8 V) and 44.645 fF
+    # of B_out, 38.834 fF of gate-drain overlap and 2.9 % of 199.50 fF
+    # bootstrapped, against 496.125 fF
+    set figures {vm_acq 1.8 vout_hold 2.0 vn_hold 0.8 load_in 0.025 load_out 0.03}
+    set prediction [lamhold::gain::predict $pfet_sizes $figures written]
+    concat [lmap key {eta_in eta_out a_in a_out divider gain} {format %.4f [dict get $prediction $key]}] \
+        [format %.2f [dict get $prediction c_n]]
+} -result {0.0000 0.0000 0.9756 0.9709 0.9016 -0.8540 54.17}
+
+test function-16 {the pfet channel's hold at +FS lies within 10 % of the prediction} -body {
+    # hold.sp names B_in, its source, B_out and its sink with one model,
+    # which in the pfet channel is the pfet
+    set levels [dict get [lamhold::sizes::read $pfet_sizes] levels]
+    set folder [run_folder function]
+    set netlist [lamhold::netlist::write $pfet_sizes [file join $folder sha_pfet.spice]]
+    set text [lamhold::spice::deck benches/hold.sp $netlist tt]
+    set text [string map {msky130_fd_pr__nfet_g5v0d10v5 msky130_fd_pr__pfet_g5v0d10v5} $text]
+    set line ".param vin=1.0 vcm=[dict get $levels vcm_v] ibias=[dict get $levels ibias_ua]u"
+    if {[regsub -line {^\.param vin=.*$} $text $line text] != 1} {
+        error "benches/hold.sp: no .param vin line"
+    }
+    set figures [lamhold::spice::run $text [file join $folder pfet_plus]]
+    set log [file join $folder pfet_plus run.log]
+    set predicted [dict get [lamhold::gain::predict $pfet_sizes $figures $log] gain]
+    set measured [lamhold::spice::figure $figures held_v $log]
+    puts "function-16: held [format %.4f $measured] V at +1 V, predicted [format %.4f $predicted]"
+    lamhold::gain::agrees $measured $predicted
+} -result 1
+
+test function-17 {a pfet channel with an nfet B_out is refused by the hand gain} -body {
+    set sizes [lamhold::sizes::read $pfet_sizes]
+    dict set sizes channel bout type nfet
+    set folder [run_folder function]
+    set file [file join $folder mixed.tcl]
+    set channel [open $file w]
+    puts $channel $sizes
+    close $channel
+    catch {lamhold::gain::predict $file {vm_acq 1.8 vout_hold 2.0 vn_hold 0.8 load_in 0.025 load_out 0.03} written} message
+    set message
+} -match glob -result {*mixed.tcl: channel.bout.type: the pfet channel needs a pfet here, got nfet}
+
 cleanupTests

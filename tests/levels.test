@@ -494,4 +494,313 @@ test levels-7.6 {more than one argument is a usage error} -body {
     lamhold::levels::main {a b}
 } -errorOutput "[lamhold::usage]\n" -result 2
 
+# the pfet channel
+
+# made-up figures of one corner of the pfet channel as its level bench
+# prints them, with the input high at XP at +FS and at XN at -FS
+proc pfet_nominal {} {
+    set figures {}
+    set common {vds 0 vdsat 0 vgs 0 vth 0 id 0 gm 0 gds 0 gmbs 0 cgs 0 cgb 0}
+    foreach polarity {pos neg} {
+        dict set figures acq_${polarity}_vb1 1.1
+        dict set figures acq_${polarity}_vb2 1.6
+        dict set figures hold_${polarity}_vb1 1.1
+        dict set figures hold_${polarity}_vdd 3.3
+        foreach channel {xp xn} {
+            set top [expr {($polarity eq "pos") == ($channel eq "xp")}]
+            set acq acq_${polarity}_$channel
+            set hold hold_${polarity}_$channel
+            set m [expr {$top ? 2.5 : 1.5}]
+            set sd [expr {$m + 0.04}]
+            foreach {name value} [list m $m sd $sd n 1.6 out 2.75] {
+                dict set figures ${acq}_$name $value
+            }
+            foreach {device values} [list \
+                bin   [list vds $m vdsat 0.15 vgs 1.05 vth 0.9 id 3e-4 gm 4e-3 gds 2e-5] \
+                sink  [list vds [expr {3.3 - $sd}] vdsat 0.2 vgs 1.1 vth 0.9 id 3e-4 gm 2.6e-3 gds 3e-6] \
+                s2    {vdsat 0.3 vgs 1.7 vth 1.2 gds 1.2e-3} \
+                s2p   {vdsat 0.3 vgs 1.6 vth 1.35 gds 5e-4} \
+                bout  {vds 2.75 vdsat 0.12 vgs 1.15 vth 0.93 id 4e-4 gm 3.5e-3 gds 2e-5} \
+                osink {vds 0.55 vdsat 0.17 vgs 1.2 vth 0.9 id 4e-4 gm 3e-3 gds 5e-6}] {
+                foreach name {vds vdsat vgs vth id gm gds} {
+                    dict set figures ${acq}_${device}_$name [dict get [dict merge $common $values] $name]
+                }
+            }
+            set n [expr {$top ? 0.34 : 1.24}]
+            set out [expr {$n + 1.15}]
+            foreach {name value} [list m 1.1 n $n out $out] {
+                dict set figures ${hold}_$name $value
+            }
+            foreach {device values} [list \
+                bin   [list vds 1.1 vdsat 0.05 vgs [expr {$top ? -0.35 : 0.65}] vth 0.9 \
+                          id [expr {$top ? 1e-19 : 1e-11}] gds 1e-12 gm 1e-10 cgs -1e-14 cgb -1e-13] \
+                s1    {vdsat 0.6 vgs 2.2 vth 1.15 gds 3e-2 cgs -5e-14} \
+                s2    [list vds [expr {1.6 - $n}] vdsat 0.05 vgs -1.6 vth 1.2 gds 1e-15] \
+                s2p   [list vds [expr {1.6 - $n}] vdsat 0.05 vgs -1.7 vth 1.35 gds 1e-15] \
+                bout  [list vds $out vdsat 0.12 vgs 1.15 vth 0.93 id 4e-4 gds 2e-5 gm 3.5e-3] \
+                osink [list vds [expr {3.3 - $out}] vdsat 0.17 vgs 1.2 vth 0.9 id 4e-4 gds 5e-6]] {
+                foreach name {vds vdsat vgs vth id gds gm gmbs cgs cgb} {
+                    dict set figures ${hold}_${device}_$name [dict get [dict merge $common $values] $name]
+                }
+            }
+        }
+    }
+    return $figures
+}
+
+# the mirrored pfet figures with some of the pfet figures changed first
+proc mirrored {changes} {
+    set figures [pfet_nominal]
+    dict for {name value} $changes {
+        dict set figures $name $value
+    }
+    return [lamhold::levels::mirror $figures]
+}
+
+set pfetareas {bin 120.0 sink 1350.0}
+
+test levels-10.1 {ngspice gives the kit's pfet its figures with the signs of an nfet} -body {
+    set folder [file join [run_folder levels] signs]
+    set figures [lamhold::spice::run [lamhold::spice::deck tests/cases/signs.sp /dev/null tt] $folder]
+    set found {}
+    foreach type {nfet pfet} {
+        set signs {}
+        foreach figure {vds vgs vth vdsat id} {
+            lappend signs [expr {[lamhold::levels::value $figures tt ${type}_$figure] > 0}]
+        }
+        lappend found $type [expr {[lamhold::levels::value $figures tt ${type}_gate_source] > 0}] $signs
+    }
+    set found
+} -result {nfet 1 {1 1 1 1 1} pfet 0 {1 1 1 1 1}}
+
+test levels-10.2 {nodes become VDD - v with pos and neg swapped, at both polarities} -body {
+    set figures [lamhold::levels::mirror [pfet_nominal]]
+    lmap name {acq_pos_xp_m acq_pos_xn_m acq_neg_xp_m acq_neg_xn_m acq_pos_xp_sd hold_pos_vb1
+            acq_neg_vb2 hold_pos_xp_n hold_neg_xp_n hold_pos_xn_out} {
+        format %.3f [dict get $figures $name]
+    }
+} -result {1.800 0.800 0.800 1.800 1.760 2.200 1.700 2.060 2.960 1.810}
+
+test levels-10.3 {each polarity takes its own VDD, and VDD itself is kept} -body {
+    set figures [mirrored {hold_pos_vdd 3.0 hold_neg_vdd 3.6}]
+    lmap name {acq_neg_xp_m acq_pos_xp_m hold_neg_vdd hold_pos_vdd} {
+        format %.3f [dict get $figures $name]
+    }
+} -result {0.500 2.100 3.000 3.600}
+
+test levels-10.4 {device figures keep their values, currents their magnitude} -body {
+    set figures [mirrored {hold_pos_xn_bin_vgs 0.65 hold_pos_xn_bin_id 2e-9 acq_neg_xp_bin_vdsat 0.151}]
+    list [dict get $figures hold_neg_xn_bin_vgs] [dict get $figures hold_neg_xn_bin_id] \
+        [dict get $figures acq_pos_xp_bin_vdsat] [dict get $figures hold_neg_xp_s1_vth]
+} -result {0.65 2e-9 0.151 1.15}
+
+test levels-10.5 {the halves of S2 swap in both modes} -body {
+    set figures [mirrored {hold_pos_xp_s2p_vth 1.36 hold_pos_xp_s2_vth 1.21 acq_neg_xn_s2p_gds 6e-4}]
+    list [dict get $figures hold_neg_xp_s2_vth] [dict get $figures hold_neg_xp_s2p_vth] \
+        [dict get $figures acq_pos_xn_s2_gds]
+} -result {1.36 1.21 6e-4}
+
+test levels-10.6 {the channel whose M is highest in the mirror is the one at +FS} -body {
+    set figures [lamhold::levels::mirror [pfet_nominal]]
+    list [expr {[dict get $figures acq_pos_xp_m] > [dict get $figures acq_pos_xn_m]}] \
+        [expr {[dict get $figures acq_neg_xn_m] > [dict get $figures acq_neg_xp_m]}] \
+        [format %.3f [lamhold::levels::hold_gain $figures tt]]
+} -result {1 1 0.900}
+
+test levels-10.7 {a missing figure fails with its name in the pfet run} -body {
+    set messages {}
+    foreach name {hold_neg_xn_s2p_vgs hold_pos_vdd acq_pos_xn_sd} {
+        catch {lamhold::levels::mirror [dict remove [pfet_nominal] $name]} message
+        lappend messages $message
+    }
+    set messages
+} -result {{figure hold_neg_xn_s2p_vgs is missing from the pfet run} {figure hold_pos_vdd is missing from the pfet run} {figure acq_pos_xn_sd is missing from the pfet run}}
+
+test levels-10.8 {a garbled figure and a figure of another bench fail with their names} -body {
+    set messages {}
+    catch {lamhold::levels::mirror [dict replace [pfet_nominal] acq_pos_xp_m 2.5.1]} message
+    lappend messages $message
+    catch {lamhold::levels::mirror [dict replace [pfet_nominal] swing_vdd 3.3]} message
+    lappend messages $message
+} -result {{figure acq_pos_xp_m is not a number: '2.5.1'} {figure swing_vdd is not a figure of the pfet level bench}}
+
+test levels-10.9 {the bench of each polarity} -body {
+    list [lamhold::levels::benchfile nfet] [lamhold::levels::benchfile pfet] \
+        [catch {lamhold::levels::benchfile nmos} message] $message
+} -result {benches/levels.sp benches/levels_pfet.sp 1 {polarity: expected nfet or pfet, got 'nmos'}}
+
+test levels-10.10 {rows go back to the pfet channel's places and levels, margins unchanged} -body {
+    set rows [lamhold::levels::condition3 [mirrored {acq_pos_xp_n 1.65}] ss_hot]
+    set back [lamhold::levels::unmirror $rows 3.3]
+    set found {}
+    foreach check {3d 3e} {
+        lappend found $check [pick $back $check at] [format %.3f [pick $back $check figure]] \
+            [format %.3f [pick $back $check limit]] \
+            [expr {[pick $back $check margin] == [pick $rows $check margin]}]
+    }
+    set found
+} -result {3d {acquisition, XP at +FS} 1.650 3.300 1 3e {hold, XN at -FS} 0.340 0.000 1}
+
+# conditions 1 to 5 on the mirrored pfet channel
+
+test levels-11.1 {source headroom just above and just below vdsat} -body {
+    list [verdict [lamhold::levels::condition1 [mirrored {acq_pos_xp_sink_vds 0.201}] ss_cold_3v0] 1b] \
+        [verdict [lamhold::levels::condition1 [mirrored {acq_pos_xp_sink_vds 0.199}] ss_cold_3v0] 1b]
+} -result {{1 {acquisition, XP at -FS}} {0 {acquisition, XP at -FS}}}
+
+test levels-11.2 {B_in of the pfet channel just in and just out of saturation} -body {
+    list [lindex [verdict [lamhold::levels::condition1 [mirrored {acq_neg_xp_bin_vds 0.151}] ss_hot] 1a] 0] \
+        [lindex [verdict [lamhold::levels::condition1 [mirrored {acq_neg_xp_bin_vds 0.149}] ss_hot] 1a] 0]
+} -result {1 0}
+
+test levels-11.3 {B_in just below and just above its hold threshold at the bottom input} -body {
+    list [verdict [lamhold::levels::condition2 [mirrored {hold_pos_xn_bin_vth 0.651}] ss_hot 1.0] 2a] \
+        [verdict [lamhold::levels::condition2 [mirrored {hold_pos_xn_bin_vth 0.649}] ss_hot 1.0] 2a]
+} -result {{1 {hold, XN at -FS}} {0 {hold, XN at -FS}}}
+
+test levels-11.4 {a pfet hold current just under and just over its ceiling} -body {
+    # 1.0 V x -75 dB x 30 mS over the hold gain of 0.9
+    set ceiling [expr {pow(10, -75 / 20.0) * 3e-2 / 0.9}]
+    set under [lamhold::levels::condition2 [mirrored [list hold_neg_xp_bin_id [expr {$ceiling * 0.999}]]] ss_hot 1.0]
+    set over [lamhold::levels::condition2 [mirrored [list hold_neg_xp_bin_id [expr {$ceiling * 1.001}]]] ss_hot 1.0]
+    list [verdict $under 2b] [verdict $over 2b] [format %.4g [pick $over 2b limit]]
+} -result {{1 {hold, XP at +FS}} {0 {hold, XP at +FS}} 5.928e-06}
+
+test levels-11.5 {B_out and its source just in and just out of saturation} -body {
+    list [verdict [lamhold::levels::condition3 [mirrored {hold_pos_xp_bout_vds 0.121}] ss_hot] 3a] \
+        [verdict [lamhold::levels::condition3 [mirrored {hold_pos_xp_bout_vds 0.119}] ss_hot] 3a] \
+        [verdict [lamhold::levels::condition3 [mirrored {acq_neg_xn_osink_vds 0.171}] ss_hot] 3b] \
+        [verdict [lamhold::levels::condition3 [mirrored {acq_neg_xn_osink_vds 0.169}] ss_hot] 3b]
+} -result {{1 {hold, XP at -FS}} {0 {hold, XP at -FS}} {1 {acquisition, XN at +FS}} {0 {acquisition, XN at +FS}}}
+
+test levels-11.6 {the pfet half of S2 just off and just on in hold} -body {
+    list [verdict [lamhold::levels::condition3 [mirrored {hold_pos_xp_s2p_vgs 1.349}] ss_hot] 3c] \
+        [verdict [lamhold::levels::condition3 [mirrored {hold_pos_xp_s2p_vgs 1.351}] ss_hot] 3c]
+} -result {{1 {hold, XP at -FS}} {0 {hold, XP at -FS}}}
+
+test levels-11.7 {N just under and just over VDD, and just above and just below VSS} -body {
+    list [verdict [lamhold::levels::condition3 [mirrored {acq_pos_xn_n 3.299}] ss_hot] 3d] \
+        [verdict [lamhold::levels::condition3 [mirrored {acq_pos_xn_n 3.301}] ss_hot] 3d] \
+        [verdict [lamhold::levels::condition3 [mirrored {hold_neg_xn_n 0.001}] ss_hot] 3e] \
+        [verdict [lamhold::levels::condition3 [mirrored {hold_neg_xn_n -0.001}] ss_hot] 3e]
+} -result {{1 {acquisition, XN at -FS}} {0 {acquisition, XN at -FS}} {1 {hold, XN at +FS}} {0 {hold, XN at +FS}}}
+
+test levels-11.8 {the nfet S1 just over and just under its overdrive limit} -body {
+    list [verdict [lamhold::levels::condition4 [mirrored {hold_neg_xn_s1_vth 1.999}] ss_cold_3v0] 4a] \
+        [verdict [lamhold::levels::condition4 [mirrored {hold_neg_xn_s1_vth 2.001}] ss_cold_3v0] 4a]
+} -result {{1 {hold, XN at +FS}} {0 {hold, XN at +FS}}}
+
+test levels-11.9 {the pfet half of S2 alone just over and just under its overdrive limit} -body {
+    set off {acq_pos_xp_s2_vth 1.7}
+    list [verdict [lamhold::levels::condition4 [mirrored [concat $off {acq_pos_xp_s2p_vth 1.399}]] ff_cold_3v0] 4b] \
+        [verdict [lamhold::levels::condition4 [mirrored [concat $off {acq_pos_xp_s2p_vth 1.401}]] ff_cold_3v0] 4b]
+} -result {{1 {acquisition, XP at -FS}} {0 {acquisition, XP at -FS}}}
+
+test levels-11.10 {the pfet B_in area just under and just over its least area} -body {
+    # 60 um2 x (3.70 / 2.64)^2 = 117.86 um2
+    lmap area {117.85 117.87} {
+        lindex [verdict [lamhold::levels::condition5 [mirrored {}] tt [list bin $area sink 1350.0] pfet] 5a] 0
+    }
+} -result {0 1}
+
+test levels-11.11 {the pfet sources just under and just over 0.5 %, with the pfet pair sigma} -body {
+    set ratio [expr {0.005 / (3.70e-3 * sqrt(20.0 / 1350.0))}]
+    set under [lamhold::levels::condition5 [mirrored [list acq_pos_xn_sink_gm [expr {3e-4 * $ratio * 0.999}]]] tt $pfetareas pfet]
+    set over [lamhold::levels::condition5 [mirrored [list acq_pos_xn_sink_gm [expr {3e-4 * $ratio * 1.001}]]] tt $pfetareas pfet]
+    list [verdict $under 5b] [verdict $over 5b]
+} -result {{1 {acquisition, XN at -FS}} {0 {acquisition, XN at -FS}}}
+
+test levels-11.12 {the pfet pedestal just under and just over 5 mV} -body {
+    # B_in area that puts the prediction at 5 mV with a hold gain of 0.9
+    set sink [expr {2.6e-3 / 3e-4 * 3.70e-3 * sqrt(20.0 / 1350.0) / (4e-3 / 3e-4)}]
+    set area [expr {20.0 * 3.70e-3 ** 2 / ((5e-3 / (3 * 0.9)) ** 2 - $sink ** 2)}]
+    set over [lamhold::levels::condition5 [mirrored {}] tt [list bin [expr {$area * 0.999}] sink 1350.0] pfet]
+    set under [lamhold::levels::condition5 [mirrored {}] tt [list bin [expr {$area * 1.001}] sink 1350.0] pfet]
+    list [lindex [verdict $under 5c] 0] [lindex [verdict $over 5c] 0] \
+        [format %.4f [expr {1e3 * [pick $over 5c figure]}]]
+} -result {1 0 5.0024}
+
+test levels-11.13 {the nfet figures with the pfet sigma give a larger pedestal} -body {
+    set nfet [pick [lamhold::levels::condition5 [mirrored {}] tt $pfetareas] 5c figure]
+    set pfet [pick [lamhold::levels::condition5 [mirrored {}] tt $pfetareas pfet] 5c figure]
+    format %.4f [expr {$pfet / $nfet}]
+} -result 1.4015
+
+test levels-11.14 {a garbled polarity of condition 5 fails} -body {
+    catch {lamhold::levels::condition5 [mirrored {}] tt $pfetareas nmos} message
+    set message
+} -result {polarity: expected nfet or pfet, got 'nmos'}
+
+test levels-11.15 {the pair deck gives the pfet pair sigma of the limits} -body {
+    set channel [open benches/pair_mismatch.sp]
+    set text [read $channel]
+    close $channel
+    set figures [lamhold::spice::run $text [file join [run_folder levels] pair]]
+    set pfet [lamhold::levels::value $figures tt pfet_sigma_mv]
+    set nfet [lamhold::levels::value $figures tt nfet_sigma_mv]
+    puts "levels-11.15: pfet [format %.3f $pfet] mV, nfet [format %.3f $nfet] mV over [lamhold::levels::value $figures tt count] pairs"
+    expr {abs($pfet - 1e3 * [dict get $lamhold::levels::limits pair_sigma_pfet]) < 0.005}
+} -result 1
+
+# the pfet channel's runs and report
+
+test levels-12.1 {the pfet level bench at tt gives every figure that conditions 1 to 5 read} -body {
+    set netlist [lamhold::netlist::write tests/cases/sha_pfet.sizes.tcl [file join [run_folder levels] sha_pfet.spice]]
+    set sizes [lamhold::sizes::read tests/cases/sha_pfet.sizes.tcl]
+    set figures [lamhold::levels::run tt $netlist [dict get $sizes levels] {} -test pfet]
+    set failed {}
+    set checks {}
+    foreach corner {tt ss_cold_3v0} {
+        foreach row [lamhold::levels::evaluate $corner $figures 1.0 [lamhold::levels::areas $sizes] {} pfet] {
+            if {[dict exists $row failed]} {
+                lappend failed [dict get $row failed]
+            } else {
+                lappend checks [dict get $row check]
+            }
+        }
+    }
+    list $failed [lsort -unique $checks] [expr {[lamhold::levels::hold_gain $figures tt] > 0.8}]
+} -result {{} {1a 1b 2a 2b 3a 3b 3c 3d 3e 4a 4b 5a 5b 5c} 1}
+
+test levels-12.2 {the pfet report never passes condition 6 and says why} -body {
+    set sizes [lamhold::sizes::read tests/cases/sha_pfet.sizes.tcl]
+    set rows {}
+    foreach row [lamhold::levels::condition5 [mirrored {}] tt $pfetareas pfet] {
+        lappend rows tt $row
+    }
+    set text [lamhold::levels::document $rows {} $sizes tests/cases/sha_pfet.sizes.tcl 0000000 {} pfet]
+    set lines [split $text \n]
+    list [string match "Generated by `bin/lamhold levels` from * and benches/levels_pfet.sp*" [lindex $lines 0]] \
+        [llength [lsearch -all -glob $lines "| 6 |*met*"]] \
+        [llength [lsearch -all -glob $lines "| 6 | not judged | not judged | not judged | not judged | not judged | not judged |"]] \
+        [llength [lsearch -all -glob $lines "- Condition 6 is not judged at any corner, because benches/swing.sp *"]] \
+        [llength [lsearch -all -glob $lines "*levels_pfet.sp, tt, 0000000 |"]] \
+        [llength [lsearch -all -glob $lines {| 6[a-h] *}]]
+} -result {1 0 1 1 7 0}
+
+test levels-12.3 {the pfet table marks condition 6 not judged} -body {
+    set text [lamhold::levels::table {} run [dict get $lamhold::levels::unjudged pfet]]
+    llength [lsearch -all -glob [split $text \n] "all          6    NOT JUDGED: *"]
+} -result 1
+
+test levels-12.4 {the levels command on a pfet sizes file judges 1 to 5 and fails on 6} -setup {
+    set savedruns $lamhold::levels::runs
+    set savedreports $lamhold::levels::reports
+    set report [file join [run_folder levels] levels_pfet.md]
+    file delete $report
+    set lamhold::levels::runs {tt}
+    dict set lamhold::levels::reports pfet [file join build tests levels levels_pfet.md]
+} -body {
+    set code [lamhold::levels::main {tests/cases/sha_pfet.sizes.tcl}]
+    set channel [open $report]
+    set text [read $channel]
+    close $channel
+    list $code [llength [lsearch -all -glob [split $text \n] "| 6 | not judged |"]] \
+        [llength [lsearch -all -glob [split $text \n] "| 2 | met |*"]]
+} -cleanup {
+    set lamhold::levels::runs $savedruns
+    set lamhold::levels::reports $savedreports
+} -match glob -output "*all          6    NOT JUDGED: *" \
+    -errorOutput "lamhold levels: condition 6 is not judged for the pfet channel: *" -result {1 1 1}
+
 cleanupTests

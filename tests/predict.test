@@ -105,4 +105,22 @@ test predict-7.1 {the supply and held gain predictions at tt lie within their ba
     list [near [dict get $result supply_ma] 2.014 0.10] [near [dict get $result held_gain] -0.6599 0.10]
 } -result {1 1}
 
+# the pfet channel at tt
+
+test predict-8.1 {the pfet channel gives every figure at tt, its gain and supply within their bands} -body {
+    set folder [run_folder predict]
+    file mkdir $folder
+    set netlist [lamhold::netlist::write tests/cases/sha_pfet.sizes.tcl $folder/pfet.spice]
+    set result [lamhold::predict::corner tests/cases/sha_pfet.sizes.tcl $netlist tt $folder/pfet]
+    set found {}
+    foreach key {supply_ma held_gain kt_uv feedthrough_db settle_ns acquisition_ns pedestal_mv hd3_dbc hd3} {
+        if {![string is double -strict [dict get $result $key]]} {
+            lappend found $key
+        }
+    }
+    # hold.sp -0.8519 at +1 V (function-16) and supply.sp 2.024 mA (supply-18), tt, schematic
+    list $found [dict get $result acquisition_finished] [near [dict get $result held_gain] -0.8519 0.10] \
+        [near [dict get $result supply_ma] 2.024 0.10] [expr {[dict get $result hd3] < 0}]
+} -result {{} 1 1 1 1}
+
 cleanupTests

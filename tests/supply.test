@@ -102,4 +102,47 @@ test supply-14 {a garbled device entry fails with its key} -body {
     failure {hand $broken}
 } -result {supply: phases.drvp: expected a dict, got 'type pfet w 10 l'}
 
+# the pfet channel
+
+set pfet [lamhold::sizes::read tests/cases/sha_pfet.sizes.tcl]
+
+test supply-15 {the pfet channel takes its sinks and the V_B1 buffer from the pfet line} -body {
+    # 2 x 50 uA x 2/2 x (800/2)/(100/2), 50 uA x (200/2)/(100/2), and
+    # 50 uA x (100/2.5)/(50/2.5) for the V_B2 buffer straight from IBIAS
+    set terms [hand $pfet]
+    lmap name {output_sinks vb1_buffer vb2_buffer vb2_reference} {format %.4f [dict get $terms $name]}
+} -result {0.8000 0.1000 0.1000 0.0500}
+
+test supply-16 {the pfet channel feeds its B_in sources from IBIAS through the pfet diode} -body {
+    # 50 uA x (100/2.5)/(50/2.5) into XSWREF, and 2 x 100 uA x 36/12 fingers
+    set terms [hand $pfet]
+    list [format %.4f [dict get $terms sink_reference]] [format %.4f [dict get $terms sinks]]
+} -result {0.1000 0.6000}
+
+test supply-17 {PHBB of the pfet channel drives S1 and the source switches} -body {
+    # nfet gates at 2.0393 fF/um and pfet gates at 1.8577 fF/um, L = 0.5 um:
+    # the nfet channel's two XST (80 um) and XB3N (20 um) with XB3P (40 um)
+    # are 278.24 fF, the pfet channel's two XS1 (200 um) with XB3N and its
+    # two XSW (160 um) with XB3P are 820.19 fF, and the drains of XB2N and
+    # XB2P add 16.85 fF to each
+    set nfet [dict get [lamhold::supply::nodes $sizes] PHBB]
+    set pfetnode [dict get [lamhold::supply::nodes $pfet] PHBB]
+    list [format %.1f [expr {$nfet * 1e15}]] [format %.1f [expr {$pfetnode * 1e15}]]
+} -result {295.1 837.0}
+
+test supply-18 {the supply bench on the pfet channel at tt agrees with the hand sum within 10 %} -body {
+    set folder [run_folder supply]
+    set netlist [lamhold::netlist::write tests/cases/sha_pfet.sizes.tcl [file join $folder sha_pfet.spice]]
+    set text [lamhold::spice::deck benches/supply.sp $netlist tt]
+    set vcm [dict get $pfet levels vcm_v]
+    if {[regsub -line {^(\.param\s.*\mvcm=)\S+} $text "\\1$vcm" text] != 1} {
+        error "benches/supply.sp: no vcm= on a .param line"
+    }
+    set figures [lamhold::spice::run $text [file join $folder tt_pfet]]
+    set bench [lamhold::spice::figure $figures idd_ma $folder/tt_pfet/run.log]
+    set total [dict get [hand $pfet] total]
+    puts "supply-18: bench [format %.3f $bench] mA, hand sum [format %.3f $total] mA"
+    expr {abs($total - $bench) <= 0.1 * $bench}
+} -result 1
+
 cleanupTests
