@@ -589,14 +589,14 @@ proc lamhold::levels::mirror {figures} {
 
 proc lamhold::levels::run {corner netlist levels {file {}} {folder {}} {polarity nfet}} {
     variable root
+    set bench [benchfile $polarity]
     if {$file eq {}} {
-        set file [benchfile $polarity]
+        set file $bench
     }
     if {$polarity eq "nfet"} {
         set folder [file join $root build levels $corner$folder]
         return [lamhold::spice::run [deck $netlist $corner $levels $file] $folder]
     }
-    benchfile $polarity
     set folder [file join $root build levels ${corner}_$polarity$folder]
     return [mirror [lamhold::spice::run [deck $netlist $corner $levels $file] $folder]]
 }
