@@ -277,3 +277,67 @@ A sink cut to one finger of twelve gives an acquisition of 27.3 ns at ss_hot aga
 `layout/sha.tcl` places every device as a cell of the kit's Magic generators with guard rings. Channel P sits left of the centre line in the lower row and channel N is its mirror image. The hold capacitors, the bias and the phase generator are in the upper row, and one routing channel between the rows carries an m2 track per net. Every device net has an m2 strap over the device and one m3 riser to its track, and no two risers share an x position, so the channel needs no vertical constraints. Most risers of channel N are the exact mirror of channel P, and where the upper row leaves no mirrored pair free a riser takes the nearest free slot. Pins are labelled on m2 at the block edges, and the hold nodes carry the labels XP_M, XP_N, XN_M and XN_N. XNC sits in the upper row with the bias, because a trial with a 4 x 4 um MIM in each channel's lower row put a top plate too close to a neighbour's m4 and merged PHB with NOUT.
 
 At commit bf45642 the block measures 35 176 um2. Magic and the kit's KLayout deck find no DRC error, and LVS and extraction pass in `signoff run`. Each hold capacitor is still one MIM cell at the end of the upper row, some distance from its channel. The common-centroid array with dummies is open in `signoff/pending`.
+
+## The pfet channel
+
+The pfet channel is the alternative that the sizer weighs against the nfet channel (review OR4). A sizes file selects it with `polarity pfet`, and `tests/cases/sha_pfet.sizes.tcl` holds its starting sizes, set from the hand sizes above with the same currents. Its cells keep the instance names and size keys of the nfet channel, so only the device types and the pins change.
+
+| Element | nfet channel | pfet channel |
+|---|---|---|
+| B_in, B_out | nfet followers, bodies on VSS | pfet followers, each in its own n-well with the body on its source |
+| B_in current | XSINK to VSS through XSW, steered to V_X by XST in hold | XSINK from VDD through XSW, steered to V_X by XST in hold, all three pfets |
+| S1 | pfet on PHB, pulls M up to V_B1 | nfet on PHBB, pulls M down to V_B1 |
+| V_B1 | nfet follower XB1, gate on VDD | pfet follower XB1, gate on VSS, fed by XB1SINK from the pfet line PB |
+| V_X | nfet follower on V_B1 | pfet follower on V_B1 |
+| V_B2 | pfet follower on a ladder tap near VDD/6, sinks the reset charge | nfet follower on a tap at about 0.87 VDD (XRTOP 6 um, XRBOT 40 um), sources it |
+| output sinks | nfet, NOUT fed from IBIAS through XROUT | pfet, NOUT fed from PB through XROUT |
+| XNC | to PHB | to PHBB, because the outputs fall at the hold edge |
+| XDCBIAS | IBIAS to VSS | PB to VDD |
+
+The top cell wires the bias by its port names, so PHBB reaches the pfet bias where PHB reaches the nfet bias. S2 is the same transmission gate in both channels. The phase generator is shared, and it sets one difference in timing. PHBB changes before PHB at both edges, so the pfet switches of the B_in source break before they make at the hold edge, where the nfet channel's switches make first. The sample is taken before either moves, so only the source's drain and NSW see the gap. The layout draws the nfet channel only and refuses a pfet sizes file.
+
+### Levels
+
+The pfet followers have no body effect, so V_M = V_in + |V_GS| and the input common mode is 0.95 V. The input then sits about as far from VSS as the nfet channel's sits from a 3.0 V supply. The step from the extreme V_M to V_B1 at the hold edge is larger, though, 1.42 V at ss_cold_3v0 against 1.27 V in the nfet channel (`levels_pfet.sp` at commit c19493d, `levels.sp` at commit 367cf42), mostly because the pfet B_in passes more of the input swing to M. N falls that much further in hold. V_B2 is therefore squeezed between the lowest N in hold (check 3e) and the headroom of the B_out source in acquisition (check 3b), and the ladder tap, the width of B_out (200 um) and the common mode were chosen to balance the two at ss_cold_3v0.
+
+`bin/lamhold levels tests/cases/sha_pfet.sizes.tcl` runs `benches/levels_pfet.sp` and writes `doc/levels_pfet.md`. The checks are those of the nfet channel. `lamhold::levels::mirror` turns the pfet channel's figures into the nfet channel's picture before they are judged, every node voltage v to VDD - v with the run's own VDD, +FS and -FS swapped, and the two halves of S2 swapped. ngspice gives every figure of the kit's BSIM4 devices times the device type, so the device figures keep their values. In `tests/cases/signs.sp` at tt the pfet follower has a node V_GS of -1.114 V, and ngspice reports vgs = +1.113 V, vth = +0.934 V, vdsat = +0.166 V and id = +100 uA (`tests/levels.test` case 10.1, commit 3c8cf05). The least margins, from `levels_pfet.sp` at commit c19493d, are:
+
+| Check | Least margin | Corner |
+|---|---|---|
+| 1b B_in source in saturation | 123 mV | ss_cold_3v0 |
+| 2a V_M,min - V_B1 against B_in's hold threshold | 251 mV | ss_hot |
+| 2b B_in current into M in hold | 2.88 uA under its limit | ss_hot |
+| 3b B_out source in saturation | 240 mV | ss_cold_3v0 |
+| 3e N above VSS | 78.6 mV | ss_cold_3v0 |
+| 4a S1 overdrive | 362 mV over 200 mV | ss_cold_3v0 |
+| 4b S2 overdrive, better half | 197 mV over 200 mV | ff_cold_3v0 |
+| 5a B_in W*L | 2.1 um2 over 117.9 um2 | all |
+| 5b source pair sigma(dI/I) | 0.367 % against 0.5 % | ff_cold |
+| 5c predicted 3 sigma pedestal | 4.04 mV against 5 mV | ss_hot |
+
+Condition 6 is not judged for the pfet channel, because `benches/swing.sp` reads the nfet channel's devices and times S1 on PHB. The levels command says so, and it exits non-zero for the pfet channel until that bench has a pfet form.
+
+### Pair mismatch of the pfet
+
+`benches/pair_mismatch.sp` places 40 pfet pairs and 40 nfet pairs at W/L = 40/0.5 um, each device a diode at 100 uA, the pfets with their bodies on their sources. It reads the kit's `tt_mm` section at 27 C, fixes the seed (`setseed 1`), reads the deck again so that every instance draws its own mismatch, and prints the sigma of dV_GS of each type over its 40 pairs. It gives 3.70 mV for the pfet pair and 2.55 mV for the nfet pair (one thread, `tests/levels.test` case 11.15, commit 3c8cf05). The nfet figure of condition 5, 2.64 mV, came from another 40 samples, and both lie within the spread of 40 samples (about 11 %) of the kit's coefficients, which give 3.79 and 2.59 mV. Condition 5 takes 3.70 mV for the pfet channel, and check 5a asks for the B_in area at which the pfet pair matches as well as an nfet pair of 60 um2, 117.9 um2.
+
+### Predictions
+
+`bin/lamhold predict` follows the polarity of the sizes. The supply sum takes the output sources and the V_B1 buffer from PB and the rest from IBIAS. The held gain takes no body effect in the pfet followers, and of the pfet B_out's gate only the overlap to its drain and (1 - A_out) of the rest load N, because its body follows OUT as well. The feedthrough adds the gate-body capacitance of the pfet B_in, whose body is M, averaged over depletion at the input peak and accumulation at the other end. Settling takes the pfet B_out's drain junction to its own well, which sits on OUT, and no gmbs. The fit of C(V) at N reads the pfet netlist unchanged, and eq. 7 holds for either direction of the hold step, because the cubic term of the held charge is odd.
+
+| Figure | Channel | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| THD, that is HD3 of eq. 7 (dBc) | nfet | -82.90 | -83.47 | -81.99 |
+| | pfet | -84.70 | -79.28 | -88.41 |
+| feedthrough_db | nfet | -65.76 | -55.86 | -70.48 |
+| | pfet | -61.56 | -56.50 | -65.32 |
+| pedestal_mv | nfet | 3.62 | 3.57 | 3.65 |
+| | pfet | 4.01 | 4.04 | 3.95 |
+| held_gain | pfet | -0.857 | -0.854 | -0.857 |
+| supply_ma | pfet | 2.069 | 2.045 | 2.093 |
+| settle_ns | pfet | 0.854 | 1.040 | 0.714 |
+| acquisition_ns | pfet | 3.14 | 3.29 | 3.03 |
+
+Both rows are `bin/lamhold predict` at commit 3c8cf05, on `specs/sha.sizes.tcl` and on `tests/cases/sha_pfet.sizes.tcl`. HD2 cancels between the channels, so HD3 stands for the THD. The pfet channel's held gain is higher (-0.852 from `hold.sp` at +FS, tt, `tests/function.test` case 16), which raises its pedestal, and its N sits low in hold, near zero bias of the S2 nfet drain junction, which raises alpha2 at ss_hot. The supply bench gives 2.024 mA at tt against the 2.069 mA sum (`tests/supply.test` case 18).
+
+Eq. 7 misses its 3 dB band on the pfet schematic at tt. `bin/lamhold hd3_model` on the netlist of `tests/cases/sha_pfet.sizes.tcl` (commit 3c8cf05) measures -87.77 dB against -84.70 dB, an error of -3.07 dB with the same sign, and eq. 5 with C_H + C0 kept comes within 0.05 dB. The pfet channel's c0 is 60.9 fF against 48.2 fF in the nfet schematic, of which the gate-drain overlap of its 200 um B_out alone is 38.8 fF.
