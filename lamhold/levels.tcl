@@ -666,7 +666,7 @@ proc lamhold::levels::document {rows levels sizes sizesfile commit {swings {}} {
             from `$sizesfile`. Acquisition is the operating point with CLK high and hold is read 10 ns\
             after one falling CLK edge. Both are run with the input at +FS and at -FS." ""
         lappend lines "The checks are those of the nfet channel, run on the pfet channel's figures\
-            turned upside down. Every node voltage v becomes VDD - v, +FS and -FS swap, and the\
+            mirrored about VDD/2. Every node voltage v becomes VDD - v, +FS and -FS swap, and the\
             two halves of S2 swap, so that the pfet channel looks like an nfet channel to the checks.\
             The device figures need no change, because ngspice gives every figure of the kit's\
             devices times the device type. The levels, places and the figures of checks 3d and 3e\
@@ -1102,18 +1102,15 @@ proc lamhold::levels::main {arguments} {
         return 1
     }
 
+    if {$missed} {
+        puts stderr "lamhold levels: $missed checks not met"
+    }
+
     # a condition left unjudged is never a pass
     dict for {condition reason} $skipped {
         puts stderr "lamhold levels: condition $condition is not judged for the $polarity channel: $reason"
     }
-    if {[dict size $skipped]} {
-        if {$missed} {
-            puts stderr "lamhold levels: $missed checks not met"
-        }
-        return 1
-    }
-    if {$missed} {
-        puts stderr "lamhold levels: $missed checks not met"
+    if {$missed || [dict size $skipped]} {
         return 1
     }
     return 0
