@@ -278,13 +278,13 @@ proc lamhold::sizer::rule_bin {sizes measured targets} {
     set finger [expr {[dict get $bin w] * [dict get $bin l]}]
     set target [expr {[dict get $targets pedestal] / (1 + [dict get $lamhold::predict::bands pedestal_mv])}]
     set areas [lamhold::levels::areas $sizes]
-    set pair [dict get $limits pair_sigma]
+    set polarity [polarity $sizes]
+    lassign [lamhold::levels::matching $polarity] pair needed
     set reference [dict get $limits pair_area]
-    set needed [dict get $limits bin_area]
     set worst {}
     foreach corner [dict get $lamhold::sizer::rule_corners bin] {
         set figures [dict get $measured $corner]
-        foreach row [lamhold::levels::condition5 $figures $corner $areas] {
+        foreach row [lamhold::levels::condition5 $figures $corner $areas $polarity] {
             if {[dict get $row check] eq "5c"} {
                 set pedestal [dict get $row figure]
             }
@@ -421,20 +421,14 @@ proc lamhold::sizer::rule_s2 {sizes measured targets} {
 }
 
 proc lamhold::sizer::polarity {sizes} {
-    if {[dict exists $sizes polarity]} {
-        return [dict get $sizes polarity]
-    }
-    return nfet
+    return [lamhold::sizes::polarity $sizes]
 }
 
 # The deck of a bench for a channel, and its figures in the nfet channel's
 # picture.
 proc lamhold::sizer::bench {polarity name} {
     if {$name eq "swing"} {
-        return benches/swing.sp
-    }
-    if {$polarity eq "nfet"} {
-        return benches/levels.sp
+        return $lamhold::levels::swing
     }
     return [lamhold::levels::benchfile $polarity]
 }
@@ -525,12 +519,12 @@ proc lamhold::sizer::devices {sizes measured targets} {
 
 # Margins in V of conditions 1 to 4, as {corner check} -> margin, the
 # least over states that each check already takes.
-proc lamhold::sizer::level_margins {measured fullscale areas} {
+proc lamhold::sizer::level_margins {measured fullscale areas polarity} {
     set margins {}
     foreach corner $lamhold::levels::runs {
         if {![dict exists $measured $corner]} continue
         set rows [lamhold::levels::evaluate $corner [dict get $measured $corner] $fullscale $areas \
-            {6 "no clocked run"}]
+            {6 "no clocked run"} $polarity]
         foreach row $rows {
             set condition [dict get $row condition]
             if {$condition ni {1 2 3 4}} continue
@@ -660,9 +654,10 @@ proc lamhold::sizer::rule_levels {sizes folder source targets round} {
         }
         set measured [measure $candidates [file join $folder levels$round] $source]
         set areas [lamhold::levels::areas $sizes]
-        set base [level_margins [dict get $measured base] $fullscale $areas]
-        set byvcm [level_margins [dict get $measured vcm] $fullscale $areas]
-        set byladder [level_margins [dict get $measured ladder] $fullscale $areas]
+        set polarity [polarity $sizes]
+        set base [level_margins [dict get $measured base] $fullscale $areas $polarity]
+        set byvcm [level_margins [dict get $measured vcm] $fullscale $areas $polarity]
+        set byladder [level_margins [dict get $measured ladder] $fullscale $areas $polarity]
         set slopes {}
         dict for {key margin} $base {
             dict set slopes $key [list [expr {([dict get $byvcm $key] - $margin) / $vcm_step_v}] \
@@ -701,11 +696,13 @@ proc lamhold::sizer::check {sizes folder source targets} {
         $folder $source] final]
     set fullscale [expr {[dict get $targets fullscale] / 2.0}]
     set areas [lamhold::levels::areas $sizes]
-    set unread [expr {$polarity eq "nfet" ? {} : {6 "the clocked run is drawn for the nfet channel only"}}]
-
     set rows {}
     foreach corner $lamhold::levels::runs {
-        foreach row [lamhold::levels::evaluate $corner [dict get $measured $corner] $fullscale $areas $unread] {
+        set found [lamhold::levels::evaluate $corner [dict get $measured $corner] $fullscale $areas {} $polarity]
+        if {$polarity ne "nfet"} {
+            set found [lamhold::levels::unmirror $found [dict get $lamhold::spice::corners $corner vdd]]
+        }
+        foreach row $found {
             lappend rows $corner $row
         }
     }
