@@ -40,7 +40,11 @@ First review
      - a pfet B_in could not be swapped in alone
      - medium
      - the polarity is chosen for the whole channel
-     - open, ``lamhold:review:OR4`` (the sizer's condition checks on both channels)
+     - ``bin/lamhold size`` sizes both channels and checks conditions 1 to 5 on
+       each at all six level corners (``doc/sizing.md``); ``tests/levels.test``
+       cases 11 take each condition just past its limit on the pfet channel
+       and the nfet cases on the nfet channel; ``tests/sizer.test`` cases 8.3
+       and 8.4 choose between unequal channels in both orders
    * - OR5
      - crossing corners could not be selected
      - medium

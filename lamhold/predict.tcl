@@ -71,6 +71,22 @@ proc lamhold::predict::acquisition {values source} {
     return [list $time [expr {$time < $window}]]
 }
 
+# Capacitance from the input to M in hold, F, from the level figures that
+# `operating` reads. The overlap of B_in's source is added to the intrinsic
+# capacitance that the model reports. A pfet B_in couples through its body
+# as well, from depletion at the input peak to accumulation at the other
+# end, so both ends are averaged.
+proc lamhold::predict::coupling {sizes op} {
+    set bin [dict get $sizes channel bin]
+    set overlap [expr {[dict get $lamhold::supply::models [dict get $bin type] cgdo] * [dict get $bin w] * [dict get $bin nf] * 1e-6}]
+    set gate [expr {abs([dict get $op hold_pos_xp_bin_cgs])}]
+    if {[lamhold::sizes::polarity $sizes] eq "pfet"} {
+        set gate [expr {($gate + abs([dict get $op hold_pos_xp_bin_cgb]) + abs([dict get $op hold_neg_xp_bin_cgs])
+            + abs([dict get $op hold_neg_xp_bin_cgb])) / 2}]
+    }
+    return [expr {$overlap + $gate}]
+}
+
 # The figures that the predictions need from one run of the level bench.
 # The channel at the positive input is read in hold, where its input peaks.
 # A pfet B_in has its body on M, so its gate-body capacitance is read at both
@@ -139,20 +155,11 @@ proc lamhold::predict::estimate {sizesfile figures corner fitted} {
     dict set result kt_uv [expr {1e6 * [lamhold::equations::kt_noise [expr {$c_h + $c_n}] \
         [expr {[dict get $entry temp] + 273.15}]]}]
 
-    # feedthrough at the input peak; the overlap of B_in's source is added
-    # to the intrinsic capacitance that the model reports
-    set bin [dict get $sizes channel bin]
-    set overlap [expr {[dict get $lamhold::supply::models [dict get $bin type] cgdo] * [dict get $bin w] * [dict get $bin nf] * 1e-6}]
-    set gate [expr {abs($hold_pos_xp_bin_cgs)}]
-
-    # a pfet B_in couples through its body as well, from depletion at the
-    # input peak to accumulation at the other end, so both ends are averaged
-    if {$polarity eq "pfet"} {
-        set gate [expr {($gate + abs($hold_pos_xp_bin_cgb) + abs($hold_neg_xp_bin_cgs)
-            + abs($hold_neg_xp_bin_cgb)) / 2}]
-    }
+    # feedthrough at the input peak, M reaching the output through the hold
+    # gain, since B_in is cut off
     set ratio [feedthrough [dict create r_s1 [expr {1.0 / $hold_pos_xp_s1_gds}] \
-        c_j [expr {$overlap + $gate}] g_sub $hold_pos_xp_bin_gm gain $through] $source]
+        c_j [coupling $sizes $op] g_sub $hold_pos_xp_bin_gm \
+        gain [lamhold::levels::hold_gain $figures $corner]] $source]
     dict set result feedthrough_db [lamhold::equations::decibels $ratio]
 
     # hold settling of the differential output into the load and the

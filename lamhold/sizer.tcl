@@ -3,10 +3,13 @@
 namespace eval lamhold::sizer {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Starting sizes of each channel. The rules replace the finger counts of
-    # B_in, its sink, S1, S2, B_out and the output sink, the side of C_H, the
-    # common mode and the foot of the V_B2 ladder. Lengths, finger widths, the
-    # rest of the bias and the phase generator are kept as given here.
+    # Starting sizes of each channel, the hand-set sizes of the nfet channel
+    # and those of tests/cases/sha_pfet.sizes.tcl for the pfet channel. The
+    # rules replace the finger counts of B_in, its sink, S1, S2, B_out and the
+    # output sink, the side of C_H, the common mode and one resistor of the
+    # V_B2 ladder. A device that needs more than the most fingers gets wider
+    # fingers. Lengths, the rest of the bias and the phase generator are kept
+    # as given here.
     variable seeds {
         nfet {
             levels {vcm_v 2.0}
@@ -54,6 +57,52 @@ namespace eval lamhold::sizer {
                 drvp   {type pfet w 10   l 0.5 nf 4}
             }
         }
+        pfet {
+            levels {vcm_v 0.95}
+            channel {
+                bin    {type pfet w 15   l 0.5 nf 16}
+                sinksw {type pfet w 10   l 0.5 nf 8}
+                steer  {type pfet w 10   l 0.5 nf 8}
+                sink   {type pfet w 15   l 2.5 nf 36}
+                s1     {type nfet w 10   l 0.5 nf 10}
+                ch     {type mim  w 15.6 l 15.6}
+                s2     {type nfet w 5    l 0.5 nf 2}
+                s2p    {type pfet w 5    l 0.5 nf 2}
+                bout   {type pfet w 10   l 0.5 nf 20}
+                osink  {type pfet w 25   l 2   nf 32}
+            }
+            bias {
+                ref    {type nfet w 25   l 2.5 nf 2}
+                b1     {type pfet w 10   l 0.5 nf 8}
+                b1sink {type pfet w 25   l 2   nf 8}
+                pdn    {type nfet w 25   l 2.5 nf 2}
+                pref   {type pfet w 25   l 2   nf 4}
+                b2src  {type nfet w 25   l 2.5 nf 4}
+                b2     {type nfet w 10   l 0.5 nf 4}
+                swsrc  {type nfet w 25   l 2.5 nf 4}
+                swref  {type pfet w 15   l 2.5 nf 12}
+                vx     {type pfet w 15   l 0.5 nf 16}
+                rout   {type res  w 0.35 l 20}
+                cancel {type mim  w 5.7  l 5.7}
+                rtop   {type res  w 0.35 l 6}
+                rbot   {type res  w 0.35 l 40}
+                dcb1   {type mim  w 25   l 25}
+                dcb2   {type mim  w 25   l 25}
+                dcbias {type mim  w 15   l 15}
+            }
+            phases {
+                invn   {type nfet w 2    l 0.5 nf 1}
+                invp   {type pfet w 4    l 0.5 nf 1}
+                dlyn   {type nfet w 2    l 1   nf 1}
+                dlyp   {type pfet w 4    l 1   nf 1}
+                gaten  {type nfet w 4    l 0.5 nf 1}
+                gatep  {type pfet w 4    l 0.5 nf 1}
+                bufn   {type nfet w 5    l 0.5 nf 2}
+                bufp   {type pfet w 5    l 0.5 nf 4}
+                drvn   {type nfet w 10   l 0.5 nf 2}
+                drvp   {type pfet w 10   l 0.5 nf 4}
+            }
+        }
     }
 
     # constants of the rules, each with its reason in the design notes
@@ -70,6 +119,7 @@ namespace eval lamhold::sizer {
         vcm_step_v        0.1
         ladder_step_um    1
         max_fingers       40
+        max_width_um      100
         max_mim_um        30
     }
 
@@ -211,7 +261,7 @@ proc lamhold::sizer::rule_ch {sizes measured targets} {
     set snr [expr {[dict get $targets sndr] + $noise_share_db}]
     set allowed [expr {$gain * [dict get $targets fullscale] / 4.0 * pow(10, -$snr / 20.0)}]
     set total [expr {$lamhold::equations::boltzmann * [dict get $targets hottest] / ($allowed * $allowed)}]
-    set noise [expr {$total - $parasitic}]
+    set noise [expr {max(0.0, $total - $parasitic)}]
 
     set needed [expr {max($distortion, $model, $noise)}]
     set binding [lindex [lsort -real -index 1 -decreasing \
@@ -231,14 +281,41 @@ proc lamhold::sizer::rule_ch {sizes measured targets} {
 
 # Fewest fingers, from one to the most allowed, for which `test` holds at
 # the finger count n; the row names what failed.
-proc lamhold::sizer::fewest {file row device test} {
+proc lamhold::sizer::fewest {file row device test {most {}}} {
     variable constants
-    for {set n 1} {$n <= [dict get $constants max_fingers]} {incr n} {
+    if {$most eq {}} {
+        set most [dict get $constants max_fingers]
+    }
+    for {set n 1} {$n <= $most} {incr n} {
         if {[uplevel 1 [list apply [list n $test]] $n]} {
             return $n
         }
     }
-    fail $file rows.$row "no finger count of $device up to [dict get $constants max_fingers] meets it"
+    fail $file rows.$row "no finger count of $device up to $most meets it"
+}
+
+# The most fingers of the present width a device may take once its
+# fingers are widened to the widest the sizes allow.
+proc lamhold::sizer::most {sizes device} {
+    variable constants
+    set fingers [dict get $constants max_fingers]
+    return [expr {int(floor($fingers * [dict get $constants max_width_um]
+        / [dict get $sizes channel $device w] + 1e-9))}]
+}
+
+# A device set to n fingers of its present width, as wider fingers when n
+# is more than the most fingers.
+proc lamhold::sizer::spread {sizes device n} {
+    variable constants
+    set fingers [dict get $constants max_fingers]
+    if {$n <= $fingers} {
+        dict set sizes channel $device nf $n
+        return $sizes
+    }
+    set width [ceiling [expr {[dict get $sizes channel $device w] * $n / double($fingers)}] 0.005]
+    dict set sizes channel $device nf $fingers
+    dict set sizes channel $device w [format %g $width]
+    return $sizes
 }
 
 # Rule of S1 at ss_hot: feedthrough of eq. 4 at the input peak, M held
@@ -246,13 +323,18 @@ proc lamhold::sizer::fewest {file row device test} {
 proc lamhold::sizer::rule_s1 {sizes measured targets} {
     set corner [dict get $lamhold::sizer::rule_corners s1]
     set figures [dict get $measured $corner]
-    set bin [dict get $sizes channel bin]
     set s1 [dict get $sizes channel s1]
-    set models [dict get $lamhold::supply::models [dict get $bin type]]
-    set overlap [expr {[dict get $models cgdo] * [dict get $bin w] * [dict get $bin nf] * 1e-6}]
     set resistance [expr {1.0 / [take $figures $corner hold_pos_xp_s1_gds]}]
     set gain [lamhold::levels::hold_gain $figures $corner]
-    set values [dict create c_j [expr {$overlap + abs([take $figures $corner hold_pos_xp_bin_cgs])}] \
+    set op {}
+    set names {hold_pos_xp_bin_cgs}
+    if {[polarity $sizes] eq "pfet"} {
+        lappend names hold_pos_xp_bin_cgb hold_neg_xp_bin_cgs hold_neg_xp_bin_cgb
+    }
+    foreach name $names {
+        dict set op $name [take $figures $corner $name]
+    }
+    set values [dict create c_j [lamhold::predict::coupling $sizes $op] \
         g_sub [take $figures $corner hold_pos_xp_bin_gm] gain $gain]
     set target [expr {[dict get $targets feedthrough] - [dict get $lamhold::predict::bands feedthrough_db]}]
     set ceiling [expr {pow(10, $target / 20.0)}]
@@ -337,11 +419,11 @@ proc lamhold::sizer::rule_sink {sizes measured targets before} {
         set time [dict get [lamhold::equations::acquisition $step $span $capacitance \
             [expr {$current * $ratio}] [expr {$gm * sqrt($ratio * $widen)}]] total]
         expr {$time <= $budget}
-    }]
+    } [most $before sink]]
     set ratio [expr {double($n) / $count}]
     set time [dict get [lamhold::equations::acquisition $step $span $capacitance \
         [expr {$current * $ratio}] [expr {$gm * sqrt($ratio * $widen)}]] total]
-    dict set sizes channel sink nf $n
+    set sizes [spread $sizes sink $n]
     return [list $sizes [dict create device sink corner $corner nf $n current [expr {$current * $ratio}] \
         time $time budget $budget capacitance $capacitance step $step]]
 }
@@ -374,15 +456,18 @@ proc lamhold::sizer::rule_bout {sizes measured targets} {
         set values [dict create gm [expr {$gm * $ratio}] gmbs [expr {$gmbs * $ratio}] \
             load [expr {$load + $cjs * $area * 1e-12}] step $fullscale fullscale $fullscale]
         expr {[lamhold::predict::settling $values sizer] <= $budget}
-    }]
+    } [most $sizes bout]]
     lassign [lamhold::netlist::junctions $width $n] - - area
     set ratio [expr {double($n) / $count}]
     set time [lamhold::predict::settling [dict create gm [expr {$gm * $ratio}] gmbs [expr {$gmbs * $ratio}] \
         load [expr {$load + $cjs * $area * 1e-12}] step $fullscale fullscale $fullscale] sizer]
+    # the sink keeps the width ratio of the seed
     set seed [dict get $lamhold::sizer::seeds [polarity $sizes] channel]
-    set sinks [expr {int(ceil($n * double([dict get $seed osink nf]) / [dict get $seed bout nf] - 1e-9))}]
-    dict set sizes channel bout nf $n
-    dict set sizes channel osink nf $sinks
+    set ratio [expr {[dict get $seed osink nf] * [dict get $seed osink w]
+        / double([dict get $seed bout nf] * [dict get $seed bout w])}]
+    set sinks [expr {int(ceil($n * $width * $ratio / [dict get $osink w] - 1e-9))}]
+    set sizes [spread $sizes bout $n]
+    set sizes [spread $sizes osink $sinks]
     return [list $sizes [dict create device bout corner $corner nf $n sink_nf $sinks time $time budget $budget]]
 }
 

@@ -308,6 +308,14 @@ test sizer-9.3 {two sizes that alternate are merged upward} -body {
         [dict get $merged channel s1 nf] [dict get $merged channel ch w]
 } -result {4 11 30 20}
 
+test sizer-9.6 {a device past the most fingers gets wider fingers, just under and just over} -body {
+    set at [lamhold::sizer::spread $seed sink 40]
+    set over [lamhold::sizer::spread $seed sink 41]
+    list [dict get $at channel sink nf] [dict get $at channel sink w] \
+        [dict get $over channel sink nf] [dict get $over channel sink w] \
+        [lamhold::sizer::most $seed sink] [lamhold::sizer::most $seed bin]
+} -result {40 25 40 25.625 160 266}
+
 test sizer-9.4 {a garbled worker count fails with its name} -body {
     set env(LAMHOLD_JOBS) two
     set result [failure {lamhold::spice::workers}]
