@@ -44,18 +44,6 @@ namespace eval lamhold::sizer {
                 dcb2   {type mim  w 25   l 25}
                 dcbias {type mim  w 15   l 15}
             }
-            phases {
-                invn   {type nfet w 2    l 0.5 nf 1}
-                invp   {type pfet w 4    l 0.5 nf 1}
-                dlyn   {type nfet w 2    l 1   nf 1}
-                dlyp   {type pfet w 4    l 1   nf 1}
-                gaten  {type nfet w 4    l 0.5 nf 1}
-                gatep  {type pfet w 4    l 0.5 nf 1}
-                bufn   {type nfet w 5    l 0.5 nf 2}
-                bufp   {type pfet w 5    l 0.5 nf 4}
-                drvn   {type nfet w 10   l 0.5 nf 2}
-                drvp   {type pfet w 10   l 0.5 nf 4}
-            }
         }
         pfet {
             levels {vcm_v 0.95}
@@ -90,19 +78,24 @@ namespace eval lamhold::sizer {
                 dcb2   {type mim  w 25   l 25}
                 dcbias {type mim  w 15   l 15}
             }
-            phases {
-                invn   {type nfet w 2    l 0.5 nf 1}
-                invp   {type pfet w 4    l 0.5 nf 1}
-                dlyn   {type nfet w 2    l 1   nf 1}
-                dlyp   {type pfet w 4    l 1   nf 1}
-                gaten  {type nfet w 4    l 0.5 nf 1}
-                gatep  {type pfet w 4    l 0.5 nf 1}
-                bufn   {type nfet w 5    l 0.5 nf 2}
-                bufp   {type pfet w 5    l 0.5 nf 4}
-                drvn   {type nfet w 10   l 0.5 nf 2}
-                drvp   {type pfet w 10   l 0.5 nf 4}
-            }
         }
+    }
+
+    # the phase generator, the same for both channels
+    variable phases {
+        invn   {type nfet w 2    l 0.5 nf 1}
+        invp   {type pfet w 4    l 0.5 nf 1}
+        dlyn   {type nfet w 2    l 1   nf 1}
+        dlyp   {type pfet w 4    l 1   nf 1}
+        gaten  {type nfet w 4    l 0.5 nf 1}
+        gatep  {type pfet w 4    l 0.5 nf 1}
+        bufn   {type nfet w 5    l 0.5 nf 2}
+        bufp   {type pfet w 5    l 0.5 nf 4}
+        drvn   {type nfet w 10   l 0.5 nf 2}
+        drvp   {type pfet w 10   l 0.5 nf 4}
+    }
+    dict for {polarity seed} $seeds {
+        dict set seeds $polarity phases $phases
     }
 
     # constants of the rules, each with its reason in the design notes

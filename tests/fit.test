@@ -212,6 +212,14 @@ test fit-6.1 {HD3 of the schematic core against eq. 7 within 3 dB, same sign, re
         [expr {[dict get $result hd3_stderr_db] < [dict get $result hd3_predicted_db] - 10}]
 } -result {1 1 1}
 
+# The same core on our own extraction. signoff's extraction of the sized
+# block runs it, while ngspice stops at the hold edge on this one.
+
+test fit-6.5 {the sampling core of the make extract netlist runs through every level} -body {
+    set result [lamhold::fit::hd3 build/pex/sha.spice tt $levels [run_folder fit/core_extracted]]
+    dict get $result hd3_sign_agree
+} -result 1
+
 # the regression against a held-sample DFT of a coherent cosine, 5 cycles
 # in 51 samples
 
