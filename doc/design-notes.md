@@ -292,6 +292,37 @@ S2 and C_H pull on each other through C0, because a larger S2 adds junction at N
 
 `make size-time` sizes from scratch in a folder of its own and prints the wall time and the count of ngspice runs. Runs go side by side, one per processor or `LAMHOLD_JOBS`, each in its own folder and each with one thread.
 
+### The sized block and the channel choice
+
+Both channels meet conditions 1 to 5 at every corner they are judged at. Their least margins are nearly equal and come from the same check, the overdrive of the better half of S2 at ss_cold_3v0, where V_B2 sits between N's headroom under VDD (or above VSS) and the B_out sink's. The nfet channel is kept by 1.5 mV, and it also draws less current. The pfet channel predicts a lower HD3 and has more room in its next least margins, and its layout is not drawn.
+
+| | nfet channel | pfet channel |
+|---|---|---|
+| least margin of conditions 1 to 4 | 54.4 mV, 4b at ss_cold_3v0 | 52.9 mV, 4b at ss_cold_3v0 |
+| next least | 59.8 mV, 3e at ss_cold_3v0 | 103 mV, 3b at ss_cold_3v0 |
+| input common mode | 1.95 V | 0.89 V |
+| HD3 of eq. 7, tt / ss_hot / ff_cold | -90.8 / -90.7 / -90.2 dBc | -92.7 / -87.2 / -96.1 dBc |
+| feedthrough, tt / ss_hot / ff_cold | -67.3 / -58.3 / -71.9 dB | -67.2 / -57.1 / -71.5 dB |
+| pedestal, tt / ss_hot / ff_cold | 3.25 / 3.18 / 3.29 mV | 3.30 / 3.30 / 3.28 mV |
+| supply, tt / ss_hot / ff_cold | 2.399 / 2.372 / 2.426 mA | 2.665 / 2.622 / 2.708 mA |
+
+The figures are `bin/lamhold size` at commit 91731b3, and `doc/sizing.md` holds every check. THD is taken as HD3 of eq. 7, since HD2 cancels in the differential output.
+
+The sized nfet channel differs from the hand-set sizes as follows.
+
+| Device | Hand-set | Sized | Rule that moved it |
+|---|---|---|---|
+| C_H | 15.6 x 15.6 um, 496 fF | 23.2 x 23.2 um, 1.08 pF | eq. 7 within 2 dB with C0 of 46.4 fF plus 40 fF of routes |
+| XS1 | 10 fingers | 20 fingers, 123 ohm at ss_hot | -58 dB feedthrough at ss_hot, with the larger hold gain of the larger C_H |
+| XBIN | 8 fingers, 60 um2 | 11 fingers, 82.5 um2 | the 3.33 mV pedestal at ff_cold, with the larger hold gain |
+| XSINK | 12 fingers, 300 uA | 23 fingers, 595 uA at ss_hot | slewing the larger C_H within 3.33 ns at ss_hot |
+| XS2, XS2P | 2 fingers each | 5 fingers each, 369 ohm | N clamped within 3.33 ns into the larger C_H |
+| XBOUT, XOSINK | 6 and 16 fingers, 400 uA | 4 and 11 fingers, 275 uA | hold settling needs only 1.61 ns at ss_hot against 1.67 ns |
+| input common mode | 2.0 V | 1.95 V | level rule |
+| XRBOT | 8 um | 6.15 um | level rule, V_B2 lower for N's headroom under VDD |
+
+On the extracted block (`signoff run signoff/sha.toml` on the same sizes at commit 31ac3b6, whose sizer gives the same sizes) C0 is 88.5 fF, C_H 1.14 pF, and the hd3_model bench measures -93.17 dB against -91.62 dB from eq. 7, an error of -1.56 dB with the same sign and a standard error of -140.4 dB. The supply bench gives 2.454, 2.387 and 2.546 mA at tt, ss_hot and ff_cold against the predicted 2.399, 2.372 and 2.426 mA, within 5 %. The block measures 36 535 um2.
+
 ## Layout
 
 `layout/sha.tcl` places every device as a cell of the kit's Magic generators with guard rings. Channel P sits left of the centre line in the lower row and channel N is its mirror image. The hold capacitors, the bias and the phase generator are in the upper row, and one routing channel between the rows carries an m2 track per net. Every device net has an m2 strap over the device and one m3 riser to its track, and no two risers share an x position, so the channel needs no vertical constraints. Most risers of channel N are the exact mirror of channel P, and where the upper row leaves no mirrored pair free a riser takes the nearest free slot. Pins are labelled on m2 at the block edges, and the hold nodes carry the labels XP_M, XP_N, XN_M and XN_N. XNC sits in the upper row with the bias, because a trial with a 4 x 4 um MIM in each channel's lower row put a top plate too close to a neighbour's m4 and merged PHB with NOUT.
