@@ -97,7 +97,7 @@ Currents follow from IBIAS = 50 uA and the finger count of each mirror over its 
 
 ## Conditions 1 to 6
 
-`bin/lamhold levels` runs `benches/levels.sp` and `benches/swing.sp` on the schematic and writes `doc/levels.md`, which gives every margin with its run. Conditions 1, 3 and 4 are judged at ss and ff at -40 C and 125 C, at 3.0 V, conditions 2 and 5 at tt, ss_hot and ff_cold, and condition 6 at all six. Every check is met with the sizes above.
+`bin/lamhold levels` runs `benches/levels.sp` and `benches/swing.sp` on the schematic and writes `doc/levels.md`, which gives every margin with its run. Conditions 1, 3 and 4 are judged at ss and ff at -40 C and 125 C, at 3.0 V, condition 5 at tt, ss_hot and ff_cold, and conditions 2 and 6 at all six, so that condition 2 meets V_B1 at its lowest whichever corner that is (review LM2). Every check is met with the sizes above.
 
 Condition 6 is our own. The plan's conditions judge settled levels, but at each edge N, M and OUT pass through levels that the operating points never show. `benches/swing.sp` clocks the block at 50 MS/s with the input swapped between +FS and -FS at every acquisition edge and keeps the extremes of each node over both channels. The drain junctions at N and M may be forward biased by 200 mV at most. At that bias the drain of S2's pfet half (2.9 um2, 21.16 um) conducts 2.7 nA at ff, 125 C and 3.0 V in the kit's diode model (`tests/cases/junction.sp` at ff_hot_3v0, run by `tests/levels.test`), which would take 51 uV from the 0.53 pF at N over a whole 10 ns hold. OUT must keep both devices of B_out in saturation, and the nfet half of S2 must open after the pfet half, and S1 must close after both. The first hand-sized block missed 6a at ss_cold_3v0 (N at 3.212 V against 3.2 V) and 6g at every corner (the same bench on the schematic of commit 32b7f29).
 
@@ -238,7 +238,7 @@ The schematic and `make extract` columns are `bin/lamhold fit` and `tests/fit.te
 
 The extracted wiring adds mostly linear capacitance at N (XP_N also couples 10 fF to CLK, which XN_N does not), so c0 nearly doubles and alpha2 halves. The two netlists are therefore compared on c2, which the wiring leaves alone. Its band is 15 %, and the extracted c2 is 10 % under the schematic's. C_N of the schematic is within 2.0 % of C_H plus the hand sum of `lamhold/gain.tcl` (533.9 fF), inside a 5 % band. C0 alone is not. The fit reads 48.2 fF against 37.7 fF from the hand sum, a 22 % miss against a 10 % band, listed in `tests/misses` and in `signoff/pending` as `lamhold:proof:c0_hand`. The largest gap is B_out's gate-to-bulk capacitance, which the kit's model gives as 10.0 fF at the hold level (an operating point of the capacitance run, tt, schematic) where the hand sum's saturation charge gives 2.8 fF. The hand gain of the held-gain section still lands within 0.2 %, so other terms of that prediction must lean the other way.
 
-Eq. 7 meets its 3 dB band on the schematic and misses it on the extracted block, so `sha:spec:hd3_model` is open. The miss follows from the assumption C0 much smaller than C_H, which no longer holds with 88 fF at N. Keeping C_H + C0 through eq. 5 (`hd3_divided`, the bench's hd3_divided_error_db) accounts for -4.08 dB of the -4.37 dB. The row is judged on eq. 7 as the specification states it, so the way to meet it is less capacitance at N, and the N routes to the hold capacitors at the far end of the upper row are the obvious place to look (`lamhold:layout:hold_array`). The sign row is met. The planted fault alpha2_sign flips the sign of alpha2 in the fit and fails `spec:hd3_model_sign`. alpha2_doubled moves the prediction by 6 dB but cannot be caught while the row it fails already fails on the clean block, so it is open as `sha:faults:alpha2_doubled`.
+With the hand-set sizes, eq. 7 met its 3 dB band on the schematic and missed it on the extracted block. The miss followed from the assumption C0 much smaller than C_H, which no longer held with 88 fF at N. Keeping C_H + C0 through eq. 5 (`hd3_divided`, the bench's hd3_divided_error_db) accounted for -4.08 dB of the -4.37 dB. The row is judged on eq. 7 as the specification states it, so the sizer's C_H rule now keeps (1 + C0/C_H)^3 under 2 dB with the routes counted, and the sized block meets the row on its extraction (see the section on sizing). The sign row is met as well. The planted fault alpha2_sign flips the sign of alpha2 in the fit and fails `spec:hd3_model_sign`, and alpha2_doubled moves the prediction by 6 dB and fails `spec:hd3_model`.
 
 ## Predictions
 
@@ -270,7 +270,7 @@ The settling, acquisition and pedestal bands are wide because each model leaves 
 
 The predictions are `bin/lamhold predict` at commit 609aea1 (the pedestal row) and ab384f8 (the others, unchanged since). The measured supply and held gain are the figures of the supply and held-gain sections above, and the others come from the previous section. Every measured figure lies inside its band. The feedthrough at ss_hot is the figure to watch, 0.9 dB inside the -55 dB row (review BU2). V_B1 sits lowest there (1.81 V in hold against 2.07 V at tt), so B_in has a gm of 2.5 uS at the input peak against 0.35 nS at tt, and S1 is weaker too (245 against 149 ohm).
 
-A sink cut to one finger of twelve gives an acquisition of 27.3 ns at ss_hot against the 10 ns window, and `predict` reports it unfinished (`tests/predict.test` case 5.1). That is the cut that the follower_bias_cut fault will use, once the settling bench exists.
+The table is for the hand-set sizes, and the section on sizing gives the predictions of the sized block. A sink cut to one finger of twelve gives an acquisition of 27.3 ns at ss_hot against the 10 ns window, and `predict` reports it unfinished (`tests/predict.test` case 5.1). That is the cut that the follower_bias_cut fault will use, once the settling bench exists.
 
 ## Sizing
 
