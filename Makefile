@@ -4,9 +4,9 @@ SIZES = build/sha/sizes.tcl
 TOOL = $(wildcard lamhold/*.tcl) bin/lamhold
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sha spec size netlist layout extract test independent signoff size-time clean
+.PHONY: sha spec size netlist benches layout extract test independent signoff size-time clean
 
-sha: spec size netlist layout
+sha: spec size netlist benches layout
 
 spec: build/sha/spec.json
 
@@ -25,6 +25,14 @@ netlist: build/netlist/sha.spice
 
 build/netlist/sha.spice: $(SIZES) lamhold/netlist.tcl lamhold/topology.tcl lamhold/sizes.tcl
 	tclsh bin/lamhold netlist $(SIZES) $@
+
+# testbenches drawn in xschem, netlisted to the decks that signoff runs
+benches: build/benches/supply.spice
+
+build/benches/%.spice: benches/%.sch $(SIZES) xschemrc
+	mkdir -p build/benches "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/benches $< > build/benches/$*.out 2>&1 || (cat build/benches/$*.out; exit 1)
+	test -s $@
 
 # wall time and ngspice runs of one sizing from scratch, as a benchmark
 size-time:

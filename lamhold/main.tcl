@@ -7,7 +7,8 @@ proc lamhold::usage {} {
  | lamhold fit NETLIST \[CORNER\] \[SIZES\] | lamhold hd3_model \[NETLIST CORNER\] \[SIZES\]\
  | lamhold spec \[--json\] SPEC\
  | lamhold predict \[--json\] \[SIZES\]\
- | lamhold size \[--channels LIST\] SPEC"
+ | lamhold size \[--channels LIST\] SPEC\
+ | lamhold run DECK \[CORNER\] \[NETLIST\]"
 }
 
 proc lamhold::main {arguments} {
@@ -43,6 +44,24 @@ proc lamhold::main {arguments} {
         }
         size {
             return [sizer::main $rest]
+        }
+        run {
+            if {[llength $rest] < 1 || [llength $rest] > 3} {
+                puts stderr [usage]
+                return 2
+            }
+            lassign $rest deck corner netlist
+            if {$corner eq ""} {set corner tt}
+            if {$netlist eq ""} {set netlist build/netlist/sha.spice}
+            set folder [file join build run [file rootname [file tail $deck]].$corner]
+            if {[catch {spice::run [spice::deck $deck $netlist $corner] $folder} figures]} {
+                puts stderr "lamhold run: $figures"
+                return 1
+            }
+            dict for {name value} $figures {
+                puts "$name = $value"
+            }
+            return 0
         }
         default {
             puts stderr [usage]

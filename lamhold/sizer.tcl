@@ -1100,6 +1100,10 @@ proc lamhold::sizer::main {arguments} {
     }
     save $sizesfile [text [dict get $results $built sizes] $file]
     lamhold::netlist::write $sizesfile [file join $build netlist sha.spice]
+
+    # the xschem views go to the repository unless the run has a build of its own
+    set views [expr {[info exists env(LAMHOLD_BUILD)] ? [file join $build xschem] : [file join $root xschem]}]
+    lamhold::schematic::write [dict get $results $built sizes] $views $file
     save [file join $build sha sizing.md] [report $results $refused $kept $built $file $commit $runs $seconds]\n
 
     dict for {polarity result} $results {

@@ -104,7 +104,7 @@ test predict-7.1 {the supply and held gain predictions at tt lie within their ba
     set result [dict get [predicted] corners tt]
     set folder [run_folder predict-benches]
     set netlist [lamhold::netlist::write $block [file join $folder sha.spice]]
-    set figures [lamhold::spice::run [lamhold::spice::deck benches/supply.sp $netlist tt] $folder/supply]
+    set figures [lamhold::spice::run [lamhold::spice::deck build/benches/supply.spice $netlist tt] $folder/supply]
     set supply [lamhold::spice::figure $figures idd_ma $folder/supply/run.log]
 
     set levels [dict get [lamhold::sizes::read $block] levels]
@@ -134,7 +134,7 @@ test predict-8.1 {the pfet channel gives every figure at tt, its gain and supply
             lappend found $key
         }
     }
-    # hold.sp -0.8519 at +1 V (function-16) and supply.sp 2.024 mA (supply-18), tt, schematic
+    # hold.sp -0.8519 at +1 V (function-16) and the supply bench 2.024 mA (supply-18), tt, schematic
     list $found [dict get $result acquisition_finished] [near [dict get $result held_gain] -0.8519 0.10] \
         [near [dict get $result supply_ma] 2.024 0.10] [expr {[dict get $result hd3] < 0}]
 } -result {{} 1 1 1 1}

@@ -20,7 +20,7 @@ proc failure {script} {
 test supply-1 {the supply bench at tt agrees with the hand sum within 10 %} -body {
     set folder [run_folder supply]
     set netlist [lamhold::netlist::write $block [file join $folder sha.spice]]
-    set figures [lamhold::spice::run [lamhold::spice::deck benches/supply.sp $netlist tt] \
+    set figures [lamhold::spice::run [lamhold::spice::deck build/benches/supply.spice $netlist tt] \
         [file join $folder tt]]
     set bench [lamhold::spice::figure $figures idd_ma $folder/tt/run.log]
     set total [dict get [hand [lamhold::sizes::read $block]] total]
@@ -133,10 +133,10 @@ test supply-17 {PHBB of the pfet channel drives S1 and the source switches} -bod
 test supply-18 {the supply bench on the pfet channel at tt agrees with the hand sum within 10 %} -body {
     set folder [run_folder supply]
     set netlist [lamhold::netlist::write tests/cases/sha_pfet.sizes.tcl [file join $folder sha_pfet.spice]]
-    set text [lamhold::spice::deck benches/supply.sp $netlist tt]
+    set text [lamhold::spice::deck build/benches/supply.spice $netlist tt]
     set vcm [dict get $pfet levels vcm_v]
     if {[regsub -line {^(\.param\s.*\mvcm=)\S+} $text "\\1$vcm" text] != 1} {
-        error "benches/supply.sp: no vcm= on a .param line"
+        error "build/benches/supply.spice: no vcm= on a .param line"
     }
     set figures [lamhold::spice::run $text [file join $folder tt_pfet]]
     set bench [lamhold::spice::figure $figures idd_ma $folder/tt_pfet/run.log]

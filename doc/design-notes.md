@@ -137,7 +137,7 @@ The pedestal prediction is not yet measured, since the pedestal bench is not bui
 
 ## Supply current
 
-The supply bench (`benches/supply.sp`) draws IBIAS from the same VDD source and prints idd_ma = -1000*avg(i(VDD)) over ten periods at 50 MS/s with a full-scale 24 MHz input. CLK starts high, so the operating point is an acquisition with N held at V_B2 and not a hold with N floating. The hand sum (`lamhold/supply.tcl`) adds the mirrored currents, the ladder, and C*V*f of every node the phase generator drives. Gate and junction capacitances come from the kit's tt parameters.
+The supply bench (`benches/supply.sp` then, `benches/supply.sch` now) draws IBIAS from the same VDD source and prints idd_ma = -1000*avg(i(VDD)) over ten periods at 50 MS/s with a full-scale 24 MHz input. CLK starts high, so the operating point is an acquisition with N held at V_B2 and not a hold with N floating. The hand sum (`lamhold/supply.tcl`) adds the mirrored currents, the ladder, and C*V*f of every node the phase generator drives. Gate and junction capacitances come from the kit's tt parameters.
 
 | Corner | Hand sum | Schematic | Extracted (signoff) |
 |---|---|---|---|
@@ -322,6 +322,14 @@ The sized nfet channel differs from the hand-set sizes as follows.
 | XRBOT | 8 um | 6.15 um | level rule, V_B2 lower for N's headroom under VDD |
 
 On the extracted block (`signoff run signoff/sha.toml` on the same sizes at commit 31ac3b6, whose sizer gives the same sizes) C0 is 88.5 fF, C_H 1.14 pF, and the hd3_model bench measures -93.17 dB against -91.62 dB from eq. 7, an error of -1.56 dB with the same sign and a standard error of -140.4 dB. The supply bench gives 2.454, 2.387 and 2.546 mA at tt, ss_hot and ff_cold against the predicted 2.399, 2.372 and 2.426 mA, within 5 %. The block measures 36 535 um2.
+
+## Views
+
+`bin/lamhold size` writes the xschem schematics of `sha` and of its three cells, and a symbol for each, into `xschem/`. Each device is the kit's own symbol (`sky130_fd_pr/nfet_g5v0d10v5.sym` and the like) with the widths, lengths, finger counts and junction areas that the netlist writer gives it, placed six to a row with a net label on a short stub at every pin. The cell symbols keep the port order of the netlist, so the subcircuit lines agree. The symbol of `sha` carries a `spice_sym_def` of one comment line, so a testbench that places it netlists `sha` as an instance alone and `signoff` can put the extracted netlist in its place. The views are committed, and CI fails when `make` writes them differently.
+
+`tests/views.test` netlists `xschem/sha.sch` with xschem in batch, as an LVS netlist with `sha` as a subcircuit, and compares it with `build/netlist/sha.spice` through netgen and the kit's set-up file. A copy with B_in's width raised by 10 um fails on netgen's property check, and a copy with B_in's source moved to the sink's drain fails on the topology. This compares two views of our own. The layout is still compared only by `signoff`.
+
+The supply bench is now `benches/supply.sch`, which places `xschem/sha.sym` with its sources, the two 0.5 pF loads and the control lines in a code block. `make` netlists it to `build/benches/supply.spice`, which `signoff/sha.toml` names. On the sized schematic at commit 62b79b1 the plain deck `benches/supply.sp` gave 2.360968, 2.307453 and 2.440720 mA at tt, ss_hot and ff_cold, and the netlisted testbench gives the same three figures to all seven digits. The same deck run twice gives the same digits, so the run-to-run spread is below that resolution.
 
 ## Layout
 
