@@ -710,46 +710,43 @@ proc lamhold::sizer::maximin {margins slopes vrange rrange} {
     return [list [lindex $best 0] [lindex $best 1] $least]
 }
 
-# Rule of the common mode and the foot of the V_B2 ladder: the least margin
+# Rule of the common mode and one resistor of the V_B2 ladder: the least margin
 # in V of conditions 1 to 4 over their corners made greatest, by a linear
 # model of each margin taken from two extra runs.
 proc lamhold::sizer::rule_levels {sizes folder source targets round} {
     variable constants
     dict with constants {}
     set fullscale [expr {[dict get $targets fullscale] / 2.0}]
-    set notes {}
-    foreach round [list $round] {
-        set ladder [dict get $lamhold::sizer::ladders [polarity $sizes]]
-        set shifted [dict get $sizes levels vcm_v]
-        set lengthened [dict get $sizes bias $ladder l]
-        set up $sizes
-        dict set up levels vcm_v [expr {$shifted + $vcm_step_v}]
-        set longer $sizes
-        dict set longer bias $ladder l [grid [expr {$lengthened + $ladder_step_um}]]
-        set candidates {}
-        foreach {name candidate} [list base $sizes vcm $up ladder $longer] {
-            lappend candidates [list $name $candidate $lamhold::levels::runs levels {}]
-        }
-        set measured [measure $candidates [file join $folder levels$round] $source]
-        set areas [lamhold::levels::areas $sizes]
-        set polarity [polarity $sizes]
-        set base [level_margins [dict get $measured base] $fullscale $areas $polarity]
-        set byvcm [level_margins [dict get $measured vcm] $fullscale $areas $polarity]
-        set byladder [level_margins [dict get $measured ladder] $fullscale $areas $polarity]
-        set slopes {}
-        dict for {key margin} $base {
-            dict set slopes $key [list [expr {([dict get $byvcm $key] - $margin) / $vcm_step_v}] \
-                [expr {([dict get $byladder $key] - $margin) / $ladder_step_um}]]
-        }
-        set low [expr {max(-3.0, 1.0 - $lengthened)}]
-        lassign [maximin $base $slopes {-0.3 0.3 0.01} [list $low 3.0 0.05]] dv dr least
-        set now [tcl::mathfunc::min {*}[dict values $base]]
-        dict set sizes levels vcm_v [format %.2f [expr {$shifted + $dv}]]
-        dict set sizes bias $ladder l [grid [expr {$lengthened + $dr}]]
-        lappend notes [dict create round $round vcm [dict get $sizes levels vcm_v] \
-            ladder $ladder length [dict get $sizes bias $ladder l] before $now expected $least]
+    set ladder [dict get $lamhold::sizer::ladders [polarity $sizes]]
+    set shifted [dict get $sizes levels vcm_v]
+    set lengthened [dict get $sizes bias $ladder l]
+    set up $sizes
+    dict set up levels vcm_v [expr {$shifted + $vcm_step_v}]
+    set longer $sizes
+    dict set longer bias $ladder l [grid [expr {$lengthened + $ladder_step_um}]]
+    set candidates {}
+    foreach {name candidate} [list base $sizes vcm $up ladder $longer] {
+        lappend candidates [list $name $candidate $lamhold::levels::runs levels {}]
     }
-    return [list $sizes $notes]
+    set measured [measure $candidates [file join $folder levels$round] $source]
+    set areas [lamhold::levels::areas $sizes]
+    set polarity [polarity $sizes]
+    set base [level_margins [dict get $measured base] $fullscale $areas $polarity]
+    set byvcm [level_margins [dict get $measured vcm] $fullscale $areas $polarity]
+    set byladder [level_margins [dict get $measured ladder] $fullscale $areas $polarity]
+    set slopes {}
+    dict for {key margin} $base {
+        dict set slopes $key [list [expr {([dict get $byvcm $key] - $margin) / $vcm_step_v}] \
+            [expr {([dict get $byladder $key] - $margin) / $ladder_step_um}]]
+    }
+    set low [expr {max(-3.0, 1.0 - $lengthened)}]
+    lassign [maximin $base $slopes {-0.3 0.3 0.01} [list $low 3.0 0.05]] dv dr least
+    set now [tcl::mathfunc::min {*}[dict values $base]]
+    dict set sizes levels vcm_v [format %.2f [expr {$shifted + $dv}]]
+    dict set sizes bias $ladder l [grid [expr {$lengthened + $dr}]]
+    set note [dict create round $round vcm [dict get $sizes levels vcm_v] \
+        ladder $ladder length [dict get $sizes bias $ladder l] before $now expected $least]
+    return [list $sizes [list $note]]
 }
 
 # The supply hand sum at the highest VDD against the supply row. The

@@ -329,7 +329,7 @@ On the extracted block (`signoff run signoff/sha.toml` on the same sizes at comm
 
 `tests/views.test` netlists `xschem/sha.sch` with xschem in batch, as an LVS netlist with `sha` as a subcircuit, and compares it with `build/netlist/sha.spice` through netgen and the kit's set-up file. A copy with B_in's width raised by 10 um fails on netgen's property check, and a copy with B_in's source moved to the sink's drain fails on the topology. This compares two views of our own. The layout is still compared only by `signoff`.
 
-The supply bench is now `benches/supply.sch`, which places `xschem/sha.sym` with its sources, the two 0.5 pF loads and the control lines in a code block. `make` netlists it to `build/benches/supply.spice`, which `signoff/sha.toml` names. On the sized schematic at commit 62b79b1 the plain deck `benches/supply.sp` gave 2.360968, 2.307453 and 2.440720 mA at tt, ss_hot and ff_cold, and the netlisted testbench gives the same three figures to all seven digits. The same deck run twice gives the same digits, so the run-to-run spread is below that resolution.
+The supply bench is now `benches/supply.sch`, which places `xschem/sha.sym` with its sources, the two 0.5 pF loads and the control lines in a code block. `make` netlists it to `build/benches/supply.spice`, which `signoff/sha.toml` names. On the sized schematic at commit 62b79b1 the plain deck `benches/supply.sp` gave 2.360968, 2.307453 and 2.440720 mA at tt, ss_hot and ff_cold, and the netlisted testbench gives the same three figures to all seven digits. The same deck run twice gives the same digits, so the run-to-run spread is below that resolution. Under `signoff run` on the extracted block the netlisted testbench gives 2.454, 2.387 and 2.546 mA (CI on a clean clone of commit c5f2b7d), the figures that the plain deck gave at commit 31ac3b6.
 
 ## Layout
 
