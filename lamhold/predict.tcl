@@ -62,6 +62,23 @@ proc lamhold::predict::settling {values source} {
     return [expr {$step > $band ? $time * log($step / $band) : 0.0}]
 }
 
+# Hold settling of a B_out of type nfet or pfet with nf fingers of w um,
+# in s, into the load (F) and B_out's junction on OUT: its source to the
+# substrate for an nfet, its drain to its own well for a pfet, whose body on
+# OUT leaves it no gmbs.
+proc lamhold::predict::output {type w nf gm gmbs load fullscale} {
+    lassign [lamhold::netlist::junctions $w $nf] drain - source
+    if {$type eq "pfet"} {
+        set area $drain
+        set gmbs 0.0
+    } else {
+        set area $source
+    }
+    set junction [expr {[dict get $lamhold::supply::models $type cjs] * $area * 1e-12}]
+    return [settling [dict create gm $gm gmbs $gmbs load [expr {$load + $junction}] \
+        step $fullscale fullscale $fullscale] output]
+}
+
 # Acquisition of the largest step at M (V), 0.1 % of the full-scale span at
 # M (V), into C_H and the capacitance at N (F), by the sink current (A) and
 # B_in's gm (S), against the window (s). Returns {time finished}.
@@ -162,19 +179,12 @@ proc lamhold::predict::estimate {sizesfile figures corner fitted} {
         gain [lamhold::levels::hold_gain $figures $corner]] $source]
     dict set result feedthrough_db [lamhold::equations::decibels $ratio]
 
-    # hold settling of the differential output into the load and the
-    # junction of B_out on OUT: its source to the substrate for an nfet, its
-    # drain to its own well for a pfet, whose body on OUT leaves no gmbs
+    # hold settling of the differential output into the load and B_out's
+    # junction on OUT
     set bout [dict get $sizes channel bout]
-    lassign [lamhold::netlist::junctions [dict get $bout w] [dict get $bout nf]] drain - area
-    if {$polarity eq "pfet"} {
-        set area $drain
-        set hold_pos_xp_bout_gmbs 0.0
-    }
-    set junction [expr {[dict get $lamhold::supply::models [dict get $bout type] cjs] * $area * 1e-12}]
     set fullscale [expr {[dict get $levels fs_diff_vpp] * $through}]
-    dict set result settle_ns [expr {1e9 * [settling [dict create gm $hold_pos_xp_bout_gm gmbs $hold_pos_xp_bout_gmbs \
-        load [expr {$load + $junction}] step $fullscale fullscale $fullscale] $source]}]
+    dict set result settle_ns [expr {1e9 * [output [dict get $bout type] [dict get $bout w] [dict get $bout nf] \
+        $hold_pos_xp_bout_gm $hold_pos_xp_bout_gmbs $load $fullscale]}]
 
     # acquisition of the largest step at M, from V_B1 to the lowest V_M,
     # within the half period

@@ -421,8 +421,16 @@ proc lamhold::sizer::rule_sink {sizes measured targets before} {
         time $time budget $budget capacitance $capacitance step $step]]
 }
 
+# Hold settling of B_out at n fingers, from its figures at count fingers
+# and the same current density.
+proc lamhold::sizer::output {values n} {
+    dict with values {}
+    set ratio [expr {double($n) / $count}]
+    return [lamhold::predict::output $type $width $n [expr {$gm * $ratio}] [expr {$gmbs * $ratio}] $load $fullscale]
+}
+
 # Rule of B_out and its sink at ss_hot: the held output settled to 0.1 % of
-# its full-scale step into the load and B_out's source junction, within the
+# its full-scale step into the load and B_out's junction on OUT, within the
 # settling row less the delay to S1 closing, a band under it. Both scale
 # together, so B_out keeps its current density.
 proc lamhold::sizer::rule_bout {sizes measured targets} {
@@ -433,7 +441,7 @@ proc lamhold::sizer::rule_bout {sizes measured targets} {
     set osink [dict get $sizes channel osink]
     set gm [take $figures $corner hold_pos_xp_bout_gm]
     set gmbs [take $figures $corner hold_pos_xp_bout_gmbs]
-    set cjs [dict get $lamhold::supply::models [dict get $bout type] cjs]
+    set type [dict get $bout type]
     set fullscale [expr {2 * [lamhold::levels::hold_gain $figures $corner]
         * ([take $figures $corner acq_pos_xp_m] - [take $figures $corner acq_pos_xn_m])}]
     set budget [expr {([dict get $targets settling] - 1e-9 * [dict get $constants s1_delay_ns])
@@ -442,18 +450,12 @@ proc lamhold::sizer::rule_bout {sizes measured targets} {
     set width [dict get $bout w]
     set load [dict get $targets load]
 
+    set settle [list type $type width $width count $count gm $gm gmbs $gmbs load $load fullscale $fullscale]
     set n [fewest [dict get $targets file] settling B_out {
-        upvar 1 gm gm gmbs gmbs cjs cjs count count width width load load fullscale fullscale budget budget
-        lassign [lamhold::netlist::junctions $width $n] - - area
-        set ratio [expr {double($n) / $count}]
-        set values [dict create gm [expr {$gm * $ratio}] gmbs [expr {$gmbs * $ratio}] \
-            load [expr {$load + $cjs * $area * 1e-12}] step $fullscale fullscale $fullscale]
-        expr {[lamhold::predict::settling $values sizer] <= $budget}
+        upvar 1 settle settle budget budget
+        expr {[lamhold::sizer::output $settle $n] <= $budget}
     } [most $sizes bout]]
-    lassign [lamhold::netlist::junctions $width $n] - - area
-    set ratio [expr {double($n) / $count}]
-    set time [lamhold::predict::settling [dict create gm [expr {$gm * $ratio}] gmbs [expr {$gmbs * $ratio}] \
-        load [expr {$load + $cjs * $area * 1e-12}] step $fullscale fullscale $fullscale] sizer]
+    set time [output $settle $n]
     # the sink keeps the width ratio of the seed
     set seed [dict get $lamhold::sizer::seeds [polarity $sizes] channel]
     set ratio [expr {[dict get $seed osink nf] * [dict get $seed osink w]
