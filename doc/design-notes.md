@@ -294,9 +294,9 @@ S2 and C_H pull on each other through C0, because a larger S2 adds junction at N
 
 ### The sized block and the channel choice
 
-Both channels meet conditions 1 to 5 at every corner they are judged at. Their least margins are nearly equal and come from the same check, the overdrive of the better half of S2 at ss_cold_3v0, where V_B2 sits between N's headroom under VDD (or above VSS) and the B_out sink's. The nfet channel is kept by 1.5 mV, and it also draws less current. The pfet channel predicts a lower HD3 and has more room in its next least margins, and its layout is not drawn.
+The nfet channel is kept. At commit 91731b3 both channels met conditions 1 to 5 at every corner they are judged at, with nearly equal least margins from the same check, the overdrive of the better half of S2 at ss_cold_3v0, where V_B2 sits between N's headroom under VDD (or above VSS) and the B_out sink's. The nfet channel led by 1.5 mV and drew less current. The table below gives that run. From commit 617e836 the B_out rule of the pfet channel counts the junction that `predict` counts, B_out's drain to its own well, and no gmbs, because its body is on OUT. B_out and its source then grow, and the pfet channel needs 3.01 mA at 3.6 V by the supply hand sum against the 3 mA supply row, so the sizer refuses it and reports why (`doc/sizing.md`, run 617e836). Its layout is not drawn either.
 
-| | nfet channel | pfet channel |
+| | nfet channel | pfet channel (91731b3) |
 |---|---|---|
 | least margin of conditions 1 to 4 | 54.4 mV, 4b at ss_cold_3v0 | 52.9 mV, 4b at ss_cold_3v0 |
 | next least | 59.8 mV, 3e at ss_cold_3v0 | 103 mV, 3b at ss_cold_3v0 |
@@ -306,7 +306,7 @@ Both channels meet conditions 1 to 5 at every corner they are judged at. Their l
 | pedestal, tt / ss_hot / ff_cold | 3.25 / 3.18 / 3.29 mV | 3.30 / 3.30 / 3.28 mV |
 | supply, tt / ss_hot / ff_cold | 2.399 / 2.372 / 2.426 mA | 2.665 / 2.622 / 2.708 mA |
 
-The figures are `bin/lamhold size` at commit 91731b3, and `doc/sizing.md` holds every check. THD is taken as HD3 of eq. 7, since HD2 cancels in the differential output.
+The figures are `bin/lamhold size` at commit 91731b3, and the nfet column is the same at 617e836. THD is taken as HD3 of eq. 7, since HD2 cancels in the differential output.
 
 The sized nfet channel differs from the hand-set sizes as follows.
 
