@@ -4,7 +4,7 @@ SIZES = build/sha/sizes.tcl
 TOOL = $(wildcard lamhold/*.tcl) bin/lamhold
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sha spec size netlist benches layout extract test independent signoff size-time clean
+.PHONY: sha spec size netlist benches layout extract test venv independent signoff size-time clean
 
 sha: spec size netlist benches layout
 
@@ -26,13 +26,17 @@ netlist: build/netlist/sha.spice
 build/netlist/sha.spice: $(SIZES) lamhold/netlist.tcl lamhold/topology.tcl lamhold/sizes.tcl
 	tclsh bin/lamhold netlist $(SIZES) $@
 
-# testbenches drawn in xschem, netlisted to the decks that signoff runs
-benches: build/benches/supply.spice
+# testbenches drawn in xschem, netlisted to the decks that signoff runs; each
+# takes its levels from the sizes, and a deck without them is refused
+BENCHES = supply
 
-build/benches/%.spice: benches/%.sch $(SIZES) xschemrc
+benches: $(BENCHES:%=build/benches/%.spice)
+
+build/benches/%.spice: benches/%.sch $(SIZES) xschemrc lamhold/bench.tcl
 	mkdir -p build/benches "$(HOME)/.xschem"
 	xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' -o build/benches $< > build/benches/$*.out 2>&1 || (cat build/benches/$*.out; exit 1)
 	test -s $@
+	tclsh bin/lamhold agree $@ $(SIZES)
 
 # wall time and ngspice runs of one sizing from scratch, as a benchmark
 size-time:
@@ -61,10 +65,21 @@ test: sha extract
 	$(MAKE) independent
 	signoff run signoff/sha.toml
 
-independent:
-	python3 tests/independent/solves.py
-	python3 tests/independent/spec_lock.py
-	python3 -m unittest discover -s tests/independent -p 'test_*.py'
+# NumPy and SciPy in a virtual environment of their own, because a
+# distribution's python3 refuses pip outside one
+PYTHON = build/venv/bin/python3
+
+$(PYTHON):
+	rm -rf build/venv
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy==2.4.6 scipy==1.17.1
+
+venv: $(PYTHON)
+
+independent: $(PYTHON)
+	$(PYTHON) tests/independent/solves.py
+	$(PYTHON) tests/independent/spec_lock.py
+	$(PYTHON) -m unittest discover -s tests/independent -p 'test_*.py'
 
 signoff: sha
 	signoff run signoff/sha.toml

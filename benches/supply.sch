@@ -40,8 +40,9 @@ C {lab_pin.sym} 200 30 0 0 {name=l22 lab=0}
 C {capa.sym} 300 0 0 0 {name=CLN value=0.5p m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l23 lab=outn}
 C {lab_pin.sym} 300 30 0 0 {name=l24 lab=0}
+C {code_shown.sym} 0 160 0 0 {name=levels only_toplevel=false value="tcleval([lamhold_levels])"}
 C {code_shown.sym} 0 200 0 0 {name=control only_toplevel=false value="
-.param fs=50e6 fin=24e6 vcm=2.0 amp=0.5 ibias=50u
+.param fs=50e6 fin=24e6
 .control
 tran 20p 240n
 meas tran iavg avg i(VDD) from=40n to=240n

@@ -8,7 +8,8 @@ proc lamhold::usage {} {
  | lamhold spec \[--json\] SPEC\
  | lamhold predict \[--json\] \[SIZES\]\
  | lamhold size \[--channels LIST\] SPEC\
- | lamhold run DECK \[CORNER\] \[NETLIST\]"
+ | lamhold run DECK \[CORNER\] \[NETLIST\]\
+ | lamhold agree DECK \[SIZES\]"
 }
 
 proc lamhold::main {arguments} {
@@ -61,6 +62,20 @@ proc lamhold::main {arguments} {
             dict for {name value} $figures {
                 puts "$name = $value"
             }
+            return 0
+        }
+        agree {
+            if {[llength $rest] < 1 || [llength $rest] > 2} {
+                puts stderr [usage]
+                return 2
+            }
+            lassign $rest deck sizes
+            if {$sizes eq ""} {set sizes build/sha/sizes.tcl}
+            if {[catch {bench::agree $deck $sizes} levels]} {
+                puts stderr "lamhold agree: $levels"
+                return 1
+            }
+            puts "$deck: $levels"
             return 0
         }
         default {

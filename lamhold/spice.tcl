@@ -138,7 +138,8 @@ proc lamhold::spice::run {text folder} {
     return [collect $folder $output $failed]
 }
 
-# How many runs go side by side: LAMHOLD_JOBS, or one per processor.
+# How many runs go side by side: LAMHOLD_JOBS, or one per processor that
+# this process may use, which under taskset is fewer than those online.
 proc lamhold::spice::workers {} {
     global env
     if {[info exists env(LAMHOLD_JOBS)]} {
@@ -148,7 +149,7 @@ proc lamhold::spice::workers {} {
         }
         return $count
     }
-    if {[catch {exec getconf _NPROCESSORS_ONLN} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count

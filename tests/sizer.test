@@ -323,6 +323,23 @@ test sizer-9.4 {a garbled worker count fails with its name} -body {
     set result
 } -result {LAMHOLD_JOBS: expected a whole number of 1 or more, got 'two'}
 
+test sizer-9.7 {the worker count is the processors this process may use} -body {
+    set script {lappend auto_path [lindex $argv 0]; package require lamhold; puts [lamhold::spice::workers]}
+    set folder [run_folder sizer]
+    file mkdir $folder
+    set channel [open $folder/workers.tcl w]
+    puts $channel $script
+    close $channel
+    set saved [array get env LAMHOLD_JOBS]
+    unset -nocomplain env(LAMHOLD_JOBS)
+    set counts {}
+    foreach set {0 0,1} {
+        lappend counts [exec taskset -c $set tclsh $folder/workers.tcl $root]
+    }
+    array set env $saved
+    set counts
+} -result {1 2}
+
 test sizer-9.5 {runs side by side give each its figures, and a failed run its log} -body {
     set folder [run_folder sizer]
     set good "* good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nlet x = v(a)*2\nprint x\n.endc\n.end"

@@ -1,0 +1,3 @@
+# feedthrough
+
+namespace eval lamhold::feedthrough {}

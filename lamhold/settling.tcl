@@ -1,0 +1,3 @@
+# settling
+
+namespace eval lamhold::settling {}
