@@ -194,3 +194,117 @@ of 10 to 20 ps. The design notes describe each fix.
        ss_hot, schematic of commits bf45642 and 32b7f29)
      - ``tests/tail.test`` prints the V_B1 movement; the THD itself is open in
        ``sha:spec:thd`` and ``sha:spec:sndr`` until those benches exist
+
+Review of the sized block
+-------------------------
+
+These cases were measured on the sized block of commit cc27ae8, on the
+schematic and on the extraction that ``signoff run`` makes, with decks kept
+outside the project. The project's own benches are to reproduce or explain
+the figures, and a case stays open in ``signoff/pending`` until its test or
+run exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - RV1
+     - settling takes 6.51 and 6.20 ns at ss_hot on the extraction against
+       the 5 ns row, and 4.42 ns on the schematic
+     - high
+     - split the settling time into its parts and size by them, with the
+       layout's capacitance at OUT, M and N as an allowance (the repair of
+       settling)
+     - the settling row under ``signoff run`` on the extraction at three
+       corners, built now; the row fails at ss_hot and stays open with
+       ``sha:spec:settling``, and the repair with ``lamhold:review:RV1``
+   * - RV2
+     - the extracted channels differ: a pedestal mean of -1.4 to -2.1 mV
+       against +0.35 mV on the schematic, a DC offset of the held samples
+       and C0 at N of 88 fF against 46 fF
+     - high
+     - mirror the two channels' routes and shorten M and N (the floorplan
+       repair)
+     - the pedestal row at three corners on the extraction, built now, gives
+       the mean before the repair; the repair and the mean after it are open
+       with ``lamhold:review:RV2``
+   * - RV3
+     - the THD prediction takes eq. 7 alone and leaves out the followers'
+       HD3
+     - medium
+     - add the followers' distortion to the prediction and the THD rule
+     - open with ``lamhold:review:RV3``, waiting for the thd bench
+   * - RV4
+     - the settling prediction starts at S1 closing and leaves out the
+       phases, M's move and the kicks of the bias lines
+     - medium
+     - the prediction starts at the CLK edge and takes the parts that the
+       split of RV1 shows
+     - ``tests/settling.test`` holds the prediction against the settling
+       bench on the schematic at tt; it misses today and is listed in
+       ``tests/misses`` with ``lamhold:proof:settling``, and the fix is open
+       with ``lamhold:review:RV4``
+   * - RV5
+     - NOUT recovers with about 0.6 us, so held-sample figures read after
+       12 periods differ from those after 150, and the supply bench averages
+       from 40 ns
+     - medium
+     - the held-sample benches prove their record stationary, or the line is
+       made fast
+     - open with ``lamhold:review:RV5``, waiting for the thd bench
+   * - RV6
+     - the distribution's python3 refuses ``pip install`` outside a virtual
+       environment, so CI stops on such a machine
+     - low
+     - NumPy and SciPy go into ``build/venv``, made by ``make venv``, and
+       ``.ci/run`` installs ``python3-venv``
+     - ``.ci/run`` on a clean clone with ``/usr/bin`` first on PATH (the
+       closing note of this change gives the run)
+   * - RV7
+     - the supply bench drove 2.0 V where the sizes give 1.95 V
+     - medium
+     - every testbench takes vcm, amp and ibias from the sizes through
+       ``lamhold_levels`` in ``xschemrc``, and ``make benches`` refuses a deck
+       that disagrees
+     - ``tests/bench.test`` cases 1.1 to 1.5
+   * - RV8
+     - 150 warm-up periods on the extraction cost about 450 s a run, more
+       than the CI budget holds at three corners
+     - medium
+     - NOUT's time constant comes down, so a short warm-up is stationary,
+       and each bench change closes only with CI inside 60 minutes on two
+       processors
+     - ``taskset -c 0,1 bash .ci/run`` at each change; open with
+       ``lamhold:review:RV8`` until the thd and sndr benches run inside the
+       budget
+   * - RV9
+     - one repair issue held the design, the layout and the crossings
+     - low
+     - the design repair, the layout repair and the crossings are separate
+       pieces of work
+     - no test applies, since this is the order of the work
+   * - RV10
+     - the pedestal's mismatch ran at the typical corner only
+     - high
+     - the locked pedestal row runs its 40 samples at tt, ss_hot and ff_cold
+     - ``signoff lock`` on the copied limits, and the pedestal row under
+       ``signoff run`` at three corners
+   * - RV11
+     - a bias cut chosen to leave acquisition unfinished at ss_hot only
+       fails settling only where the clean block already fails it
+     - medium
+     - follower_bias_cut cuts the B_in sink to one finger, which ``lamhold
+       predict`` finds unfinished at every corner
+     - ``tests/faults.test`` case 1.1 at three corners, and the fault caught
+       on ``spec:settling`` at a corner where the clean block meets the row
+   * - RV12
+     - the design repair came before the thd bench, although it re-sizes the
+       followers that set THD
+     - low
+     - the thd bench comes before the repair
+     - no test applies, since this is the order of the work

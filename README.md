@@ -15,7 +15,7 @@ Lamhold is a Tcl sizing tool for ADC front ends on SKY130. Its first block is `s
 
 ## Set-up
 
-The flow needs tclsh 8.6 with tcllib, ngspice, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`. The tests also need python3 with NumPy and SciPy (`python3 -m pip install numpy==2.4.6 scipy==1.17.1`), which only `tests/independent` uses. It also needs `signoff`, the project's sign-off command, which is a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`.
+The flow needs tclsh 8.6 with tcllib, ngspice, Magic, netgen, KLayout, xschem and the sky130A kit under `$PDK_ROOT`. The tests also need python3 with its `venv` module (Debian's `python3-venv`). `make venv` puts NumPy 2.4.6 and SciPy 1.17.1 into `build/venv`, which only `tests/independent` uses, because a distribution's own python3 refuses `pip install` outside a virtual environment. The flow also needs `signoff`, the project's sign-off command, which is a required tool. Only a run whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`.
 
 On a fresh machine, from the repository root:
 
@@ -29,7 +29,7 @@ To open the schematic or the testbench, from the repository root (the local `xsc
     xschem benches/supply.sch
     make benches && tclsh bin/lamhold run build/benches/supply.spice tt
 
-The testbench netlists `sha` as an instance alone, so that `signoff` can put the extracted netlist in its place. `bin/lamhold run DECK [CORNER] [NETLIST]` adds the kit's models for the corner and the schematic netlist (`build/netlist/sha.spice` unless given), runs the deck in `build/run/` and prints its figures.
+Each testbench netlists `sha` as an instance alone, so that `signoff` can put the extracted netlist in its place. Its input common mode, full-scale amplitude and IBIAS come from `build/sha/sizes.tcl` through `lamhold_levels` in `xschemrc`, so a bench opened before `make` has no levels. `bin/lamhold run DECK [CORNER] [NETLIST]` adds the kit's models for the corner and the schematic netlist (`build/netlist/sha.spice` unless given), runs the deck in `build/run/` and prints its figures.
 
 ## Files
 
