@@ -1,7 +1,8 @@
 # sha: the specification sized into netlist and layout, then the tests and the sign-off
 SPEC ?= specs/sha.spec
 SIZES = build/sha/sizes.tcl
-TOOL = $(wildcard lamhold/*.tcl) bin/lamhold
+# the testbenches' own modules leave the sizes alone
+TOOL = $(filter-out lamhold/bench.tcl lamhold/settling.tcl lamhold/feedthrough.tcl,$(wildcard lamhold/*.tcl)) bin/lamhold
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: sha spec size netlist benches layout extract test venv independent signoff size-time clean
