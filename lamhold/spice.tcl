@@ -29,25 +29,51 @@ proc lamhold::spice::pdk {} {
 }
 
 # Model cards, temperature and supply for a corner of the specification.
-proc lamhold::spice::header {corner} {
+# With a seed, the kit's mismatch section of the corner's process is read
+# instead and the seed is fixed, so each device draws its own offsets and a
+# run repeats exactly.
+proc lamhold::spice::header {corner {seed {}}} {
     variable corners
+    if {$corner eq ""} {
+        error "no corner given"
+    }
     if {![dict exists $corners $corner]} {
         error "unknown corner '$corner'"
     }
+    if {$seed ne "" && (![string is integer -strict $seed] || $seed < 1)} {
+        error "corner $corner: seed: expected a whole number of 1 or more, got '$seed'"
+    }
     set root [pdk]
     set entry [dict get $corners $corner]
-    set lines {}
-    if {[dict exists $entry passives]} {
+    set name [dict get $entry section]
+    set level [expr {[dict exists $entry passives] ? [dict get $entry passives] : ""}]
+    if {$seed ne ""} {
+        # written out, because .lib makes ngspice read the whole library,
+        # which costs about 3 s a run
+        set name ${name}_mm
+        if {[catch {section $root/sky130.lib.spice $name} cards]} {
+            if {![string match "*: no section $name" $cards]} {
+                error $cards
+            }
+            error "corner $corner: the kit has no mismatch section $name"
+        }
+    } elseif {$level ne ""} {
         # the kit pairs its passive corners with typical devices only,
         # so the section is written out with the passive files swapped
-        set level [dict get $entry passives]
-        foreach line [section $root/sky130.lib.spice [dict get $entry section]] {
+        set cards [section $root/sky130.lib.spice $name]
+    } else {
+        set cards [list ".lib $root/sky130.lib.spice $name"]
+    }
+    set lines {}
+    foreach line $cards {
+        if {$level ne ""} {
             set line [string map [list res_nom res_$level cap_nom cap_$level \
                 res_typical__cap_typical res_${level}__cap_$level] $line]
-            lappend lines $line
         }
-    } else {
-        lappend lines ".lib $root/sky130.lib.spice [dict get $entry section]"
+        lappend lines $line
+    }
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
     }
     lappend lines ".include $root/rescap/sky130_fd_pr__model__res.model.spice"
     lappend lines ".temp [dict get $entry temp]" ".param vdd=[dict get $entry vdd]"
@@ -81,8 +107,9 @@ proc lamhold::spice::section {file name} {
     return $lines
 }
 
-# A bench deck with the models and the netlist put in after its title line.
-proc lamhold::spice::deck {bench netlist corner} {
+# A bench deck with the models and the netlist put in after its title line,
+# with the kit's mismatch drawn from the seed if one is given.
+proc lamhold::spice::deck {bench netlist corner {seed {}}} {
     if {![file readable $bench]} {
         error "$bench: cannot be read"
     }
@@ -94,7 +121,7 @@ proc lamhold::spice::deck {bench netlist corner} {
     if {![string match "\\**" $title]} {
         error "$bench: the first line must be a title line"
     }
-    return [join [list $title [header $corner] ".include [file normalize $netlist]" \
+    return [join [list $title [header $corner $seed] ".include [file normalize $netlist]" \
         {*}[lrange $lines 1 end]] \n]
 }
 
@@ -202,6 +229,60 @@ proc lamhold::spice::batch {jobs {workers {}}} {
         lappend results {*}[wait [start $chunk]]
     }
     return $results
+}
+
+# Runs a bench once for each seed with the kit's mismatch, side by side, each
+# in a folder of its own under the one given. Returns the figures of each run
+# in the order of the seeds, or fails with the first run that failed.
+proc lamhold::spice::samples {bench netlist corner seeds folder} {
+    if {[llength $seeds] == 0} {
+        error "$bench: no seeds given at $corner"
+    }
+    set jobs {}
+    foreach seed $seeds {
+        lappend jobs [list [deck $bench $netlist $corner $seed] [file join $folder seed$seed]]
+    }
+    set found {}
+    foreach result [batch $jobs] {
+        lassign $result status figures
+        if {$status ne "ok"} {
+            error $figures
+        }
+        lappend found $figures
+    }
+    return $found
+}
+
+# Mean and sigma of mismatch samples, and the mean less and plus 3 sigma.
+# Sigma is that of a sample, over n - 1. No samples, a single one, or one that
+# is not a number fails naming the source.
+proc lamhold::spice::spread {values source} {
+    set count [llength $values]
+    if {$count == 0} {
+        error "$source: no samples"
+    }
+    if {$count == 1} {
+        error "$source: one sample, which gives no sigma"
+    }
+    set index 0
+    foreach value $values {
+        incr index
+        if {![regexp {^\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$} $value]} {
+            error "$source: sample $index: '$value' is not a number"
+        }
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    return [dict create count $count mean $mean sigma $sigma \
+        low [expr {$mean - 3 * $sigma}] high [expr {$mean + 3 * $sigma}]]
 }
 
 # Every "name = number" line of ngspice's output.
