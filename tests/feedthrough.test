@@ -201,4 +201,14 @@ test feedthrough-4 {the prediction at tt lies within 3 dB of the bench on the sc
     expr {abs($predicted - $measured) <= [dict get $lamhold::predict::bands feedthrough_db]}
 } -result 1
 
+test feedthrough-5 {the prediction at ss_hot, where B_in conducts at the input peak, lies within 3 dB of the bench} -body {
+    set run [file join $folder ss_hot]
+    lamhold::spice::run [lamhold::spice::deck build/benches/feedthrough.spice $netlist ss_hot] $run
+    set hot [lamhold::spice::figures [exec tclsh benches/feedthrough.tcl $run] $run/feedthrough.txt]
+    set measured [lamhold::spice::figure $hot feedthrough_db $run/feedthrough.txt]
+    set predicted [dict get [lamhold::predict::corner $block $netlist ss_hot [file join $folder predict]] feedthrough_db]
+    puts "feedthrough-5: predicted [format %.2f $predicted] dB, measured [format %.2f $measured] dB at ss_hot"
+    expr {abs($predicted - $measured) <= [dict get $lamhold::predict::bands feedthrough_db]}
+} -result 1
+
 cleanupTests
