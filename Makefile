@@ -28,7 +28,7 @@ build/netlist/sha.spice: $(SIZES) lamhold/netlist.tcl lamhold/topology.tcl lamho
 
 # testbenches drawn in xschem, netlisted to the decks that signoff runs; each
 # takes its levels from the sizes, and a deck without them is refused
-BENCHES = supply
+BENCHES = supply settling
 
 benches: $(BENCHES:%=build/benches/%.spice)
 
