@@ -65,4 +65,14 @@ test faults-1.2 {the patched copy writes a one-finger sink into the netlist, whe
         [expr {[sink_fingers $clean] == [dict get [lamhold::sizes::read $block] channel sink nf]}]
 } -result {1 1}
 
+test faults-1.3 {the starved step misses its settled reference by more than 2 mV, and settling reads the window} -body {
+    set figures [lamhold::settling::run [file join $cut build netlist sha.spice] tt [file join $cut run]]
+    set rise [dict get $figures final_rise_mv]
+    set fall [dict get $figures final_fall_mv]
+    puts [format "faults-1.3: final against the settled reference %.1f and %.1f mV, settle_ns %.4g, acquisition_ns %.4g" \
+        $rise $fall [dict get $figures settle_ns] [dict get $figures acquisition_ns]]
+    list [expr {abs($rise) > 2.0}] [expr {abs($fall) > 2.0}] \
+        [expr {abs([dict get $figures settle_ns] - 40) < 1e-6}] [expr {abs([dict get $figures acquisition_ns] - 10) < 1e-6}]
+} -result {1 1 1 1}
+
 cleanupTests
