@@ -35,7 +35,11 @@ First review
      - a starved input follower voided the settling run
      - high
      - the settling bench prints the window length when the band is never entered
-     - open, ``lamhold:review:OR3`` (settling with a starved sink, ``lamhold predict``)
+     - ``tests/settling.test`` cases 1.3 and 4 (a stand-in output that never
+       enters the band reads the 40 ns window), and ``tests/faults.test`` case
+       1.3 (the sized block with its sink cut to one finger reads 40 ns at tt
+       on the schematic, where ``lamhold predict`` reports the acquisition
+       unfinished in case 1.1)
    * - OR4
      - a pfet B_in could not be swapped in alone
      - medium
@@ -54,7 +58,9 @@ First review
      - a clocked reference hid an unfinished acquisition
      - high
      - the step is judged against a settled reference
-     - open, ``lamhold:review:LM1`` (the cut-sink step run against the settled reference)
+     - ``tests/faults.test`` case 1.3: the cut-sink steps end 750 mV from
+       their settled references at tt on the schematic. The settled
+       reference also changed the clean block's figures, see RV1
    * - LM2
      - conditions 1, 3 and 4 were checked at the wrong corner
      - medium
@@ -77,12 +83,18 @@ First review
      - the input followers' offset used up the pedestal
      - high
      - B_in is sized by W*L for the pedestal budget (condition 5)
-     - open, ``lamhold:review:BU1`` (pedestal row with 40 samples beside the sizer's 3 sigma)
+     - the pedestal row under ``signoff run`` with 40 samples at tt, ss_hot
+       and ff_cold, and ``tests/pedestal.test`` case 5, which holds the 3 sigma
+       of 40 samples on the schematic at tt (2.55 mV) within 50 % of the
+       sizer's 3.25 mV
    * - BU2
      - feedthrough and pedestal conflicted at ss_hot
      - high
      - S1 is sized for feedthrough and B_in's hold current is checked (check 2b)
-     - open, ``lamhold:review:BU2`` (feedthrough row at ss_hot and its prediction)
+     - the feedthrough row under ``signoff run`` at ss_hot (-57.03 dB on the
+       extraction), and ``tests/feedthrough.test`` case 5, where the
+       prediction at ss_hot is 3.7 dB pessimistic against the schematic and
+       is listed as ``lamhold:proof:feedthrough_ss_hot``
    * - BU3
      - the HD3 term was below what the bench could resolve
      - high
@@ -100,7 +112,12 @@ First review
      - the bias cut could not push settle_ns past 5 ns
      - medium
      - ``lamhold predict`` confirms the cut before the fault is used
-     - open, ``lamhold:review:BU5`` (follower_bias_cut on settling)
+     - ``tests/faults.test`` case 1.1 confirms the cut at three corners before
+       the patch is used. ``signoff`` cannot judge the fault while the clean
+       block fails the settling row at tt and ss_hot, so
+       ``sha:faults:follower_bias_cut`` stays open; by hand on a patched
+       copy the row reads the 40 ns window at ff_cold, where the clean block
+       meets it
 
 The lesser points of the first review were fixed in the plan. The 10 to 90 %
 bandwidth is angular: ``bandwidth`` in ``lamhold/equations.tcl`` returns

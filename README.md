@@ -11,7 +11,7 @@ Lamhold is a Tcl sizing tool for ADC front ends on SKY130. Its first block is `s
 | CLK | input | 3.3 V clock, acquisition while high |
 | IBIAS | input | 50 uA reference current into the block |
 
-`bin/lamhold size specs/sha.spec` sizes the block from its specification and writes `build/sha/sizes.tcl`, which both the netlist writer and the Magic layout read. It sizes the nfet and the pfet channel and keeps the one with the larger least margin over the level conditions, as `doc/sizing.md` reports. The sizer also writes the xschem schematics and symbols of `sha` and its cells into `xschem/`, which are committed. The supply bench is an xschem testbench (`benches/supply.sch`) that `make` netlists to `build/benches/supply.spice`, the deck that `signoff/sha.toml` names. The held-gain bench (`benches/hold.sp`), the level benches and the clocked run are still plain ngspice decks.
+`bin/lamhold size specs/sha.spec` sizes the block from its specification and writes `build/sha/sizes.tcl`, which both the netlist writer and the Magic layout read. It sizes the nfet and the pfet channel and keeps the one with the larger least margin over the level conditions, as `doc/sizing.md` reports. The sizer also writes the xschem schematics and symbols of `sha` and its cells into `xschem/`, which are committed. The supply, settling, feedthrough and pedestal benches are xschem testbenches (`benches/*.sch`) that `make` netlists into `build/benches/`, the decks that `signoff/sha.toml` names. The settling and feedthrough benches write their waveforms for a Tcl post script (`benches/settling.tcl`, `benches/feedthrough.tcl`). The held-gain bench (`benches/hold.sp`), the level benches and the clocked run are still plain ngspice decks.
 
 ## Set-up
 
@@ -26,8 +26,9 @@ To open the schematic or the testbench, from the repository root (the local `xsc
 
     mkdir -p ~/.xschem
     xschem xschem/sha.sch          # descend into XP, XBIAS or XPH with e
-    xschem benches/supply.sch
+    xschem benches/settling.sch
     make benches && tclsh bin/lamhold run build/benches/supply.spice tt
+    tclsh benches/settling.tcl build/run/settling.tt     # after a run of the settling deck
 
 Each testbench netlists `sha` as an instance alone, so that `signoff` can put the extracted netlist in its place. Its input common mode, full-scale amplitude and IBIAS come from `build/sha/sizes.tcl` through `lamhold_levels` in `xschemrc`, so a bench opened before `make` has no levels. `bin/lamhold run DECK [CORNER] [NETLIST]` adds the kit's models for the corner and the schematic netlist (`build/netlist/sha.spice` unless given), runs the deck in `build/run/` and prints its figures.
 
@@ -36,10 +37,10 @@ Each testbench netlists `sha` as an instance alone, so that `signoff` can put th
 | Path | Contents |
 |---|---|
 | specs/sha.spec | the specification: conditions, corners and every row of `signoff/sha.limits.toml` with its unit (`bin/lamhold spec --json`) |
-| lamhold/, bin/lamhold | the tool (`bin/lamhold size`, `netlist`, `levels`, `fit`, `hd3_model`, `spec`, `predict` and `run`) and its design equations (`lamhold/equations.tcl`) |
+| lamhold/, bin/lamhold | the tool (`bin/lamhold size`, `netlist`, `levels`, `fit`, `hd3_model`, `spec`, `predict`, `run` and `agree`) and its design equations (`lamhold/equations.tcl`) |
 | layout/ | Magic Tcl that places the kit's generated devices and routes them, and extracts the layout (`make extract`) |
 | xschem/ | schematics and symbols of `sha` and its cells, written by `bin/lamhold size` |
-| benches/ | the supply testbench in xschem and the other ngspice decks |
+| benches/ | the testbenches in xschem with their post scripts, and the other ngspice decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltests, their inputs in tests/cases and planted faults in tests/faults |
 | tests/independent | the design equations solved a second way with SciPy, and the specification checked against the lock |

@@ -255,7 +255,7 @@ With the hand-set sizes, eq. 7 met its 3 dB band on the schematic and missed it 
 | pedestal_mv | check 5c of the level report: 3 sigma of the B_in pair and of the sinks through B_in's least gm/Id, through the greatest hold gain of the run | 50 % |
 | hd3_dbc | eq. 7 with the fitted alpha2 and the full-scale amplitude at M | 3 dB, the band of the hd3_model row |
 
-The settling, acquisition and pedestal bands are wide because each model leaves out a known term. Settling starts at S1 and not at the CLK edge, and ignores M's own time constant through S1. Acquisition takes N as clamped and counts no parasitic at M. The pedestal leaves out the mismatch of charge injection and of C_H. The benches that measure these are not built, so the bands are first guesses and will be checked when they are.
+The settling, acquisition and pedestal bands are wide because each model leaves out a known term. Settling starts at S1 and not at the CLK edge, and ignores M's own time constant through S1. Acquisition takes N as clamped and counts no parasitic at M. The pedestal leaves out the mismatch of charge injection and of C_H. The hold benches now measure all four on the schematic at tt (section Hold benches). The pedestal (3.25 against 2.55 mV) and the feedthrough (-67.28 against -66.27 dB) land inside their bands. The settling prediction (1.20 against 3.43 ns) and the acquisition prediction (3.52 ns against the 10 ns window) miss, as do the feedthrough at ss_hot (-58.34 against -62.03 dB), and all three are listed misses.
 
 | Figure | tt | ss_hot | ff_cold | Measured |
 |---|---|---|---|---|
@@ -336,6 +336,52 @@ The supply bench is now `benches/supply.sch`, which places `xschem/sha.sym` with
 `layout/sha.tcl` places every device as a cell of the kit's Magic generators with guard rings. Channel P sits left of the centre line in the lower row and channel N is its mirror image. The hold capacitors, the bias and the phase generator are in the upper row, and one routing channel between the rows carries an m2 track per net. Every device net has an m2 strap over the device and one m3 riser to its track, and no two risers share an x position, so the channel needs no vertical constraints. Most risers of channel N are the exact mirror of channel P, and where the upper row leaves no mirrored pair free a riser takes the nearest free slot. Pins are labelled on m2 at the block edges, and the hold nodes carry the labels XP_M, XP_N, XN_M and XN_N. XNC sits in the upper row with the bias, because a trial with a 4 x 4 um MIM in each channel's lower row put a top plate too close to a neighbour's m4 and merged PHB with NOUT.
 
 At commit bf45642 the block measures 35 176 um2. Magic and the kit's KLayout deck find no DRC error, and LVS and extraction pass in `signoff run`. Each hold capacitor is still one MIM cell at the end of the upper row, some distance from its channel. The common-centroid array with dummies is open in `signoff/pending`.
+
+## Hold benches
+
+The settling, feedthrough and pedestal rows each have an xschem testbench in `benches/` that places `xschem/sha.sym` with ideal sources, 0.5 pF on each output and IBIAS drawn from the VDD source, so the reference current counts in the supply. The levels come from the sizes. Every bench carries the parameter block `tcleval([lamhold_levels])`, which `xschemrc` fills from `build/sha/sizes.tcl` with the input common mode, a quarter of the differential full scale on each input, and IBIAS. `make benches` netlists the benches and refuses a deck whose levels differ from the sizes (`bin/lamhold agree`). Before this the supply bench drove 2.0 V where the sizer had chosen 1.95 V (review RV7).
+
+Where a bench needs more than `meas`, the deck writes its waveforms with `wrdata` into its run folder and a Tcl post script (`benches/settling.tcl`, `benches/feedthrough.tcl`) reads them and prints the figures. `signoff run` judges all three rows on the extraction at tt, ss_hot and ff_cold.
+
+### Settling
+
+The deck runs four transients. Two are references, one for +FS and one for -FS, which start from the operating point in acquisition, so their acquisition is fully settled, and hold from the CLK edge at 30.05 ns. The other two are the steps, which are clocked for one period at the old input, step at the acquisition edge at 20.05 ns and hold from 30.05 ns. Every run ends 40 ns after its hold edge. The band is 0.1 % of the difference of the two references' final values (1.34 mV at tt on the extraction). The post script finds the edges from the midpoint of CLK, takes the last time the output leaves the band around the reference of its new input, and prints the 40 ns window where a run ends outside the band. The deck's own `meas ... when ... cross=last` gives the same times within 4 ps on every run so far, and `tests/settling.test` holds the two within 20 ps on the schematic at tt. The deck runs at reltol 1e-4 with 20 ps steps, which reads the extraction at tt within 2.3 ps of reltol 1e-5 and 5 ps steps.
+
+| Corner | Schematic, rise / fall | Extraction, rise / fall | Extraction, step end against its reference, rise / fall | Band, extraction |
+|---|---|---|---|---|
+| tt | 3.43 / 3.43 ns | 6.31 / 4.73 ns | +0.96 / -0.61 mV | 1.34 mV |
+| ss_hot | 5.27 / 5.27 ns | 40 (window) / 7.37 ns | +1.39 / -0.74 mV | 1.30 mV |
+| ff_cold | 2.47 / 2.47 ns | 4.06 / 3.34 ns | +0.56 / -0.53 mV | 1.37 mV |
+
+The extraction figures are `signoff run` at commit 9cc4ec9 and the schematic figures `signoff sim --schematic` at commit 112ad3b, both on the sizes of commit cc27ae8. Rise is the -FS to +FS step.
+
+The row is met at ff_cold only. The review measured 4.69, 6.51 and 3.57 ns on the extraction and 3.15, 4.42 and 2.38 ns on the schematic. Its decks took the final value from the end of each step's own hold. If our post script does the same, these runs give the review's figures within 0.01 ns, so the difference is the reference and not the block. No acquisition finishes within its 10 ns. At the hold edge M is still 1.4 to 3.7 mV from its settled value, in the same direction in both channels, because V_B2 is kicked at the acquisition edge, undershoots by about 120 mV and is still about 40 mV low at the hold edge (schematic, tt). N follows V_B2, and the current through C_H shifts B_in's V_GS. Most of that error is common mode, but the channels sit at different levels, so 0.2 to 1.4 mV of it reaches the differential output. On the slow tail of the extraction (about 0.3 mV/ns near the band at tt) that moves the time at which the band is entered by up to 1.6 ns. At ss_hot the -FS to +FS step ends 1.39 mV from its reference, outside the 1.30 mV band, so the figure is the window. Settling is therefore as much an acquisition problem as a hold one, which the repair of RV1 has to take into account.
+
+The sized block with its B_in sink cut to one finger (the follower_bias_cut fault) never gets inside the band. On the extraction of a patched copy, `signoff sim` reads 40 ns at all three corners, with the step ends 754, 665 and 790 mV from their references at tt, ss_hot and ff_cold. At ff_cold the clean block meets the row at 4.06 ns. `signoff` itself cannot judge the fault while the clean block fails the row at tt and ss_hot, so the fault stays open in `signoff/pending`.
+
+### Feedthrough
+
+CLK starts high, falls once at 5 ns and stays low, while the inputs carry a full-scale 24 MHz sine. The record starts 30 ns after the hold edge, where V_B1 and the outputs have settled at ss_hot, and spans four periods of the tone (166.7 ns). The post script (`lamhold/feedthrough.tcl`) resamples the record onto 256 points a period and fits the offset, the droop, and the tone with its harmonics up to the eighth, all together, by least squares. A line fitted first would take 3.8 % of a sine-phase tone over four periods (0.34 dB), which is why the line goes into the same fit. The input tone is found the same way and must be clean to 1 %. A record that is not a whole number of periods is refused. The deck prints a second figure of its own from the means of the first and last period and the quadrature integrals, which agrees within 0.05 dB.
+
+| Corner | Schematic | Extraction | Predicted | Droop removed, extraction |
+|---|---|---|---|---|
+| tt | -66.27 dB | -60.59 dB | -67.28 dB | +0.41 mV/us |
+| ss_hot | -62.03 dB | -57.03 dB | -58.34 dB | +0.83 mV/us |
+| ff_cold | -70.28 dB | -64.01 dB | -71.86 dB | -0.41 mV/us |
+
+The extraction figures are `signoff run` at commit 9cc4ec9 and the schematic figures `signoff sim --schematic` on the deck of commit 510f57b, both on the sizes of commit cc27ae8. The row is met at every corner, with 2.0 dB to spare at ss_hot. The extraction is 5 to 6 dB worse than the schematic (review RV2). The prediction is within its 3 dB band at tt and 3.7 dB pessimistic at ss_hot, a listed miss. The review's figures are 0.07 to 0.17 dB more negative than ours. A line fitted first, or no droop taken out, brackets them, so we take the difference to be the estimator.
+
+### Pedestal
+
+Both inputs sit at the common mode and CLK runs at 50 MS/s from an acquisition at the operating point. The deck reads the differential output 0.1 ns before each of the hold edges at 10, 30, 50 and 70 ns and 5 ns after it, and prints the mean of the four steps. The first edge, which follows the operating point, reads 0.2 to 0.3 mV more negative than the later ones. The transient runs with 50 ps steps, which reads within 10 uV of 5 ps steps at reltol 1e-5 on the extraction in about 3 s a run. `signoff` draws the kit's mismatch with seeds 1 to 40 at each corner. On the schematic our runner does the same with the kit's `_mm` sections and `.option seed`, and at ff_cold with seed 7 it reads signoff's extraction exactly as signoff's own sample 7 does.
+
+| Corner | Schematic, mean and 3 sigma | Extraction without mismatch | Extraction, mean and 3 sigma | Row, mean - 3 sigma to mean + 3 sigma | Predicted 3 sigma |
+|---|---|---|---|---|---|
+| tt | -0.13, 2.55 mV | -1.25 mV | -1.22, 2.67 mV | -3.89 to 1.45 mV | 3.25 mV |
+| ss_hot | -0.14, 2.47 mV | -0.97 mV | -0.97, 2.63 mV | -3.59 to 1.66 mV | 3.18 mV |
+| ff_cold | -0.14, 2.62 mV | -1.98 mV | -1.94, 2.72 mV | -4.67 to 0.78 mV | 3.29 mV |
+
+The extraction figures are `signoff run` at commit 9cc4ec9, the schematic figures our runner with seeds 1 to 40 on the deck of commit 276bb2f, and the predictions `bin/lamhold predict`, all on the sizes of commit cc27ae8. The row is met at every corner, with 0.33 mV to spare at ff_cold. The extraction moves the mean by -1 to -2 mV against the schematic, which is the difference between the channels that review RV2 found, while the spread hardly changes. The prediction is within its 50 % band at tt. The review's extracted means are 0.14 to 0.44 mV more negative than ours. On the extraction the output is still drifting 5 ns after the edge, by another -0.18 to -0.32 mV up to 9.9 ns, so a later reading is the likely cause.
 
 ## The pfet channel
 
