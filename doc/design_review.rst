@@ -115,9 +115,9 @@ First review
      - ``tests/faults.test`` case 1.1 confirms the cut at three corners before
        the patch is used. ``signoff`` cannot judge the fault while the clean
        block fails the settling row at tt and ss_hot, so
-       ``sha:faults:follower_bias_cut`` stays open; by hand on a patched
-       copy the row reads the 40 ns window at ff_cold, where the clean block
-       meets it
+       ``sha:faults:follower_bias_cut`` stays open. On the extraction of a
+       patched copy, ``signoff sim`` reads the 40 ns window at ff_cold, where
+       the clean block meets the row
 
 The lesser points of the first review were fixed in the plan. The 10 to 90 %
 bandwidth is angular: ``bandwidth`` in ``lamhold/equations.tcl`` returns

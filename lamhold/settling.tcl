@@ -242,24 +242,6 @@ proc lamhold::settling::run {netlist corner folder} {
     variable root
     variable deck
     variable may_fail
-    lamhold::spice::prepare [lamhold::spice::deck [file join $root $deck] $netlist $corner] $folder
-    incr lamhold::spice::count
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.sp 2>@1} output]
-    cd $here
-    set channel [open [file join $folder run.log] w]
-    puts $channel $output
-    close $channel
-
-    set kept {}
-    foreach line [split $output \n] {
-        if {([regexp {^\s*Error: measure\s+(\S+)} $line -> name]
-                || [regexp {^\s*meas\s+\S+\s+(\S+)\s.*failed!\s*$} $line -> name]) && $name in $may_fail} {
-            continue
-        }
-        lappend kept $line
-    }
-    set figures [lamhold::spice::collect $folder [join $kept \n] $failed]
-    return [dict merge $figures [measure $folder]]
+    set text [lamhold::spice::deck [file join $root $deck] $netlist $corner]
+    return [dict merge [lamhold::spice::run $text $folder $may_fail] [measure $folder]]
 }

@@ -151,7 +151,9 @@ proc lamhold::spice::collect {folder output failed} {
 }
 
 # Runs a deck in its own folder and returns what it printed as name = value.
-proc lamhold::spice::run {text folder} {
+# Measures named in may_fail may fail without failing the run, for a deck
+# whose measure failing is itself a result.
+proc lamhold::spice::run {text folder {may_fail {}}} {
     variable count
     prepare $text $folder
     incr count
@@ -162,7 +164,16 @@ proc lamhold::spice::run {text folder} {
     set channel [open [file join $folder run.log] w]
     puts $channel $output
     close $channel
-    return [collect $folder $output $failed]
+
+    set kept {}
+    foreach line [split $output \n] {
+        if {([regexp {^\s*Error: measure\s+(\S+)} $line -> name]
+                || [regexp {^\s*meas\s+\S+\s+(\S+)\s.*failed!\s*$} $line -> name]) && $name in $may_fail} {
+            continue
+        }
+        lappend kept $line
+    }
+    return [collect $folder [join $kept \n] $failed]
 }
 
 # How many runs go side by side: LAMHOLD_JOBS, or one per processor that

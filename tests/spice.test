@@ -32,6 +32,13 @@ test spice-6 {an ngspice error line fails the run} -body {
     string match "*deck.sp: *rror*" $message
 } -result 1
 
+test spice-6.1 {a measure that may fail lets the run through, and only that one} -body {
+    set deck "* a crossing that never comes\nV1 a 0 pwl(0 0 1n 1)\nR1 a 0 1k\n.control\ntran 10p 1n\nmeas tran never when v(a)=2\nlet y = 2\nprint y\n.endc\n.end\n"
+    set allowed [lamhold::spice::run $deck [run_folder spice-6.1/allowed] never]
+    set refused [catch {lamhold::spice::run $deck [run_folder spice-6.1/refused] other} message]
+    list $allowed $refused [string match "*deck.sp: *never*" $message]
+} -result {{y 2.000000e+00} 1 1}
+
 test spice-7 {a bench without a title line is refused} -body {
     set file [file join [run_folder spice-7] bench.sp]
     file mkdir [file dirname $file]
