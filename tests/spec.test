@@ -59,7 +59,7 @@ test spec-1 {the real specification reads, with its units kept} -body {
 } -result [list [locked_rows] \
     {nominal 3.3 min 3.0 max 3.6} \
     5 ns \
-    {figure pedestal.pedestal_mv min -5 max 5 unit mV stretch false samples 40 statistic 3sigma} \
+    {figure pedestal.pedestal_mv min -5 max 5 unit mV stretch false corners {tt ss_hot ff_cold} samples 40 statistic 3sigma} \
     {process ff vdd 3.6 temp -40 res low cap low} C]
 
 test spec-2 {an unknown key is refused} -body {
