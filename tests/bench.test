@@ -1,22 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# the message of a failing script, with the run folder taken off
-proc failure {script} {
-    global folder
-    if {![catch {uplevel 1 $script} message]} {
-        return "no error"
-    }
-    return [string map [list $folder/ ""] $message]
-}
-
-proc write_file {file text} {
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-    return $file
-}
-
 set folder [run_folder bench]
 file delete -force $folder
 file mkdir $folder

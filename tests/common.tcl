@@ -18,6 +18,27 @@ proc run_folder {name} {
     return [file join $root build tests $name]
 }
 
+# The message of a failing script, with the caller's run folder taken off,
+# or "no error"
+proc failure {script} {
+    global folder
+    if {![catch {uplevel 1 $script} message]} {
+        return "no error"
+    }
+    if {![info exists folder]} {
+        return $message
+    }
+    return [string map [list $folder/ ""] $message]
+}
+
+proc write_file {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+    return $file
+}
+
 # Cases in tests/misses fail today and carry a row in signoff/pending. Such a
 # case still runs and prints its failure, but is counted as skipped, and a
 # listed case that passes fails so that the list is brought up to date.

@@ -8,23 +8,6 @@ set pi [expr {acos(-1)}]
 set omega [expr {2 * $pi * 24e6}]
 set period [expr {1 / 24e6}]
 
-# the message of a failing script, with the run folder taken off
-proc failure {script} {
-    global folder
-    if {![catch {uplevel 1 $script} message]} {
-        return "no error"
-    }
-    return [string map [list $folder/ ""] $message]
-}
-
-proc write_file {file text} {
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-    return $file
-}
-
 # A record as the deck writes it: vout and vin at uneven time points, about
 # `density` a period, from 35.05 ns over `periods` periods. Each of `out`
 # and `in` is a list of terms {offset V}, {ramp V/s}, {sine V f phase}.

@@ -5,15 +5,6 @@ set folder [run_folder pedestal]
 file delete -force $folder
 file mkdir $folder
 
-# the message of a failing script, with the run folder taken off
-proc failure {script} {
-    global folder
-    if {![catch {uplevel 1 $script} message]} {
-        return "no error"
-    }
-    return [string map [list $folder/ ""] $message]
-}
-
 # the bench on a stand-in
 
 test pedestal-1 {the deck reads the hand steps and their mean from a stand-in} -body {

@@ -11,15 +11,6 @@ proc near {value expected tolerance} {
     return "$value against $expected"
 }
 
-# the message of a failing script, with the run folder taken off
-proc failure {script} {
-    global folder
-    if {![catch {uplevel 1 $script} message]} {
-        return "no error"
-    }
-    return [string map [list $folder/ ""] $message]
-}
-
 # A stand-in value that sits at target plus or minus amplitude until t0,
 # then decays with tau (s) and leaves the band about target (V) at time
 # enter after t0, plus an offset.
