@@ -2,7 +2,7 @@
 SPEC ?= specs/sha.spec
 SIZES = build/sha/sizes.tcl
 # the testbenches' own modules leave the sizes alone
-TOOL = $(filter-out lamhold/bench.tcl lamhold/settling.tcl lamhold/feedthrough.tcl,$(wildcard lamhold/*.tcl)) bin/lamhold
+TOOL = $(filter-out lamhold/bench.tcl lamhold/settling.tcl lamhold/feedthrough.tcl lamhold/tail.tcl lamhold/dft.tcl lamhold/thd.tcl,$(wildcard lamhold/*.tcl)) bin/lamhold
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: sha spec size netlist benches layout extract test venv independent signoff size-time clean
@@ -18,7 +18,7 @@ build/sha/spec.json: $(SPEC) lamhold/spec.tcl lamhold/sizes.tcl
 
 size: $(SIZES)
 
-$(SIZES): $(SPEC) $(TOOL) benches/levels.sp benches/swing.sp build/sha/spec.json
+$(SIZES): $(SPEC) $(TOOL) benches/levels.sp benches/swing.sp benches/followers_acq.sp benches/followers_hold.sp build/sha/spec.json
 	tclsh bin/lamhold size $(SPEC)
 	cp build/sha/sizing.md doc/sizing.md
 
@@ -29,7 +29,7 @@ build/netlist/sha.spice: $(SIZES) lamhold/netlist.tcl lamhold/topology.tcl lamho
 
 # testbenches drawn in xschem, netlisted to the decks that signoff runs; each
 # takes its levels from the sizes, and a deck without them is refused
-BENCHES = supply settling feedthrough pedestal
+BENCHES = supply settling feedthrough pedestal thd
 
 benches: $(BENCHES:%=build/benches/%.spice)
 
@@ -80,6 +80,7 @@ venv: $(PYTHON)
 independent: $(PYTHON)
 	$(PYTHON) tests/independent/solves.py
 	$(PYTHON) tests/independent/spec_lock.py
+	$(PYTHON) tests/independent/dft.py
 	$(PYTHON) -m unittest discover -s tests/independent -p 'test_*.py'
 
 signoff: sha

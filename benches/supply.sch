@@ -44,9 +44,13 @@ C {code_shown.sym} 0 160 0 0 {name=levels only_toplevel=false value="tcleval([la
 C {code_shown.sym} 0 200 0 0 {name=control only_toplevel=false value="
 .param fs=50e6 fin=24e6
 .control
-tran 20p 240n
-meas tran iavg avg i(VDD) from=40n to=240n
+* 20 periods of warm-up as in the thd bench, then one common period of the
+* clock and the tone (500 ns); the early window is kept for comparison
+tran 20p 900n
+meas tran iavg avg i(VDD) from=400n to=900n
+meas tran iearly avg i(VDD) from=40n to=240n
 let idd_ma = -1000*iavg
-print idd_ma
+let idd_early_ma = -1000*iearly
+print idd_ma idd_early_ma
 .endc
 "}

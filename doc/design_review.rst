@@ -209,8 +209,9 @@ of 10 to 20 ps. The design notes describe each fix.
        now moves 1.65 mV from 10 to 40 ns after the hold edge at ss_hot,
        against 6.30 mV before, and 0.04 mV from 20 to 40 ns (``tail.sp``,
        ss_hot, schematic of commits bf45642 and 32b7f29)
-     - ``tests/tail.test`` prints the V_B1 movement; the THD itself is open in
-       ``sha:spec:thd`` and ``sha:spec:sndr`` until those benches exist
+     - ``tests/tail.test`` prints the V_B1 movement; the thd bench measures
+       THD at 4.9 MHz, and the THD at 24 MHz is open in ``sha:spec:sndr``
+       until the sndr bench exists
 
 Review of the sized block
 -------------------------
@@ -238,8 +239,9 @@ run exists and passes.
        layout's capacitance at OUT, M and N as an allowance (the repair of
        settling)
      - the settling row under ``signoff run`` on the extraction at three
-       corners, built now; the row fails at ss_hot and stays open with
-       ``sha:spec:settling``, and the repair with ``lamhold:review:RV1``
+       corners; after the lanes of the layout it is met at tt and ff_cold
+       and fails at ss_hot, which stays open with ``sha:spec:settling``, and
+       the repair with ``lamhold:review:RV1``
    * - RV2
      - the extracted channels differ: a pedestal mean of -1.4 to -2.1 mV
        against +0.35 mV on the schematic, a DC offset of the held samples
@@ -247,15 +249,20 @@ run exists and passes.
      - high
      - mirror the two channels' routes and shorten M and N (the floorplan
        repair)
-     - the pedestal row at three corners on the extraction, built now, gives
-       the mean before the repair; the repair and the mean after it are open
-       with ``lamhold:review:RV2``
+     - the pedestal row at three corners on the extraction; the routing
+       channel now pairs each net of channel P with its twin and draws the
+       shared bias lines symmetric, and the extracted means are +0.41,
+       +0.24 and +0.61 mV, with HD2 of the thd bench as low as on the
+       schematic; the floorplan repair with short M, N and OUT is open with
+       ``lamhold:review:RV2``
    * - RV3
      - the THD prediction takes eq. 7 alone and leaves out the followers'
        HD3
      - medium
      - add the followers' distortion to the prediction and the THD rule
-     - open with ``lamhold:review:RV3``, waiting for the thd bench
+     - ``tests/followers.test`` case 5.1 holds the prediction with the
+       followers to the thd bench on the schematic at tt within 3 dB, and
+       the sizer's THD rule takes the followers' HD3
    * - RV4
      - the settling prediction starts at S1 closing and leaves out the
        phases, M's move and the kicks of the bias lines
@@ -273,7 +280,11 @@ run exists and passes.
      - medium
      - the held-sample benches prove their record stationary, or the line is
        made fast
-     - open with ``lamhold:review:RV5``, waiting for the thd bench
+     - NOUT has a diode of its own and settles within two periods
+       (``tests/tail.test`` case 6 at three corners), the thd bench fails a
+       run whose two records differ by more than 0.1 dB on THD or HD3 and
+       passes at every corner, and the supply bench averages after the same
+       warm-up and prints the early window beside it
    * - RV6
      - the distribution's python3 refuses ``pip install`` outside a virtual
        environment, so CI stops on such a machine
@@ -296,9 +307,10 @@ run exists and passes.
      - NOUT's time constant comes down, so a short warm-up is stationary,
        and each bench change closes only with CI inside 60 minutes on two
        processors
-     - ``taskset -c 0,1 bash .ci/run`` at each change; open with
-       ``lamhold:review:RV8`` until the thd and sndr benches run inside the
-       budget
+     - ``taskset -c 0,1 bash .ci/run`` at each change; the thd bench with
+       its 20 periods of warm-up runs inside the budget (the closing note of
+       this change gives the run), and ``lamhold:review:RV8`` stays open
+       until the sndr bench does
    * - RV9
      - one repair issue held the design, the layout and the crossings
      - low

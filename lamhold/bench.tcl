@@ -139,6 +139,21 @@ proc lamhold::bench::column {wave name file} {
     return [dict get $wave $name]
 }
 
+# Times of a wave, which must rise from row to row. A repeated or falling
+# time fails with the file and its line.
+proc lamhold::bench::rising {times file} {
+    set previous {}
+    set line 1
+    foreach time $times {
+        incr line
+        if {$previous ne "" && $time <= $previous} {
+            fail $file "line $line" "time $time does not follow $previous"
+        }
+        set previous $time
+    }
+    return $times
+}
+
 # The folder that a post script reads: SIGNOFF_DIR, or the folder given.
 proc lamhold::bench::folder {arguments} {
     global env

@@ -14,7 +14,13 @@ namespace eval lamhold::predict {
     # relative bands of the predictions, given in the design notes
     variable bands {
         supply_ma 0.10 held_gain 0.10 kt_uv 0.10 feedthrough_db 3.0 settle_ns 0.5
-        acquisition_ns 0.5 pedestal_mv 0.5 hd3_dbc 3.0
+        acquisition_ns 0.5 pedestal_mv 0.5 hd3_dbc 3.0 thd_dbc 3.0
+    }
+
+    # what `predict` prints, in this order
+    variable keys {
+        supply_ma held_gain kt_uv feedthrough_db settle_ns acquisition_ns acquisition_finished pedestal_mv
+        hd3_dbc hd3 hd3_followers_dbc hd3_followers hd3_total_dbc thd_dbc
     }
 }
 
@@ -125,18 +131,20 @@ proc lamhold::predict::operating {figures corner {polarity nfet}} {
     return $value
 }
 
-# Every prediction at one corner, from a run of the level bench and the fit
-# of the schematic at that corner.
+# Every prediction at one corner, from a run of the level bench, the fit
+# of the schematic and the transfers of its followers at that corner.
 proc lamhold::predict::corner {sizesfile netlist corner folder} {
     set sizes [lamhold::sizes::read $sizesfile]
     set levels [dict get $sizes levels]
     set figures [lamhold::levels::run $corner $netlist $levels {} _predict [lamhold::sizes::polarity $sizes]]
     set fitted [lamhold::fit::fit $netlist $corner $levels $folder/$corner]
-    return [estimate $sizesfile $figures $corner $fitted]
+    set followers [lamhold::followers::run $netlist $corner $levels $fitted $folder/$corner/followers]
+    return [estimate $sizesfile $figures $corner $fitted $followers]
 }
 
-# Every prediction at one corner from the level bench's figures and the fit.
-proc lamhold::predict::estimate {sizesfile figures corner fitted} {
+# Every prediction at one corner from the level bench's figures, the fit
+# and the followers' distortion.
+proc lamhold::predict::estimate {sizesfile figures corner fitted followers} {
     variable rate
     variable load
     set sizes [lamhold::sizes::read $sizesfile]
@@ -215,6 +223,15 @@ proc lamhold::predict::estimate {sizesfile figures corner fitted} {
     dict set result hd3 $hd3
     dict set result hd3_dbc [lamhold::equations::decibels $hd3]
     dict set result alpha2 [dict get $fitted alpha2]
+
+    # the followers' third-order term added to eq. 7's with its sign, and
+    # the THD of harmonics 2 to 9 at the held output
+    set third [lamhold::followers::number $followers "$corner follower transfers" hd3]
+    set total [lamhold::followers::combine $followers $hd3]
+    dict set result hd3_followers $third
+    dict set result hd3_followers_dbc [lamhold::followers::decibels $third]
+    dict set result hd3_total_dbc [dict get $total hd3_dbc]
+    dict set result thd_dbc [dict get $total thd_dbc]
     return $result
 }
 
@@ -222,6 +239,7 @@ proc lamhold::predict::estimate {sizesfile figures corner fitted} {
 proc lamhold::predict::main {arguments} {
     variable corners
     variable bands
+    variable keys
     set json 0
     if {[lindex $arguments 0] eq "--json"} {
         set json 1
@@ -246,7 +264,6 @@ proc lamhold::predict::main {arguments} {
         return 1
     }
 
-    set keys {supply_ma held_gain kt_uv feedthrough_db settle_ns acquisition_ns acquisition_finished pedestal_mv hd3_dbc hd3}
     if {$json} {
         package require json::write
         set rows {}

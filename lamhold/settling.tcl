@@ -38,16 +38,7 @@ proc lamhold::settling::load {folder run} {
     foreach name $vectors {
         dict set result $name [lamhold::bench::column $wave $name $file]
     }
-    set times [dict get $result time]
-    set previous {}
-    set line 1
-    foreach time $times {
-        incr line
-        if {$previous ne "" && $time <= $previous} {
-            lamhold::bench::fail $file "line $line" "time $time does not follow $previous"
-        }
-        set previous $time
-    }
+    set times [lamhold::bench::rising [dict get $result time] $file]
 
     # edges at the midpoint of the clock's swing
     set clock [dict get $result v(clk)]

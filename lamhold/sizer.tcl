@@ -36,7 +36,8 @@ namespace eval lamhold::sizer {
                 swsrc  {type pfet w 10   l 1   nf 4}
                 swref  {type nfet w 25   l 2.5 nf 4}
                 vx     {type nfet w 15   l 0.5 nf 8}
-                rout   {type res  w 0.35 l 20}
+                osrc   {type pfet w 10   l 1   nf 4}
+                oref   {type nfet w 25   l 2.5 nf 4}
                 cancel {type mim  w 5.7  l 5.7}
                 rtop   {type res  w 0.35 l 40}
                 rbot   {type res  w 0.35 l 8}
@@ -70,7 +71,8 @@ namespace eval lamhold::sizer {
                 swsrc  {type nfet w 25   l 2.5 nf 4}
                 swref  {type pfet w 15   l 2.5 nf 12}
                 vx     {type pfet w 15   l 0.5 nf 16}
-                rout   {type res  w 0.35 l 20}
+                osrc   {type nfet w 25   l 2.5 nf 4}
+                oref   {type pfet w 25   l 2   nf 8}
                 cancel {type mim  w 5.7  l 5.7}
                 rtop   {type res  w 0.35 l 6}
                 rbot   {type res  w 0.35 l 40}
@@ -102,7 +104,6 @@ namespace eval lamhold::sizer {
     variable constants {
         passes            3
         rounds            2
-        thd_margin_db     10
         noise_share_db    6
         model_db          2
         wiring_ff         40
@@ -228,8 +229,9 @@ proc lamhold::sizer::mim_side {capacitance} {
 }
 
 # Rule of C_H at tt: the largest of the noise allotment of the sndr row at
-# the hottest corner, HD3 of eq. 7 under the thd row, and eq. 7 itself
-# within part of the hd3_model row's band once the routes at N are added.
+# the hottest corner, HD3 of eq. 7 beside the followers' under the thd row,
+# and eq. 7 itself within part of the hd3_model row's band once the routes
+# at N are added.
 proc lamhold::sizer::rule_ch {sizes measured targets} {
     variable constants
     dict with constants {}
@@ -239,10 +241,19 @@ proc lamhold::sizer::rule_ch {sizes measured targets} {
     set alpha2 [dict get $fitted alpha2]
     set parasitic $c0
 
-    # HD3 of eq. 7 at the full-scale amplitude of M
+    # HD3 of eq. 7 at the full-scale amplitude of M, in phase with the
+    # followers' HD3 at tt, under the thd row less the prediction's band
     set amplitude [expr {([take $figures tt acq_pos_xp_m] - [take $figures tt acq_pos_xn_m]) / 2}]
-    set ceiling [expr {pow(10, ([dict get $targets thd] - $thd_margin_db) / 20.0)}]
-    set distortion [expr {abs($alpha2) * $c0 * $amplitude * $amplitude / (12 * $ceiling)}]
+    set followers [followers $measured tt]
+    set band [dict get $lamhold::predict::bands thd_dbc]
+    set limit [expr {[dict get $targets thd] - $band}]
+    set share [expr {pow(10, $limit / 20.0) - abs($followers)}]
+    if {$share <= 0} {
+        fail [dict get $targets file] rows.thd [format "the followers alone give %.2f dBc of HD3 at tt, which leaves\
+            eq. 7 nothing under the %.2f dBc of rows.thd less the %g dB band of the prediction" \
+            [lamhold::followers::decibels $followers] $limit $band]
+    }
+    set distortion [expr {abs($alpha2) * $c0 * $amplitude * $amplitude / (12 * $share)}]
 
     # eq. 7 drops (1 + C0/C_H)^3
     set wiring [expr {1e-15 * $wiring_ff}]
@@ -269,7 +280,16 @@ proc lamhold::sizer::rule_ch {sizes measured targets} {
     return [list $sizes [dict create device ch corner tt binding $binding \
         thd [expr {1e15 * $distortion}] hd3_model [expr {1e15 * $model}] sndr [expr {1e15 * $noise}] \
         c0 [expr {1e15 * $c0}] alpha2 $alpha2 noise_uv [expr {1e6 * $allowed}] \
-        c_h [expr {1e15 * [mim $side]}]]]
+        c_h [expr {1e15 * [mim $side]}] followers_dbc [lamhold::followers::decibels $followers] \
+        share_dbc [lamhold::followers::decibels $share] limit_dbc $limit]]
+}
+
+# The followers' signed HD3 at a corner of a measured candidate.
+proc lamhold::sizer::followers {measured corner} {
+    if {![dict exists $measured followers $corner]} {
+        error "$corner: the follower transfers were not run"
+    }
+    return [lamhold::followers::number [dict get $measured followers $corner] "$corner follower transfers" hd3]
 }
 
 # Fewest fingers, from one to the most allowed, for which `test` holds at
@@ -522,9 +542,10 @@ proc lamhold::sizer::picture {polarity figures} {
 
 # Runs candidates side by side. Each candidate is {name sizes corners
 # benches fits}; every one is written to its own folder with its netlist,
-# and the fits run while the first decks do. Returns name -> measured, where
-# measured holds corner -> figures, fit -> the fit at the first fit corner,
-# fits -> corner -> fit, and file and netlist.
+# and the fits and the follower transfers run while the first decks do.
+# Returns name -> measured, where measured holds corner -> figures, fit ->
+# the fit at the first fit corner, fits -> corner -> fit, followers ->
+# corner -> the followers' distortion, and file and netlist.
 proc lamhold::sizer::measure {candidates folder source} {
     set jobs {}
     set owners {}
@@ -560,6 +581,8 @@ proc lamhold::sizer::measure {candidates folder source} {
             if {![dict exists $measured $name fit]} {
                 dict set measured $name fit $fitted
             }
+            dict set measured $name followers $corner [lamhold::followers::run $netlist $corner \
+                [dict get $sizes levels] $fitted [file join $folder $name followers.$corner] 1]
         }
     }
     set results [lamhold::spice::wait $running]
@@ -786,7 +809,8 @@ proc lamhold::sizer::check {sizes folder source targets} {
     set predictions {}
     foreach corner $corners {
         dict set predictions $corner [lamhold::predict::estimate [dict get $measured file] \
-            [dict get $measured $corner] $corner [dict get $measured fits $corner]]
+            [dict get $measured $corner] $corner [dict get $measured fits $corner] \
+            [dict get $measured followers $corner]]
     }
     return [dict create polarity $polarity sizes $sizes rows $rows predictions $predictions \
         summary [summary $rows]]
@@ -940,13 +964,13 @@ proc lamhold::sizer::report {results refused kept built source commit runs secon
     lappend lines ""
 
     lappend lines "## Predictions" ""
-    lappend lines "| Channel | Corner | Supply (mA) | Held gain | kT/C (uV) | Feedthrough (dB) | Settling (ns) | Acquisition (ns) | Pedestal (mV) | HD3 (dBc) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| Channel | Corner | Supply (mA) | Held gain | kT/C (uV) | Feedthrough (dB) | Settling (ns) | Acquisition (ns) | Pedestal (mV) | HD3, eq. 7 (dBc) | HD3, followers (dBc) | THD (dBc) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {polarity result} $results {
         dict for {corner values} [dict get $result predictions] {
             set cells {}
             foreach {key form} {supply_ma %.3f held_gain %.4f kt_uv %.1f feedthrough_db %.1f settle_ns %.2f
-                    acquisition_ns %.2f pedestal_mv %.2f hd3_dbc %.1f} {
+                    acquisition_ns %.2f pedestal_mv %.2f hd3_dbc %.1f hd3_followers_dbc %.1f thd_dbc %.1f} {
                 lappend cells [format $form [dict get $values $key]]
             }
             lappend lines "| $polarity | $corner | [join $cells { | }] |"
@@ -985,9 +1009,10 @@ proc lamhold::sizer::report {results refused kept built source commit runs secon
         lappend lines "| Rule | Corner | Result |" "|---|---|---|"
         set notes [dict get $last notes]
         dict with notes {}
-        lappend lines [format "| C_H | tt | %.0f fF (thd %.0f, hd3_model %.0f, sndr %.0f fF; %s binds), C0 %.1f fF, alpha2 %.4f /V2 |" \
+        lappend lines [format "| C_H | tt | %.0f fF (thd %.0f, hd3_model %.0f, sndr %.0f fF; %s binds), C0 %.1f fF, alpha2 %.4f /V2, followers' HD3 %.1f dBc, leaving eq. 7 %.1f dBc under %.1f dBc |" \
             [dict get $ch c_h] [dict get $ch thd] [dict get $ch hd3_model] [dict get $ch sndr] \
-            [dict get $ch binding] [dict get $ch c0] [dict get $ch alpha2]]
+            [dict get $ch binding] [dict get $ch c0] [dict get $ch alpha2] [dict get $ch followers_dbc] \
+            [dict get $ch share_dbc] [dict get $ch limit_dbc]]
         lappend lines [format "| S1 | %s | %d fingers, %.0f ohm, feedthrough %.1f dB against %.1f dB |" \
             [dict get $s1 corner] [dict get $s1 nf] [dict get $s1 r_s1] [dict get $s1 predicted_db] [dict get $s1 target_db]]
         lappend lines [format "| B_in | %s | %d fingers, %.1f um2 against %.1f um2 for a %.2f mV pedestal |" \

@@ -154,9 +154,8 @@ proc lamhold::supply::terms {sizes vdd frequency} {
         if {$cell eq "sha_channel"} {incr channels}
     }
 
-    # mirrors from IBIAS; the pfet channel takes its output sinks and the
-    # V_B1 buffer from the pfet line and the rest from IBIAS, the nfet
-    # channel the other way round
+    # mirrors from IBIAS; the pfet channel takes its V_B1 buffer from the
+    # pfet line and the rest from IBIAS, the nfet channel the other way round
     set terms [dict create reference $ibias]
     set branch [expr {$ibias * [ratio $sizes {bias pdn} {bias ref}]}]
     if {[lamhold::sizes::polarity $sizes] eq "pfet"} {
@@ -167,11 +166,15 @@ proc lamhold::supply::terms {sizes vdd frequency} {
         set sourcing [list $branch {bias pref}]
     }
     lassign $sinking current reference
-    dict set terms output_sinks [expr {$channels * $current * [ratio $sizes {channel osink} $reference]}]
     dict set terms vb1_buffer [expr {$current * [ratio $sizes {bias b1sink} $reference]}]
     dict set terms vb2_reference $branch
     lassign $sourcing current reference
     dict set terms vb2_buffer [expr {$current * [ratio $sizes {bias b2src} $reference]}]
+
+    # the output sinks mirror the diode on NOUT, which the other line feeds
+    set line [expr {$current * [ratio $sizes {bias osrc} $reference]}]
+    dict set terms output_reference $line
+    dict set terms output_sinks [expr {$channels * $line * [ratio $sizes {channel osink} {bias oref}]}]
 
     # the B_in sinks run all the time, steered to V_X in hold
     set line [expr {$current * [ratio $sizes {bias swsrc} $reference]}]

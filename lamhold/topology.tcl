@@ -41,7 +41,8 @@ namespace eval lamhold::topology {
                 XSWREF  swref  {NSW NSW VSS VSS}
                 XVX     vx     {VDD VB1 VX VSS}
                 XB2     b2     {VSS VG2 VB2 VB2}
-                XROUT   rout   {IBIAS NOUT VSS}
+                XOSRC   osrc   {NOUT PB VDD VDD}
+                XOREF   oref   {NOUT NOUT VSS VSS}
                 XNC     cancel {NOUT PHB}
                 XRTOP   rtop   {VDD VG2 VSS}
                 XRBOT   rbot   {VG2 VSS VSS}
@@ -123,7 +124,8 @@ namespace eval lamhold::topology {
                 XSWREF  swref  {NSW NSW VDD VDD}
                 XVX     vx     {VSS VB1 VX VX}
                 XB2     b2     {VDD VG2 VB2 VSS}
-                XROUT   rout   {PB NOUT VSS}
+                XOSRC   osrc   {NOUT IBIAS VSS VSS}
+                XOREF   oref   {NOUT NOUT VDD VDD}
                 XNC     cancel {NOUT PHBB}
                 XRTOP   rtop   {VDD VG2 VSS}
                 XRBOT   rbot   {VG2 VSS VSS}
@@ -140,14 +142,14 @@ namespace eval lamhold::topology {
             channel {bin nfet sinksw nfet steer nfet sink nfet s1 pfet ch mim
                 s2 nfet s2p pfet bout nfet osink nfet}
             bias {ref nfet b1 nfet b1sink nfet pdn nfet pref pfet b2src pfet
-                swsrc pfet swref nfet vx nfet b2 pfet rout res cancel mim
+                swsrc pfet swref nfet vx nfet b2 pfet osrc pfet oref nfet cancel mim
                 rtop res rbot res dcb1 mim dcb2 mim dcbias mim}
         }
         pfet {
             channel {bin pfet sinksw pfet steer pfet sink pfet s1 nfet ch mim
                 s2 nfet s2p pfet bout pfet osink pfet}
             bias {ref nfet b1 pfet b1sink pfet pdn nfet pref pfet b2src nfet
-                swsrc nfet swref pfet vx pfet b2 nfet rout res cancel mim
+                swsrc nfet swref pfet vx pfet b2 nfet osrc nfet oref pfet cancel mim
                 rtop res rbot res dcb1 mim dcb2 mim dcbias mim}
         }
     }

@@ -477,6 +477,26 @@ proc draw::wire {name upward} {
     }
 }
 
+# True if the nets of a group clear each other and every net of a lane by
+# the space that two track ends need.
+proc draw::fits {lane spans group} {
+    variable via2
+    variable strap_end
+    set clear [expr {$via2 + 2 * $strap_end + 60}]
+    set taken $lane
+    foreach net $group {
+        lassign [dict get $spans $net] a b
+        foreach other $taken {
+            lassign [dict get $spans $other] c d
+            if {$a <= $d + $clear && $c <= $b + $clear} {
+                return 0
+            }
+        }
+        lappend taken $net
+    }
+    return 1
+}
+
 # Tracks for every net in the channel, first fit in order of the left end.
 proc draw::assign {bottom left right} {
     variable risers
@@ -510,32 +530,79 @@ proc draw::assign {bottom left right} {
         dict set spans $net [list $a $b]
     }
 
-    # power on its own tracks at the edges of the channel
-    set lanes [list [list VSS]]
-    set order {}
+    # A net that both channels share runs as far right of the centre line as
+    # it runs left of it, so that it couples to the two channels alike.
+    set middle [expr {($left + $right) / 2}]
     dict for {net span} $spans {
-        if {$net ni {VDD VSS}} {
-            lappend order [list $net {*}$span]
-        }
+        if {$net in {VDD VSS INP INN OUTP OUTN CLK PHA PHAB PHB PHBB}
+                || [string match {X[PN]_*} $net] || [string match XPH_* $net]} continue
+        lassign $span a b
+        dict set spans $net [list [expr {min($a, 2 * $middle - $b)}] [expr {max($b, 2 * $middle - $a)}]]
     }
-    set order [lsort -integer -index 1 $order]
-    set ends [list {}]
+
+    # power on its own tracks at the edges of the channel. The inputs, then
+    # the outputs, share a lane each next to VSS, and every other net of
+    # channel P shares its lane with its twin in channel N, so that the two
+    # channels see the same neighbours and no input runs beside a hold node.
+    set lanes [list [list VSS]]
     set signal {}
-    set signal_ends {}
-    foreach item $order {
-        lassign $item net a b
-        set placed 0
-        foreach lane $signal index [lsearch -all $signal *] {
-            if {[lindex $signal_ends $index] + $via2 + 2 * $strap_end + 60 < $a} {
-                lset signal $index [concat $lane $net]
-                lset signal_ends $index $b
-                set placed 1
-                break
+    foreach pair {{INP INN} {OUTP OUTN}} {
+        if {![fits {} $spans $pair]} {
+            error "the tracks of [join $pair " and "] overlap and cannot share a lane"
+        }
+        lappend signal $pair
+    }
+    # the channels' own nets, then the bias lines, then the clock and the
+    # phases, each kind in lanes of its own, so that the clock lines sit
+    # furthest from the hold nodes
+    set kinds {channel {} bias {} clock {}}
+    dict for {net span} $spans {
+        if {$net in {VDD VSS INP INN OUTP OUTN} || [string match XN_* $net]} continue
+        if {[string match XP_* $net]} {
+            set kind channel
+        } elseif {$net in {CLK PHA PHAB PHB PHBB} || [string match XPH_* $net]} {
+            set kind clock
+        } else {
+            set kind bias
+        }
+        dict lappend kinds $kind [list $net {*}$span]
+    }
+    dict for {kind order} $kinds {
+        set first [llength $signal]
+
+        # IBIAS between the two decoupled bias lines, away from the
+        # switching drains and the phases
+        if {$kind eq "bias"} {
+            foreach net {VB2 IBIAS VB1} {
+                lappend signal [list $net]
+            }
+            set order [lsearch -all -inline -not -regexp $order {^(VB2|IBIAS|VB1) }]
+        }
+        foreach item [lsort -integer -index 1 $order] {
+            set net [lindex $item 0]
+            set group [list $net]
+            if {[string match XP_* $net] && [dict exists $spans XN_[string range $net 3 end]]} {
+                lappend group XN_[string range $net 3 end]
+                if {![fits {} $spans $group]} {
+                    error "the tracks of [join $group " and "] overlap and cannot share a lane"
+                }
+            }
+            set placed 0
+            for {set index $first} {$index < [llength $signal]} {incr index} {
+                if {[fits [lindex $signal $index] $spans $group]} {
+                    lset signal $index [concat [lindex $signal $index] $group]
+                    set placed 1
+                    break
+                }
+            }
+            if {!$placed} {
+                lappend signal $group
             }
         }
-        if {!$placed} {
-            lappend signal [list $net]
-            lappend signal_ends $b
+    }
+    foreach net [dict keys $spans] {
+        if {[string match XN_* $net] && [lsearch -exact [concat {*}$signal] $net] < 0} {
+            error "the net $net has no twin in channel P"
         }
     }
     set lanes [concat $lanes $signal [list [list VDD]]]

@@ -5,8 +5,7 @@ configure -testdir [file dirname [file normalize [info script]]] {*}$argv
 set failed 0
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
-    upvar 2 failed failed
-    incr failed $numTests(Failed)
+    incr ::failed $numTests(Failed)
 }
 runAllTests
 exit [expr {$failed > 0}]

@@ -38,4 +38,23 @@ test misses-3 {a line without its pending row fails naming the file} -body {
     regexp {misses: expected a case and its pending row, got 'listed-fail'} $output
 } -result 1
 
+# the whole run, as tests/all.tcl makes it, in a folder of its own
+proc run_all {result} {
+    global root
+    set folder [run_folder misses]/all
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $root tests all.tcl] $folder/all.tcl
+    set channel [open $folder/one.test w]
+    puts $channel "source [list [file join $root tests common.tcl]]"
+    puts $channel "test one {} -body {expr {1 + 1}} -result $result"
+    puts $channel cleanupTests
+    close $channel
+    return [list [catch {exec tclsh $folder/all.tcl 2>@1}] [lindex $::errorCode 0]]
+}
+
+test misses-4 {a failed case in any file fails the whole run, and a clean run passes} -body {
+    list [run_all 3] [lindex [run_all 2] 0]
+} -result {{1 CHILDSTATUS} 0}
+
 cleanupTests

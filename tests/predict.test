@@ -88,7 +88,7 @@ test predict-6.1 {predict --json gives every figure at every corner} -body {
     set data [predicted]
     set found {}
     foreach corner {tt ss_hot ff_cold} {
-        foreach key {supply_ma held_gain kt_uv feedthrough_db settle_ns acquisition_ns acquisition_finished pedestal_mv hd3_dbc hd3} {
+        foreach key $lamhold::predict::keys {
             if {![string is double -strict [dict get $data corners $corner $key]]} {
                 lappend found $corner.$key
             }
@@ -96,6 +96,10 @@ test predict-6.1 {predict --json gives every figure at every corner} -body {
     }
     set found
 } -result {}
+
+test predict-6.2 {the THD prediction carries its 3 dB band} -body {
+    dict get [predicted] bands thd_dbc
+} -result 3.0
 
 # the predictions of figures that the project measures today, against the
 # supply and hold benches on the same sizes at tt
@@ -129,14 +133,15 @@ test predict-8.1 {the pfet channel gives every figure at tt, its gain and supply
     set netlist [lamhold::netlist::write tests/cases/sha_pfet.sizes.tcl $folder/pfet.spice]
     set result [lamhold::predict::corner tests/cases/sha_pfet.sizes.tcl $netlist tt $folder/pfet]
     set found {}
-    foreach key {supply_ma held_gain kt_uv feedthrough_db settle_ns acquisition_ns pedestal_mv hd3_dbc hd3} {
+    foreach key $lamhold::predict::keys {
         if {![string is double -strict [dict get $result $key]]} {
             lappend found $key
         }
     }
     # hold.sp -0.8519 at +1 V (function-16) and the supply bench 2.024 mA (supply-18), tt, schematic
     list $found [dict get $result acquisition_finished] [near [dict get $result held_gain] -0.8519 0.10] \
-        [near [dict get $result supply_ma] 2.024 0.10] [expr {[dict get $result hd3] < 0}]
-} -result {{} 1 1 1 1}
+        [near [dict get $result supply_ma] 2.024 0.10] [expr {[dict get $result hd3] < 0}] \
+        [expr {[dict get $result thd_dbc] > [dict get $result hd3_dbc]}]
+} -result {{} 1 1 1 1 1}
 
 cleanupTests

@@ -57,7 +57,7 @@ proc figures {corner args} {
     foreach {name value} $args {
         dict set figures $name $value
     }
-    return [dict create $corner $figures fit {c0 40e-15 alpha2 0.05}]
+    return [dict create $corner $figures fit {c0 40e-15 alpha2 0.05} followers {tt {hd3 -5e-4}}]
 }
 
 # one measured dict of three corners, the fit taken from the first
@@ -70,20 +70,22 @@ proc corners {tt ss_hot ff_cold} {
 }
 
 # C_H: eq. 7 within 2 dB with 40 fF of routes needs 80 fF / 0.079775 =
-# 1002.8 fF, a side of 22.242 um, 22.3 on the 0.1 um step. HD3 10 dB under
-# -60 dBc at 0.4 V of M needs 84.3 fF, and the noise allotment at 62 dB with
-# N at 0.8 of the input 14.4 fF more than C0 at 125 C.
+# 1002.8 fF, a side of 22.242 um, 22.3 on the 0.1 um step. The followers'
+# 5e-4 in phase with eq. 7 under -63 dBc (7.0795e-4) leave 2.0795e-4 to
+# eq. 7, which at 0.4 V of M needs 0.05 * 40 fF * 0.16 / 12 / 2.0795e-4 =
+# 128.2 fF, and the noise allotment at 62 dB with N at 0.8 of the input
+# 14.4 fF more than C0 at 125 C.
 
 test sizer-1.1 {C_H from eq. 7 held within part of the hd3_model band} -body {
     lassign [lamhold::sizer::rule_ch $seed [figures tt] $targets] sizes note
     list [dict get $sizes channel ch w] [dict get $sizes channel ch l] [dict get $note binding] \
         [format %.1f [dict get $note hd3_model]] [format %.1f [dict get $note thd]] \
         [format %.1f [dict get $note sndr]]
-} -result {22.3 22.3 hd3_model 1002.8 84.3 14.5}
+} -result {22.3 22.3 hd3_model 1002.8 128.2 14.5}
 
 test sizer-1.2 {each of the three needs binds when it is the largest} -body {
     set thd [dict get [lindex [lamhold::sizer::rule_ch $seed \
-        [dict replace [figures tt] fit {c0 40e-15 alpha2 1.0}] $targets] 1] binding]
+        [dict replace [figures tt] fit {c0 40e-15 alpha2 0.5}] $targets] 1] binding]
     set noise [figures tt hold_pos_xp_n 2.6 hold_pos_xn_n 2.8]
     dict set noise fit {c0 10e-15 alpha2 0.05}
     set sndr [dict get [lindex [lamhold::sizer::rule_ch $seed $noise $targets] 1] binding]
@@ -96,6 +98,50 @@ test sizer-1.3 {a C_H just under and just over one MIM capacitor} -body {
     list [dict get $under channel ch w] \
         [failure {lamhold::sizer::rule_ch $seed [dict replace [figures tt] fit {c0 110e-15 alpha2 0.05}] $targets}]
 } -result {29.5 {specs/sha.spec: rows.hd3_model: C_H of 1880 fF needs a side of 30.6 um, above the 30 um of one MIM capacitor}}
+
+# the thd row of -60 dBc less the 3 dB band is 7.0795e-4; followers 0.01 dB
+# under it leave eq. 7 7.08e-6, which alpha2 = 1e-4 meets with 7.5 fF
+
+test sizer-1.4 {followers just under and just over the thd row less its band} -body {
+    set limit [expr {pow(10, -63 / 20.0)}]
+    set under [figures tt]
+    dict set under fit {c0 40e-15 alpha2 1e-4}
+    dict set under followers tt hd3 [expr {-$limit * pow(10, -0.01 / 20)}]
+    set over $under
+    dict set over followers tt hd3 [expr {-$limit * pow(10, 0.01 / 20)}]
+    set note [lindex [lamhold::sizer::rule_ch $seed $under $targets] 1]
+    list [dict get $note binding] [format %.2f [dict get $note followers_dbc]] \
+        [failure {lamhold::sizer::rule_ch $seed $over $targets}]
+} -result {hd3_model -63.01 {specs/sha.spec: rows.thd: the followers alone give -62.99 dBc of HD3 at tt, which leaves eq. 7 nothing under the -63.00 dBc of rows.thd less the 3 dB band of the prediction}}
+
+test sizer-1.5 {the C_H of the thd need puts the two parts in phase under the limit, and one step less over it} -body {
+    set measured [dict replace [figures tt] fit {c0 40e-15 alpha2 0.5}]
+    lassign [lamhold::sizer::rule_ch $seed $measured $targets] sizes note
+    set side [dict get $sizes channel ch w]
+    set limit [expr {pow(10, -63 / 20.0)}]
+    set found [list [dict get $note binding]]
+    foreach trial [list $side [expr {$side - 0.1}]] {
+        set core [lamhold::equations::hd3 0.5 40 [expr {1e15 * [lamhold::sizer::mim $trial]}] 0.4]
+        lappend found [expr {[lamhold::followers::in_phase $core -5e-4] <= $limit}]
+    }
+    set found
+} -result {thd 1 0}
+
+test sizer-1.6 {the followers' HD3 counts by its magnitude, of either sign} -body {
+    set negative [lindex [lamhold::sizer::rule_ch $seed [figures tt] $targets] 1]
+    set measured [figures tt]
+    dict set measured followers tt hd3 5e-4
+    set positive [lindex [lamhold::sizer::rule_ch $seed $measured $targets] 1]
+    expr {[dict get $negative thd] == [dict get $positive thd]}
+} -result 1
+
+test sizer-1.7 {missing and garbled follower figures fail naming the run and the key} -body {
+    set missing [dict remove [figures tt] followers]
+    set garbled [figures tt]
+    dict set garbled followers tt hd3 -5e-4x
+    list [failure {lamhold::sizer::rule_ch $seed $missing $targets}] \
+        [failure {lamhold::sizer::rule_ch $seed $garbled $targets}]
+} -result {{tt: the follower transfers were not run} {tt follower transfers: hd3: expected a finite number, got '-5e-4x'}}
 
 # S1: 250 ohm at 10 fingers, B_in's 30 fF and 33.06 fF of overlap at 24 MHz
 # and a hold gain of 0.75 need 2500 ohm / 14.16, so 15 fingers, 1.1886e-3 or

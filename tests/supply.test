@@ -36,10 +36,11 @@ test supply-2 {the B_in sinks cost their mirrored current all the time} -body {
 } -result {0.1000 0.6000}
 
 test supply-3 {the output sinks and the V_B2 buffer are mirrored in full} -body {
-    # 2 x 50 uA x 16/2, and 50 uA x 2/2 x 4/2 through the pfet mirror
+    # 50 uA x 2/2 x 4/2 through the pfet mirror into XOREF and into the
+    # V_B2 buffer, and 2 channels x 100 uA x 16/4 fingers
     set terms [hand $sizes]
-    list [format %.4f [dict get $terms output_sinks]] [format %.4f [dict get $terms vb2_buffer]]
-} -result {0.8000 0.1000}
+    lmap name {output_reference output_sinks vb2_buffer} {format %.4f [dict get $terms $name]}
+} -result {0.1000 0.8000 0.1000}
 
 test supply-4 {PHA is charged once a period} -body {
     # two S2 nfet gates 2 x 10 um x (0.5 um x 2.977 fF/um2 + 2 x 0.2755 fF/um) = 40.79 fF,
@@ -106,12 +107,13 @@ test supply-14 {a garbled device entry fails with its key} -body {
 
 set pfet [lamhold::sizes::read tests/cases/sha_pfet.sizes.tcl]
 
-test supply-15 {the pfet channel takes its sinks and the V_B1 buffer from the pfet line} -body {
-    # 2 x 50 uA x 2/2 x (800/2)/(100/2), 50 uA x (200/2)/(100/2), and
-    # 50 uA x (100/2.5)/(50/2.5) for the V_B2 buffer straight from IBIAS
+test supply-15 {the pfet channel takes the V_B1 buffer from the pfet line and its output sinks from IBIAS} -body {
+    # 50 uA x (100/2.5)/(50/2.5) into XOREF, 2 x 100 uA x 32/8 fingers,
+    # 50 uA x (200/2)/(100/2), and 50 uA x (100/2.5)/(50/2.5) for the V_B2
+    # buffer straight from IBIAS
     set terms [hand $pfet]
-    lmap name {output_sinks vb1_buffer vb2_buffer vb2_reference} {format %.4f [dict get $terms $name]}
-} -result {0.8000 0.1000 0.1000 0.0500}
+    lmap name {output_reference output_sinks vb1_buffer vb2_buffer vb2_reference} {format %.4f [dict get $terms $name]}
+} -result {0.1000 0.8000 0.1000 0.1000 0.0500}
 
 test supply-16 {the pfet channel feeds its B_in sources from IBIAS through the pfet diode} -body {
     # 50 uA x (100/2.5)/(50/2.5) into XSWREF, and 2 x 100 uA x 36/12 fingers

@@ -105,4 +105,55 @@ test tail-4 {the bench reads the hand values from a stand-in with a known tail} 
     set found
 } -result {}
 
+# bias lines from start-up
+
+test tail-5.1 {a line settles from the first period that stays within the tolerance of the last} -body {
+    list [lamhold::tail::settled {0 5 1.05 1.0} 0.1] [lamhold::tail::settled {5 0 1.05 1.0} 0.1] \
+        [lamhold::tail::settled {2 1.0999 1.0} 0.1] [lamhold::tail::settled {2 1.1001 1.0} 0.1] \
+        [lamhold::tail::settled {1.0 1.0 1.0} 0.1] [lamhold::tail::settled {1.0 1.0 1.2} 0.1]
+} -result {2 2 1 2 0 2}
+
+test tail-5.2 {too short a line fails} -body {
+    failure {lamhold::tail::settled {1.0} 0.1}
+} -result {expected at least two values, got 1}
+
+test tail-5.4 {a missing wave, a garbled row, a missing vector and a wave too short fail with the file} -setup {
+    set folder [file join [run_folder tail] waves]
+    file delete -force $folder
+    write_file $folder/garbled.txt "time v(xdut.nout) v(xdut.nsw) v(ibias)\n0 1 1 1\n1e-9 1 x 1\n"
+    write_file $folder/short.txt "time v(xdut.nout) v(ibias)\n0 1 1\n1e-9 1 1\n"
+    write_file $folder/early.txt "time v(xdut.nout) v(xdut.nsw) v(ibias)\n0 1 1 1\n1e-9 1 1 1\n"
+} -body {
+    lmap name {missing garbled short early} {failure {lamhold::tail::recovered $folder/$name.txt}}
+} -result {{missing.txt: file: cannot be read} {garbled.txt: line 3: 'x' is not a number} {short.txt: v(xdut.nsw): no such vector in the file} {early.txt: v(xdut.nout): no value at 19.5 ns, the run spans 0 to 1 ns}}
+
+test tail-5.5 {the bench reads the hand values from a stand-in with known recoveries} -body {
+    # NOUT: 10 mV exp(-t/50 ns) is within 0.1 mV from t = 50 ns ln 100 =
+    # 230.3 ns, first read at 239.5 ns in period 11, and it moves
+    # -10 mV exp(-19.5/50) = -6.771 mV; NSW steps 2 mV at 300 ns, so it
+    # settles in period 15, whose read at 299.5 ns is the last before it
+    set figures [lamhold::tail::recovery tt tests/cases/recovery_stub.sp $sizes [file join [run_folder tail] recovery_stub]]
+    list [dict get $figures nout_periods] [format %.3f [dict get $figures nout_moved_mv]] \
+        [dict get $figures nsw_periods] [format %.3f [dict get $figures nsw_moved_mv]] \
+        [dict get $figures ibias_periods]
+} -result {11 -6.771 15 2.000 0}
+
+foreach corner $lamhold::tail::corners {
+    test tail-6.$corner "the bias lines settle from start-up at $corner within half of the thd bench's warm-up" -body {
+        set figures [lamhold::tail::recovery $corner $netlist $sizes [file join [run_folder tail] recovery $corner]]
+        set printed {}
+        dict for {name value} $figures {
+            lappend printed $name [format %.4g $value]
+        }
+        puts "tail-6.$corner: $printed"
+        set late {}
+        foreach line {nout nsw ibias} {
+            if {[dict get $figures ${line}_periods] > [dict get $lamhold::tail::recovery limit]} {
+                lappend late $line [dict get $figures ${line}_periods]
+            }
+        }
+        set late
+    } -result {}
+}
+
 cleanupTests

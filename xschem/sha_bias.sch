@@ -103,44 +103,55 @@ N 800 190 800 170 {lab=VB2}
 C {lab_pin.sym} 800 170 1 0 {name=l39 sig_type=std_logic lab=VB2}
 N 800 220 820 220 {lab=VB2}
 C {lab_pin.sym} 820 220 0 1 {name=l40 sig_type=std_logic lab=VB2}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1040 220 0 0 {name=XROUT L=20 mult=1 model=res_xhigh_po_0p35 spiceprefix=""}
-N 1040 250 1040 270 {lab=IBIAS}
-C {lab_pin.sym} 1040 270 3 0 {name=l41 sig_type=std_logic lab=IBIAS}
-N 1040 190 1040 170 {lab=NOUT}
-C {lab_pin.sym} 1040 170 1 0 {name=l42 sig_type=std_logic lab=NOUT}
-N 1020 220 1000 220 {lab=VSS}
-C {lab_pin.sym} 1000 220 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 220 0 0 {name=XNC W=5.7 L=5.7 MF=1 model=cap_mim_m3_1 spiceprefix=""}
-N 1300 190 1300 170 {lab=NOUT}
-C {lab_pin.sym} 1300 170 1 0 {name=l44 sig_type=std_logic lab=NOUT}
-N 1300 250 1300 270 {lab=PHB}
-C {lab_pin.sym} 1300 270 3 0 {name=l45 sig_type=std_logic lab=PHB}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 440 0 0 {name=XRTOP L=40 mult=1 model=res_xhigh_po_0p35 spiceprefix=""}
-N 0 470 0 490 {lab=VDD}
-C {lab_pin.sym} 0 490 3 0 {name=l46 sig_type=std_logic lab=VDD}
-N 0 410 0 390 {lab=VG2}
-C {lab_pin.sym} 0 390 1 0 {name=l47 sig_type=std_logic lab=VG2}
-N -20 440 -40 440 {lab=VSS}
-C {lab_pin.sym} -40 440 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 440 0 0 {name=XRBOT L=6.15 mult=1 model=res_xhigh_po_0p35 spiceprefix=""}
-N 260 470 260 490 {lab=VG2}
-C {lab_pin.sym} 260 490 3 0 {name=l49 sig_type=std_logic lab=VG2}
-N 260 410 260 390 {lab=VSS}
-C {lab_pin.sym} 260 390 1 0 {name=l50 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 220 0 0 {name=XOSRC W=40 L=1 nf=4 mult=1 ad=8.7 as=5.8 pd=61.74 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=""}
+N 1060 250 1060 270 {lab=NOUT}
+C {lab_pin.sym} 1060 270 3 0 {name=l41 sig_type=std_logic lab=NOUT}
+N 1020 220 1000 220 {lab=PB}
+C {lab_pin.sym} 1000 220 0 0 {name=l42 sig_type=std_logic lab=PB}
+N 1060 190 1060 170 {lab=VDD}
+C {lab_pin.sym} 1060 170 1 0 {name=l43 sig_type=std_logic lab=VDD}
+N 1060 220 1080 220 {lab=VDD}
+C {lab_pin.sym} 1080 220 0 1 {name=l44 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 220 0 0 {name=XOREF W=100 L=2.5 nf=4 mult=1 ad=21.75 as=14.5 pd=151.7 ps=101.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=""}
+N 1320 190 1320 170 {lab=NOUT}
+C {lab_pin.sym} 1320 170 1 0 {name=l45 sig_type=std_logic lab=NOUT}
+N 1280 220 1260 220 {lab=NOUT}
+C {lab_pin.sym} 1260 220 0 0 {name=l46 sig_type=std_logic lab=NOUT}
+N 1320 250 1320 270 {lab=VSS}
+C {lab_pin.sym} 1320 270 3 0 {name=l47 sig_type=std_logic lab=VSS}
+N 1320 220 1340 220 {lab=VSS}
+C {lab_pin.sym} 1340 220 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 440 0 0 {name=XNC W=5.7 L=5.7 MF=1 model=cap_mim_m3_1 spiceprefix=""}
+N 0 410 0 390 {lab=NOUT}
+C {lab_pin.sym} 0 390 1 0 {name=l49 sig_type=std_logic lab=NOUT}
+N 0 470 0 490 {lab=PHB}
+C {lab_pin.sym} 0 490 3 0 {name=l50 sig_type=std_logic lab=PHB}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 440 0 0 {name=XRTOP L=40 mult=1 model=res_xhigh_po_0p35 spiceprefix=""}
+N 260 470 260 490 {lab=VDD}
+C {lab_pin.sym} 260 490 3 0 {name=l51 sig_type=std_logic lab=VDD}
+N 260 410 260 390 {lab=VG2}
+C {lab_pin.sym} 260 390 1 0 {name=l52 sig_type=std_logic lab=VG2}
 N 240 440 220 440 {lab=VSS}
-C {lab_pin.sym} 220 440 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 440 0 0 {name=XDCB1 W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=""}
-N 520 410 520 390 {lab=VB1}
-C {lab_pin.sym} 520 390 1 0 {name=l52 sig_type=std_logic lab=VB1}
-N 520 470 520 490 {lab=VSS}
-C {lab_pin.sym} 520 490 3 0 {name=l53 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 440 0 0 {name=XDCB2 W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=""}
-N 780 410 780 390 {lab=VB2}
-C {lab_pin.sym} 780 390 1 0 {name=l54 sig_type=std_logic lab=VB2}
+C {lab_pin.sym} 220 440 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 520 440 0 0 {name=XRBOT L=6.15 mult=1 model=res_xhigh_po_0p35 spiceprefix=""}
+N 520 470 520 490 {lab=VG2}
+C {lab_pin.sym} 520 490 3 0 {name=l54 sig_type=std_logic lab=VG2}
+N 520 410 520 390 {lab=VSS}
+C {lab_pin.sym} 520 390 1 0 {name=l55 sig_type=std_logic lab=VSS}
+N 500 440 480 440 {lab=VSS}
+C {lab_pin.sym} 480 440 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 440 0 0 {name=XDCB1 W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=""}
+N 780 410 780 390 {lab=VB1}
+C {lab_pin.sym} 780 390 1 0 {name=l57 sig_type=std_logic lab=VB1}
 N 780 470 780 490 {lab=VSS}
-C {lab_pin.sym} 780 490 3 0 {name=l55 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=XDCBIAS W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=""}
-N 1040 410 1040 390 {lab=IBIAS}
-C {lab_pin.sym} 1040 390 1 0 {name=l56 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 780 490 3 0 {name=l58 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=XDCB2 W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=""}
+N 1040 410 1040 390 {lab=VB2}
+C {lab_pin.sym} 1040 390 1 0 {name=l59 sig_type=std_logic lab=VB2}
 N 1040 470 1040 490 {lab=VSS}
-C {lab_pin.sym} 1040 490 3 0 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 490 3 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 440 0 0 {name=XDCBIAS W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=""}
+N 1300 410 1300 390 {lab=IBIAS}
+C {lab_pin.sym} 1300 390 1 0 {name=l61 sig_type=std_logic lab=IBIAS}
+N 1300 470 1300 490 {lab=VSS}
+C {lab_pin.sym} 1300 490 3 0 {name=l62 sig_type=std_logic lab=VSS}

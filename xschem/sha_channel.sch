@@ -62,7 +62,7 @@ N 1060 -30 1060 -50 {lab=VB1}
 C {lab_pin.sym} 1060 -50 1 0 {name=l19 sig_type=std_logic lab=VB1}
 N 1060 0 1080 0 {lab=VDD}
 C {lab_pin.sym} 1080 0 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=XCH W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=""}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=XCH W=23.1 L=23.1 MF=1 model=cap_mim_m3_1 spiceprefix=""}
 N 1300 -30 1300 -50 {lab=N}
 C {lab_pin.sym} 1300 -50 1 0 {name=l21 sig_type=std_logic lab=N}
 N 1300 30 1300 50 {lab=M}

@@ -28,7 +28,8 @@ bias {
     swsrc  {type pfet w 10   l 1   nf 4}
     swref  {type nfet w 25   l 2.5 nf 4}
     vx     {type nfet w 15   l 0.5 nf 8}
-    rout   {type res  w 0.35 l 20}
+    osrc   {type pfet w 10   l 1   nf 4}
+    oref   {type nfet w 25   l 2.5 nf 4}
     cancel {type mim  w 5.7  l 5.7}
     rtop   {type res  w 0.35 l 40}
     rbot   {type res  w 0.35 l 8}

@@ -29,7 +29,8 @@ bias {
     swsrc  {type nfet w 25   l 2.5 nf 4}
     swref  {type pfet w 15   l 2.5 nf 12}
     vx     {type pfet w 15   l 0.5 nf 16}
-    rout   {type res  w 0.35 l 20}
+    osrc   {type nfet w 25   l 2.5 nf 4}
+    oref   {type pfet w 25   l 2   nf 8}
     cancel {type mim  w 5.7  l 5.7}
     rtop   {type res  w 0.35 l 6}
     rbot   {type res  w 0.35 l 40}

@@ -4,12 +4,13 @@
 import argparse
 import math
 import pathlib
-import subprocess
 import sys
-import tempfile
 
 from scipy.optimize import brentq, minimize_scalar
 from scipy.special import lambertw
+
+import tclrun
+from tclrun import CheckError, run_tcl
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 TOLERANCE = 1e-6
@@ -30,44 +31,14 @@ puts "aperture [aperture {tau1} {rise}]"
 KEYS = ("strobe_root", "strobe_optimum", "aperture")
 
 
-class CheckError(Exception):
-    pass
-
-
 def tcl_values(root):
     source = f"{root}/lamhold/equations.tcl"
-    script = SCRIPT.format(root=root, tau1=TAU1, rise=RISE)
-    # from a file, because tclsh reading stdin goes on after an error
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl") as file:
-        file.write(script)
-        file.flush()
-        try:
-            run = subprocess.run(["tclsh", file.name], capture_output=True, text=True, timeout=60)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise CheckError(f"{source}: tclsh did not run: {error}") from error
-    if run.returncode != 0:
-        raise CheckError(f"{source}: tclsh failed: {run.stderr.strip()}")
-    return read_values(run.stdout, source)
+    text = run_tcl(SCRIPT.format(root=root, tau1=TAU1, rise=RISE), source)
+    return read_values(text, source)
 
 
 def read_values(text, source):
-    values = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) != 2 or words[0] not in KEYS:
-            raise CheckError(f"{source}: unparsed line '{line}'")
-        name, value = words
-        try:
-            number = float(value)
-        except ValueError:
-            raise CheckError(f"{source}: {name}: expected a number, got '{value}'") from None
-        if not math.isfinite(number):
-            raise CheckError(f"{source}: {name}: expected a finite number, got '{value}'")
-        values[name] = number
-    for name in KEYS:
-        if name not in values:
-            raise CheckError(f"{source}: {name}: missing")
-    return values
+    return tclrun.read_figures(text, source, KEYS, equals=False)
 
 
 def rise_time(tau1, tau2):

@@ -1,14 +1,13 @@
 """Cases of solves.py: its tolerance, its reading of tclsh's output and a planted sign."""
 
 import pathlib
-import shutil
-import subprocess
 import sys
 import tempfile
 import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import solves  # noqa: E402
+import tclrun  # noqa: E402
 
 ROOT = solves.ROOT
 
@@ -59,20 +58,12 @@ class Read(unittest.TestCase):
 
 
 class Planted(unittest.TestCase):
-    def run_solves(self, root):
-        return subprocess.run([sys.executable, str(ROOT / "tests/independent/solves.py"), "--root", str(root)],
-                              capture_output=True, text=True, timeout=120)
-
     def test_the_tree_passes(self):
-        run = self.run_solves(ROOT)
+        run = tclrun.run_check(ROOT / "tests/independent/solves.py", ROOT)
         self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
 
     def test_aperture_sign_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            shutil.copytree(ROOT / "lamhold", pathlib.Path(folder) / "lamhold")
-            patch = ROOT / "tests/faults/aperture_sign.patch"
-            subprocess.run(["patch", "-s", "-p1", "-d", folder, "-i", str(patch)], check=True)
-            run = self.run_solves(folder)
+        run = tclrun.planted(ROOT / "tests/independent/solves.py", ROOT, ROOT / "tests/faults/aperture_sign.patch")
         self.assertEqual(run.returncode, 1)
         self.assertIn("solves: aperture: Tcl", run.stderr)
 

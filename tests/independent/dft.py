@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+"""Figures of held-sample records by numpy.fft against the direct DFT of lamhold/dft.tcl and lamhold/thd.tcl."""
+
+import argparse
+import math
+import pathlib
+import sys
+
+import numpy
+
+import tclrun
+from tclrun import CheckError, run_tcl
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+TOLERANCE_DB = 0.01
+
+# The samples of the thd bench on the schematic at tt, and a synthetic pair
+# of records with every harmonic from 2 to 9, an offset and an HD3 that
+# moves by 0.05 dB from the first record to the second.
+CASES = ("tests/cases/thd_samples_tt.txt", "tests/cases/thd_harmonics.txt")
+
+COUNT = 51
+CYCLES = 5
+RECORDS = 2
+HARMONICS = range(2, 10)
+
+KEYS = ("thd_dbc", "sfdr_db", "hd2_dbc", "hd3_dbc", "spur_bin", "tone_mv",
+        "thd_first_dbc", "hd3_first_dbc", "thd_drift_db", "hd3_drift_db")
+
+SCRIPT = """
+lappend auto_path {{{root}}}
+package require lamhold
+set file {{{file}}}
+puts [lamhold::thd::report [lamhold::thd::analyse [lamhold::thd::read_samples $file] $file]]
+"""
+
+
+def tcl_figures(root, case):
+    source = f"{root}/lamhold/thd.tcl"
+    text = run_tcl(SCRIPT.format(root=root, file=ROOT / case), source, f" on {case}")
+    return read_figures(text, f"{source} on {case}")
+
+
+def read_figures(text, source):
+    return tclrun.read_figures(text, source, KEYS, equals=True)
+
+
+def read_samples(path):
+    lines = pathlib.Path(path).read_text().split("\n")
+    if lines[0].split() != ["time", "sample"]:
+        raise CheckError(f"{path}: line 1: expected the header 'time sample'")
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise CheckError(f"{path}: line {number}: expected a time and a sample")
+        values.append(float(words[1]))
+    if len(values) != COUNT * RECORDS:
+        raise CheckError(f"{path}: {len(values)} samples, expected {COUNT * RECORDS}")
+    return numpy.array(values)
+
+
+def folded(index):
+    bin_ = index % COUNT
+    return COUNT - bin_ if 2 * bin_ > COUNT else bin_
+
+
+def record_figures(values):
+    amplitudes = 2 * numpy.abs(numpy.fft.rfft(values)) / len(values)
+    tone = amplitudes[CYCLES]
+    levels = {k: 20 * math.log10(amplitudes[folded(k * CYCLES)] / tone) for k in HARMONICS}
+    power = sum(amplitudes[folded(k * CYCLES)] ** 2 for k in HARMONICS)
+    others = amplitudes.copy()
+    others[0] = 0.0
+    others[CYCLES] = 0.0
+    spur = int(numpy.argmax(others))
+    return {
+        "tone": tone,
+        "thd_dbc": 10 * math.log10(power / tone ** 2),
+        "sfdr_db": 20 * math.log10(tone / others[spur]),
+        "spur_bin": spur,
+        **{f"hd{k}_dbc": level for k, level in levels.items()},
+    }
+
+
+def numpy_figures(values):
+    first = record_figures(values[:COUNT])
+    second = record_figures(values[COUNT:])
+    return {
+        "thd_dbc": second["thd_dbc"],
+        "sfdr_db": second["sfdr_db"],
+        "hd2_dbc": second["hd2_dbc"],
+        "hd3_dbc": second["hd3_dbc"],
+        "spur_bin": second["spur_bin"],
+        "tone_mv": 1e3 * second["tone"],
+        "thd_first_dbc": first["thd_dbc"],
+        "hd3_first_dbc": first["hd3_dbc"],
+        "thd_drift_db": second["thd_dbc"] - first["thd_dbc"],
+        "hd3_drift_db": second["hd3_dbc"] - first["hd3_dbc"],
+    }
+
+
+def agree(name, tcl, second, tolerance=TOLERANCE_DB):
+    """None when the Tcl figure agrees with numpy's, else the reason.
+
+    dB figures agree within the tolerance, the tone within the same ratio
+    in dB, and the spur's bin exactly.
+    """
+    if name == "spur_bin":
+        if tcl == second:
+            return None
+        return f"{name}: Tcl {tcl:g} against {second:g}"
+    if name == "tone_mv":
+        if tcl > 0 and second > 0 and abs(20 * math.log10(tcl / second)) <= tolerance:
+            return None
+    elif abs(tcl - second) <= tolerance:
+        return None
+    return f"{name}: Tcl {tcl:.6g} against {second:.6g}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--root", default=str(ROOT), help="folder that holds lamhold/")
+    arguments = parser.parse_args()
+
+    failed = 0
+    for case in CASES:
+        try:
+            tcl = tcl_figures(arguments.root, case)
+            second = numpy_figures(read_samples(ROOT / case))
+        except CheckError as error:
+            print(f"dft: {error}", file=sys.stderr)
+            return 1
+        for name in KEYS:
+            reason = agree(name, tcl[name], second[name])
+            print(f"{case} {name:14s} Tcl {tcl[name]:12.4f}  numpy {second[name]:12.4f}  {'ok' if reason is None else 'FAIL'}")
+            if reason is not None:
+                print(f"dft: {case}: {reason}", file=sys.stderr)
+                failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,7 +11,7 @@ Lamhold is a Tcl sizing tool for ADC front ends on SKY130. Its first block is `s
 | CLK | input | 3.3 V clock, acquisition while high |
 | IBIAS | input | 50 uA reference current into the block |
 
-`bin/lamhold size specs/sha.spec` sizes the block from its specification and writes `build/sha/sizes.tcl`, which both the netlist writer and the Magic layout read. It sizes the nfet and the pfet channel and keeps the one with the larger least margin over the level conditions, as `doc/sizing.md` reports. The sizer also writes the xschem schematics and symbols of `sha` and its cells into `xschem/`, which are committed. The supply, settling, feedthrough and pedestal benches are xschem testbenches (`benches/*.sch`) that `make` netlists into `build/benches/`, the decks that `signoff/sha.toml` names. The settling and feedthrough benches write their waveforms for a Tcl post script (`benches/settling.tcl`, `benches/feedthrough.tcl`). The held-gain bench (`benches/hold.sp`), the level benches and the clocked run are still plain ngspice decks.
+`bin/lamhold size specs/sha.spec` sizes the block from its specification and writes `build/sha/sizes.tcl`, which both the netlist writer and the Magic layout read. It sizes the nfet and the pfet channel and keeps the one with the larger least margin over the level conditions, as `doc/sizing.md` reports. The sizer also writes the xschem schematics and symbols of `sha` and its cells into `xschem/`, which are committed. The supply, settling, feedthrough, pedestal and thd benches are xschem testbenches (`benches/*.sch`) that `make` netlists into `build/benches/`, the decks that `signoff/sha.toml` names. The settling, feedthrough and thd benches write their waveforms for a Tcl post script (`benches/settling.tcl`, `benches/feedthrough.tcl`, `benches/thd.tcl`). The held-gain bench (`benches/hold.sp`), the level benches, the clocked runs (`benches/swing.sp`, `benches/recovery.sp`) and the DC transfers of the followers (`benches/followers_acq.sp`, `benches/followers_hold.sp`) are still plain ngspice decks.
 
 ## Set-up
 
@@ -43,7 +43,7 @@ Each testbench netlists `sha` as an instance alone, so that `signoff` can put th
 | benches/ | the testbenches in xschem with their post scripts, and the other ngspice decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltests, their inputs in tests/cases and planted faults in tests/faults |
-| tests/independent | the design equations solved a second way with SciPy, and the specification checked against the lock |
+| tests/independent | the design equations solved a second way with SciPy, the held-sample spectra of the thd bench by numpy.fft, and the specification checked against the lock |
 | tests/misses | cases that fail today, each with its row in `signoff/pending`; they run and print, and are counted as skipped |
 | doc/ | design notes, the sizing and level reports and the design review |
 

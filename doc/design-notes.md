@@ -23,14 +23,26 @@ Every sink is a 25/2.5 um finger mirrored from IBIAS, but the fingers sit on thr
 | Line | Reference | Gates | Current |
 |---|---|---|---|
 | IBIAS | XREF, 2 fingers, diode | XB1SINK, XPDN | 50 uA in XREF |
-| NOUT | IBIAS through XROUT (xhigh poly, 0.35/20 um, about 147 kOhm) | XOSINK of both channels | 400 uA per channel |
+| NOUT | XOREF, 4 fingers, diode, fed 100 uA by XOSRC from the pfet mirror of V_B2 | XOSINK of both channels | 400 uA per channel |
 | NSW | XSWREF, 4 fingers, diode, fed 100 uA by XSWSRC from the pfet mirror of V_B2 | XSINK of both channels | 300 uA per channel |
 
 In the first hand-sized block all sinks shared IBIAS, and the B_in sinks were switched at their drains. Each hold edge took them into triode, and the charge their gates gave back pulled the line down 32 to 48 mV, recovering over about 27 ns. V_B1 and the B_out currents followed the line, so the held output still moved by half a millivolt late in the hold (review HB1 in `doc/design_review.rst`).
 
 The B_in sinks now run all the time on NSW. XST on PHBB closes before XSW on PHB opens, so at the hold edge the sink current is handed to V_X without the drain ever collapsing, and in acquisition it is handed back. The drain moves between V_M and V_X in saturation, so NSW sees only the overlap charge of that move (7 to 15 mV) and nothing else in the block hangs on NSW.
 
-The B_out sinks cannot be steered, and their drains are the outputs, whose common mode rises by about 0.6 V at every hold edge. Their line NOUT is therefore fed through XROUT, which with the roughly 4 pF of the sinks' gates gives a time constant near 0.6 us, so the line does not move back within a hold. Left alone, the overlap charge from OUT would step NOUT up at every hold edge and down at every acquisition edge, and with that time constant its average would take several microseconds to come back after start-up. XNC, a 5.7 x 5.7 um MIM from PHB to NOUT, takes that charge back, because PHB falls by VDD at the same edge at which OUT rises. What is left is a step of NOUT at each edge that holds through the hold, so the B_out current changes between acquisition and hold but not within a hold.
+The B_out sinks cannot be steered, and their drains are the outputs, whose common mode rises by about 0.6 V at every hold edge. The overlap charge of that move kicks NOUT at every hold edge and back at every acquisition edge. XNC, a 5.7 x 5.7 um MIM from PHB to NOUT, takes most of that charge back, because PHB falls by VDD at the same edge at which OUT rises. NOUT has a diode of its own, XOREF, fed from the pfet mirror by XOSRC like NSW, so nothing else hangs on it and what is left of the kick dies within a few nanoseconds.
+
+Until commit 83c0a89 NOUT was fed from IBIAS through XROUT, an xhigh poly resistor of about 147 kOhm, so that the line would not move within a hold. With the roughly 4 pF of the sinks' gates that gave a time constant near 0.6 us. The kicks that XNC leaves then shift the line's average after start-up, and it drifts for microseconds, so a held-sample record read after a short warm-up is not stationary (review RV5). At ss_hot the line was still 14.7 mV from where it started after 60 periods. A warm-up long enough for that costs about 450 s a run on the extraction (review RV8). With XOREF every line settles within two periods at all three corners, and the held output still moves less than 0.04 mV from 10 to 40 ns of a hold.
+
+`benches/recovery.sp` clocks the block from its operating point for 60 periods with the inputs held at full scale and reads each line 0.5 ns before the end of every hold. `tests/tail.test` finds the first period from which a line stays within 0.1 mV of its value in the last hold, and holds every line to 10 periods, half the warm-up of the thd bench. A stand-in with known recoveries (`tests/cases/recovery_stub.sp`) must give its hand values.
+
+| Corner | NOUT with XROUT | NOUT with XOREF | NSW with XOREF | IBIAS with XROUT | IBIAS with XOREF |
+|---|---|---|---|---|---|
+| tt | still drifting after 60 periods, 8.40 mV moved | 1 period, 0.38 mV | 1 period | 11 periods | 0 |
+| ss_hot | still drifting, 14.71 mV moved | 2 periods, 1.87 mV | 2 periods | 25 periods | 0 |
+| ff_cold | settled from period 50, 0.61 mV moved | 0, 0.02 mV | 1 period | 0 | 0 |
+
+The XROUT column is `benches/recovery.sp` on the netlist of commit 83c0a89 and the XOREF columns are `tests/tail.test` case 6 on the sizes of this change, both on the schematic. "Moved" is the line's value in the last hold less its value in the first.
 
 The tail bench (`benches/tail.sp`) holds -FS for four periods, acquires +FS at 80 ns and holds from 90 ns to 130 ns, at reltol 1e-5 and a 10 ps step. `tests/tail.test` judges it at tt, ss_hot and ff_cold. The band at 5 ns is 0.1 % of the full-scale output step of the run. The same test runs the bench on a stand-in for `sha` with a known exponential tail (`tests/cases/tail_stub.sp`), whose figures must come within 1 % of their hand values.
 
@@ -42,8 +54,11 @@ The tail bench (`benches/tail.sp`) holds -FS for four periods, acquires +FS at 8
 | ss_hot, after | 3.34 mV (IBIAS), 44.9 mV (NOUT), 14.9 mV (NSW) | 0.370 mV | 1.279 mV | 0.019 mV | 1.646 mV |
 | ff_cold, before | 32.4 mV (IBIAS) | 0.656 mV | 1.352 mV | 0.526 mV | 6.67 mV |
 | ff_cold, after | 6.66 mV (IBIAS), 38.8 mV (NOUT), 10.1 mV (NSW) | 0.043 mV | 1.350 mV | 0.022 mV | 0.050 mV |
+| tt, NOUT diode | 6.03 mV (IBIAS), 52.7 mV (NOUT), 9.95 mV (NSW) | 0.163 mV | 1.382 mV | 0.010 mV | 0.782 mV |
+| ss_hot, NOUT diode | 4.36 mV (IBIAS), 52.7 mV (NOUT), 19.6 mV (NSW) | 0.624 mV | 1.332 mV | 0.032 mV | 4.25 mV |
+| ff_cold, NOUT diode | 8.51 mV (IBIAS), 47.5 mV (NOUT), 12.6 mV (NSW) | 0.160 mV | 1.423 mV | 0.040 mV | 0.138 mV |
 
-The "after" rows are `tail.sp` on the schematic of commit bf45642. The "before" rows are the same bench, without the NOUT and NSW probes, on the schematic of commit 32b7f29, which carries the circuit of commit c2603ac. The NOUT excursion is the largest distance from its level before the edge and includes the spike while PHB and OUT move at slightly different times. The 5 ns figure at ss_hot is V_B1 settling after it has sourced the step charge.
+The "after" rows are `tail.sp` on the schematic of commit bf45642. The "before" rows are the same bench, without the NOUT and NSW probes, on the schematic of commit 32b7f29, which carries the circuit of commit c2603ac. The "NOUT diode" rows are `tests/tail.test` case 2 on the sizes of this change, whose bench now drives the sizer's common mode of 1.95 V where the earlier rows drove 2.0 V. The NOUT excursion is the largest distance from its level before the edge and includes the spike while PHB and OUT move at slightly different times. The 5 ns figure at ss_hot is V_B1 settling after it has sourced the step charge.
 
 ## Phases and the sampling instant
 
@@ -92,7 +107,7 @@ Currents follow from IBIAS = 50 uA and the finger count of each mirror over its 
 | XVX | 120/0.5, 8 | 600 uA in hold | V_X |
 | XPDN, XPREF, XB2SRC, XB2 | 50/2.5, 2; 20/1, 2; 40/1, 4; 40/0.5, 4 | 50 and 100 uA | V_B2 |
 | XSWSRC, XSWREF | 40/1, 4; 100/2.5, 4 | 100 uA | NSW |
-| XROUT | xhigh poly 0.35/20 | none | NOUT filter |
+| XOSRC, XOREF | 40/1, 4; 100/2.5, 4 | 100 uA | NOUT |
 | XNC | 5.7 x 5.7 MIM | | cancels the kick of OUT on NOUT |
 
 ## Conditions 1 to 6
@@ -137,7 +152,7 @@ The pedestal prediction is not yet measured, since the pedestal bench is not bui
 
 ## Supply current
 
-The supply bench (`benches/supply.sp` then, `benches/supply.sch` now) draws IBIAS from the same VDD source and prints idd_ma = -1000*avg(i(VDD)) over ten periods at 50 MS/s with a full-scale 24 MHz input. CLK starts high, so the operating point is an acquisition with N held at V_B2 and not a hold with N floating. The hand sum (`lamhold/supply.tcl`) adds the mirrored currents, the ladder, and C*V*f of every node the phase generator drives. Gate and junction capacitances come from the kit's tt parameters.
+The supply bench (`benches/supply.sp` then, `benches/supply.sch` now) draws IBIAS from the same VDD source and prints idd_ma = -1000*avg(i(VDD)) at 50 MS/s with a full-scale 24 MHz input. It averages from 400 ns to 900 ns, after the 20 periods of warm-up of the thd bench and over one common period of the clock and the tone, and prints the old window from 40 ns to 240 ns beside it as idd_early_ma. On the extraction the two differ by less than 1 uA (2.641, 2.581 and 2.714 mA late at tt, ss_hot and ff_cold, `signoff run` at commit 91b69cd), so nothing in the supply drifts after start-up (review RV5). CLK starts high, so the operating point is an acquisition with N held at V_B2 and not a hold with N floating. The hand sum (`lamhold/supply.tcl`) adds the mirrored currents, the ladder, and C*V*f of every node the phase generator drives. Gate and junction capacitances come from the kit's tt parameters.
 
 | Corner | Hand sum | Schematic | Extracted (signoff) |
 |---|---|---|---|
@@ -254,6 +269,8 @@ With the hand-set sizes, eq. 7 met its 3 dB band on the schematic and missed it 
 | acquisition_ns | the largest step at M slewed by the sink current, then settled to 0.1 % of the span at M with (C_H + C_N)/gm of B_in, against the 10 ns half period | 50 % |
 | pedestal_mv | check 5c of the level report: 3 sigma of the B_in pair and of the sinks through B_in's least gm/Id, through the greatest hold gain of the run | 50 % |
 | hd3_dbc | eq. 7 with the fitted alpha2 and the full-scale amplitude at M | 3 dB, the band of the hd3_model row |
+| hd3_followers_dbc | HD3 of the DC transfers of B_in in acquisition and B_out in hold, taken through the hold to the differential output at full scale | none of its own, it is part of thd_dbc |
+| thd_dbc | harmonics 2 to 9 of the same cascade, with the HD3 of eq. 7 added to the followers' with its sign | 3 dB |
 
 The settling, acquisition and pedestal bands are wide because each model leaves out a known term. Settling starts at S1 and not at the CLK edge, and ignores M's own time constant through S1. Acquisition takes N as clamped and counts no parasitic at M. The pedestal leaves out the mismatch of charge injection and of C_H. The hold benches now measure all four on the schematic at tt (section Hold benches). The pedestal (3.25 against 2.55 mV) and the feedthrough (-67.28 against -66.27 dB) land inside their bands. The settling prediction (1.20 against 3.43 ns) and the acquisition prediction (3.52 ns against the 10 ns window) miss, as do the feedthrough at ss_hot (-58.34 against -62.03 dB), and all three are listed misses.
 
@@ -272,13 +289,34 @@ The predictions are `bin/lamhold predict` at commit 609aea1 (the pedestal row) a
 
 The table is for the hand-set sizes, and the section on sizing gives the predictions of the sized block. A sink cut to one finger of twelve gives an acquisition of 27.3 ns at ss_hot against the 10 ns window, and `predict` reports it unfinished (`tests/predict.test` case 5.1). That is the cut that the follower_bias_cut fault will use, once the settling bench exists.
 
+### THD with the followers
+
+Eq. 7 covers the sampling core alone, and on the sized block it gives about -91 dBc. Review RV3 measured -64.7, -62.6 and -65.6 dBc at tt, ss_hot and ff_cold on the extraction with a held-sample bench, nearly all of it HD3 of the source followers, so `predict` now adds them (`lamhold/followers.tcl`).
+
+Two DC decks give the transfers. `benches/followers_acq.sp` holds the block in acquisition with CLK high, sweeps both inputs in antiphase over full scale in 41 steps and reads M of each channel. `benches/followers_hold.sp` holds it with CLK low, so S1 ties M to V_B1 and S2 is open, and forces N of each channel from its -FS to its +FS hold level while it reads OUT. N has no port, so the deck puts its source on the flattened name `xdut.xp.n`, which ngspice joins to the node inside the block. `tests/followers.test` checks that OUT follows that source, and that a source on a name the block does not have leaves OUT flat and fails. Both decks take every sink line from the block's own bias, NOUT included, so they follow any change to it. The hold levels of N at -FS, zero and +FS come from the level run of the capacitance fit on the same netlist.
+
+Each transfer is fitted with a polynomial of degree 7, whose residual is 0.14 uV at tt. Degree 9 moves HD3 by less than 0.001 dB. Held N is taken as the parabola through the three hold levels against M. We evaluate the differential output of both channels at 256 points of one period of a full-scale cosine and take harmonics 2 to 9 from a DFT. For a cosine input the cosine parts carry the sign, so the followers' HD3 is added to that of eq. 7 with its sign. Both are negative on this block. `thd_dbc` is the root sum of squares of harmonics 2 to 9 with the combined HD3 in place. HD2 cancels between the two channels, which are identical in the schematic.
+
+| Figure (dBc) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| hd3_dbc, eq. 7 alone | -90.85 | -90.68 | -90.22 |
+| hd3_followers_dbc | -64.31 | -62.34 | -65.51 |
+| hd3_total_dbc | -63.91 | -62.02 | -65.01 |
+| thd_dbc | -63.91 | -62.01 | -65.01 |
+| held-sample run, schematic | -64.72 | -62.74 | -65.75 |
+| review RV3, extraction | -64.7 | -62.6 | -65.6 |
+
+The predictions are `bin/lamhold predict` at commit f4ee3c4, whose sizer gives the same sizes as before. The held-sample row comes from a run outside the repository on the schematic of the same commit, set up as the thd bench will be: 4.902 MHz, that is 5 cycles in 51 samples at 50 MS/s, 2 Vpp differential, 0.5 pF on each output, 20 periods of warm-up, one sample read 0.5 ns before each acquisition edge, reltol 1e-5, and a direct DFT with HD3 at bin 15 and harmonics 2 to 9 at their aliased bins. Its HD3 has the sign of the prediction at all three corners. At tt, 100 periods of warm-up give -64.74 dBc and reltol 1e-4 gives -64.70 dBc. The prediction is 0.7 to 0.8 dB pessimistic at every corner, well inside its 3 dB band. About 0.4 dB of that comes from taking eq. 7's term in full, although the hd3_model bench finds the core 2.7 dB under eq. 7 on the schematic (see the section on the HD3 model). `tests/followers.test` case 5.1 holds the prediction at tt to the thd bench on the schematic within the band. With NOUT on its own diode it reads -63.90 against -64.66 dBc (commit 91b69cd), and the extraction gives -64.63 dBc (see the section on the thd bench).
+
+The DC decks leave out what happens while B_in tracks, that is the current it supplies into C_H (about 15 uA peak at 4.9 MHz against the 614 uA of the sink at tt) and the phase of the sample. They also leave out the step that NOUT takes at the hold edge. In the held-sample run at tt NOUT sits at 0.994 to 0.998 V in hold, against 1.005 V at DC. Forcing NOUT to 0.996 V in the hold deck moves the followers' HD3 by only 0.01 dB.
+
 ## Sizing
 
 `bin/lamhold size specs/sha.spec`, which `make` runs, sizes each channel from its seed and writes `build/sha/sizes.tcl` and `build/netlist/sha.spice`, and `doc/sizing.md` with every rule's figures. The nfet seed is the hand-set sizes. A pass runs the level bench at tt, ss_hot and ff_cold and the capacitance fit at tt, then applies the device rules below in order, each to the operating points of its own corner. A round repeats the pass until the sizes stop changing or three passes are done, then sets the levels. Two rounds are run, and the sized channel is then checked against conditions 1 to 6 at all six level corners and predicted at the three corners of the specification. The rules change only finger counts, the side of C_H, the input common mode and the foot of the V_B2 ladder, so lengths, finger widths, the rest of the bias and the phase generator stay as seeded.
 
 | Sized | Rule | Corner |
 |---|---|---|
-| C_H | the largest of three needs: eq. 7 within 2 dB with the routes at N added, HD3 of eq. 7 10 dB under the thd row at the full-scale swing of M, and sqrt(kT/C_N) 6 dB under the sndr row at 125 C | tt, the noise at the hottest corner |
+| C_H | the largest of three needs: eq. 7 within 2 dB with the routes at N added, HD3 of eq. 7 at the full-scale swing of M in phase with the followers' HD3 under the thd row less the 3 dB band of thd_dbc, and sqrt(kT/C_N) 6 dB under the sndr row at 125 C | tt, the noise at the hottest corner |
 | S1 | feedthrough of eq. 4 with B_in's subthreshold gm at the input peak (`feedthrough_node`), 3 dB under the feedthrough row | ss_hot |
 | B_in fingers | W*L for a 3 sigma pedestal (check 5c) of the pedestal row over 1.5, with the sinks' share as the run gives it | tt, ss_hot and ff_cold, the largest |
 | B_in sink | slew of the largest step from V_B1 plus settling to 0.1 % with B_in's gm, in half of the 10 ns window over 1.5 | ss_hot |
@@ -286,7 +324,9 @@ The table is for the hand-set sizes, and the section on sizing gives the predict
 | S2 | N clamped back to V_B2 to 0.1 % of the span at M, through S2 into C_H plus C0, in the other half of the window over 1.5 | ss_hot |
 | input common mode, ladder foot | the least margin in V of conditions 1 to 4, check 2b in V and the drive of S2's nfet half made greatest | all six |
 
-The factor of 1.5 is the 50 % band of the settling, acquisition and pedestal predictions, and the 3 dB of feedthrough is its band, so a prediction at its target still meets the row at the edge of its band. The C_H rule that binds is eq. 7 itself. The hd3_model row compares the measured HD3 with eq. 7, which drops (1 + C0/C_H)^3, so C0 of about 88 fF on the extracted block cost 4.1 dB at C_H = 0.5 pF. The rule keeps that factor under 2 dB with C0 from the fit plus 40 fF, the routes that extraction added at N (88.4 fF against 48.2 fF at tt, commit 02d6557). The other two needs are far smaller (about 80 fF for HD3 and 15 fF for noise), so the noise goal at C_H/4 is not what the C_H rule guards.
+The factor of 1.5 is the 50 % band of the settling, acquisition and pedestal predictions, and the 3 dB of feedthrough is its band, so a prediction at its target still meets the row at the edge of its band. The C_H rule that binds is eq. 7 itself. The hd3_model row compares the measured HD3 with eq. 7, which drops (1 + C0/C_H)^3, so C0 of about 88 fF on the extracted block cost 4.1 dB at C_H = 0.5 pF. The rule keeps that factor under 2 dB with C0 from the fit plus 40 fF, the routes that extraction added at N (88.4 fF against 48.2 fF at tt, commit 02d6557). The other two needs are far smaller (318 fF for HD3 and 7 fF for noise, `bin/lamhold size` at commit f4ee3c4), so the noise goal at C_H/4 is not what the C_H rule guards.
+
+Most of the thd row goes to the followers. Their HD3 is measured at tt on the sizes of each pass with the decks of the section on predictions. At commit f4ee3c4 it is -64.3 dBc, which leaves eq. 7 -80.0 dBc under the -63 dBc of the row less the band. The two are taken in phase, the worst case, although on this block they also share a sign. When the followers alone reach the limit, no C_H can help, so the sizer stops with an error that names rows.thd and the followers' figure. The rule used to hold eq. 7 10 dB under the row, which the followers alone miss by 5.7 dB.
 
 S2 and C_H pull on each other through C0, because a larger S2 adds junction at N and a larger C_H needs a larger S2 to clamp N in time. That is why the window is split evenly between M and N. The level rule takes the margins of conditions 1 to 4 at a base point and at two steps (0.1 V of common mode, 1 um of ladder foot), treats each as linear in both, and takes the point whose least margin is greatest, then the next least. Margins that neither step moves (S1's overdrive, set by V_B1) stay in the report but do not steer. Check 2b is in A, so the rule reads it in V as id/gm ln(ceiling/id) of B_in in hold, the rise of B_in's gate that would bring its current to the ceiling. Without it the first trial lifted the common mode by 0.3 V for N's headroom under VDD and left no S1 able to hold the feedthrough. The drive of S2's nfet half is in the same set, because at ss_cold_3v0 with V_B2 at 1.73 V the nfet half never turned on and the pfet half sampled (check 6g).
 
@@ -294,7 +334,7 @@ S2 and C_H pull on each other through C0, because a larger S2 adds junction at N
 
 ### The sized block and the channel choice
 
-The nfet channel is kept. At commit 91731b3 both channels met conditions 1 to 5 at every corner they are judged at, with nearly equal least margins from the same check, the overdrive of the better half of S2 at ss_cold_3v0, where V_B2 sits between N's headroom under VDD (or above VSS) and the B_out sink's. The nfet channel led by 1.5 mV and drew less current. The table below gives that run. From commit 617e836 the B_out rule of the pfet channel counts the junction that `predict` counts, B_out's drain to its own well, and no gmbs, because its body is on OUT. B_out and its source then grow, and the pfet channel needs 3.01 mA at 3.6 V by the supply hand sum against the 3 mA supply row, so the sizer refuses it and reports why (`doc/sizing.md`, run 617e836). Its layout is not drawn either.
+The nfet channel is kept. At commit 91731b3 both channels met conditions 1 to 5 at every corner they are judged at, with nearly equal least margins from the same check, the overdrive of the better half of S2 at ss_cold_3v0, where V_B2 sits between N's headroom under VDD (or above VSS) and the B_out sink's. The nfet channel led by 1.5 mV and drew less current. The table below gives that run. From commit 617e836 the B_out rule of the pfet channel counts the junction that `predict` counts, B_out's drain to its own well, and no gmbs, because its body is on OUT. B_out and its source then grow, and the pfet channel needs 3.01 mA at 3.6 V by the supply hand sum against the 3 mA supply row, so the sizer refused it and reported why (`doc/sizing.md`, run 617e836). Since NOUT has its own diode (see the section on bias lines), the pfet channel sizes to 13 B_out and 21 sink fingers and 2.84 mA at 3.6 V by the hand sum, inside the supply row, and the nfet channel is kept on its least margin, 54.4 mV against 52.9 mV (`doc/sizing.md`, the run of this change). The pfet layout is not drawn.
 
 | | nfet channel | pfet channel (91731b3) |
 |---|---|---|
@@ -306,7 +346,7 @@ The nfet channel is kept. At commit 91731b3 both channels met conditions 1 to 5 
 | pedestal, tt / ss_hot / ff_cold | 3.25 / 3.18 / 3.29 mV | 3.30 / 3.30 / 3.28 mV |
 | supply, tt / ss_hot / ff_cold | 2.399 / 2.372 / 2.426 mA | 2.665 / 2.622 / 2.708 mA |
 
-The figures are `bin/lamhold size` at commit 91731b3, and the nfet column is the same at 617e836. THD is taken as HD3 of eq. 7, since HD2 cancels in the differential output.
+The figures are `bin/lamhold size` at commit 91731b3, and the nfet column is the same at 617e836. Those runs did not count the followers' distortion. With the followers the nfet channel predicts a THD of -63.9, -62.0 and -65.0 dBc (see the section on predictions).
 
 The sized nfet channel differs from the hand-set sizes as follows.
 
@@ -333,15 +373,24 @@ The supply bench is now `benches/supply.sch`, which places `xschem/sha.sym` with
 
 ## Layout
 
-`layout/sha.tcl` places every device as a cell of the kit's Magic generators with guard rings. Channel P sits left of the centre line in the lower row and channel N is its mirror image. The hold capacitors, the bias and the phase generator are in the upper row, and one routing channel between the rows carries an m2 track per net. Every device net has an m2 strap over the device and one m3 riser to its track, and no two risers share an x position, so the channel needs no vertical constraints. Most risers of channel N are the exact mirror of channel P, and where the upper row leaves no mirrored pair free a riser takes the nearest free slot. Pins are labelled on m2 at the block edges, and the hold nodes carry the labels XP_M, XP_N, XN_M and XN_N. XNC sits in the upper row with the bias, because a trial with a 4 x 4 um MIM in each channel's lower row put a top plate too close to a neighbour's m4 and merged PHB with NOUT.
+`layout/sha.tcl` places every device as a cell of the kit's Magic generators with guard rings. Channel P sits left of the centre line in the lower row and channel N is its mirror image. The hold capacitors, the bias and the phase generator are in the upper row, and one routing channel between the rows carries an m2 track per net. Every device net has an m2 strap over the device and one m3 riser to its track, and no two risers share an x position, so the channel needs no vertical constraints. Most risers of channel N are the exact mirror of channel P, and where the upper row leaves no mirrored pair free a riser takes the nearest free slot. Pins are labelled on m2 at the block edges, and the hold nodes carry the labels XP_M, XP_N, XN_M and XN_N.
+
+The tracks are packed into lanes, first fit in order of their left end, under rules that keep the two channels alike on the extraction:
+
+- The inputs share the lane next to VSS, and the outputs the lane above it.
+- Every other net of channel P shares its lane with its twin in channel N.
+- The channels' own nets come first, then the bias lines, then the clock and the phases, each kind in lanes of its own. IBIAS sits between V_B2 and V_B1, whose 1.25 pF capacitors hold them still.
+- A bias line that both channels share runs as far right of the centre line as left of it, so it couples to both channels alike. The clock and the phases keep their own length, because their lanes are far from the hold nodes. A variant with the phases drawn symmetric as well settled 2.3, 6.2 and 1.7 ns later at tt, ss_hot and ff_cold (`signoff sim ... settling` on its extraction).
+
+Before these rules the lanes came from first fit alone. When XOSRC and XOREF replaced XROUT and widened the upper row, first fit put INN beside XN_N (7.9 fF), and the feedthrough on the extraction fell to -50.8 dB at tt. The old packing also left CLK beside XP_N only (12.5 fF against 1.7 fF at XN_N) and OUTN beside XN_N only (14.3 fF against 2.0 fF for OUTP and XP_N), which gave the pedestal means of review RV2. XNC sits in the upper row with the bias, because a trial with a 4 x 4 um MIM in each channel's lower row put a top plate too close to a neighbour's m4 and merged PHB with NOUT.
 
 At commit bf45642 the block measures 35 176 um2. Magic and the kit's KLayout deck find no DRC error, and LVS and extraction pass in `signoff run`. Each hold capacitor is still one MIM cell at the end of the upper row, some distance from its channel. The common-centroid array with dummies is open in `signoff/pending`.
 
 ## Hold benches
 
-The settling, feedthrough and pedestal rows each have an xschem testbench in `benches/` that places `xschem/sha.sym` with ideal sources, 0.5 pF on each output and IBIAS drawn from the VDD source, so the reference current counts in the supply. The levels come from the sizes. Every bench carries the parameter block `tcleval([lamhold_levels])`, which `xschemrc` fills from `build/sha/sizes.tcl` with the input common mode, a quarter of the differential full scale on each input, and IBIAS. `make benches` netlists the benches and refuses a deck whose levels differ from the sizes (`bin/lamhold agree`). Before this the supply bench drove 2.0 V where the sizer had chosen 1.95 V (review RV7).
+The settling, feedthrough, pedestal and thd rows each have an xschem testbench in `benches/` that places `xschem/sha.sym` with ideal sources, 0.5 pF on each output and IBIAS drawn from the VDD source, so the reference current counts in the supply. The levels come from the sizes. Every bench carries the parameter block `tcleval([lamhold_levels])`, which `xschemrc` fills from `build/sha/sizes.tcl` with the input common mode, a quarter of the differential full scale on each input, and IBIAS. `make benches` netlists the benches and refuses a deck whose levels differ from the sizes (`bin/lamhold agree`). Before this the supply bench drove 2.0 V where the sizer had chosen 1.95 V (review RV7).
 
-Where a bench needs more than `meas`, the deck writes its waveforms with `wrdata` into its run folder and a Tcl post script (`benches/settling.tcl`, `benches/feedthrough.tcl`) reads them and prints the figures. `signoff run` judges all three rows on the extraction at tt, ss_hot and ff_cold.
+Where a bench needs more than `meas`, the deck writes its waveforms with `wrdata` into its run folder and a Tcl post script (`benches/settling.tcl`, `benches/feedthrough.tcl`, `benches/thd.tcl`) reads them and prints the figures. `signoff run` judges every row on the extraction at tt, ss_hot and ff_cold.
 
 ### Settling
 
@@ -383,6 +432,34 @@ Both inputs sit at the common mode and CLK runs at 50 MS/s from an acquisition a
 
 The extraction figures are `signoff run` at commit 9cc4ec9, the schematic figures our runner with seeds 1 to 40 on the deck of commit 276bb2f, and the predictions `bin/lamhold predict`, all on the sizes of commit cc27ae8. The row is met at every corner, with 0.33 mV to spare at ff_cold. The extraction moves the mean by -1 to -2 mV against the schematic, which is the difference between the channels that review RV2 found, while the spread hardly changes. The prediction is within its 50 % band at tt. The review's extracted means are 0.14 to 0.44 mV more negative than ours. On the extraction the output is still drifting 5 ns after the edge, by another -0.18 to -0.32 mV up to 9.9 ns, so a later reading is the likely cause.
 
+### THD
+
+The inputs carry a full-scale sine of 5 cycles in 51 samples at 50 MS/s, which is 4.902 MHz, and CLK is the clock of the pedestal bench, so the hold edges fall at 10.05 ns plus whole periods. After a warm-up of 20 periods the deck writes the wave of two records of 51 hold phases each, from 405 ns to 2440.5 ns. The post script (`lamhold/thd.tcl`) finds the edges from the midpoint of CLK and reads the differential output 0.5 ns before each acquisition edge, one sample a hold phase, by linear interpolation. It refuses a wave that does not hold exactly 102 whole hold phases 20 ns apart, that starts inside the warm-up, or whose sample would fall outside a hold phase. The input, read at the hold edges, must show no bin but the tone above -90 dBc, which a tone off the coherent frequency or rate fails at once. The picked samples go to `thd_samples.txt` in the run folder.
+
+`lamhold/dft.tcl` takes the amplitude of every bin by a direct DFT of the 51 samples, with no window. Because 5 and 51 share no factor, every sample sees its own phase of the tone, and harmonics 2 to 9 fold onto bins of their own.
+
+| Harmonic | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|
+| Bin | 10 | 15 | 20 | 25 | 21 | 16 | 11 | 6 |
+
+THD is the power of these eight bins over that of the tone, and SFDR the tone over the largest other bin except DC. A record whose length and cycles share a factor, or in which a harmonic folds onto DC, the tone or another harmonic, is refused. The printed figures come from the second record, and the first proves the steady state. When THD or HD3 moves by more than 0.1 dB from the first record to the second, the post script fails and prints its figures on stderr only, so that none of them is judged.
+
+The block of this change, with NOUT on its own diode and the lanes of the layout section, gives the following. HD3 sets both THD and SFDR at every corner (bin 15), so the two columns differ only in sign. The predicted THD is `bin/lamhold predict` with the followers (see the section on predictions).
+
+| Corner | Extraction, THD / HD3 / HD2 | Extraction, SFDR | Schematic, THD / HD2 | Predicted THD | THD / HD3 moved from the first record, extraction | Extraction, run time |
+|---|---|---|---|---|---|---|
+| tt | -64.63 / -64.63 / -119.4 | 64.63 | -64.66 / -119.8 | -63.90 | -0.024 / -0.024 dB | 83 s |
+| ss_hot | -62.66 / -62.67 / -130.3 | 62.67 | -62.63 / -120.3 | -62.01 | +0.002 / +0.002 dB | 73 s |
+| ff_cold | -65.55 / -65.55 / -117.7 | 65.55 | -65.67 / -120.0 | -65.01 | -0.010 / -0.009 dB | 84 s |
+
+The extraction figures are `signoff run` at commit 91b69cd on two processors, the schematic figures `signoff sim ... thd --schematic` on the same commit, all in dBc and dB. The thd row is met at every corner, with 2.7 dB to spare at ss_hot, while the stretch row on SFDR (66 dB) is missed at every corner by 0.4 to 3.3 dB. The prediction is 0.6 to 0.7 dB pessimistic against the extraction, inside its 3 dB band. The sizer's eq. 7 alone gives -90.9 dBc at tt (`doc/sizing.md`), so the followers, not the sampling core, set the THD (review RV3).
+
+Before the diode and the lanes, at commit bf13b8f, the same bench read -64.67, -62.66 and -65.63 dBc on the extraction with HD2 at -91.4, -85.8 and -91.9 dBc, against -125.8, -112.6 and -122.9 dBc on the schematic. The extraction raised HD2 by 27 to 34 dB, from the channel difference that review RV2 found. With the channels alike in the routing, HD2 on the extraction is as low as on the schematic, and THD is unchanged, because HD3 sets it. The extracted runs then took 107 to 132 s with three other simulations beside them, and `.ci/run` on two processors took 1646 s at commit 8d360d9.
+
+The two records agree within 0.03 dB on the schematic and the extraction at every corner. They did so on the older circuit as well, with NOUT's 0.6 us recovery, once 20 periods had passed. The check does see the start-up. With the records moved to the first hold edge, THD moved by 0.10 dB and HD3 by 0.24 dB at ss_hot on the schematic of commit bf13b8f, and after a warm-up of 5 periods both stayed within 0.03 dB. Note that the check compares THD and HD3 alone, and a drift of the tone or the offset passes it. NOUT itself now settles within two periods of start-up (see the section on bias lines).
+
+The deck runs at reltol 1e-4 with 200 ps steps. On the extraction THD lies within 0.014, 0.001 and 0.002 dB of runs at reltol 1e-5 with 10 ps steps at tt, ss_hot and ff_cold, and 50 ps steps come no closer and take a quarter longer. The wave is written with 15 digits, because the default 9 do not tell apart the shortest steps after a clock edge, and a reference run at ff_cold wrote two rows with the same time. `tests/dft.test` checks the DFT on records of known content, the picking on stand-in waves, the whole chain on a stand-in with a known cubic (`tests/cases/thd_stub.sp`) and the bench on the schematic at tt, where the first sample of the second record matches the deck's own `meas` within 1 uV. `tests/independent/dft.py` computes every printed figure again with `numpy.fft` on the samples of the schematic at tt and on a synthetic record, and agrees within 0.01 dB.
+
 ## The pfet channel
 
 The pfet channel is the alternative that the sizer weighs against the nfet channel (review OR4). A sizes file selects it with `polarity pfet`, and `tests/cases/sha_pfet.sizes.tcl` holds its starting sizes, set from the hand sizes above with the same currents. Its cells keep the instance names and size keys of the nfet channel, so only the device types and the pins change.
@@ -395,7 +472,7 @@ The pfet channel is the alternative that the sizer weighs against the nfet chann
 | V_B1 | nfet follower XB1, gate on VDD | pfet follower XB1, gate on VSS, fed by XB1SINK from the pfet line PB |
 | V_X | nfet follower on V_B1 | pfet follower on V_B1 |
 | V_B2 | pfet follower on a ladder tap near VDD/6, sinks the reset charge | nfet follower on a tap at about 0.87 VDD (XRTOP 6 um, XRBOT 40 um), sources it |
-| output sinks | nfet, NOUT fed from IBIAS through XROUT | pfet, NOUT fed from PB through XROUT |
+| output sinks | nfet, NOUT from XOREF, fed from the pfet mirror | pfet, NOUT from a pfet XOREF, fed from IBIAS by an nfet XOSRC |
 | XNC | to PHB | to PHBB, because the outputs fall at the hold edge |
 | XDCBIAS | IBIAS to VSS | PB to VDD |
 
@@ -428,11 +505,11 @@ Condition 6 is not judged for the pfet channel, because `benches/swing.sp` reads
 
 ### Predictions
 
-`bin/lamhold predict` follows the polarity of the sizes. The supply sum takes the output sources and the V_B1 buffer from PB and the rest from IBIAS. The held gain takes no body effect in the pfet followers, and of the pfet B_out's gate only the overlap to its drain and (1 - A_out) of the rest load N, because its body follows OUT as well. The feedthrough adds the gate-body capacitance of the pfet B_in, whose body is M, averaged over depletion at the input peak and accumulation at the other end. Settling takes the pfet B_out's drain junction to its own well, which sits on OUT, and no gmbs. The fit of C(V) at N reads the pfet netlist unchanged, and eq. 7 holds for either direction of the hold step, because the cubic term of the held charge is odd.
+`bin/lamhold predict` follows the polarity of the sizes. The supply sum takes the V_B1 buffer from PB, the output sources from their diode XOREF, which IBIAS feeds through XOSRC, and the rest from IBIAS. The held gain takes no body effect in the pfet followers, and of the pfet B_out's gate only the overlap to its drain and (1 - A_out) of the rest load N, because its body follows OUT as well. The feedthrough adds the gate-body capacitance of the pfet B_in, whose body is M, averaged over depletion at the input peak and accumulation at the other end. Settling takes the pfet B_out's drain junction to its own well, which sits on OUT, and no gmbs. The fit of C(V) at N reads the pfet netlist unchanged, and eq. 7 holds for either direction of the hold step, because the cubic term of the held charge is odd.
 
 | Figure | Channel | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| THD, that is HD3 of eq. 7 (dBc) | nfet | -82.90 | -83.47 | -81.99 |
+| HD3 of eq. 7 (dBc) | nfet | -82.90 | -83.47 | -81.99 |
 | | pfet | -84.70 | -79.28 | -88.41 |
 | feedthrough_db | nfet | -65.76 | -55.86 | -70.48 |
 | | pfet | -61.56 | -56.50 | -65.32 |
@@ -443,6 +520,6 @@ Condition 6 is not judged for the pfet channel, because `benches/swing.sp` reads
 | settle_ns | pfet | 0.854 | 1.040 | 0.714 |
 | acquisition_ns | pfet | 3.14 | 3.29 | 3.03 |
 
-Both rows are `bin/lamhold predict` at commit 3c8cf05, on `specs/sha.sizes.tcl` and on `tests/cases/sha_pfet.sizes.tcl`. HD2 cancels between the channels, so HD3 stands for the THD. The pfet channel's held gain is higher (-0.852 from `hold.sp` at +FS, tt, `tests/function.test` case 16), which raises its pedestal, and its N sits low in hold, near zero bias of the S2 nfet drain junction, which raises alpha2 at ss_hot. The supply bench gives 2.024 mA at tt against the 2.069 mA sum (`tests/supply.test` case 18).
+Both rows are `bin/lamhold predict` at commit 3c8cf05, on `specs/sha.sizes.tcl` and on `tests/cases/sha_pfet.sizes.tcl`. These runs predate the followers' term of the THD. The pfet channel's held gain is higher (-0.852 from `hold.sp` at +FS, tt, `tests/function.test` case 16), which raises its pedestal, and its N sits low in hold, near zero bias of the S2 nfet drain junction, which raises alpha2 at ss_hot. The supply bench gives 2.024 mA at tt against the 2.069 mA sum (`tests/supply.test` case 18).
 
 Eq. 7 misses its 3 dB band on the pfet schematic at tt. `bin/lamhold hd3_model` on the netlist of `tests/cases/sha_pfet.sizes.tcl` (commit 3c8cf05) measures -87.77 dB against -84.70 dB, an error of -3.07 dB with the same sign, and eq. 5 with C_H + C0 kept comes within 0.05 dB. The pfet channel's c0 is 60.9 fF against 48.2 fF in the nfet schematic, of which the gate-drain overlap of its 200 um B_out alone is 38.8 fF.
