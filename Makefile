@@ -2,7 +2,7 @@
 SPEC ?= specs/sha.spec
 SIZES = build/sha/sizes.tcl
 # the testbenches' own modules leave the sizes alone
-TOOL = $(filter-out lamhold/bench.tcl lamhold/settling.tcl lamhold/feedthrough.tcl lamhold/tail.tcl lamhold/dft.tcl lamhold/thd.tcl,$(wildcard lamhold/*.tcl)) bin/lamhold
+TOOL = $(filter-out lamhold/bench.tcl lamhold/settling.tcl lamhold/feedthrough.tcl lamhold/tail.tcl lamhold/split.tcl lamhold/dft.tcl lamhold/thd.tcl,$(wildcard lamhold/*.tcl)) bin/lamhold
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: sha spec size netlist benches layout extract test venv independent signoff size-time clean

@@ -60,6 +60,10 @@ foreach polarity pos neg
   let hold_{$polarity}_xp_out = v(outp)[length(time)-1]
   let hold_{$polarity}_xn_out = v(outn)[length(time)-1]
   print hold_{$polarity}_vb1
+  * the V_B1 buffer, whose conductance recovers V_B1 after the hold edge
+  let hold_{$polarity}_b1_gm = @m.xdut.xbias.xb1.{$nfet}[gm]
+  let hold_{$polarity}_b1_gmbs = @m.xdut.xbias.xb1.{$nfet}[gmbs]
+  print hold_{$polarity}_b1_gm hold_{$polarity}_b1_gmbs
   print hold_{$polarity}_xp_out hold_{$polarity}_xn_out
   foreach channel xp xn
     let hold_{$polarity}_{$channel}_m = v(xdut.{$channel}.m)[length(time)-1]

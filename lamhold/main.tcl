@@ -9,6 +9,7 @@ proc lamhold::usage {} {
  | lamhold predict \[--json\] \[SIZES\]\
  | lamhold size \[--channels LIST\] SPEC\
  | lamhold run DECK \[CORNER\] \[NETLIST\]\
+ | lamhold split \[NETLIST\] \[CORNER\] \[SIZES\]\
  | lamhold agree DECK \[SIZES\]"
 }
 
@@ -62,6 +63,24 @@ proc lamhold::main {arguments} {
             dict for {name value} $figures {
                 puts "$name = $value"
             }
+            return 0
+        }
+        split {
+            if {[llength $rest] > 3} {
+                puts stderr [usage]
+                return 2
+            }
+            lassign $rest netlist corner sizes
+            if {$netlist eq ""} {set netlist build/netlist/sha.spice}
+            if {$corner eq ""} {set corner ss_hot}
+            if {$sizes eq ""} {set sizes build/sha/sizes.tcl}
+            set folder [file join build split [file rootname [file tail $netlist]].$corner]
+            if {[catch {split::run $netlist $corner $sizes $folder} figures]} {
+                puts stderr "lamhold split: $figures"
+                return 1
+            }
+            puts "band_mv = [format %.4f [dict get $figures band_mv]]"
+            puts [split::report $figures]
             return 0
         }
         agree {

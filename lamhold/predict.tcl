@@ -17,9 +17,15 @@ namespace eval lamhold::predict {
         acquisition_ns 0.5 pedestal_mv 0.5 hd3_dbc 3.0 thd_dbc 3.0
     }
 
+    # the layout's capacitance on M, N and OUT of each channel, in F, that
+    # the settling prediction adds to the schematic's: what the extraction
+    # of signoff run put on each node, less the coupling of M to N, which
+    # adds to C_H (design notes, section Settling split)
+    variable allowance {m 100e-15 n 50e-15 out 80e-15}
+
     # what `predict` prints, in this order
     variable keys {
-        supply_ma held_gain kt_uv feedthrough_db settle_ns acquisition_ns acquisition_finished pedestal_mv
+        supply_ma held_gain kt_uv feedthrough_db settle_ns s1_ns output_ns common_ns acquisition_ns acquisition_finished pedestal_mv
         hd3_dbc hd3 hd3_followers_dbc hd3_followers hd3_total_dbc thd_dbc
     }
 }
@@ -68,6 +74,27 @@ proc lamhold::predict::settling {values source} {
     return [expr {$step > $band ? $time * log($step / $band) : 0.0}]
 }
 
+# The common-mode tail after the hold edge, in s. Both S1 pull their M up
+# to V_B1 at once and take the charge (F x V) from its buffer, which
+# sags by charge over the line's capacitance (F) and recovers with the
+# buffer's conductance (S). The channels' hold gains differ by conversion,
+# which turns the sag into a differential error; the tail ends where that
+# error is inside the band (V).
+proc lamhold::predict::common {values source} {
+    lassign [take $values $source charge capacitance conductance conversion band] \
+        charge capacitance conductance conversion band
+    foreach {name value} [list capacitance $capacitance conductance $conductance band $band] {
+        if {$value <= 0} {
+            fail $source $name "expected a positive number, got '$value'"
+        }
+    }
+    set error [expr {abs($conversion * $charge / $capacitance)}]
+    if {$error <= $band} {
+        return 0.0
+    }
+    return [expr {$capacitance / $conductance * log($error / $band)}]
+}
+
 # Hold settling of a B_out of type nfet or pfet with nf fingers of w um,
 # in s, into the load (F) and B_out's junction on OUT: its source to the
 # substrate for an nfet, its drain to its own well for a pfet, whose body on
@@ -110,6 +137,41 @@ proc lamhold::predict::coupling {sizes op} {
     return [expr {$overlap + $gate}]
 }
 
+# The figures of the common-mode tail from the sizes and the level run's
+# figures: M of each channel (its junctions and the layout's allowance,
+# with C_H in series with N) moves from its acquisition level to V_B1 at
+# +FS, V_B1 holds the decoupling capacitor and both M, and the conversion
+# is the difference of the channels' gains from N to OUT at +FS in hold,
+# times C_H over C_H and N. c_n and c_h in F.
+proc lamhold::predict::sag {sizes op c_n c_h fullscale} {
+    variable allowance
+    variable accuracy
+    set channel [dict get $sizes channel]
+    set models $lamhold::supply::models
+    set junction 0.0
+    foreach {key side} {bin source s1 drain sinksw drain} {
+        set device [dict get $channel $key]
+        lassign [lamhold::netlist::junctions [dict get $device w] [dict get $device nf]] drain - source
+        set area [expr {$side eq "source" ? $source : $drain}]
+        set junction [expr {$junction + [dict get $models [dict get $device type] cjs] * $area * 1e-12}]
+    }
+    set c_n [expr {$c_n + [dict get $allowance n]}]
+    set c_m [expr {$junction + [dict get $allowance m] + $c_h * $c_n / ($c_h + $c_n)}]
+    set dcb1 [dict get $sizes bias dcb1]
+    set c_line [expr {1e-15 * [lamhold::gain::mim_capacitance [dict get $dcb1 w] [dict get $dcb1 l]] + 2 * $c_m}]
+    set charge 0.0
+    foreach name {xp xn} {
+        set charge [expr {$charge + $c_m * ([dict get $op hold_pos_vb1] - [dict get $op acq_pos_${name}_m])}]
+        set gm [dict get $op hold_pos_${name}_bout_gm]
+        set gain($name) [expr {$gm / ($gm + [dict get $op hold_pos_${name}_bout_gmbs]
+            + [dict get $op hold_pos_${name}_bout_gds] + [dict get $op hold_pos_${name}_osink_gds])}]
+    }
+    set conversion [expr {abs($gain(xp) - $gain(xn)) * $c_h / ($c_h + $c_n)}]
+    return [dict create charge $charge capacitance $c_line \
+        conductance [expr {[dict get $op hold_pos_b1_gm] + [dict get $op hold_pos_b1_gmbs]}] \
+        conversion $conversion band [expr {$accuracy * $fullscale}]]
+}
+
 # The figures that the predictions need from one run of the level bench.
 # The channel at the positive input is read in hold, where its input peaks.
 # A pfet B_in has its body on M, so its gate-body capacitance is read at both
@@ -121,9 +183,12 @@ proc lamhold::predict::operating {figures corner {polarity nfet}} {
             acq_pos_xn_bin_gm hold_pos_xp_s1_gds hold_pos_xp_bin_gm hold_pos_xp_bin_cgs
             hold_pos_xp_bout_gm hold_pos_xp_bout_gmbs hold_pos_xp_out hold_pos_xn_out
             acq_pos_xp_bin_gds acq_pos_xp_sink_gds acq_pos_xp_bin_gm hold_pos_xp_bout_gds hold_pos_xp_osink_gds
-            hold_pos_xp_n hold_pos_xn_n}
+            hold_pos_xp_n hold_pos_xn_n hold_pos_xn_bout_gm hold_pos_xn_bout_gmbs hold_pos_xn_bout_gds
+            hold_pos_xn_osink_gds hold_pos_b1_gm hold_pos_b1_gmbs}
     if {$polarity eq "pfet"} {
         lappend names hold_pos_vdd hold_pos_xp_bin_cgb hold_neg_xp_bin_cgs hold_neg_xp_bin_cgb
+    } else {
+        lappend names swing_s1_close_ps
     }
     foreach name $names {
         dict set value $name [lindex [take $figures $source $name] 0]
@@ -136,7 +201,15 @@ proc lamhold::predict::operating {figures corner {polarity nfet}} {
 proc lamhold::predict::corner {sizesfile netlist corner folder} {
     set sizes [lamhold::sizes::read $sizesfile]
     set levels [dict get $sizes levels]
-    set figures [lamhold::levels::run $corner $netlist $levels {} _predict [lamhold::sizes::polarity $sizes]]
+    set polarity [lamhold::sizes::polarity $sizes]
+    set figures [lamhold::levels::run $corner $netlist $levels {} _predict $polarity]
+    # the clocked run, for the time from the CLK edge to S1 closing; it has
+    # no pfet form
+    if {$polarity eq "nfet"} {
+        set swing [lamhold::levels::run $corner $netlist $levels [file join $lamhold::levels::root \
+            $lamhold::levels::swing] _predict_swing $polarity]
+        set figures [dict merge $figures $swing]
+    }
     set fitted [lamhold::fit::fit $netlist $corner $levels $folder/$corner]
     set followers [lamhold::followers::run $netlist $corner $levels $fitted $folder/$corner/followers]
     return [estimate $sizesfile $figures $corner $fitted $followers]
@@ -187,12 +260,26 @@ proc lamhold::predict::estimate {sizesfile figures corner fitted followers} {
         gain [lamhold::levels::hold_gain $figures $corner]] $source]
     dict set result feedthrough_db [lamhold::equations::decibels $ratio]
 
-    # hold settling of the differential output into the load and B_out's
-    # junction on OUT
+    # hold settling from the CLK edge, in the order of the split: the
+    # phases to S1 closing, then the move of M, N and OUT that B_out drives
+    # into the load, its junction and the layout's capacitance on OUT, then
+    # the common-mode tail of V_B1
+    variable allowance
     set bout [dict get $sizes channel bout]
     set fullscale [expr {[dict get $levels fs_diff_vpp] * $through}]
-    dict set result settle_ns [expr {1e9 * [output [dict get $bout type] [dict get $bout w] [dict get $bout nf] \
-        $hold_pos_xp_bout_gm $hold_pos_xp_bout_gmbs $load $fullscale]}]
+    # the pfet channel has no clocked run, so it takes the sizer's constant
+    if {$polarity eq "nfet"} {
+        set s1 [expr {1e-12 * $swing_s1_close_ps}]
+    } else {
+        set s1 [expr {1e-9 * [dict get $lamhold::sizer::constants s1_delay_ns]}]
+    }
+    set output [output [dict get $bout type] [dict get $bout w] [dict get $bout nf] \
+        $hold_pos_xp_bout_gm $hold_pos_xp_bout_gmbs [expr {$load + [dict get $allowance out]}] $fullscale]
+    set tail [common [sag $sizes $op [dict get $fitted c0] $c_h $fullscale] $source]
+    dict set result s1_ns [expr {1e9 * $s1}]
+    dict set result output_ns [expr {1e9 * $output}]
+    dict set result common_ns [expr {1e9 * $tail}]
+    dict set result settle_ns [expr {1e9 * ($s1 + $output + $tail)}]
 
     # acquisition of the largest step at M, from V_B1 to the lowest V_M,
     # within the half period

@@ -27,8 +27,8 @@ namespace eval lamhold::sizer {
             }
             bias {
                 ref    {type nfet w 25   l 2.5 nf 2}
-                b1     {type nfet w 10   l 0.5 nf 4}
-                b1sink {type nfet w 25   l 2.5 nf 4}
+                b1     {type nfet w 10   l 0.5 nf 8}
+                b1sink {type nfet w 25   l 2.5 nf 8}
                 pdn    {type nfet w 25   l 2.5 nf 2}
                 pref   {type pfet w 10   l 1   nf 2}
                 b2src  {type pfet w 10   l 1   nf 4}
@@ -42,7 +42,7 @@ namespace eval lamhold::sizer {
                 rtop   {type res  w 0.35 l 40}
                 rbot   {type res  w 0.35 l 8}
                 dcb1   {type mim  w 25   l 25}
-                dcb2   {type mim  w 25   l 25}
+                dcb2   {type mim  w 30   l 30}
                 dcbias {type mim  w 15   l 15}
             }
         }
@@ -77,7 +77,7 @@ namespace eval lamhold::sizer {
                 rtop   {type res  w 0.35 l 6}
                 rbot   {type res  w 0.35 l 40}
                 dcb1   {type mim  w 25   l 25}
-                dcb2   {type mim  w 25   l 25}
+                dcb2   {type mim  w 30   l 30}
                 dcbias {type mim  w 15   l 15}
             }
         }
@@ -85,16 +85,12 @@ namespace eval lamhold::sizer {
 
     # the phase generator, the same for both channels
     variable phases {
-        invn   {type nfet w 2    l 0.5 nf 1}
-        invp   {type pfet w 4    l 0.5 nf 1}
-        dlyn   {type nfet w 2    l 1   nf 1}
-        dlyp   {type pfet w 4    l 1   nf 1}
-        gaten  {type nfet w 4    l 0.5 nf 1}
-        gatep  {type pfet w 4    l 0.5 nf 1}
+        invn   {type nfet w 4    l 0.5 nf 2}
+        invp   {type pfet w 4    l 0.5 nf 4}
         bufn   {type nfet w 5    l 0.5 nf 2}
         bufp   {type pfet w 5    l 0.5 nf 4}
-        drvn   {type nfet w 10   l 0.5 nf 2}
-        drvp   {type pfet w 10   l 0.5 nf 4}
+        drvn   {type nfet w 10   l 0.5 nf 4}
+        drvp   {type pfet w 10   l 0.5 nf 8}
     }
     dict for {polarity seed} $seeds {
         dict set seeds $polarity phases $phases
@@ -449,9 +445,12 @@ proc lamhold::sizer::output {values n} {
     return [lamhold::predict::output $type $width $n [expr {$gm * $ratio}] [expr {$gmbs * $ratio}] $load $fullscale]
 }
 
-# Rule of B_out and its sink at ss_hot: the held output settled to 0.1 % of
-# its full-scale step into the load and B_out's junction on OUT, within the
-# settling row less the delay to S1 closing, a band under it. Both scale
+# Rule of B_out and its sink at ss_hot: the settling prediction of
+# `predict` within the settling row, a band under it. It adds the time from
+# the CLK edge to S1 closing, read from the clocked run, B_out's settling
+# into the load, its junction and the layout's allowance on OUT, and the
+# common-mode tail of V_B1. The pfet channel has no clocked run, so its
+# delay to S1 is the constant s1_delay_ns. B_out and its sink scale
 # together, so B_out keeps its current density.
 proc lamhold::sizer::rule_bout {sizes measured targets} {
     variable constants
@@ -464,18 +463,35 @@ proc lamhold::sizer::rule_bout {sizes measured targets} {
     set type [dict get $bout type]
     set fullscale [expr {2 * [lamhold::levels::hold_gain $figures $corner]
         * ([take $figures $corner acq_pos_xp_m] - [take $figures $corner acq_pos_xn_m])}]
-    set budget [expr {([dict get $targets settling] - 1e-9 * [dict get $constants s1_delay_ns])
-        / (1 + [dict get $lamhold::predict::bands settle_ns])}]
+    if {[dict exists $figures swing_s1_close_ps]} {
+        set s1 [expr {1e-12 * [take $figures $corner swing_s1_close_ps]}]
+    } else {
+        set s1 [expr {1e-9 * [dict get $constants s1_delay_ns]}]
+    }
+    set op {}
+    foreach name {hold_pos_vb1 acq_pos_xp_m acq_pos_xn_m hold_pos_b1_gm hold_pos_b1_gmbs} {
+        dict set op $name [take $figures $corner $name]
+    }
+    foreach name {xp xn} {
+        foreach figure {bout_gm bout_gmbs bout_gds osink_gds} {
+            dict set op hold_pos_${name}_$figure [take $figures $corner hold_pos_${name}_$figure]
+        }
+    }
+    set c_h [mim [dict get $sizes channel ch w]]
+    set tail [lamhold::predict::common [lamhold::predict::sag $sizes $op [dict get $measured fit c0] $c_h \
+        [expr {abs($fullscale)}]] "$corner level run"]
+    set budget [expr {[dict get $targets settling] / (1 + [dict get $lamhold::predict::bands settle_ns]) - $s1}]
     set count [dict get $bout nf]
     set width [dict get $bout w]
     set load [dict get $targets load]
 
+    set load [expr {$load + [dict get $lamhold::predict::allowance out]}]
     set settle [list type $type width $width count $count gm $gm gmbs $gmbs load $load fullscale $fullscale]
     set n [fewest [dict get $targets file] settling B_out {
-        upvar 1 settle settle budget budget
-        expr {[lamhold::sizer::output $settle $n] <= $budget}
+        upvar 1 settle settle budget budget tail tail
+        expr {[lamhold::sizer::output $settle $n] + $tail <= $budget}
     } [most $sizes bout]]
-    set time [output $settle $n]
+    set time [expr {$s1 + [output $settle $n] + $tail}]
     # the sink keeps the width ratio of the seed
     set seed [dict get $lamhold::sizer::seeds [polarity $sizes] channel]
     set ratio [expr {[dict get $seed osink nf] * [dict get $seed osink w]
@@ -483,7 +499,8 @@ proc lamhold::sizer::rule_bout {sizes measured targets} {
     set sinks [expr {int(ceil($n * $width * $ratio / [dict get $osink w] - 1e-9))}]
     set sizes [spread $sizes bout $n]
     set sizes [spread $sizes osink $sinks]
-    return [list $sizes [dict create device bout corner $corner nf $n sink_nf $sinks time $time budget $budget]]
+    return [list $sizes [dict create device bout corner $corner nf $n sink_nf $sinks time $time \
+        budget [expr {$budget + $s1}] s1 $s1 tail $tail]]
 }
 
 # Rule of S2 at ss_hot: N clamped back to V_B2 to 0.1 % of the span at M
@@ -913,7 +930,8 @@ proc lamhold::sizer::channel {polarity targets folder source} {
     for {set round 1} {$round <= [dict get $constants rounds]} {incr round} {
         set seen {}
         for {set pass 1} {$pass <= [dict get $constants passes]} {incr pass} {
-            set measured [dict get [measure [list [list pass $sizes {tt ss_hot ff_cold} levels tt]] \
+            set benches [expr {$polarity eq "nfet" ? {levels swing} : {levels}}]
+            set measured [dict get [measure [list [list pass $sizes {tt ss_hot ff_cold} $benches tt]] \
                 [file join $folder round$round.pass$pass] $source] pass]
             lassign [devices $sizes $measured $targets] sized notes
             lappend history [dict create round $round pass $pass notes $notes]
@@ -1020,9 +1038,10 @@ proc lamhold::sizer::report {results refused kept built source commit runs secon
         lappend lines [format "| B_in sink | %s | %d fingers, %.0f uA, acquisition %.2f ns against %.2f ns |" \
             [dict get $sink corner] [dict get $sink nf] [expr {1e6 * [dict get $sink current]}] \
             [expr {1e9 * [dict get $sink time]}] [expr {1e9 * [dict get $sink budget]}]]
-        lappend lines [format "| B_out | %s | %d fingers, sink %d fingers, settling %.2f ns against %.2f ns |" \
+        lappend lines [format "| B_out | %s | %d fingers, sink %d fingers, settling %.2f ns from the CLK edge (S1 closes at %.2f ns, V_B1 tail %.2f ns) against %.2f ns |" \
             [dict get $bout corner] [dict get $bout nf] [dict get $bout sink_nf] \
-            [expr {1e9 * [dict get $bout time]}] [expr {1e9 * [dict get $bout budget]}]]
+            [expr {1e9 * [dict get $bout time]}] [expr {1e9 * [dict get $bout s1]}] \
+            [expr {1e9 * [dict get $bout tail]}] [expr {1e9 * [dict get $bout budget]}]]
         lappend lines [format "| S2 | %s | %d fingers each half, %.0f ohm, N settles in %.2f ns against %.2f ns |" \
             [dict get $s2 corner] [dict get $s2 nf] [dict get $s2 resistance] \
             [expr {1e9 * [dict get $s2 time]}] [expr {1e9 * [dict get $s2 budget]}]]

@@ -48,6 +48,7 @@ namespace eval lamhold::topology {
                 XRBOT   rbot   {VG2 VSS VSS}
                 XDCB1   dcb1   {VB1 VSS}
                 XDCB2   dcb2   {VB2 VSS}
+                XDCB2B  dcb2   {VB2 VSS}
                 XDCBIAS dcbias {IBIAS VSS}
             }
         }
@@ -55,28 +56,16 @@ namespace eval lamhold::topology {
             ports {VDD VSS CLK PHA PHAB PHB PHBB}
             sizes phases
             devices {
-                XI0N  invn  {CK1 CLK VSS VSS}
-                XI0P  invp  {CK1 CLK VDD VDD}
-                XI1N  invn  {CK CK1 VSS VSS}
-                XI1P  invp  {CK CK1 VDD VDD}
-                XD1N  dlyn  {D1 CK VSS VSS}
-                XD1P  dlyp  {D1 CK VDD VDD}
-                XD2N  dlyn  {CKD D1 VSS VSS}
-                XD2P  dlyp  {CKD D1 VDD VDD}
-                XABN  bufn  {PHAB CK VSS VSS}
-                XABP  bufp  {PHAB CK VDD VDD}
+                XABN  bufn  {PHAB CLK VSS VSS}
+                XABP  bufp  {PHAB CLK VDD VDD}
                 XAN   bufn  {PHA PHAB VSS VSS}
                 XAP   bufp  {PHA PHAB VDD VDD}
-                XNO1  gaten {NB PHA VSS VSS}
-                XNO2  gaten {NB CKD VSS VSS}
-                XNOP1 gatep {NY PHA VDD VDD}
-                XNOP2 gatep {NB CKD NY VDD}
-                XB1N  invn  {B1 NB VSS VSS}
-                XB1P  invp  {B1 NB VDD VDD}
-                XB2N  bufn  {PHBB B1 VSS VSS}
-                XB2P  bufp  {PHBB B1 VDD VDD}
-                XB3N  drvn  {PHB PHBB VSS VSS}
-                XB3P  drvp  {PHB PHBB VDD VDD}
+                XNBN  invn  {NB PHA VSS VSS}
+                XNBP  invp  {NB PHA VDD VDD}
+                XB3N  drvn  {PHB NB VSS VSS}
+                XB3P  drvp  {PHB NB VDD VDD}
+                XB2N  bufn  {PHBB PHA VSS VSS}
+                XB2P  bufp  {PHBB PHA VDD VDD}
             }
         }
         sha {
@@ -131,6 +120,7 @@ namespace eval lamhold::topology {
                 XRBOT   rbot   {VG2 VSS VSS}
                 XDCB1   dcb1   {VB1 VSS}
                 XDCB2   dcb2   {VB2 VSS}
+                XDCB2B  dcb2   {VB2 VSS}
                 XDCBIAS dcbias {PB VDD}
             }
         }

@@ -31,7 +31,7 @@ if {[catch {
         lappend lower [list XP $name]
     }
     set upper [list {XP XCH}]
-    foreach name {XREF XSWREF XB1SINK XB1 XVX XPDN XPREF XB2SRC XSWSRC XB2 XOSRC XOREF XNC XRTOP XRBOT XDCBIAS XDCB1 XDCB2} {
+    foreach name {XREF XSWREF XB1SINK XB1 XVX XPDN XPREF XB2SRC XSWSRC XB2 XOSRC XOREF XNC XRTOP XRBOT XDCBIAS XDCB1 XDCB2 XDCB2B} {
         lappend upper [list XBIAS $name]
     }
     foreach {name key pins} [dict get $lamhold::topology::cells sha_phases devices] {

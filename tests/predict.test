@@ -45,6 +45,62 @@ test predict-2.3 {a garbled gm fails with the key} -body {
 # 2.1721 ns, then 0.55p/4.6m * ln(65.217m/0.84m) = 0.5204 ns, 2.6925 ns in
 # all inside 10 ns
 
+# the common-mode tail of V_B1: 0.5 pC from 2 pF sags 0.25 V, 2 % of it is
+# 5 mV at the output, and 2 pF over 1 mS is 2 ns, so the tail into a 1.3 mV
+# band takes 2 ns x ln(5/1.3) = 2.69415 ns
+
+test predict-2.4 {the common-mode tail of V_B1 into the band} -body {
+    near [lamhold::predict::common {charge 5e-13 capacitance 2e-12 conductance 1e-3 conversion 0.02 band 1.3e-3} hand] \
+        2.694148e-9 1e-5
+} -result 1
+
+test predict-2.5 {a sag whose differential error is the band takes no tail, and just past it a little} -body {
+    set at [lamhold::predict::common {charge 5e-13 capacitance 2e-12 conductance 1e-3 conversion 0.02 band 5e-3} hand]
+    set past [lamhold::predict::common {charge 5e-13 capacitance 2e-12 conductance 1e-3 conversion 0.02 band 4.99e-3} hand]
+    list $at [near $past 4.00401e-12 1e-4]
+} -result {0.0 1}
+
+test predict-2.6 {the sense of the conversion does not change the tail} -body {
+    expr {[lamhold::predict::common {charge 5e-13 capacitance 2e-12 conductance 1e-3 conversion -0.02 band 1.3e-3} hand]
+        == [lamhold::predict::common {charge 5e-13 capacitance 2e-12 conductance 1e-3 conversion 0.02 band 1.3e-3} hand]}
+} -result 1
+
+test predict-2.7 {a garbled or missing conductance fails with the key} -body {
+    list [catch {lamhold::predict::common {charge 5e-13 capacitance 2e-12 conductance 1mS conversion 0.02 band 1.3e-3} \
+        {ss_hot level run}} message] $message \
+        [catch {lamhold::predict::common {charge 5e-13 capacitance 2e-12 conductance 0 conversion 0.02 band 1.3e-3} \
+        {ss_hot level run}} message] $message
+} -result {1 {ss_hot level run: conductance: expected a number, got '1mS'} 1 {ss_hot level run: conductance: expected a positive number, got '0'}}
+
+# the conversion: B_out of XP has a gain of 3/(3 + 0.6 + 0.1 + 0.05) = 0.8
+# and that of XN 3/(3 + 0.9 + 0.1 + 0.05) = 0.740741 from N to OUT; 1 pF
+# of C_H over C_H and 50 fF at N with the 50 fF allowance is 0.909091, so
+# the conversion is 0.059259 x 0.909091 = 0.053872
+
+proc sag_op {gmbs_xp gmbs_xn} {
+    return [dict create hold_pos_vb1 2.0 acq_pos_xp_m 1.3 acq_pos_xn_m 0.5 hold_pos_b1_gm 1e-3 hold_pos_b1_gmbs 2e-4 \
+        hold_pos_xp_bout_gm 3e-3 hold_pos_xp_bout_gmbs $gmbs_xp hold_pos_xp_bout_gds 1e-4 hold_pos_xp_osink_gds 5e-5 \
+        hold_pos_xn_bout_gm 3e-3 hold_pos_xn_bout_gmbs $gmbs_xn hold_pos_xn_bout_gds 1e-4 hold_pos_xn_osink_gds 5e-5]
+}
+
+test predict-2.8 {the conversion is the difference of the channels' gains, in either order} -body {
+    set sizes [lamhold::sizes::read tests/cases/sha.sizes.tcl]
+    set one [lamhold::predict::sag $sizes [sag_op 6e-4 9e-4] 50e-15 1e-12 1.32]
+    set other [lamhold::predict::sag $sizes [sag_op 9e-4 6e-4] 50e-15 1e-12 1.32]
+    list [near [dict get $one conversion] 0.0538721 1e-5] [expr {[dict get $one conversion] == [dict get $other conversion]}] \
+        [near [dict get $one conductance] 1.2e-3 1e-9] [near [dict get $one band] 1.32e-3 1e-9]
+} -result {1 1 1 1}
+
+test predict-2.9 {equal channels leave no tail, and the charge follows both moves of M to V_B1} -body {
+    set sizes [lamhold::sizes::read tests/cases/sha.sizes.tcl]
+    set figures [lamhold::predict::sag $sizes [sag_op 6e-4 6e-4] 50e-15 1e-12 1.32]
+    # each M takes its junctions, the 100 fF allowance and 1 pF in series
+    # with 100 fF, so the charge is that capacitance times 0.7 + 1.5 V
+    set m [expr {([dict get $figures capacitance] - 1e-15 * [lamhold::gain::mim_capacitance 25 25]) / 2}]
+    list [lamhold::predict::common $figures hand] [near [dict get $figures charge] [expr {2.2 * $m}] 1e-9] \
+        [expr {$m > 100e-15 + 1e-12 * 100e-15 / 1.1e-12}]
+} -result {0.0 1 1}
+
 test predict-3.1 {acquisition of the largest step} -body {
     lassign [lamhold::predict::acquisition {step 1.25 span 0.84 capacitance 0.55e-12 current 300e-6 gm 4.6e-3 window 10e-9} hand] time finished
     list [near $time 2.69246e-9 1e-4] $finished

@@ -277,4 +277,17 @@ foreach {name figure} {6.1 settle_ns 6.2 acquisition_ns} {
     } -result 1
 }
 
+# the settling prediction at the other two corners of the row, each against
+# the bench on the schematic at that corner
+
+foreach {name corner} {6.3 ss_hot 6.4 ff_cold} {
+    test settling-$name "the predicted settle_ns at $corner lies within its band of the bench on the schematic" -body {
+        set bench [dict get [lamhold::settling::run $netlist $corner [file join $folder $corner]] settle_ns]
+        set value [dict get [lamhold::predict::corner $block $netlist $corner [file join $folder predict_$corner]] settle_ns]
+        set band [dict get $lamhold::predict::bands settle_ns]
+        puts [format "settling-%s: settle_ns predicted %.3f, bench %.3f, band %.0f %%" $name $value $bench [expr {100 * $band}]]
+        near $value $bench [expr {$band * $bench}]
+    } -result 1
+}
+
 cleanupTests

@@ -26,6 +26,8 @@ proc figures {corner args} {
     foreach polarity {pos neg} {
         dict set figures hold_${polarity}_vb1 2.08
         dict set figures hold_${polarity}_vdd 3.3
+        dict set figures hold_${polarity}_b1_gm 1.5e-3
+        dict set figures hold_${polarity}_b1_gmbs 3e-4
         foreach channel {xp xn} {
             set top [expr {($polarity eq "pos") == ($channel eq "xp")}]
             set acq acq_${polarity}_$channel
@@ -46,7 +48,8 @@ proc figures {corner args} {
             foreach {device values} {
                 bin  {cgs -30e-15 gm 0 id 0}
                 s1   {gds 4e-3}
-                bout {gm 3e-3 gmbs 6e-4}
+                bout  {gm 3e-3 gmbs 6e-4 gds 1e-4}
+                osink {gds 5e-5}
             } {
                 dict for {name value} $values {
                     dict set figures ${hold}_${device}_$name $value
@@ -208,14 +211,37 @@ test sizer-4.1 {the sink from the acquisition of the largest step} -body {
         [format %.4f [expr {1e9 * [dict get $note budget]}]]
 } -result {11 3.306 3.3333}
 
-# B_out: 3.6 mS at 6 fingers into 0.5 pF and its source junction, 1.453 ns
-# at 4 fingers and 1.937 ns at 3, against 2.5 ns over 1.5
+# B_out: 3.6 mS at 6 fingers into 0.5 pF, its source junction (2.9 um2 and
+# 8.31e-4 F/m2 a source) and the 80 fF allowance on OUT, ln 1000 time
+# constants: 584.8 fF over 1.8 mS at 3 fingers is 2.244 ns, and 582.4 fF
+# over 1.2 mS at 2 fingers 3.353 ns. The channels' gains are equal, so V_B1
+# leaves no tail. With S1 closing 0.8 ns after the CLK edge the budget is
+# 5 ns over 1.5 less 0.8 ns, 2.533 ns, which 3 fingers meet, 3.044 ns in
+# all; the sink keeps the seed's ratio of 16 x 25 to 6 x 10 um, 8 fingers.
+# Without a clocked run S1 takes 2.5 ns, which leaves 0.833 ns: 8 fingers
+# take 0.849 ns and 9 fingers 0.757 ns.
 
-test sizer-5.1 {B_out and its sink from hold settling} -body {
-    lassign [lamhold::sizer::rule_bout $seed [figures ss_hot] $targets] sizes note
+test sizer-5.1 {B_out and its sink from the settling prediction from the CLK edge} -body {
+    lassign [lamhold::sizer::rule_bout $seed [figures ss_hot swing_s1_close_ps 800] $targets] sizes note
     list [dict get $sizes channel bout nf] [dict get $sizes channel osink nf] \
-        [format %.3f [expr {1e9 * [dict get $note time]}]]
-} -result {4 11 1.453}
+        [format %.3f [expr {1e9 * [dict get $note time]}]] [format %.3f [expr {1e9 * [dict get $note tail]}]]
+} -result {3 8 3.044 0.000}
+
+test sizer-5.2 {without a clocked run the delay to S1 is the constant} -body {
+    lassign [lamhold::sizer::rule_bout $seed [figures ss_hot] $targets] sizes note
+    list [dict get $sizes channel bout nf] [format %.3f [expr {1e9 * [dict get $note s1]}]]
+} -result {9 2.500}
+
+test sizer-5.3 {unequal channels add V_B1's tail, in either order} -body {
+    set one [lindex [lamhold::sizer::rule_bout $seed [figures ss_hot swing_s1_close_ps 800 \
+        hold_pos_xn_bout_gmbs 9e-4] $targets] 1]
+    set other [lindex [lamhold::sizer::rule_bout $seed [figures ss_hot swing_s1_close_ps 800 \
+        hold_pos_xp_bout_gmbs 9e-4] $targets] 1]
+    list [expr {[dict get $one tail] > 0}] [expr {[dict get $one tail] == [dict get $other tail]}] \
+        [expr {abs([dict get $one time] - [dict get $one s1] - [dict get $one tail]
+            - [lamhold::sizer::output [dict create type nfet width 10 count 6 gm 3e-3 gmbs 6e-4 \
+                load 0.58e-12 fullscale [expr {2 * 0.75 * 0.8}]] [dict get $one nf]]) < 1e-15}]
+} -result {1 1 1}
 
 # S2: 1000 ohm at 2 fingers into 536.1 fF, ln 1850 time constants, 2.689 ns
 # at 3 fingers and 4.03 ns at 2

@@ -44,14 +44,15 @@ test supply-3 {the output sinks and the V_B2 buffer are mirrored in full} -body 
 
 test supply-4 {PHA is charged once a period} -body {
     # two S2 nfet gates 2 x 10 um x (0.5 um x 2.977 fF/um2 + 2 x 0.2755 fF/um) = 40.79 fF,
-    # the NOR's input gates 4 um x 2.0395 fF/um + 4 um x (0.5 um x 2.939 fF/um2
-    # + 2 x 0.1942 fF/um) = 15.59 fF,
+    # the input gates of the NB inverter 8 um x 2.0393 fF/um + 16 um x
+    # (0.5 um x 2.939 fF/um2 + 2 x 0.1942 fF/um) = 46.04 fF and of the
+    # PHBB driver 10 um x 2.0393 fF/um + 20 um x 1.8577 fF/um = 57.55 fF,
     # driver drains 10 um x 0.5712 fF/um + 20 um x 0.5569 fF/um = 16.85 fF,
-    # 73.22 fF x 3.3 V x 50 MHz = 12.08 uA
+    # 161.22 fF x 3.3 V x 50 MHz = 26.60 uA
     set capacitance [dict get [lamhold::supply::nodes $sizes] PHA]
     list [format %.2f [expr {$capacitance * 1e15}]] \
         [format %.2f [expr {[dict get [hand $sizes] switching.PHA] * 1e3}]]
-} -result {73.22 12.08}
+} -result {161.22 26.60}
 
 test supply-5 {the ladder takes the kit's end and width terms} -body {
     # 3.3 V / (294.82 + 58.79 kohm)
@@ -123,14 +124,14 @@ test supply-16 {the pfet channel feeds its B_in sources from IBIAS through the p
 
 test supply-17 {PHBB of the pfet channel drives S1 and the source switches} -body {
     # nfet gates at 2.0393 fF/um and pfet gates at 1.8577 fF/um, L = 0.5 um:
-    # the nfet channel's two XST (80 um) and XB3N (20 um) with XB3P (40 um)
-    # are 278.24 fF, the pfet channel's two XS1 (200 um) with XB3N and its
-    # two XSW (160 um) with XB3P are 820.19 fF, and the drains of XB2N and
-    # XB2P add 16.85 fF to each
+    # the nfet channel's two XST (80 um) are 163.15 fF, the pfet channel's
+    # two XS1 (200 um) and its two XSW (160 um) are 705.10 fF, and the
+    # drains of XB2N and XB2P add 16.85 fF to each; the PHB driver XB3 now
+    # takes its gate from NB and XB2 from PHA
     set nfet [dict get [lamhold::supply::nodes $sizes] PHBB]
     set pfetnode [dict get [lamhold::supply::nodes $pfet] PHBB]
     list [format %.1f [expr {$nfet * 1e15}]] [format %.1f [expr {$pfetnode * 1e15}]]
-} -result {295.1 837.0}
+} -result {180.0 722.0}
 
 test supply-18 {the supply bench on the pfet channel at tt agrees with the hand sum within 10 %} -body {
     set folder [run_folder supply]

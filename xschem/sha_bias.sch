@@ -22,7 +22,7 @@ N 20 30 20 50 {lab=VSS}
 C {lab_pin.sym} 20 50 3 0 {name=l3 sig_type=std_logic lab=VSS}
 N 20 0 40 0 {lab=VSS}
 C {lab_pin.sym} 40 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 0 0 0 {name=XB1 W=40 L=0.5 nf=4 mult=1 ad=8.7 as=5.8 pd=61.74 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=""}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 0 0 0 {name=XB1 W=80 L=0.5 nf=8 mult=1 ad=14.5 as=11.6 pd=102.9 ps=82.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=""}
 N 280 -30 280 -50 {lab=VDD}
 C {lab_pin.sym} 280 -50 1 0 {name=l5 sig_type=std_logic lab=VDD}
 N 240 0 220 0 {lab=VDD}
@@ -31,7 +31,7 @@ N 280 30 280 50 {lab=VB1}
 C {lab_pin.sym} 280 50 3 0 {name=l7 sig_type=std_logic lab=VB1}
 N 280 0 300 0 {lab=VSS}
 C {lab_pin.sym} 300 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 0 0 0 {name=XB1SINK W=100 L=2.5 nf=4 mult=1 ad=21.75 as=14.5 pd=151.7 ps=101.2 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=""}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 0 0 0 {name=XB1SINK W=200 L=2.5 nf=8 mult=1 ad=36.25 as=29 pd=252.9 ps=202.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=""}
 N 540 -30 540 -50 {lab=VB1}
 C {lab_pin.sym} 540 -50 1 0 {name=l9 sig_type=std_logic lab=VB1}
 N 500 0 480 0 {lab=IBIAS}
@@ -145,13 +145,18 @@ N 780 410 780 390 {lab=VB1}
 C {lab_pin.sym} 780 390 1 0 {name=l57 sig_type=std_logic lab=VB1}
 N 780 470 780 490 {lab=VSS}
 C {lab_pin.sym} 780 490 3 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=XDCB2 W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=""}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=XDCB2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=""}
 N 1040 410 1040 390 {lab=VB2}
 C {lab_pin.sym} 1040 390 1 0 {name=l59 sig_type=std_logic lab=VB2}
 N 1040 470 1040 490 {lab=VSS}
 C {lab_pin.sym} 1040 490 3 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 440 0 0 {name=XDCBIAS W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=""}
-N 1300 410 1300 390 {lab=IBIAS}
-C {lab_pin.sym} 1300 390 1 0 {name=l61 sig_type=std_logic lab=IBIAS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 440 0 0 {name=XDCB2B W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=""}
+N 1300 410 1300 390 {lab=VB2}
+C {lab_pin.sym} 1300 390 1 0 {name=l61 sig_type=std_logic lab=VB2}
 N 1300 470 1300 490 {lab=VSS}
 C {lab_pin.sym} 1300 490 3 0 {name=l62 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 660 0 0 {name=XDCBIAS W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=""}
+N 0 630 0 610 {lab=IBIAS}
+C {lab_pin.sym} 0 610 1 0 {name=l63 sig_type=std_logic lab=IBIAS}
+N 0 690 0 710 {lab=VSS}
+C {lab_pin.sym} 0 710 3 0 {name=l64 sig_type=std_logic lab=VSS}

@@ -53,7 +53,7 @@ N 800 30 800 50 {lab=VSS}
 C {lab_pin.sym} 800 50 3 0 {name=l15 sig_type=std_logic lab=VSS}
 N 800 0 820 0 {lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=XS1 W=200 L=0.5 nf=20 mult=1 ad=31.9 as=29 pd=226.4 ps=205.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=""}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 0 0 0 {name=XS1 W=190 L=0.5 nf=19 mult=1 ad=29 as=29 pd=205.8 ps=205.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=""}
 N 1060 30 1060 50 {lab=M}
 C {lab_pin.sym} 1060 50 3 0 {name=l17 sig_type=std_logic lab=M}
 N 1020 0 1000 0 {lab=PHB}

@@ -35,18 +35,14 @@ bias {
     rtop   {type res  w 0.35 l 6}
     rbot   {type res  w 0.35 l 40}
     dcb1   {type mim  w 25   l 25}
-    dcb2   {type mim  w 25   l 25}
+    dcb2   {type mim  w 30   l 30}
     dcbias {type mim  w 15   l 15}
 }
 phases {
-    invn   {type nfet w 2    l 0.5 nf 1}
-    invp   {type pfet w 4    l 0.5 nf 1}
-    dlyn   {type nfet w 2    l 1   nf 1}
-    dlyp   {type pfet w 4    l 1   nf 1}
-    gaten  {type nfet w 4    l 0.5 nf 1}
-    gatep  {type pfet w 4    l 0.5 nf 1}
+    invn   {type nfet w 4    l 0.5 nf 2}
+    invp   {type pfet w 4    l 0.5 nf 4}
     bufn   {type nfet w 5    l 0.5 nf 2}
     bufp   {type pfet w 5    l 0.5 nf 4}
-    drvn   {type nfet w 10   l 0.5 nf 2}
-    drvp   {type pfet w 10   l 0.5 nf 4}
+    drvn   {type nfet w 10   l 0.5 nf 4}
+    drvp   {type pfet w 10   l 0.5 nf 8}
 }
