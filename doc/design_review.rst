@@ -239,9 +239,11 @@ run exists and passes.
        layout's capacitance at OUT, M and N as an allowance (the repair of
        settling)
      - the settling row under ``signoff run`` on the extraction at three
-       corners; after the lanes of the layout it is met at tt and ff_cold
-       and fails at ss_hot, which stays open with ``sha:spec:settling``, and
-       the repair with ``lamhold:review:RV1``
+       corners, met after the phase generator was shortened, V_B2's
+       decoupling doubled and V_B1's buffer doubled; the split is
+       ``bin/lamhold split`` (``benches/split.sp``, ``tests/split.test``) on
+       the schematic and the extraction, in the design notes, section
+       Settling split
    * - RV2
      - the extracted channels differ: a pedestal mean of -1.4 to -2.1 mV
        against +0.35 mV on the schematic, a DC offset of the held samples
@@ -269,10 +271,10 @@ run exists and passes.
      - medium
      - the prediction starts at the CLK edge and takes the parts that the
        split of RV1 shows
-     - ``tests/settling.test`` holds the prediction against the settling
-       bench on the schematic at tt; it misses today and is listed in
-       ``tests/misses`` with ``lamhold:proof:settling``, and the fix is open
-       with ``lamhold:review:RV4``
+     - ``tests/settling.test`` cases 6.1, 6.3 and 6.4 hold the prediction
+       from the CLK edge against the settling bench on the schematic at tt,
+       ss_hot and ff_cold, and ``tests/predict.test`` cases 2.4 to 2.9 hold
+       the new term of V_B1's tail by hand
    * - RV5
      - NOUT recovers with about 0.6 us, so held-sample figures read after
        12 periods differ from those after 150, and the supply bench averages

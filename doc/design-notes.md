@@ -62,20 +62,22 @@ The "after" rows are `tail.sp` on the schematic of commit bf45642. The "before" 
 
 ## Phases and the sampling instant
 
-CK is CLK through two inverters and CKD is CK through two more at L = 1 um. PHAB is CK inverted and PHA is PHAB inverted, so PHA follows CLK on both edges. PHB is the OR of PHA and CKD (a NOR and three inverters), so it rises just after PHA and falls one CKD delay after it. PHBB, one stage before PHB, is its complement and drives the steering switches.
+PHAB is CLK inverted (XAB, 10/20 um) and PHA is PHAB inverted (XA, 10/20 um), so PHA follows CLK on both edges. NB is PHA inverted (XNB, 8/16 um), and PHB is NB inverted by the driver XB3 (40/80 um), so PHB follows PHA two stages later on both edges. PHBB is PHA inverted by XB2 (10/20 um), beside NB, so at the hold edge XST on PHBB takes the sink current one stage before XSW on PHB lets it go, as in the bias-lines section. A first form of this change took PHBB from PHB instead, which would have let the sink drain collapse for a stage at every hold edge, the fault of review HB1; it was changed before any of the runs below.
 
-At the hold edge PHAB rises first and the pfet half of S2 opens, then PHA falls and the nfet half opens, so the falling edge of PHA is the sampling instant. S1 closes after CKD has fallen. At the acquisition edge PHA rises and S2 clamps N before PHB rises and releases M. The order matters at that edge, because S1's overlap kicks M up by a few hundred millivolts as it opens, and in the first block, where S1 opened first, that kick lifted the still floating N up to 212 mV above VDD (review HB3; `swing.sp` at ss_cold_3v0 on the schematic of commit 32b7f29).
+Until this change CK was CLK through two inverters of 2/4 um, CKD was CK through two more at L = 1 um, and PHB was the OR of PHA and CKD, a NOR and three inverters of which the last drove S1 with 20/40 um. At ss_hot PHB crossed mid-rail 1.97 ns after the CLK edge on the schematic and 3.10 ns on the extraction; it now crosses at 0.68 and 0.95 ns (section Settling split). The extra stages bought non-overlap that the order of the edges does not need, because PHB can only fall after PHA has.
 
-The times below run from the falling CLK edge at 50 ns of `benches/swing.sp` to where each gate passes the level at which its device turns off (S2) or on (S1), taken from the operating point at the switch's source level (schematic, commit bf45642). `tests/levels.test` compares the two S2 times at tt with the times at which each half's conductance falls to 1 % of its acquisition value (`tests/cases/s2_open.sp`), and they agree within 12 ps.
+At the hold edge PHAB rises first and the pfet half of S2 opens, then PHA falls and the nfet half opens, so the falling edge of PHA is the sampling instant. S1 closes two stages after PHA has fallen. At the acquisition edge PHA rises and S2 clamps N before PHB rises and releases M. The order matters at that edge, because S1's overlap kicks M up by a few hundred millivolts as it opens, and in the first block, where S1 opened first, that kick lifted the still floating N up to 212 mV above VDD (review HB3; `swing.sp` at ss_cold_3v0 on the schematic of commit 32b7f29). A trial of this change with a cross-coupled generator, in which S1 opened before S2 closed so that V_B2 would not be kicked, lifted N to 3.43 V at ss_cold_3v0 (VDD 3.0 V) and 3.76 V at tt (`swing.sp` on its schematic), so it was dropped.
+
+The times below run from the falling CLK edge at 50 ns of `benches/swing.sp` to where each gate passes the level at which its device turns off (S2) or on (S1), taken from the operating point at the switch's source level (`doc/levels.md`, schematic of commit 6de7e84). Before it, with CKD, S1 closed 1402, 1994 and 1055 ps after the edge at tt, ss_hot and ff_cold (schematic, commit bf45642). `tests/levels.test` compares the two S2 times at tt with the times at which each half's conductance falls to 1 % of its acquisition value (`tests/cases/s2_open.sp`), and they agree within 12 ps.
 
 | Corner | S2 pfet half opens | S2 nfet half opens (sample) | nfet after pfet | S1 closes |
 |---|---|---|---|---|
-| tt | 289 ps | 393 ps | 104 ps | 1402 ps |
-| ss_hot | 398 ps | 534 ps | 136 ps | 1994 ps |
-| ff_cold | 226 ps | 314 ps | 88 ps | 1055 ps |
-| ss_cold_3v0 | 308 ps | 380 ps | 72 ps | 1481 ps |
-| ff_cold_3v0 | 266 ps | 348 ps | 82 ps | 1280 ps |
-| ff_hot_3v0 | 341 ps | 477 ps | 136 ps | 1722 ps |
+| tt | 40 ps | 151 ps | 111 ps | 571 ps |
+| ss_hot | 54 ps | 197 ps | 143 ps | 786 ps |
+| ff_cold | 28 ps | 127 ps | 99 ps | 441 ps |
+| ss_cold_3v0 | 47 ps | 124 ps | 77 ps | 622 ps |
+| ff_cold_3v0 | 39 ps | 127 ps | 88 ps | 538 ps |
+| ff_hot_3v0 | 46 ps | 193 ps | 147 ps | 677 ps |
 
 In the first block the nfet half opened first and the pfet half 66 to 172 ps later (the same bench on the schematic of commit 32b7f29), so PHAB had been setting the sampling instant.
 
@@ -265,14 +267,14 @@ With the hand-set sizes, eq. 7 met its 3 dB band on the schematic and missed it 
 | held_gain | follower gains and C_H/(C_H + C_N) from the closed-form prediction of `lamhold/gain.tcl` | 10 %, the band of the held-gain test |
 | kt_uv | kT over C_H plus the hand sum at N, at the corner's temperature | 10 %, the band of the noise bench |
 | feedthrough_db | R_S1 times B_in's gate-source capacitance and subthreshold gm at the input peak, through the hold gain | 3 dB |
-| settle_ns | B_out's C_L/(gm + gmbs) times ln of the full-scale step over the 0.1 % band, from the moment S1 closes | 50 % |
+| settle_ns | from the CLK edge, the sum of three parts that the settling split shows: the time to S1 closing from the clocked run (`swing.sp`), B_out's (C_L + junction + 80 fF on OUT)/(gm + gmbs) times ln of the full-scale step over the 0.1 % band, and V_B1's tail (section Settling split) | 50 % |
 | acquisition_ns | the largest step at M slewed by the sink current, then settled to 0.1 % of the span at M with (C_H + C_N)/gm of B_in, against the 10 ns half period | 50 % |
 | pedestal_mv | check 5c of the level report: 3 sigma of the B_in pair and of the sinks through B_in's least gm/Id, through the greatest hold gain of the run | 50 % |
 | hd3_dbc | eq. 7 with the fitted alpha2 and the full-scale amplitude at M | 3 dB, the band of the hd3_model row |
 | hd3_followers_dbc | HD3 of the DC transfers of B_in in acquisition and B_out in hold, taken through the hold to the differential output at full scale | none of its own, it is part of thd_dbc |
 | thd_dbc | harmonics 2 to 9 of the same cascade, with the HD3 of eq. 7 added to the followers' with its sign | 3 dB |
 
-The settling, acquisition and pedestal bands are wide because each model leaves out a known term. Settling starts at S1 and not at the CLK edge, and ignores M's own time constant through S1. Acquisition takes N as clamped and counts no parasitic at M. The pedestal leaves out the mismatch of charge injection and of C_H. The hold benches now measure all four on the schematic at tt (section Hold benches). The pedestal (3.25 against 2.55 mV) and the feedthrough (-67.28 against -66.27 dB) land inside their bands. The settling prediction (1.20 against 3.43 ns) and the acquisition prediction (3.52 ns against the 10 ns window) miss, as do the feedthrough at ss_hot (-58.34 against -62.03 dB), and all three are listed misses.
+The settling, acquisition and pedestal bands are wide because each model leaves out a known term. Settling now starts at the CLK edge, but takes V_B1's recovery as linear and the three parts one after another, and its layout allowances are one extraction's. Acquisition takes N as clamped and counts no parasitic at M. The pedestal leaves out the mismatch of charge injection and of C_H. The hold benches now measure all four on the schematic at tt (section Hold benches). The pedestal (3.25 against 2.55 mV) and the feedthrough (-67.28 against -66.27 dB) land inside their bands. The settling prediction (1.20 against 3.43 ns) and the acquisition prediction (3.52 ns against the 10 ns window) miss, as do the feedthrough at ss_hot (-58.34 against -62.03 dB), and all three are listed misses.
 
 | Figure | tt | ss_hot | ff_cold | Measured |
 |---|---|---|---|---|
@@ -312,7 +314,7 @@ The DC decks leave out what happens while B_in tracks, that is the current it su
 
 ## Sizing
 
-`bin/lamhold size specs/sha.spec`, which `make` runs, sizes each channel from its seed and writes `build/sha/sizes.tcl` and `build/netlist/sha.spice`, and `doc/sizing.md` with every rule's figures. The nfet seed is the hand-set sizes. A pass runs the level bench at tt, ss_hot and ff_cold and the capacitance fit at tt, then applies the device rules below in order, each to the operating points of its own corner. A round repeats the pass until the sizes stop changing or three passes are done, then sets the levels. Two rounds are run, and the sized channel is then checked against conditions 1 to 6 at all six level corners and predicted at the three corners of the specification. The rules change only finger counts, the side of C_H, the input common mode and the foot of the V_B2 ladder, so lengths, finger widths, the rest of the bias and the phase generator stay as seeded.
+`bin/lamhold size specs/sha.spec`, which `make` runs, sizes each channel from its seed and writes `build/sha/sizes.tcl` and `build/netlist/sha.spice`, and `doc/sizing.md` with every rule's figures. The nfet seed is the hand-set sizes. A pass runs the level bench, and for the nfet channel the clocked run `swing.sp`, at tt, ss_hot and ff_cold and the capacitance fit at tt, then applies the device rules below in order, each to the operating points of its own corner. A round repeats the pass until the sizes stop changing or three passes are done, then sets the levels. Two rounds are run, and the sized channel is then checked against conditions 1 to 6 at all six level corners and predicted at the three corners of the specification. The rules change only finger counts, the side of C_H, the input common mode and the foot of the V_B2 ladder, so lengths, finger widths, the rest of the bias and the phase generator stay as seeded.
 
 | Sized | Rule | Corner |
 |---|---|---|
@@ -320,7 +322,7 @@ The DC decks leave out what happens while B_in tracks, that is the current it su
 | S1 | feedthrough of eq. 4 with B_in's subthreshold gm at the input peak (`feedthrough_node`), 3 dB under the feedthrough row | ss_hot |
 | B_in fingers | W*L for a 3 sigma pedestal (check 5c) of the pedestal row over 1.5, with the sinks' share as the run gives it | tt, ss_hot and ff_cold, the largest |
 | B_in sink | slew of the largest step from V_B1 plus settling to 0.1 % with B_in's gm, in half of the 10 ns window over 1.5 | ss_hot |
-| B_out and its sink | hold settling to 0.1 % into 0.5 pF and B_out's source junction, in the settling row less 2.5 ns to S1 closing, over 1.5, both scaled together | ss_hot |
+| B_out and its sink | the settling prediction of `predict` (S1 closing from the clocked run, B_out into 0.5 pF, its source junction and 80 fF on OUT, and V_B1's tail) within the settling row over 1.5, both scaled together; the pfet channel, which has no clocked run, takes 2.5 ns to S1 closing | ss_hot |
 | S2 | N clamped back to V_B2 to 0.1 % of the span at M, through S2 into C_H plus C0, in the other half of the window over 1.5 | ss_hot |
 | input common mode, ladder foot | the least margin in V of conditions 1 to 4, check 2b in V and the drive of S2's nfet half made greatest | all six |
 
@@ -334,7 +336,7 @@ S2 and C_H pull on each other through C0, because a larger S2 adds junction at N
 
 ### The sized block and the channel choice
 
-The nfet channel is kept. At commit 91731b3 both channels met conditions 1 to 5 at every corner they are judged at, with nearly equal least margins from the same check, the overdrive of the better half of S2 at ss_cold_3v0, where V_B2 sits between N's headroom under VDD (or above VSS) and the B_out sink's. The nfet channel led by 1.5 mV and drew less current. The table below gives that run. From commit 617e836 the B_out rule of the pfet channel counts the junction that `predict` counts, B_out's drain to its own well, and no gmbs, because its body is on OUT. B_out and its source then grow, and the pfet channel needs 3.01 mA at 3.6 V by the supply hand sum against the 3 mA supply row, so the sizer refused it and reported why (`doc/sizing.md`, run 617e836). Since NOUT has its own diode (see the section on bias lines), the pfet channel sizes to 13 B_out and 21 sink fingers and 2.84 mA at 3.6 V by the hand sum, inside the supply row, and the nfet channel is kept on its least margin, 54.4 mV against 52.9 mV (`doc/sizing.md`, the run of this change). The pfet layout is not drawn.
+The nfet channel is kept. Since the settling repair the pfet channel is not sized: its B_out rule, without a clocked run, takes the constant 2.5 ns to S1 closing and V_B1's tail as well, and the B_out it needs brings the supply hand sum to 3.55 mA at 3.6 V against the 3 mA row (`doc/sizing.md`). At commit 91731b3 both channels met conditions 1 to 5 at every corner they are judged at, with nearly equal least margins from the same check, the overdrive of the better half of S2 at ss_cold_3v0, where V_B2 sits between N's headroom under VDD (or above VSS) and the B_out sink's. The nfet channel led by 1.5 mV and drew less current. The table below gives that run. From commit 617e836 the B_out rule of the pfet channel counts the junction that `predict` counts, B_out's drain to its own well, and no gmbs, because its body is on OUT. B_out and its source then grow, and the pfet channel needs 3.01 mA at 3.6 V by the supply hand sum against the 3 mA supply row, so the sizer refused it and reported why (`doc/sizing.md`, run 617e836). Since NOUT has its own diode (see the section on bias lines), the pfet channel sizes to 13 B_out and 21 sink fingers and 2.84 mA at 3.6 V by the hand sum, inside the supply row, and the nfet channel is kept on its least margin, 54.4 mV against 52.9 mV (`doc/sizing.md`, the run of this change). The pfet layout is not drawn.
 
 | | nfet channel | pfet channel (91731b3) |
 |---|---|---|
@@ -357,7 +359,10 @@ The sized nfet channel differs from the hand-set sizes as follows.
 | XBIN | 8 fingers, 60 um2 | 11 fingers, 82.5 um2 | the 3.33 mV pedestal at ff_cold, with the larger hold gain |
 | XSINK | 12 fingers, 300 uA | 23 fingers, 595 uA at ss_hot | slewing the larger C_H within 3.33 ns at ss_hot |
 | XS2, XS2P | 2 fingers each | 5 fingers each, 369 ohm | N clamped within 3.33 ns into the larger C_H |
-| XBOUT, XOSINK | 6 and 16 fingers, 400 uA | 4 and 11 fingers, 275 uA | hold settling needs only 1.61 ns at ss_hot against 1.67 ns |
+| XBOUT, XOSINK | 6 and 16 fingers, 400 uA | 4 and 11 fingers, 275 uA | settling from the CLK edge predicted at 3.17 ns at ss_hot against 3.33 ns (S1 closes at 0.79 ns, V_B1's tail 0.72 ns) |
+| XB1, XB1SINK | 4 and 4 fingers, 100 uA | 8 and 8 fingers, 200 uA (seeded, not sized) | V_B1's tail, attempt 3 of the settling repair |
+| XDCB2 | one 25 x 25 um MIM | two 30 x 30 um MIMs (seeded) | the residue of acquisition, attempt 2 of the settling repair |
+| phase generator | 22 devices with CKD at L = 1 um | 10 devices, PHB driven 40/80 um (seeded) | the phases, attempt 2 of the settling repair |
 | input common mode | 2.0 V | 1.95 V | level rule |
 | XRBOT | 8 um | 6.15 um | level rule, V_B2 lower for N's headroom under VDD |
 
@@ -379,12 +384,12 @@ The tracks are packed into lanes, first fit in order of their left end, under ru
 
 - The inputs share the lane next to VSS, and the outputs the lane above it.
 - Every other net of channel P shares its lane with its twin in channel N.
-- The channels' own nets come first, then the bias lines, then the clock and the phases, each kind in lanes of its own. IBIAS sits between V_B2 and V_B1, whose 1.25 pF capacitors hold them still.
+- The channels' own nets come first, then the bias lines, then the clock and the phases, each kind in lanes of its own. IBIAS sits between V_B2 and V_B1, whose capacitors hold them still (1.25 pF on V_B1, two of 1.8 pF on V_B2).
 - A bias line that both channels share runs as far right of the centre line as left of it, so it couples to both channels alike. The clock and the phases keep their own length, because their lanes are far from the hold nodes. A variant with the phases drawn symmetric as well settled 2.3, 6.2 and 1.7 ns later at tt, ss_hot and ff_cold (`signoff sim ... settling` on its extraction).
 
 Before these rules the lanes came from first fit alone. When XOSRC and XOREF replaced XROUT and widened the upper row, first fit put INN beside XN_N (7.9 fF), and the feedthrough on the extraction fell to -50.8 dB at tt. The old packing also left CLK beside XP_N only (12.5 fF against 1.7 fF at XN_N) and OUTN beside XN_N only (14.3 fF against 2.0 fF for OUTP and XP_N), which gave the pedestal means of review RV2. XNC sits in the upper row with the bias, because a trial with a 4 x 4 um MIM in each channel's lower row put a top plate too close to a neighbour's m4 and merged PHB with NOUT.
 
-At commit bf45642 the block measures 35 176 um2. Magic and the kit's KLayout deck find no DRC error, and LVS and extraction pass in `signoff run`. Each hold capacitor is still one MIM cell at the end of the upper row, some distance from its channel. The common-centroid array with dummies is open in `signoff/pending`.
+At commit bf45642 the block measured 35 176 um2, and at commit 6de7e84, with the second V_B2 capacitor and the shorter phase generator, it measures 40 088 um2 (`signoff run`). Magic and the kit's KLayout deck find no DRC error, and LVS and extraction pass in `signoff run`. Each hold capacitor is still one MIM cell at the end of the upper row, some distance from its channel. The common-centroid array with dummies is open in `signoff/pending`.
 
 ## Hold benches
 
@@ -396,17 +401,74 @@ Where a bench needs more than `meas`, the deck writes its waveforms with `wrdata
 
 The deck runs four transients. Two are references, one for +FS and one for -FS, which start from the operating point in acquisition, so their acquisition is fully settled, and hold from the CLK edge at 30.05 ns. The other two are the steps, which are clocked for one period at the old input, step at the acquisition edge at 20.05 ns and hold from 30.05 ns. Every run ends 40 ns after its hold edge. The band is 0.1 % of the difference of the two references' final values (1.34 mV at tt on the extraction). The post script finds the edges from the midpoint of CLK, takes the last time the output leaves the band around the reference of its new input, and prints the 40 ns window where a run ends outside the band. The deck's own `meas ... when ... cross=last` gives the same times within 4 ps on every run so far, and `tests/settling.test` holds the two within 20 ps on the schematic at tt. The deck runs at reltol 1e-4 with 20 ps steps, which reads the extraction at tt within 2.3 ps of reltol 1e-5 and 5 ps steps.
 
-| Corner | Schematic, rise / fall | Extraction, rise / fall | Extraction, step end against its reference, rise / fall | Band, extraction |
+| Corner | Extraction after the repair | Extraction at commit 91b69cd | Extraction at commit 9cc4ec9, rise / fall | Step end against its reference, rise / fall, at 9cc4ec9 |
 |---|---|---|---|---|
-| tt | 3.43 / 3.43 ns | 6.31 / 4.73 ns | +0.96 / -0.61 mV | 1.34 mV |
-| ss_hot | 5.27 / 5.27 ns | 40 (window) / 7.37 ns | +1.39 / -0.74 mV | 1.30 mV |
-| ff_cold | 2.47 / 2.47 ns | 4.06 / 3.34 ns | +0.56 / -0.53 mV | 1.37 mV |
+| tt | 2.41 ns | 4.89 ns | 6.31 / 4.73 ns | +0.96 / -0.61 mV |
+| ss_hot | 3.26 ns | 7.54 ns | 40 (window) / 7.37 ns | +1.39 / -0.74 mV |
+| ff_cold | 1.91 ns | 3.75 ns | 4.06 / 3.34 ns | +0.56 / -0.53 mV |
 
-The extraction figures are `signoff run` at commit 9cc4ec9 and the schematic figures `signoff sim --schematic` at commit 112ad3b, both on the sizes of commit cc27ae8. Rise is the -FS to +FS step.
+"After the repair" is `signoff run` at commit 6de7e84, the worse of the two steps; the band is 1.30 to 1.38 mV. Commit 91b69cd is the block after the lanes of the routing channel, and 9cc4ec9 the block on the sizes of commit cc27ae8; on the schematic (`signoff sim --schematic` at commit 112ad3b) that block took 3.43, 5.27 and 2.47 ns. Rise is the -FS to +FS step.
 
-The row is met at ff_cold only. The review measured 4.69, 6.51 and 3.57 ns on the extraction and 3.15, 4.42 and 2.38 ns on the schematic. Its decks took the final value from the end of each step's own hold. If our post script does the same, these runs give the review's figures within 0.01 ns, so the difference is the reference and not the block. No acquisition finishes within its 10 ns. At the hold edge M is still 1.4 to 3.7 mV from its settled value, in the same direction in both channels, because V_B2 is kicked at the acquisition edge, undershoots by about 120 mV and is still about 40 mV low at the hold edge (schematic, tt). N follows V_B2, and the current through C_H shifts B_in's V_GS. Most of that error is common mode, but the channels sit at different levels, so 0.2 to 1.4 mV of it reaches the differential output. On the slow tail of the extraction (about 0.3 mV/ns near the band at tt) that moves the time at which the band is entered by up to 1.6 ns. At ss_hot the -FS to +FS step ends 1.39 mV from its reference, outside the 1.30 mV band, so the figure is the window. Settling is therefore as much an acquisition problem as a hold one, which the repair of RV1 has to take into account.
+The rest of this section describes the block before the repair, which met the row at ff_cold only. The review measured 4.69, 6.51 and 3.57 ns on the extraction and 3.15, 4.42 and 2.38 ns on the schematic. Its decks took the final value from the end of each step's own hold. If our post script does the same, these runs give the review's figures within 0.01 ns, so the difference is the reference and not the block. No acquisition finishes within its 10 ns. At the hold edge M is still 1.4 to 3.7 mV from its settled value, in the same direction in both channels, because V_B2 is kicked at the acquisition edge, undershoots by about 120 mV and is still about 40 mV low at the hold edge (schematic, tt). N follows V_B2, and the current through C_H shifts B_in's V_GS. Most of that error is common mode, but the channels sit at different levels, so 0.2 to 1.4 mV of it reaches the differential output. On the slow tail of the extraction (about 0.3 mV/ns near the band at tt) that moves the time at which the band is entered by up to 1.6 ns. At ss_hot the -FS to +FS step ends 1.39 mV from its reference, outside the 1.30 mV band, so the figure is the window. Settling is therefore as much an acquisition problem as a hold one, which the repair of RV1 has to take into account.
 
-The sized block with its B_in sink cut to one finger (the follower_bias_cut fault) never gets inside the band. On the extraction of a patched copy, `signoff sim` reads 40 ns at all three corners, with the step ends 754, 665 and 790 mV from their references at tt, ss_hot and ff_cold. At ff_cold the clean block meets the row at 4.06 ns. `signoff` itself cannot judge the fault while the clean block fails the row at tt and ss_hot, so the fault stays open in `signoff/pending`.
+The sized block with its B_in sink cut to one finger (the follower_bias_cut fault) never gets inside the band. On the extraction of a patched copy, `signoff sim` reads 40 ns at all three corners, with the step ends 754, 665 and 790 mV from their references at tt, ss_hot and ff_cold. At ff_cold the clean block meets the row at 4.06 ns. After the repair the clean block meets the row at every corner, and `signoff run` catches the fault.
+
+### Settling split
+
+`bin/lamhold split [NETLIST] [CORNER]` runs `benches/split.sp`, the settling bench's four runs with the phases, M, N, OUT, V_B1 and V_B2 written out, on the schematic netlist or on the extraction of `signoff` (whose flat names it takes), and `lamhold/split.tcl` reads the parts of each step from the CLK hold edge: PHA and PHB at mid-rail, the differences of M and of N between the channels inside the band referred to each node by its move over the output's, the settled reference's own settling time, the step's, and what the step ends short of its reference (the residue of acquisition). It also reads V_B1's sag, V_B1 and the output common mode at the reference's settling time, their ratio to the band (the conversion of common mode into the differential output), and V_B2 at the hold edge of the step against its end. `tests/split.test` holds the step times within 20 ps of the settling bench, and the band and the residues within 1 uV of its figures.
+
+Before the repair, at ss_hot (rise step; the fall step agrees within 0.15 ns):
+
+| Run | PHA | PHB | M in band | N in band | Reference settled | Step settled | Residue | V_B1 sag | Output common mode at reference settled | Conversion | V_B2 at hold edge |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| schematic | 0.64 ns | 1.97 ns | 3.18 ns | 2.79 ns | 4.14 ns | 4.84 ns | 0.67 mV | -266 mV | -67.1 mV | 1.99 % | -36.6 mV |
+| extraction | 1.02 ns | 3.10 ns | 4.60 ns | 4.25 ns | 5.84 ns | 7.41 ns | 0.80 mV | -270 mV | -65.3 mV | 1.99 % | -45.8 mV |
+
+The schematic is that of commit dd0da7e, and the extraction is `signoff sim` of the same commit; both are `bin/lamhold split` at ss_hot. The split shows four parts:
+
+- The phases. PHB reached mid-rail 1.97 ns after the CLK edge on the schematic and 3.10 ns on the extraction, where the phase lines carry 70 to 150 fF of wire each (PHB 147 fF, PHA 70 fF, PHBB 91 fF) on gates of 2 to 5 um. That is 2.3 ns of the 3.2 ns that extraction added to the step.
+- The move of M, N and OUT once S1 closes, 1.2 to 1.5 ns to the band on either netlist, B_out's own settling among it.
+- The tail of V_B1. Both S1 take the charge of both M nodes at once, V_B1 sags by 270 mV and recovers with its buffer's conductance (a time constant of about 1.8 ns). The channels' gains from N to OUT differ by about 2 % at full scale, so the common mode of the outputs, still 65 mV off when the reference enters the band, is what is left in the difference.
+- The residue of acquisition. N is clamped at the acquisition edge while M is still at V_B1, so V_B2 is pushed up by 360 mV and then pulled 65 mV under its level as M falls; its buffer only sources the current of XB2SRC, so it is still 37 to 46 mV low at the hold edge and the step ends 0.67 to 0.80 mV from its reference, half of the 1.3 mV band.
+
+The capacitance at the hold nodes on that extraction, read from its netlist and summed over every capacitor at the node: M 152.6 fF (55.8 fF of it to N, which adds to C_H), N 102.7 fF, OUT 76.7 fF. `predict` takes 100 fF at M, 50 fF at N and 80 fF at OUT as its allowance for the layout (M and N less their coupling to each other), the same for every corner.
+
+The repair, one attempt at a time, each on the extraction at tt, ss_hot and ff_cold (`signoff sim ... settling`):
+
+| Attempt | tt | ss_hot | ff_cold | Kept |
+|---|---|---|---|---|
+| before (commit dd0da7e) | 4.89 ns | 7.54 ns | 3.75 ns | |
+| 1. cross-coupled generator, S1 opens before S2 closes | 2.42 ns (schematic) | 3.20 ns (schematic) | 1.93 ns (schematic) | no: N 430 mV above VDD at ss_cold_3v0 (review HB3), so no extraction was run |
+| 2. PHB two stages after PHA with a 40/80 um driver, one V_B2 capacitor of 30 x 30 um | 2.94 ns | 4.09 ns | 2.37 ns | yes |
+| 3. V_B1's buffer and its sink doubled, so that the sizer's prediction with V_B1's tail fits the row over 1.5 | 2.43 ns | 3.29 ns | 1.94 ns | yes |
+| 4. the second V_B2 capacitor drawn, and PHBB driven from PHA beside NB | 2.41 ns | 3.26 ns | 1.91 ns | yes |
+
+Attempt 1 was run on the schematic only: its settling was fast and V_B2 was no longer kicked, but it undid the fix of review HB3. Attempts 2 and 3 were drawn with one V_B2 capacitor, because the layout's list of bias devices missed the second, which LVS found; attempt 3 also took PHBB from PHB, which would have let the B_in sink drains collapse for a stage at every hold edge (review HB1), and attempt 4 corrects both. Between attempts 2 and 3 THD moved from -65.07, -62.99 and -66.13 dBc to -65.09, -63.03 and -66.17 dBc, the feedthrough from -60.85, -57.37 and -64.08 dB to -60.55, -57.04 and -63.79 dB, and the supply from 2.634, 2.576 and 2.704 mA to 2.732, 2.675 and 2.802 mA at tt, ss_hot and ff_cold.
+
+The other rows on the extraction, before the repair (`signoff run` at commit 91b69cd) and after it (`signoff run` at commit 6de7e84), at tt / ss_hot / ff_cold:
+
+| Row | Before | After |
+|---|---|---|
+| thd | -64.63 / -62.66 / -65.55 dBc | -64.98 / -62.98 / -65.93 dBc |
+| sfdr_low (stretch) | 64.63 / 62.67 / 65.55 dB | 64.98 / 62.99 / 65.93 dB |
+| feedthrough | -60.44 / -57.00 / -63.60 dB | -60.10 / -56.65 / -63.28 dB |
+| pedestal, mean - 3 sigma to mean + 3 sigma | -2.34 to 3.16 / -2.42 to 2.90 / -2.20 to 3.41 mV | -2.95 to 3.32 / -2.99 to 3.17 / -2.91 to 3.49 mV |
+| supply | 2.641 / 2.581 / 2.714 mA | 2.739 / 2.682 / 2.811 mA |
+| hd3_model (tt) | -1.93 dB | -1.92 dB |
+
+The supply rose by about 0.1 mA, the doubled V_B1 buffer, and leaves 0.19 mA under the 3 mA row at ff_cold. The feedthrough lost 0.3 dB at every corner and keeps 1.65 dB at ss_hot. The spread of the pedestal grew from a sigma of about 0.9 mV to about 1.05 mV while its mean fell to +0.18, +0.09 and +0.29 mV, and its worst end went from 3.41 to 3.49 mV against 5 mV.
+
+After the repair (attempt 4), at ss_hot:
+
+| Run | PHA | PHB | M in band | N in band | Reference settled | Step settled | Residue | V_B1 sag | Output common mode at reference settled | Band over common mode | V_B2 at hold edge |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| schematic | 0.27 ns | 0.72 ns | 1.75 ns | 1.60 ns | 2.47 ns | 2.54 ns | 0.26 mV | -229 mV | -33.5 mV | 3.98 % | -13.9 mV |
+| extraction | 0.44 ns | 1.02 ns | 2.31 ns | 1.90 ns | 3.17 ns | 3.25 ns | 0.25 mV | -231 mV | -35.1 mV | 3.71 % | -13.7 mV |
+
+At tt the extraction reads PHB at 0.74 ns, the reference at 2.35 ns and the step at 2.40 ns, and at ff_cold 0.58, 1.88 and 1.90 ns (schematic 0.53, 1.85 and 1.89 ns at tt, 0.41, 1.47 and 1.50 ns at ff_cold). These are `bin/lamhold split` on the schematic of commit 6de7e84 and on the extraction of its `signoff run`. PHB now crosses mid-rail 2.1 ns earlier on the extraction at ss_hot, and extraction adds 0.3 ns to it where it added 1.1 ns. With its buffer doubled, V_B1 sags less and is 38 mV off when the reference enters the band, half the 77 mV of before, so the ratio of the band to the common mode at that time is no longer the 2 % conversion: the move of M and N now sets the time as much as V_B1's tail does. With two V_B2 capacitors V_B2 is 14 mV low at the hold edge, and the residue is 0.25 mV, a fifth of the band. The capacitance at the hold nodes on the extraction: M 152.0 fF (56.2 fF to N), N 103.6 fF, OUT 77.3 fF. Less the coupling of M to N these lie within 5 fF of the allowances, and within 1 fF of the figures before the repair.
+
+The prediction follows the split. `predict` adds the time from the CLK edge to S1 closing, read from the clocked run `swing.sp` at the corner, B_out's settling into the load, its junction and 80 fF on OUT, and V_B1's tail. The tail takes the charge that both M nodes draw from V_B1 (each M moving from its acquisition level to V_B1 with its junctions, 100 fF and C_H in series with N plus 50 fF), the decoupling capacitor and both M on the line, the conductance gm + gmbs of XB1 from the level bench in hold, and the difference of the channels' gains from N to OUT at +FS times C_H/(C_H + C_N) as the conversion, and takes C/g ln(conversion x sag / band) for the time, or none where the differential error starts inside the band. The three parts are added, because the split shows them one after another: the tail is what is left when M and N are in their bands. The acquisition's residue is left out, because it is now a fifth of the band.
+
 
 ### Feedthrough
 

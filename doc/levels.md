@@ -14,8 +14,8 @@ The channel as sized in `build/sha/sizes.tcl`. W is the total over the fingers.
 | XSW | nfet | 40 | 0.5 | 4 |
 | XST | nfet | 40 | 0.5 | 4 |
 | XSINK | nfet | 575 | 2.5 | 23 |
-| XS1 | pfet | 200 | 0.5 | 20 |
-| XCH | mim | 23.2 | 23.2 | |
+| XS1 | pfet | 190 | 0.5 | 19 |
+| XCH | mim | 23.1 | 23.1 | |
 | XS2 | nfet | 25 | 0.5 | 5 |
 | XS2P | pfet | 25 | 0.5 | 5 |
 | XBOUT | nfet | 40 | 0.5 | 4 |
@@ -27,12 +27,12 @@ The input common mode is 1.95 V, the full scale is 2 Vpp differential and the re
 
 | Corner | V_B1 in hold | V_B2 | V_M in acquisition | Sink drain | N in hold | OUT in acquisition | OUT in hold | Run |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.070 V | 1.565 V | 0.468 to 1.309 V | 0.431 to 1.247 V | 2.281 to 3.088 V | 0.522 V | 1.135 to 1.827 V | levels.sp, tt, 30c7b3f |
-| ss_hot | 1.812 V | 1.447 V | 0.487 to 1.315 V | 0.428 to 1.195 V | 1.914 to 2.712 V | 0.429 V | 0.831 to 1.499 V | levels.sp, ss_hot, 30c7b3f |
-| ff_cold | 2.356 V | 1.641 V | 0.469 to 1.323 V | 0.443 to 1.285 V | 2.607 to 3.422 V | 0.602 V | 1.430 to 2.142 V | levels.sp, ff_cold, 30c7b3f |
-| ss_cold_3v0 | 1.696 V | 1.672 V | 0.366 to 1.202 V | 0.335 to 1.140 V | 2.138 to 2.940 V | 0.513 V | 0.918 to 1.602 V | levels.sp, ss_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 1.812 V | 1.560 V | 0.462 to 1.312 V | 0.432 to 1.253 V | 2.029 to 2.844 V | 0.523 V | 0.932 to 1.633 V | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_hot_3v0 | 1.930 V | 1.335 V | 0.585 to 1.426 V | 0.529 to 1.311 V | 1.803 to 2.609 V | 0.440 V | 0.838 to 1.519 V | levels.sp, ff_hot_3v0, 30c7b3f |
+| tt | 2.071 V | 1.565 V | 0.468 to 1.309 V | 0.431 to 1.247 V | 2.277 to 3.084 V | 0.517 V | 1.116 to 1.807 V | levels.sp, tt, uncommitted (on 6de7e84) |
+| ss_hot | 1.816 V | 1.447 V | 0.487 to 1.315 V | 0.428 to 1.195 V | 1.915 to 2.713 V | 0.423 V | 0.808 to 1.475 V | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ff_cold | 2.356 V | 1.641 V | 0.469 to 1.323 V | 0.443 to 1.285 V | 2.601 to 3.416 V | 0.597 V | 1.419 to 2.131 V | levels.sp, ff_cold, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 1.696 V | 1.672 V | 0.366 to 1.202 V | 0.335 to 1.140 V | 2.137 to 2.938 V | 0.511 V | 0.899 to 1.582 V | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 1.812 V | 1.560 V | 0.462 to 1.312 V | 0.432 to 1.253 V | 2.026 to 2.841 V | 0.520 V | 0.914 to 1.614 V | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 1.932 V | 1.335 V | 0.585 to 1.426 V | 0.529 to 1.311 V | 1.801 to 2.607 V | 0.433 V | 0.820 to 1.499 V | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
 
 ## Transient levels
 
@@ -40,12 +40,12 @@ Extremes over both channels of the clocked run, and the time from the falling CL
 
 | Corner | N | M | OUT | S2 pfet opens | S2 nfet opens | S1 closes | Run |
 |---|---|---|---|---|---|---|---|
-| tt | 1.403 to 3.125 V | 0.453 to 2.256 V | 0.397 to 1.838 V | 284 ps | 430 ps | 1462 ps | swing.sp, tt, 30c7b3f |
-| ss_hot | 1.281 to 2.771 V | 0.473 to 2.000 V | 0.313 to 1.512 V | 395 ps | 585 ps | 2077 ps | swing.sp, ss_hot, 30c7b3f |
-| ff_cold | 1.430 to 3.446 V | 0.454 to 2.566 V | 0.432 to 2.151 V | 218 ps | 343 ps | 1101 ps | swing.sp, ff_cold, 30c7b3f |
-| ss_cold_3v0 | 1.463 to 3.004 V | 0.356 to 1.871 V | 0.349 to 1.622 V | 307 ps | 416 ps | 1558 ps | swing.sp, ss_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 1.418 to 2.887 V | 0.448 to 2.024 V | 0.410 to 1.648 V | 263 ps | 379 ps | 1342 ps | swing.sp, ff_cold_3v0, 30c7b3f |
-| ff_hot_3v0 | 1.193 to 2.657 V | 0.567 to 2.107 V | 0.339 to 1.530 V | 336 ps | 526 ps | 1791 ps | swing.sp, ff_hot_3v0, 30c7b3f |
+| tt | 1.433 to 3.119 V | 0.450 to 2.155 V | 0.441 to 1.817 V | 40 ps | 151 ps | 571 ps | swing.sp, tt, uncommitted (on 6de7e84) |
+| ss_hot | 1.244 to 2.765 V | 0.475 to 1.948 V | 0.328 to 1.488 V | 54 ps | 197 ps | 786 ps | swing.sp, ss_hot, uncommitted (on 6de7e84) |
+| ff_cold | 1.500 to 3.439 V | 0.456 to 2.414 V | 0.510 to 2.138 V | 28 ps | 127 ps | 441 ps | swing.sp, ff_cold, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 1.438 to 2.995 V | 0.352 to 1.823 V | 0.365 to 1.601 V | 47 ps | 124 ps | 622 ps | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 1.447 to 2.880 V | 0.438 to 1.984 V | 0.450 to 1.628 V | 39 ps | 127 ps | 538 ps | swing.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 1.235 to 2.649 V | 0.565 to 2.065 V | 0.370 to 1.510 V | 46 ps | 193 ps | 677 ps | swing.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
 
 ## Checks
 
@@ -97,138 +97,138 @@ The least margin of each check over the corners it is judged at:
 
 | Check | Least margin | Corner | Worst at | Run |
 |---|---|---|---|---|
-| 1a B_in in saturation, vds above vdsat | 1.44 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, 30c7b3f |
-| 1b B_in sink in saturation, vds above vdsat | 187 mV | ss_cold_3v0 | acquisition, XN at +FS | levels.sp, ss_cold_3v0, 30c7b3f |
-| 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 482 mV | ss_hot | hold, XP at +FS | levels.sp, ss_hot, 30c7b3f |
-| 2b B_in current into M in hold | 1.32 uA | ss_cold_3v0 | hold, XP at +FS | levels.sp, ss_cold_3v0, 30c7b3f |
-| 3a B_out in saturation, vds above vdsat | 1.27 V | ff_cold_3v0 | hold, XN at +FS | levels.sp, ff_cold_3v0, 30c7b3f |
-| 3b B_out sink in saturation, vds above vdsat | 200 mV | ss_hot | acquisition, XP at +FS | levels.sp, ss_hot, 30c7b3f |
-| 3c S2 off in hold, vgs below vth | 2.27 V | ff_hot_3v0 | hold, XN at +FS | levels.sp, ff_hot_3v0, 30c7b3f |
-| 3d S2 drain junction at N reverse biased | 1.34 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, 30c7b3f |
-| 3e S2 pfet drain junction at N reverse biased, N below VDD | 59.8 mV | ss_cold_3v0 | hold, XN at +FS | levels.sp, ss_cold_3v0, 30c7b3f |
-| 4a S1 overdrive in hold | 68.6 mV | ss_cold_3v0 | hold, XP at +FS | levels.sp, ss_cold_3v0, 30c7b3f |
-| 4b S2 overdrive in acquisition, the better half | 54.4 mV | ss_cold_3v0 | acquisition, XP at +FS | levels.sp, ss_cold_3v0, 30c7b3f |
-| 5a B_in gate area W*L | 22.5 um2 | tt |  | levels.sp, tt, 30c7b3f |
-| 5b sink mirror pair sigma(dI/I) | 0.19 % | ff_cold | acquisition, XP at +FS | levels.sp, ff_cold, 30c7b3f |
-| 5c predicted 3 sigma pedestal | 1.71 mV | ff_cold |  | levels.sp, ff_cold, 30c7b3f |
-| 6a S2 pfet drain junction at N in its n-well, highest level | 196 mV | ss_cold_3v0 | clocked run, XN | swing.sp, ss_cold_3v0, 30c7b3f |
-| 6b S2 nfet drain junction at N, lowest level | 1.39 V | ff_hot_3v0 | clocked run, XN | swing.sp, ff_hot_3v0, 30c7b3f |
-| 6c S1 drain junction at M in its n-well, highest level | 1.09 V | ff_hot_3v0 | clocked run, XP | swing.sp, ff_hot_3v0, 30c7b3f |
-| 6d B_in source and sink switch junctions at M, lowest level | 556 mV | ss_cold_3v0 | clocked run, XN | swing.sp, ss_cold_3v0, 30c7b3f |
-| 6e lowest OUT above the vdsat of the B_out sink | 83.8 mV | ss_hot | clocked run, XN | swing.sp, ss_hot, 30c7b3f |
-| 6f highest OUT below VDD minus the vdsat of B_out | 1.26 V | ff_cold_3v0 | clocked run, XN | swing.sp, ff_cold_3v0, 30c7b3f |
-| 6g S2 nfet half opens after the pfet half | 109 ps | ss_cold_3v0 | clocked run, hold edge at 50 ns | swing.sp, ss_cold_3v0, 30c7b3f |
-| 6h S1 closes after S2 is open | 758 ps | ff_cold | clocked run, hold edge at 50 ns | swing.sp, ff_cold, 30c7b3f |
+| 1a B_in in saturation, vds above vdsat | 1.44 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| 1b B_in sink in saturation, vds above vdsat | 187 mV | ss_cold_3v0 | acquisition, XN at +FS | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 486 mV | ss_hot | hold, XP at +FS | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| 2b B_in current into M in hold | 1.25 uA | ss_cold_3v0 | hold, XP at +FS | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| 3a B_out in saturation, vds above vdsat | 1.28 V | ff_cold_3v0 | hold, XN at +FS | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| 3b B_out sink in saturation, vds above vdsat | 188 mV | ss_hot | acquisition, XP at +FS | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| 3c S2 off in hold, vgs below vth | 2.26 V | ff_hot_3v0 | hold, XN at +FS | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| 3d S2 drain junction at N reverse biased | 1.34 V | ff_hot_3v0 | acquisition, XP at +FS | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| 3e S2 pfet drain junction at N reverse biased, N below VDD | 61.6 mV | ss_cold_3v0 | hold, XN at +FS | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| 4a S1 overdrive in hold | 68.8 mV | ss_cold_3v0 | hold, XP at +FS | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| 4b S2 overdrive in acquisition, the better half | 54.4 mV | ss_cold_3v0 | acquisition, XP at +FS | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| 5a B_in gate area W*L | 22.5 um2 | tt |  | levels.sp, tt, uncommitted (on 6de7e84) |
+| 5b sink mirror pair sigma(dI/I) | 0.19 % | ff_cold | acquisition, XP at +FS | levels.sp, ff_cold, uncommitted (on 6de7e84) |
+| 5c predicted 3 sigma pedestal | 1.72 mV | ff_cold |  | levels.sp, ff_cold, uncommitted (on 6de7e84) |
+| 6a S2 pfet drain junction at N in its n-well, highest level | 205 mV | ss_cold_3v0 | clocked run, XN | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| 6b S2 nfet drain junction at N, lowest level | 1.43 V | ff_hot_3v0 | clocked run, XP | swing.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| 6c S1 drain junction at M in its n-well, highest level | 1.13 V | ff_hot_3v0 | clocked run, XN | swing.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| 6d B_in source and sink switch junctions at M, lowest level | 552 mV | ss_cold_3v0 | clocked run, XN | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| 6e lowest OUT above the vdsat of the B_out sink | 93 mV | ss_hot | clocked run, XN | swing.sp, ss_hot, uncommitted (on 6de7e84) |
+| 6f highest OUT below VDD minus the vdsat of B_out | 1.27 V | ff_cold_3v0 | clocked run, XN | swing.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| 6g S2 nfet half opens after the pfet half | 76.4 ps | ss_cold_3v0 | clocked run, hold edge at 50 ns | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| 6h S1 closes after S2 is open | 314 ps | ff_cold | clocked run, hold edge at 50 ns | swing.sp, ff_cold, uncommitted (on 6de7e84) |
 
 ## Results
 
 | Corner | Check | Figure | Limit | Margin | Met | Worst at | Note | Run |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | 1a B_in in saturation, vds above vdsat | 1.68 V | 145 mV | 1.54 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 30c7b3f |
-| ss_hot | 1b B_in sink in saturation, vds above vdsat | 428 mV | 235 mV | 193 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_hot, 30c7b3f |
-| ss_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.8 V | 77.5 mV | 1.72 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 335 mV | 147 mV | 187 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.69 V | 71.5 mV | 1.62 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 432 mV | 147 mV | 285 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_hot_3v0 | 1a B_in in saturation, vds above vdsat | 1.57 V | 137 mV | 1.44 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 1b B_in sink in saturation, vds above vdsat | 529 mV | 234 mV | 295 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_hot_3v0, 30c7b3f |
-| tt | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 761 mV | -54.9 mV | 816 mV | yes | hold, XP at +FS |  | levels.sp, tt, 30c7b3f |
-| tt | 2b B_in current into M in hold | 7.79 pA | 2.89 uA | 2.89 uA | yes | hold, XP at +FS | 479 pV at the output | levels.sp, tt, 30c7b3f |
-| ss_hot | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 497 mV | 15.1 mV | 482 mV | yes | hold, XP at +FS |  | levels.sp, ss_hot, 30c7b3f |
-| ss_hot | 2b B_in current into M in hold | 102 nA | 1.79 uA | 1.69 uA | yes | hold, XP at +FS | 10.1 uV at the output | levels.sp, ss_hot, 30c7b3f |
-| ff_cold | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 1.03 V | -105 mV | 1.14 V | yes | hold, XP at +FS |  | levels.sp, ff_cold, 30c7b3f |
-| ff_cold | 2b B_in current into M in hold | 6.99 aA | 4.78 uA | 4.78 uA | yes | hold, XP at +FS | 260 aV at the output | levels.sp, ff_cold, 30c7b3f |
-| ss_cold_3v0 | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 494 mV | -29.4 mV | 523 mV | yes | hold, XP at +FS |  | levels.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 2b B_in current into M in hold | 213 pA | 1.32 uA | 1.32 uA | yes | hold, XP at +FS | 28.7 nV at the output | levels.sp, ss_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 501 mV | -33.2 mV | 534 mV | yes | hold, XP at +FS |  | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 2b B_in current into M in hold | 164 pA | 2.63 uA | 2.63 uA | yes | hold, XP at +FS | 11.1 nV at the output | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_hot_3v0 | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 504 mV | 7.85 mV | 496 mV | yes | hold, XP at +FS |  | levels.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 2b B_in current into M in hold | 86.3 nA | 2.54 uA | 2.46 uA | yes | hold, XP at +FS | 6.03 uV at the output | levels.sp, ff_hot_3v0, 30c7b3f |
-| ss_hot | 3a B_out in saturation, vds above vdsat | 1.5 V | 180 mV | 1.32 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, 30c7b3f |
-| ss_hot | 3b B_out sink in saturation, vds above vdsat | 429 mV | 229 mV | 200 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 30c7b3f |
-| ss_hot | 3c S2 off in hold, vgs below vth | -1.45 V | 1.06 V | 2.51 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, 30c7b3f |
-| ss_hot | 3d S2 drain junction at N reverse biased | 1.45 V | 0 V | 1.45 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 30c7b3f |
-| ss_hot | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.71 V | 3 V | 288 mV | yes | hold, XN at +FS |  | levels.sp, ss_hot, 30c7b3f |
-| ss_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.4 V | 99.2 mV | 1.3 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 513 mV | 145 mV | 368 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.67 V | 1.27 V | 2.94 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.67 V | 0 V | 1.67 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.94 V | 3 V | 59.8 mV | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.37 V | 92 mV | 1.27 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 523 mV | 144 mV | 379 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.56 V | 1.14 V | 2.7 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.56 V | 0 V | 1.56 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.84 V | 3 V | 156 mV | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_hot_3v0 | 3a B_out in saturation, vds above vdsat | 1.48 V | 173 mV | 1.31 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 3b B_out sink in saturation, vds above vdsat | 440 mV | 227 mV | 213 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 3c S2 off in hold, vgs below vth | -1.34 V | 930 mV | 2.27 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 3d S2 drain junction at N reverse biased | 1.34 V | 0 V | 1.34 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.61 V | 3 V | 391 mV | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, 30c7b3f |
-| ss_hot | 4a S1 overdrive in hold | 725 mV | 200 mV | 525 mV | yes | hold, XP at +FS | on-resistance 123 Ohm | levels.sp, ss_hot, 30c7b3f |
-| ss_hot | 4b S2 overdrive in acquisition, the better half | 491 mV | 200 mV | 291 mV | yes | acquisition, XP at +FS | nfet 491 mV, pfet 302 mV, on-resistance 366 Ohm | levels.sp, ss_hot, 30c7b3f |
-| ss_cold_3v0 | 4a S1 overdrive in hold | 269 mV | 200 mV | 68.6 mV | yes | hold, XP at +FS | on-resistance 165 Ohm | levels.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 254 mV | 200 mV | 54.4 mV | yes | acquisition, XP at +FS | nfet 57.4 mV, pfet 254 mV, on-resistance 727 Ohm | levels.sp, ss_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 4a S1 overdrive in hold | 510 mV | 200 mV | 310 mV | yes | hold, XP at +FS | on-resistance 81.9 Ohm | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 299 mV | 200 mV | 98.8 mV | yes | acquisition, XP at +FS | nfet 299 mV, pfet 228 mV, on-resistance 233 Ohm | levels.sp, ff_cold_3v0, 30c7b3f |
-| ff_hot_3v0 | 4a S1 overdrive in hold | 963 mV | 200 mV | 763 mV | yes | hold, XP at +FS | on-resistance 86.3 Ohm | levels.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 4b S2 overdrive in acquisition, the better half | 732 mV | 200 mV | 532 mV | yes | acquisition, XP at +FS | nfet 732 mV, pfet 271 mV, on-resistance 246 Ohm | levels.sp, ff_hot_3v0, 30c7b3f |
-| tt | 5a B_in gate area W*L | 82.5 um2 | 60 um2 | 22.5 um2 | yes |  |  | levels.sp, tt, 30c7b3f |
-| tt | 5b sink mirror pair sigma(dI/I) | 0.252 % | 0.5 % | 0.248 % | yes | acquisition, XP at +FS |  | levels.sp, tt, 30c7b3f |
-| tt | 5c predicted 3 sigma pedestal | 3.25 mV | 5 mV | 1.75 mV | yes |  | hold gain 0.823, B_in pair 1.3 mV, sinks 196 uV at the input | levels.sp, tt, 30c7b3f |
-| ss_hot | 5a B_in gate area W*L | 82.5 um2 | 60 um2 | 22.5 um2 | yes |  |  | levels.sp, ss_hot, 30c7b3f |
-| ss_hot | 5b sink mirror pair sigma(dI/I) | 0.198 % | 0.5 % | 0.302 % | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, 30c7b3f |
-| ss_hot | 5c predicted 3 sigma pedestal | 3.18 mV | 5 mV | 1.82 mV | yes |  | hold gain 0.806, B_in pair 1.3 mV, sinks 205 uV at the input | levels.sp, ss_hot, 30c7b3f |
-| ff_cold | 5a B_in gate area W*L | 82.5 um2 | 60 um2 | 22.5 um2 | yes |  |  | levels.sp, ff_cold, 30c7b3f |
-| ff_cold | 5b sink mirror pair sigma(dI/I) | 0.31 % | 0.5 % | 0.19 % | yes | acquisition, XP at +FS |  | levels.sp, ff_cold, 30c7b3f |
-| ff_cold | 5c predicted 3 sigma pedestal | 3.29 mV | 5 mV | 1.71 mV | yes |  | hold gain 0.835, B_in pair 1.3 mV, sinks 182 uV at the input | levels.sp, ff_cold, 30c7b3f |
-| tt | 6a S2 pfet drain junction at N in its n-well, highest level | 3.13 V | 3.5 V | 375 mV | yes | clocked run, XN |  | swing.sp, tt, 30c7b3f |
-| tt | 6b S2 nfet drain junction at N, lowest level | 1.4 V | -200 mV | 1.6 V | yes | clocked run, XN |  | swing.sp, tt, 30c7b3f |
-| tt | 6c S1 drain junction at M in its n-well, highest level | 2.26 V | 3.5 V | 1.24 V | yes | clocked run, XN |  | swing.sp, tt, 30c7b3f |
-| tt | 6d B_in source and sink switch junctions at M, lowest level | 453 mV | -200 mV | 653 mV | yes | clocked run, XP |  | swing.sp, tt, 30c7b3f |
-| tt | 6e lowest OUT above the vdsat of the B_out sink | 397 mV | 179 mV | 218 mV | yes | clocked run, XN |  | swing.sp, tt, 30c7b3f |
-| tt | 6f highest OUT below VDD minus the vdsat of B_out | 1.84 V | 3.17 V | 1.33 V | yes | clocked run, XN |  | swing.sp, tt, 30c7b3f |
-| tt | 6g S2 nfet half opens after the pfet half | 430 ps | 284 ps | 146 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 284 ps, S2 nfet 430 ps, S1 1.46 ns | swing.sp, tt, 30c7b3f |
-| tt | 6h S1 closes after S2 is open | 1.46 ns | 430 ps | 1.03 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, tt, 30c7b3f |
-| ss_hot | 6a S2 pfet drain junction at N in its n-well, highest level | 2.77 V | 3.2 V | 429 mV | yes | clocked run, XN |  | swing.sp, ss_hot, 30c7b3f |
-| ss_hot | 6b S2 nfet drain junction at N, lowest level | 1.28 V | -200 mV | 1.48 V | yes | clocked run, XN |  | swing.sp, ss_hot, 30c7b3f |
-| ss_hot | 6c S1 drain junction at M in its n-well, highest level | 2 V | 3.2 V | 1.2 V | yes | clocked run, XP |  | swing.sp, ss_hot, 30c7b3f |
-| ss_hot | 6d B_in source and sink switch junctions at M, lowest level | 473 mV | -200 mV | 673 mV | yes | clocked run, XN |  | swing.sp, ss_hot, 30c7b3f |
-| ss_hot | 6e lowest OUT above the vdsat of the B_out sink | 313 mV | 229 mV | 83.8 mV | yes | clocked run, XN |  | swing.sp, ss_hot, 30c7b3f |
-| ss_hot | 6f highest OUT below VDD minus the vdsat of B_out | 1.51 V | 2.82 V | 1.31 V | yes | clocked run, XN |  | swing.sp, ss_hot, 30c7b3f |
-| ss_hot | 6g S2 nfet half opens after the pfet half | 585 ps | 395 ps | 190 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 395 ps, S2 nfet 585 ps, S1 2.08 ns | swing.sp, ss_hot, 30c7b3f |
-| ss_hot | 6h S1 closes after S2 is open | 2.08 ns | 585 ps | 1.49 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, ss_hot, 30c7b3f |
-| ff_cold | 6a S2 pfet drain junction at N in its n-well, highest level | 3.45 V | 3.8 V | 354 mV | yes | clocked run, XN |  | swing.sp, ff_cold, 30c7b3f |
-| ff_cold | 6b S2 nfet drain junction at N, lowest level | 1.43 V | -200 mV | 1.63 V | yes | clocked run, XN |  | swing.sp, ff_cold, 30c7b3f |
-| ff_cold | 6c S1 drain junction at M in its n-well, highest level | 2.57 V | 3.8 V | 1.23 V | yes | clocked run, XN |  | swing.sp, ff_cold, 30c7b3f |
-| ff_cold | 6d B_in source and sink switch junctions at M, lowest level | 454 mV | -200 mV | 654 mV | yes | clocked run, XP |  | swing.sp, ff_cold, 30c7b3f |
-| ff_cold | 6e lowest OUT above the vdsat of the B_out sink | 432 mV | 144 mV | 287 mV | yes | clocked run, XN |  | swing.sp, ff_cold, 30c7b3f |
-| ff_cold | 6f highest OUT below VDD minus the vdsat of B_out | 2.15 V | 3.5 V | 1.35 V | yes | clocked run, XN |  | swing.sp, ff_cold, 30c7b3f |
-| ff_cold | 6g S2 nfet half opens after the pfet half | 343 ps | 218 ps | 125 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 218 ps, S2 nfet 343 ps, S1 1.1 ns | swing.sp, ff_cold, 30c7b3f |
-| ff_cold | 6h S1 closes after S2 is open | 1.1 ns | 343 ps | 758 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_cold, 30c7b3f |
-| ss_cold_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 3 V | 3.2 V | 196 mV | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.46 V | -200 mV | 1.66 V | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 6c S1 drain junction at M in its n-well, highest level | 1.87 V | 3.2 V | 1.33 V | yes | clocked run, XP |  | swing.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 356 mV | -200 mV | 556 mV | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 349 mV | 145 mV | 204 mV | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.62 V | 2.9 V | 1.28 V | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 6g S2 nfet half opens after the pfet half | 416 ps | 307 ps | 109 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 307 ps, S2 nfet 416 ps, S1 1.56 ns | swing.sp, ss_cold_3v0, 30c7b3f |
-| ss_cold_3v0 | 6h S1 closes after S2 is open | 1.56 ns | 416 ps | 1.14 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, ss_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 2.89 V | 3.2 V | 313 mV | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.42 V | -200 mV | 1.62 V | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 6c S1 drain junction at M in its n-well, highest level | 2.02 V | 3.2 V | 1.18 V | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 448 mV | -200 mV | 648 mV | yes | clocked run, XP |  | swing.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 410 mV | 144 mV | 266 mV | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.65 V | 2.91 V | 1.26 V | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 6g S2 nfet half opens after the pfet half | 379 ps | 263 ps | 116 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 263 ps, S2 nfet 379 ps, S1 1.34 ns | swing.sp, ff_cold_3v0, 30c7b3f |
-| ff_cold_3v0 | 6h S1 closes after S2 is open | 1.34 ns | 379 ps | 963 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_cold_3v0, 30c7b3f |
-| ff_hot_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 2.66 V | 3.2 V | 543 mV | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.19 V | -200 mV | 1.39 V | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 6c S1 drain junction at M in its n-well, highest level | 2.11 V | 3.2 V | 1.09 V | yes | clocked run, XP |  | swing.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 567 mV | -200 mV | 767 mV | yes | clocked run, XP |  | swing.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 339 mV | 227 mV | 112 mV | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.53 V | 2.83 V | 1.3 V | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 6g S2 nfet half opens after the pfet half | 526 ps | 336 ps | 190 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 336 ps, S2 nfet 526 ps, S1 1.79 ns | swing.sp, ff_hot_3v0, 30c7b3f |
-| ff_hot_3v0 | 6h S1 closes after S2 is open | 1.79 ns | 526 ps | 1.27 ns | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_hot_3v0, 30c7b3f |
+| ss_hot | 1a B_in in saturation, vds above vdsat | 1.68 V | 145 mV | 1.54 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 1b B_in sink in saturation, vds above vdsat | 428 mV | 235 mV | 193 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.8 V | 77.5 mV | 1.72 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 335 mV | 147 mV | 187 mV | yes | acquisition, XN at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 1a B_in in saturation, vds above vdsat | 1.69 V | 71.5 mV | 1.62 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 1b B_in sink in saturation, vds above vdsat | 432 mV | 147 mV | 285 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 1a B_in in saturation, vds above vdsat | 1.57 V | 137 mV | 1.44 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 1b B_in sink in saturation, vds above vdsat | 529 mV | 234 mV | 295 mV | yes | acquisition, XN at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| tt | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 762 mV | -54.9 mV | 817 mV | yes | hold, XP at +FS |  | levels.sp, tt, uncommitted (on 6de7e84) |
+| tt | 2b B_in current into M in hold | 7.69 pA | 2.76 uA | 2.76 uA | yes | hold, XP at +FS | 496 pV at the output | levels.sp, tt, uncommitted (on 6de7e84) |
+| ss_hot | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 500 mV | 14.5 mV | 486 mV | yes | hold, XP at +FS |  | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 2b B_in current into M in hold | 94.3 nA | 1.72 uA | 1.62 uA | yes | hold, XP at +FS | 9.76 uV at the output | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ff_cold | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 1.03 V | -105 mV | 1.14 V | yes | hold, XP at +FS |  | levels.sp, ff_cold, uncommitted (on 6de7e84) |
+| ff_cold | 2b B_in current into M in hold | 7.07 aA | 4.54 uA | 4.54 uA | yes | hold, XP at +FS | 277 aV at the output | levels.sp, ff_cold, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 494 mV | -29.4 mV | 523 mV | yes | hold, XP at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 2b B_in current into M in hold | 212 pA | 1.25 uA | 1.25 uA | yes | hold, XP at +FS | 30 nV at the output | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 501 mV | -33.2 mV | 534 mV | yes | hold, XP at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 2b B_in current into M in hold | 165 pA | 2.5 uA | 2.5 uA | yes | hold, XP at +FS | 11.7 nV at the output | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 2a V_B1 - V_M,max above the V_GS drop B_in needs to reach its hold threshold | 507 mV | 7.53 mV | 499 mV | yes | hold, XP at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 2b B_in current into M in hold | 82.3 nA | 2.43 uA | 2.35 uA | yes | hold, XP at +FS | 6.03 uV at the output | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ss_hot | 3a B_out in saturation, vds above vdsat | 1.52 V | 198 mV | 1.33 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 3b B_out sink in saturation, vds above vdsat | 423 mV | 235 mV | 188 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 3c S2 off in hold, vgs below vth | -1.45 V | 1.06 V | 2.51 V | yes | hold, XN at +FS |  | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 3d S2 drain junction at N reverse biased | 1.45 V | 0 V | 1.45 V | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.71 V | 3 V | 287 mV | yes | hold, XN at +FS |  | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.42 V | 112 mV | 1.31 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 511 mV | 147 mV | 363 mV | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.67 V | 1.27 V | 2.94 V | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.67 V | 0 V | 1.67 V | yes | acquisition, XP at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.94 V | 3 V | 61.6 mV | yes | hold, XN at +FS |  | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 3a B_out in saturation, vds above vdsat | 1.38 V | 103 mV | 1.28 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 3b B_out sink in saturation, vds above vdsat | 520 mV | 147 mV | 373 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 3c S2 off in hold, vgs below vth | -1.56 V | 1.14 V | 2.7 V | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 3d S2 drain junction at N reverse biased | 1.56 V | 0 V | 1.56 V | yes | acquisition, XP at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.84 V | 3 V | 159 mV | yes | hold, XN at +FS |  | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 3a B_out in saturation, vds above vdsat | 1.5 V | 186 mV | 1.31 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 3b B_out sink in saturation, vds above vdsat | 433 mV | 234 mV | 199 mV | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 3c S2 off in hold, vgs below vth | -1.33 V | 930 mV | 2.26 V | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 3d S2 drain junction at N reverse biased | 1.34 V | 0 V | 1.34 V | yes | acquisition, XP at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 3e S2 pfet drain junction at N reverse biased, N below VDD | 2.61 V | 3 V | 393 mV | yes | hold, XN at +FS |  | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ss_hot | 4a S1 overdrive in hold | 730 mV | 200 mV | 530 mV | yes | hold, XN at +FS | on-resistance 129 Ohm | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 4b S2 overdrive in acquisition, the better half | 491 mV | 200 mV | 291 mV | yes | acquisition, XP at +FS | nfet 491 mV, pfet 302 mV, on-resistance 366 Ohm | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 4a S1 overdrive in hold | 269 mV | 200 mV | 68.8 mV | yes | hold, XP at +FS | on-resistance 174 Ohm | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 254 mV | 200 mV | 54.4 mV | yes | acquisition, XP at +FS | nfet 57.4 mV, pfet 254 mV, on-resistance 727 Ohm | levels.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 4a S1 overdrive in hold | 510 mV | 200 mV | 310 mV | yes | hold, XP at +FS | on-resistance 86.2 Ohm | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 4b S2 overdrive in acquisition, the better half | 299 mV | 200 mV | 98.8 mV | yes | acquisition, XP at +FS | nfet 299 mV, pfet 228 mV, on-resistance 233 Ohm | levels.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 4a S1 overdrive in hold | 966 mV | 200 mV | 766 mV | yes | hold, XN at +FS | on-resistance 90.6 Ohm | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 4b S2 overdrive in acquisition, the better half | 732 mV | 200 mV | 532 mV | yes | acquisition, XP at +FS | nfet 732 mV, pfet 271 mV, on-resistance 246 Ohm | levels.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| tt | 5a B_in gate area W*L | 82.5 um2 | 60 um2 | 22.5 um2 | yes |  |  | levels.sp, tt, uncommitted (on 6de7e84) |
+| tt | 5b sink mirror pair sigma(dI/I) | 0.252 % | 0.5 % | 0.248 % | yes | acquisition, XP at +FS |  | levels.sp, tt, uncommitted (on 6de7e84) |
+| tt | 5c predicted 3 sigma pedestal | 3.24 mV | 5 mV | 1.76 mV | yes |  | hold gain 0.822, B_in pair 1.3 mV, sinks 196 uV at the input | levels.sp, tt, uncommitted (on 6de7e84) |
+| ss_hot | 5a B_in gate area W*L | 82.5 um2 | 60 um2 | 22.5 um2 | yes |  |  | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 5b sink mirror pair sigma(dI/I) | 0.198 % | 0.5 % | 0.302 % | yes | acquisition, XP at +FS |  | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 5c predicted 3 sigma pedestal | 3.18 mV | 5 mV | 1.82 mV | yes |  | hold gain 0.805, B_in pair 1.3 mV, sinks 205 uV at the input | levels.sp, ss_hot, uncommitted (on 6de7e84) |
+| ff_cold | 5a B_in gate area W*L | 82.5 um2 | 60 um2 | 22.5 um2 | yes |  |  | levels.sp, ff_cold, uncommitted (on 6de7e84) |
+| ff_cold | 5b sink mirror pair sigma(dI/I) | 0.31 % | 0.5 % | 0.19 % | yes | acquisition, XP at +FS |  | levels.sp, ff_cold, uncommitted (on 6de7e84) |
+| ff_cold | 5c predicted 3 sigma pedestal | 3.28 mV | 5 mV | 1.72 mV | yes |  | hold gain 0.834, B_in pair 1.3 mV, sinks 182 uV at the input | levels.sp, ff_cold, uncommitted (on 6de7e84) |
+| tt | 6a S2 pfet drain junction at N in its n-well, highest level | 3.12 V | 3.5 V | 381 mV | yes | clocked run, XN |  | swing.sp, tt, uncommitted (on 6de7e84) |
+| tt | 6b S2 nfet drain junction at N, lowest level | 1.43 V | -200 mV | 1.63 V | yes | clocked run, XP |  | swing.sp, tt, uncommitted (on 6de7e84) |
+| tt | 6c S1 drain junction at M in its n-well, highest level | 2.16 V | 3.5 V | 1.34 V | yes | clocked run, XN |  | swing.sp, tt, uncommitted (on 6de7e84) |
+| tt | 6d B_in source and sink switch junctions at M, lowest level | 450 mV | -200 mV | 650 mV | yes | clocked run, XP |  | swing.sp, tt, uncommitted (on 6de7e84) |
+| tt | 6e lowest OUT above the vdsat of the B_out sink | 441 mV | 184 mV | 256 mV | yes | clocked run, XP |  | swing.sp, tt, uncommitted (on 6de7e84) |
+| tt | 6f highest OUT below VDD minus the vdsat of B_out | 1.82 V | 3.16 V | 1.34 V | yes | clocked run, XN |  | swing.sp, tt, uncommitted (on 6de7e84) |
+| tt | 6g S2 nfet half opens after the pfet half | 151 ps | 39.6 ps | 112 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 39.6 ps, S2 nfet 151 ps, S1 571 ps | swing.sp, tt, uncommitted (on 6de7e84) |
+| tt | 6h S1 closes after S2 is open | 571 ps | 151 ps | 420 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, tt, uncommitted (on 6de7e84) |
+| ss_hot | 6a S2 pfet drain junction at N in its n-well, highest level | 2.77 V | 3.2 V | 435 mV | yes | clocked run, XN |  | swing.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 6b S2 nfet drain junction at N, lowest level | 1.24 V | -200 mV | 1.44 V | yes | clocked run, XP |  | swing.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 6c S1 drain junction at M in its n-well, highest level | 1.95 V | 3.2 V | 1.25 V | yes | clocked run, XP |  | swing.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 6d B_in source and sink switch junctions at M, lowest level | 475 mV | -200 mV | 675 mV | yes | clocked run, XP |  | swing.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 6e lowest OUT above the vdsat of the B_out sink | 328 mV | 235 mV | 93 mV | yes | clocked run, XN |  | swing.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 6f highest OUT below VDD minus the vdsat of B_out | 1.49 V | 2.8 V | 1.31 V | yes | clocked run, XN |  | swing.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 6g S2 nfet half opens after the pfet half | 197 ps | 54.5 ps | 142 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 54.5 ps, S2 nfet 197 ps, S1 786 ps | swing.sp, ss_hot, uncommitted (on 6de7e84) |
+| ss_hot | 6h S1 closes after S2 is open | 786 ps | 197 ps | 589 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, ss_hot, uncommitted (on 6de7e84) |
+| ff_cold | 6a S2 pfet drain junction at N in its n-well, highest level | 3.44 V | 3.8 V | 361 mV | yes | clocked run, XN |  | swing.sp, ff_cold, uncommitted (on 6de7e84) |
+| ff_cold | 6b S2 nfet drain junction at N, lowest level | 1.5 V | -200 mV | 1.7 V | yes | clocked run, XP |  | swing.sp, ff_cold, uncommitted (on 6de7e84) |
+| ff_cold | 6c S1 drain junction at M in its n-well, highest level | 2.41 V | 3.8 V | 1.39 V | yes | clocked run, XP |  | swing.sp, ff_cold, uncommitted (on 6de7e84) |
+| ff_cold | 6d B_in source and sink switch junctions at M, lowest level | 456 mV | -200 mV | 656 mV | yes | clocked run, XP |  | swing.sp, ff_cold, uncommitted (on 6de7e84) |
+| ff_cold | 6e lowest OUT above the vdsat of the B_out sink | 510 mV | 149 mV | 361 mV | yes | clocked run, XP |  | swing.sp, ff_cold, uncommitted (on 6de7e84) |
+| ff_cold | 6f highest OUT below VDD minus the vdsat of B_out | 2.14 V | 3.5 V | 1.36 V | yes | clocked run, XN |  | swing.sp, ff_cold, uncommitted (on 6de7e84) |
+| ff_cold | 6g S2 nfet half opens after the pfet half | 127 ps | 27.6 ps | 99.3 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 27.6 ps, S2 nfet 127 ps, S1 441 ps | swing.sp, ff_cold, uncommitted (on 6de7e84) |
+| ff_cold | 6h S1 closes after S2 is open | 441 ps | 127 ps | 314 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_cold, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 3 V | 3.2 V | 205 mV | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.44 V | -200 mV | 1.64 V | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 6c S1 drain junction at M in its n-well, highest level | 1.82 V | 3.2 V | 1.38 V | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 352 mV | -200 mV | 552 mV | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 365 mV | 147 mV | 218 mV | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.6 V | 2.89 V | 1.29 V | yes | clocked run, XN |  | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 6g S2 nfet half opens after the pfet half | 124 ps | 47.2 ps | 76.4 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 47.2 ps, S2 nfet 124 ps, S1 622 ps | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ss_cold_3v0 | 6h S1 closes after S2 is open | 622 ps | 124 ps | 499 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, ss_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 2.88 V | 3.2 V | 320 mV | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.45 V | -200 mV | 1.65 V | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 6c S1 drain junction at M in its n-well, highest level | 1.98 V | 3.2 V | 1.22 V | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 438 mV | -200 mV | 638 mV | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 450 mV | 147 mV | 303 mV | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.63 V | 2.9 V | 1.27 V | yes | clocked run, XN |  | swing.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 6g S2 nfet half opens after the pfet half | 127 ps | 39.1 ps | 87.9 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 39.1 ps, S2 nfet 127 ps, S1 538 ps | swing.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_cold_3v0 | 6h S1 closes after S2 is open | 538 ps | 127 ps | 411 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_cold_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 6a S2 pfet drain junction at N in its n-well, highest level | 2.65 V | 3.2 V | 551 mV | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 6b S2 nfet drain junction at N, lowest level | 1.23 V | -200 mV | 1.43 V | yes | clocked run, XP |  | swing.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 6c S1 drain junction at M in its n-well, highest level | 2.07 V | 3.2 V | 1.13 V | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 6d B_in source and sink switch junctions at M, lowest level | 565 mV | -200 mV | 765 mV | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 6e lowest OUT above the vdsat of the B_out sink | 370 mV | 234 mV | 136 mV | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 6f highest OUT below VDD minus the vdsat of B_out | 1.51 V | 2.81 V | 1.3 V | yes | clocked run, XN |  | swing.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 6g S2 nfet half opens after the pfet half | 193 ps | 46 ps | 147 ps | yes | clocked run, hold edge at 50 ns | after the CLK edge: S2 pfet 46 ps, S2 nfet 193 ps, S1 677 ps | swing.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
+| ff_hot_3v0 | 6h S1 closes after S2 is open | 677 ps | 193 ps | 484 ps | yes | clocked run, hold edge at 50 ns |  | swing.sp, ff_hot_3v0, uncommitted (on 6de7e84) |
 
 ## Not met
 
