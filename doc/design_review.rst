@@ -113,11 +113,8 @@ First review
      - medium
      - ``lamhold predict`` confirms the cut before the fault is used
      - ``tests/faults.test`` case 1.1 confirms the cut at three corners before
-       the patch is used. ``signoff`` cannot judge the fault while the clean
-       block fails the settling row at tt and ss_hot, so
-       ``sha:faults:follower_bias_cut`` stays open. On the extraction of a
-       patched copy, ``signoff sim`` reads the 40 ns window at ff_cold, where
-       the clean block meets the row
+       the patch is used, and since the settling repair ``signoff run``
+       catches the fault on ``spec:settling`` (commit 6de7e84)
 
 The lesser points of the first review were fixed in the plan. The 10 to 90 %
 bandwidth is angular: ``bandwidth`` in ``lamhold/equations.tcl`` returns
@@ -332,7 +329,8 @@ run exists and passes.
      - follower_bias_cut cuts the B_in sink to one finger, which ``lamhold
        predict`` finds unfinished at every corner
      - ``tests/faults.test`` case 1.1 at three corners, and the fault caught
-       on ``spec:settling`` at a corner where the clean block meets the row
+       on ``spec:settling`` by ``signoff run``, where the clean block meets
+       the row at every corner (commit 6de7e84)
    * - RV12
      - the design repair came before the thd bench, although it re-sizes the
        followers that set THD
