@@ -123,7 +123,7 @@ proc lamhold::thd::split_records {values} {
 }
 
 # Figures of the held samples of both records, or an error naming the
-# source: THD, SFDR and the harmonics of the second record, THD and HD3 of
+# source: THD, SFDR, the harmonics and the mean of the second record, THD and HD3 of
 # the first, and the drift of each from the first record to the second.
 proc lamhold::thd::analyse {values source} {
     variable count
@@ -146,6 +146,9 @@ proc lamhold::thd::analyse {values source} {
         dict set result $name [dict get $second $name]
     }
     dict set result tone_mv [expr {1e3 * [dict get $second tone]}]
+    # the held-sample DC offset: the mean of the second record
+    set record [lindex [split_records $values] 1]
+    dict set result offset_mv [expr {1e3 * [tcl::mathop::+ {*}$record] / [llength $record]}]
     dict set result thd_first_dbc [dict get $first thd_dbc]
     dict set result hd3_first_dbc [dict get $first hd3_dbc]
     dict set result thd_drift_db [expr {[dict get $second thd_dbc] - [dict get $first thd_dbc]}]
@@ -222,7 +225,7 @@ proc lamhold::thd::measure {folder} {
 # The figures as the post script prints them, one name = number a line.
 proc lamhold::thd::report {figures} {
     set lines {}
-    foreach {name form} {thd_dbc %.4f sfdr_db %.4f hd2_dbc %.4f hd3_dbc %.4f spur_bin %d tone_mv %.4f
+    foreach {name form} {thd_dbc %.4f sfdr_db %.4f hd2_dbc %.4f hd3_dbc %.4f spur_bin %d tone_mv %.4f offset_mv %.4f
             thd_first_dbc %.4f hd3_first_dbc %.4f thd_drift_db %.4f hd3_drift_db %.4f} {
         lappend lines "$name = [format $form [dict get $figures $name]]"
     }

@@ -140,6 +140,16 @@ test dft-2.3 {a THD that moves while HD3 stays fails as well} -body {
     failure {lamhold::thd::steady [lamhold::thd::analyse [concat $first $second] run] run}
 } -match glob -result {run: record: not stationary, THD moves by +1.555 dB and HD3 by ?0.000 dB from the first record to the second, more than 0.1 dB}
 
+test dft-2.5 {the offset is the mean of the second record in mV, of either sign} -body {
+    set found {}
+    foreach {before after} {-0.004 0.0015 0.004 -0.0015} {
+        set first [record 0.66 [list {15 -66.0} [list 0 $before]]]
+        set second [record 0.66 [list {15 -66.0} [list 0 $after]]]
+        lappend found [format %.4f [dict get [lamhold::thd::analyse [concat $first $second] run] offset_mv]]
+    }
+    set found
+} -result {1.5000 -1.5000}
+
 test dft-2.4 {a short record, or one of a non-coherent length, fails naming the source} -body {
     list [failure {lamhold::thd::analyse [lrange [records 0] 0 100] run}] \
         [failure {lamhold::thd::analyse [concat [records 0] 0.0] run}]
@@ -310,6 +320,7 @@ hd2_dbc = -90.0000
 hd3_dbc = -66.0000
 spur_bin = 15
 tone_mv = 660.0000
+offset_mv = -0.0000
 thd_first_dbc = -65.9827
 hd3_first_dbc = -66.0000
 thd_drift_db = 0.0000

@@ -24,7 +24,7 @@ CYCLES = 5
 RECORDS = 2
 HARMONICS = range(2, 10)
 
-KEYS = ("thd_dbc", "sfdr_db", "hd2_dbc", "hd3_dbc", "spur_bin", "tone_mv",
+KEYS = ("thd_dbc", "sfdr_db", "hd2_dbc", "hd3_dbc", "spur_bin", "tone_mv", "offset_mv",
         "thd_first_dbc", "hd3_first_dbc", "thd_drift_db", "hd3_drift_db")
 
 SCRIPT = """
@@ -95,6 +95,7 @@ def numpy_figures(values):
         "hd3_dbc": second["hd3_dbc"],
         "spur_bin": second["spur_bin"],
         "tone_mv": 1e3 * second["tone"],
+        "offset_mv": 1e3 * float(numpy.mean(values[COUNT:])),
         "thd_first_dbc": first["thd_dbc"],
         "hd3_first_dbc": first["hd3_dbc"],
         "thd_drift_db": second["thd_dbc"] - first["thd_dbc"],
@@ -106,7 +107,8 @@ def agree(name, tcl, second, tolerance=TOLERANCE_DB):
     """None when the Tcl figure agrees with numpy's, else the reason.
 
     dB figures agree within the tolerance, the tone within the same ratio
-    in dB, and the spur's bin exactly.
+    in dB, the offset in mV within the tolerance's number, and the spur's
+    bin exactly.
     """
     if name == "spur_bin":
         if tcl == second:

@@ -20,6 +20,7 @@ hd2_dbc = -125.7622
 hd3_dbc = -64.7367
 spur_bin = 15
 tone_mv = 692.1065
+offset_mv = 1.2000
 thd_first_dbc = -64.7337
 hd3_first_dbc = -64.7461
 thd_drift_db = 0.0007
@@ -49,6 +50,13 @@ class Agree(unittest.TestCase):
         self.assertIsNotNone(dft.agree("tone_mv", 660.0 * 10 ** (0.0101 / 20), 660.0))
         self.assertIsNotNone(dft.agree("tone_mv", 330.0, 660.0))
         self.assertIsNotNone(dft.agree("tone_mv", -660.0, 660.0))
+
+    def test_the_offset_agrees_in_mv(self):
+        self.assertIsNone(dft.agree("offset_mv", 1.0 + 0.0099, 1.0))
+        self.assertIsNone(dft.agree("offset_mv", 1.0 - 0.0099, 1.0))
+        self.assertIsNotNone(dft.agree("offset_mv", 1.0 + 0.0101, 1.0))
+        self.assertIsNotNone(dft.agree("offset_mv", 2.0, 1.0))
+        self.assertIsNotNone(dft.agree("offset_mv", -1.0, 1.0))
 
     def test_the_spur_bin_agrees_exactly(self):
         self.assertIsNone(dft.agree("spur_bin", 15.0, 15))
@@ -111,6 +119,11 @@ class Known(unittest.TestCase):
             self.assertEqual(figures["spur_bin"], spur)
             self.assertAlmostEqual(figures["sfdr_db"], 70.0, places=9)
             self.assertAlmostEqual(figures["thd_dbc"], 10 * math.log10(10 ** -7 + 10 ** -7.5), places=9)
+
+
+    def test_the_offset_is_the_mean_of_the_second_record(self):
+        values = numpy.concatenate((record({3: -66.0}) - 0.004, record({3: -66.0}) + 0.0015))
+        self.assertAlmostEqual(dft.numpy_figures(values)["offset_mv"], 1.5, places=9)
 
 
 class Planted(unittest.TestCase):
