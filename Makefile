@@ -5,7 +5,7 @@ SIZES = build/sha/sizes.tcl
 TOOL = $(filter-out lamhold/bench.tcl lamhold/settling.tcl lamhold/feedthrough.tcl lamhold/tail.tcl lamhold/split.tcl lamhold/dft.tcl lamhold/thd.tcl,$(wildcard lamhold/*.tcl)) bin/lamhold
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sha spec size netlist benches layout extract test venv independent signoff size-time clean
+.PHONY: sha spec size netlist benches layout picture extract test venv independent signoff size-time clean
 
 sha: spec size netlist benches layout
 
@@ -49,10 +49,16 @@ size-time:
 
 layout: build/gds/sha.gds
 
-build/gds/sha.gds: $(SIZES) layout/sha.tcl layout/draw.tcl lamhold/topology.tcl lamhold/sizes.tcl
+build/gds/sha.gds: $(SIZES) layout/sha.tcl layout/draw.tcl layout/floorplan.tcl lamhold/topology.tcl lamhold/sizes.tcl
 	mkdir -p build
 	LAMHOLD_SIZES=$(SIZES) $(MAGIC) layout/sha.tcl < /dev/null > build/layout.log 2>&1 || (tail -5 build/layout.log; exit 1)
 	test -s $@
+
+# the picture of the layout in doc/, drawn by KLayout's Python module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+picture: build/gds/sha.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/sha.gds doc/sha-layout.png
 
 extract: build/pex/sha.spice
 

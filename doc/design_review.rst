@@ -248,12 +248,14 @@ run exists and passes.
      - high
      - mirror the two channels' routes and shorten M and N (the floorplan
        repair)
-     - the pedestal row at three corners on the extraction; the routing
-       channel now pairs each net of channel P with its twin and draws the
-       shared bias lines symmetric, and the extracted means are +0.41,
-       +0.24 and +0.61 mV, with HD2 of the thd bench as low as on the
-       schematic; the floorplan repair with short M, N and OUT is open with
-       ``lamhold:review:RV2``
+     - the pedestal row at three corners on the extraction; with channel N
+       drawn as the flipped copy of channel P and M, N and OUT short (the
+       floorplan repair) the extracted means are -0.135, -0.131 and
+       -0.137 mV against -0.133, -0.135 and -0.133 mV on the schematic, the
+       DC offset of the held samples is under 1 uV and C0 at N is the same
+       in both channels (design notes, section The floorplan repair on the
+       extraction); ``tests/layout.test`` checks the mirror in the drawn
+       block
    * - RV3
      - the THD prediction takes eq. 7 alone and leaves out the followers'
        HD3

@@ -3,7 +3,9 @@
 # Every device is a kit generator cell. Each net of a device gets an m2 strap
 # over the device and one m3 riser, which runs to that net's m2 track in the
 # routing channel between the two rows. Risers never share an x position, so
-# the channel needs no vertical constraints.
+# the channel needs no vertical constraints. Each row holds channel P at the
+# left, the shared bias and phases in the middle, and channel N as the mirror
+# image of channel P at the right.
 
 namespace eval draw {
     variable scale 200
@@ -24,6 +26,8 @@ namespace eval draw {
     variable power_track 400
     variable track_space 70
     variable margin 200
+    variable ring 58
+    variable ring_space 400
 
     variable devices {}
     variable tracks {}
@@ -233,20 +237,50 @@ proc draw::generate {name type size} {
     return $device
 }
 
-# Moves a device so that the lower left of its extent lies at x y.
-proc draw::place {name x y} {
+# Moves a device so that the lower left of its extent lies at x y, flipped
+# left to right for the mirror image.
+proc draw::place {name x y {flip 0}} {
     variable devices
     set device [dict get $devices $name]
-    lassign [dict get $device extent] x1 y1
+    lassign [dict get $device extent] x1 y1 x2 y2
     select clear
     select cell $name
+    if {$flip} {
+        sideways
+    }
     move to $x $y
+    select cell $name
+    set placed [box values]
+    set wanted [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
+    if {$placed ne $wanted} {
+        error "$name: placed at $placed, not at $wanted"
+    }
     select clear
-    dict set devices $name offset [list [expr {$x - $x1}] [expr {$y - $y1}]]
+    dict set devices $name origin [list $x $y]
+    dict set devices $name flip $flip
 }
 
-proc draw::shift {point offset} {
-    list [expr {[lindex $point 0] + [lindex $offset 0]}] [expr {[lindex $point 1] + [lindex $offset 1]}]
+# A point of a device in the coordinates of the block.
+proc draw::at {name point} {
+    variable devices
+    set device [dict get $devices $name]
+    lassign [dict get $device extent] x1 y1 x2 y2
+    lassign [dict get $device origin] ox oy
+    lassign $point px py
+    if {[dict get $device flip]} {
+        set x [expr {$ox + $x2 - $px}]
+    } else {
+        set x [expr {$ox + $px - $x1}]
+    }
+    list $x [expr {$oy + $py - $y1}]
+}
+
+# A box of a device in the coordinates of the block.
+proc draw::box_at {name box} {
+    lassign $box x1 y1 x2 y2
+    lassign [at $name [list $x1 $y1]] a b
+    lassign [at $name [list $x2 $y2]] c d
+    list [expr {min($a, $c)}] $b [expr {max($a, $c)}] $d
 }
 
 proc draw::width {device} {
@@ -318,7 +352,6 @@ proc draw::choose {name taken {twin {}} {mirror {}}} {
     variable devices
 
     set device [dict get $devices $name]
-    set offset [dict get $device offset]
     set nets [dict get $device nets]
     lassign [dict get $device span] low high
     set used {}
@@ -326,12 +359,15 @@ proc draw::choose {name taken {twin {}} {mirror {}}} {
     set alone {}
 
     if {[dict get $device type] eq "mim"} {
-        set dx [lindex $offset 0]
-        lassign [dict get $device insulator] ix1 iy1 ix2 iy2
-        set ix1 [expr {$ix1 + $dx}]
-        set ix2 [expr {$ix2 + $dx}]
-        set ranges [list [list [expr {$ix1 + 40}] [expr {($ix1 + $ix2) / 2}]] \
+        # the bottom plate on the side of the insulator that the caller names
+        lassign [box_at $name [dict get $device insulator]] ix1 iy1 ix2 iy2
+        set halves [list [list [expr {$ix1 + 40}] [expr {($ix1 + $ix2) / 2}]] \
             [list [expr {($ix1 + $ix2) / 2}] [expr {$ix2 - 40}]]]
+        if {[dict get $device bottom] eq "left"} {
+            set ranges [lreverse $halves]
+        } else {
+            set ranges $halves
+        }
         foreach net $nets range $ranges {
             set choices [free_slots {*}$range [concat $taken $used] $mirror]
             set x [lindex $choices [expr {[llength $choices] / 2}]]
@@ -348,7 +384,7 @@ proc draw::choose {name taken {twin {}} {mirror {}}} {
             foreach terminal [dict get $device terminals] other $nets {
                 if {$other ne $net} continue
                 foreach site [dict get $terminal sites] {
-                    lappend xs [expr {[lindex $site 0] + [lindex $offset 0]}]
+                    lappend xs [lindex [at $name $site] 0]
                 }
             }
             set want [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
@@ -418,36 +454,42 @@ proc draw::wire {name upward} {
     variable pad4
 
     set device [dict get $devices $name]
-    set offset [dict get $device offset]
     set nets [dict get $device nets]
     set slots [dict get $device slots]
 
     if {[dict get $device type] eq "mim"} {
-        lassign [dict get $device plate] px1 py1 px2 py2
-        lassign [dict get $device insulator] ix1 iy1 ix2 iy2
-        set py1 [expr {$py1 + [lindex $offset 1]}]
-        set middle [expr {($iy1 + $iy2) / 2 + [lindex $offset 1]}]
+        lassign [box_at $name [dict get $device plate]] px1 py1 px2 py2
+        lassign [box_at $name [dict get $device insulator]] ix1 iy1 ix2 iy2
+        set middle [expr {($iy1 + $iy2) / 2}]
         lassign $nets top bottom
         set xtop [dict get $slots $top]
         set xbottom [dict get $slots $bottom]
 
-        # top plate down on m4 well clear of the bottom plate, then on m3
-        set ydrop [expr {$iy1 + [lindex $offset 1] - 400}]
-        rect metal4 [expr {$xtop - $pad4 / 2}] $middle [expr {$xtop + $pad4 / 2}] [expr {$ydrop - $pad4 / 2}]
+        # top plate on m4 towards the channel, well clear of the bottom
+        # plate, then on m3
+        if {$upward} {
+            set ydrop [expr {$iy2 + 400}]
+            set ybottom [expr {$py2 - 100}]
+            rect metal4 [expr {$xtop - $pad4 / 2}] $middle [expr {$xtop + $pad4 / 2}] [expr {$ydrop + $pad4 / 2}]
+        } else {
+            set ydrop [expr {$iy1 - 400}]
+            set ybottom [expr {$py1 + 100}]
+            rect metal4 [expr {$xtop - $pad4 / 2}] $middle [expr {$xtop + $pad4 / 2}] [expr {$ydrop - $pad4 / 2}]
+        }
         square via3 $xtop $ydrop $via3
         square metal3 $xtop $ydrop $pad4
         lappend risers [list $top $xtop $ydrop]
-        lappend risers [list $bottom $xbottom [expr {$py1 + 100}]]
+        lappend risers [list $bottom $xbottom $ybottom]
         return
     }
 
     set ends {}
     foreach terminal [dict get $device terminals] net $nets {
         set x [dict get $slots $net]
-        set y [expr {[dict get $terminal strap] + [lindex $offset 1]}]
+        set y [lindex [at $name [list 0 [dict get $terminal strap]]] 1]
         set xs [list $x]
         foreach site [dict get $terminal sites] {
-            lassign [shift $site $offset] sx sy
+            lassign [at $name $site] sx sy
             # m1 past the via along the shape it sits on, which Magic
             # does not see through the generated cell
             if {[dict get $terminal along] eq "v"} {
@@ -470,10 +512,12 @@ proc draw::wire {name upward} {
     dict for {net ys} $ends {
         set x [dict get $slots $net]
         if {$upward} {
-            lappend risers [list $net $x [tcl::mathfunc::min {*}$ys]]
+            set start [tcl::mathfunc::min {*}$ys]
         } else {
-            lappend risers [list $net $x [tcl::mathfunc::max {*}$ys]]
+            set start [tcl::mathfunc::max {*}$ys]
         }
+        lappend risers [list $net $x $start]
+        dict set devices $name starts $net $start
     }
 }
 
@@ -534,7 +578,7 @@ proc draw::assign {bottom left right} {
     # it runs left of it, so that it couples to the two channels alike.
     set middle [expr {($left + $right) / 2}]
     dict for {net span} $spans {
-        if {$net in {VDD VSS INP INN OUTP OUTN CLK PHA PHAB PHB PHBB}
+        if {$net in {VDD VSS INP INN OUTP OUTN CLK}
                 || [string match {X[PN]_*} $net] || [string match XPH_* $net]} continue
         lassign $span a b
         dict set spans $net [list [expr {min($a, 2 * $middle - $b)}] [expr {max($b, 2 * $middle - $a)}]]
@@ -552,10 +596,11 @@ proc draw::assign {bottom left right} {
         }
         lappend signal $pair
     }
-    # the channels' own nets, then the bias lines, then the clock and the
-    # phases, each kind in lanes of its own, so that the clock lines sit
-    # furthest from the hold nodes
-    set kinds {channel {} bias {} clock {}}
+    # the clock and the phases, then the bias lines, then the channels' own
+    # nets, each kind in lanes of its own. The hold nodes lie next to VDD
+    # and the upper row that holds their devices, and the bias lanes keep
+    # the phases away from them.
+    set kinds {clock {} bias {} channel {}}
     dict for {net span} $spans {
         if {$net in {VDD VSS INP INN OUTP OUTN} || [string match XN_* $net]} continue
         if {[string match XP_* $net]} {
@@ -650,140 +695,267 @@ proc draw::label_net {net} {
     label $net c metal2
 }
 
-proc draw::pins {left right} {
+# Pins on m2 at the left and right ends of a track, or on m3 from a
+# device's strap straight up or down to the edge of the block.
+proc draw::pins {left right bottom top} {
     variable tracks
     variable ports
+    variable devices
+    variable riser
     set index 0
     foreach net [dict get $lamhold::topology::cells sha ports] {
         incr index
         lassign [dict get $tracks $net] y size a b
         foreach side [dict get $ports $net] {
-            if {$side eq "left"} {
-                box values $left [expr {$y - $size / 2}] [expr {$left + 100}] [expr {$y + $size / 2}]
-            } else {
-                box values [expr {$right - 100}] [expr {$y - $size / 2}] $right [expr {$y + $size / 2}]
+            switch -- $side {
+                left {
+                    box values $left [expr {$y - $size / 2}] [expr {$left + 100}] [expr {$y + $size / 2}]
+                    label $net c metal2
+                }
+                right {
+                    box values [expr {$right - 100}] [expr {$y - $size / 2}] $right [expr {$y + $size / 2}]
+                    label $net c metal2
+                }
+                top - bottom {
+                    set row [expr {$side eq "top" ? "upper" : "lower"}]
+                    set found {}
+                    dict for {name device} $devices {
+                        if {[dict get $device row] eq $row && [dict exists $device starts $net]} {
+                            set found $name
+                            break
+                        }
+                    }
+                    if {$found eq ""} {
+                        error "the port $net has no device in the $row row"
+                    }
+                    set x [dict get $devices $found slots $net]
+                    set start [dict get $devices $found starts $net]
+                    set edge [expr {$side eq "top" ? $top : $bottom}]
+                    rect metal3 [expr {$x - $riser / 2}] $start [expr {$x + $riser / 2}] $edge
+                    set inner [expr {$side eq "top" ? $top - 100 : $bottom + 100}]
+                    box values [expr {$x - $riser / 2}] [expr {min($edge, $inner)}] [expr {$x + $riser / 2}] [expr {max($edge, $inner)}]
+                    label $net c metal3
+                }
             }
-            label $net c metal2
             port make $index
         }
     }
 }
 
-# Generates, places and routes the whole block.
+# A strip of substrate tap along a rectangle, with its contacts to m1. The
+# contacts stop `trim` short of each end, and li and m1 stop `reach` short.
+proc draw::tap {x1 y1 x2 y2 trim reach} {
+    rect mvpsubdiff $x1 $y1 $x2 $y2
+    set horizontal [expr {$x2 - $x1 > $y2 - $y1}]
+    foreach {layer side end} [list mvpsubdiffcont 12 $trim viali 12 $trim locali 12 $reach metal1 6 $reach] {
+        if {$horizontal} {
+            rect $layer [expr {$x1 + $end}] [expr {$y1 + $side}] [expr {$x2 - $end}] [expr {$y2 - $side}]
+        } else {
+            rect $layer [expr {$x1 + $side}] [expr {$y1 + $end}] [expr {$x2 - $side}] [expr {$y2 - $end}]
+        }
+    }
+}
+
+# The guard ring: a frame of substrate tap around the block with a wall
+# between each channel and the shared devices, tied to VSS where each wall
+# crosses the VSS track.
+proc draw::frame {walls bottom top} {
+    variable ring
+    variable tracks
+    variable via1
+    set left [lindex $walls 0]
+    set right [expr {[lindex $walls end] + $ring}]
+    tap $left $bottom $right [expr {$bottom + $ring}] 40 12
+    tap $left [expr {$top - $ring}] $right $top 40 12
+    lassign [dict get $tracks VSS] y size
+    foreach x $walls {
+        tap $x $bottom [expr {$x + $ring}] $top [expr {$ring + 40}] 0
+        set middle [expr {$x + $ring / 2}]
+        foreach dy {-100 100} {
+            square metal1 $middle [expr {$y + $dy}] 80
+            square via1 $middle [expr {$y + $dy}] $via1
+        }
+    }
+}
+
+# Generates one device of an instance and records its nets.
+proc draw::make {sizes instance name row} {
+    variable devices
+    lassign [entry $instance $name] cell key pins section
+    set size [dict get $sizes $section $key]
+    set full ${instance}_$name
+    set device [generate $full [dict get $size type] $size]
+    set nets {}
+    foreach pin $pins {
+        lappend nets [net $instance $cell $pin]
+    }
+    dict set device nets $nets
+    dict set device row $row
+    dict set device bottom right
+    dict set devices $full $device
+}
+
+# Fails unless the rows of a floorplan place every device of the topology
+# exactly once.
+proc draw::covers {lower upper} {
+    set cells {XBIAS sha_bias XPH sha_phases}
+    set placed {}
+    foreach row [list $lower $upper] {
+        foreach name [dict get $row channel] {
+            lappend placed [list sha_channel $name]
+        }
+        foreach item [dict get $row centre] {
+            lassign $item instance name
+            if {![dict exists $cells $instance]} {
+                error "the floorplan places $name of $instance, which is not a shared cell of sha"
+            }
+            lappend placed [list [dict get $cells $instance] $name]
+        }
+    }
+    set wanted {}
+    foreach cell {sha_channel sha_bias sha_phases} {
+        foreach {name key pins} [dict get $lamhold::topology::cells $cell devices] {
+            lappend wanted [list $cell $name]
+        }
+    }
+    set missing {}
+    foreach item $wanted {
+        if {$item ni $placed} {lappend missing [join $item " "]}
+    }
+    set unknown {}
+    set twice {}
+    foreach item [lsort -unique $placed] {
+        if {$item ni $wanted} {lappend unknown [join $item " "]}
+        if {[llength [lsearch -all -exact $placed $item]] > 1} {lappend twice [join $item " "]}
+    }
+    set faults {}
+    if {[llength $missing]} {lappend faults "misses [join $missing ", "]"}
+    if {[llength $unknown]} {lappend faults "places [join $unknown ", "], not in the topology"}
+    if {[llength $twice]} {lappend faults "places [join $twice ", "] twice"}
+    if {[llength $faults]} {
+        error "the floorplan [join $faults "; "]"
+    }
+}
+
+proc draw::row_width {names} {
+    variable devices
+    set total 0
+    foreach name $names {
+        set total [expr {$total + [footprint [dict get $devices $name]]}]
+    }
+    return $total
+}
+
+# Generates, places and routes the whole block. Each row is a dict of
+# `channel`, the devices of channel P from the outer edge inwards, and
+# `centre`, the shared devices from left to right as {instance name}.
 proc draw::block {sizes lower upper} {
     variable devices
     variable ports
-    variable gap
     variable margin
+    variable ring
+    variable ring_space
 
     set ports {
         VDD {left right} VSS {left right} INP left INN right
-        OUTP left OUTN right CLK left IBIAS left
+        OUTP bottom OUTN bottom CLK top IBIAS bottom
     }
 
-    # generate every device at the origin
-    foreach row [list $lower $upper] {
-        foreach item $row {
-            lassign $item instance name
-            lassign [entry $instance $name] cell key pins section
-            set size [dict get $sizes $section $key]
-            set full ${instance}_$name
-            set device [generate $full [dict get $size type] $size]
-            set nets {}
-            foreach pin $pins {
-                lappend nets [net $instance $cell $pin]
-            }
-            dict set device nets $nets
-            dict set devices $full $device
+    set rows [dict create lower $lower upper $upper]
+    dict for {row content} $rows {
+        foreach name [dict get $content channel] {
+            make $sizes XP $name $row
+            make $sizes XN $name $row
+        }
+        foreach item [dict get $content centre] {
+            make $sizes {*}$item $row
         }
     }
-    foreach item $lower {
-        lassign $item instance name
-        set twin XN_$name
-        lassign [entry XN $name] cell key pins section
-        set size [dict get $sizes $section $key]
-        set device [generate $twin [dict get $size type] $size]
-        set nets {}
-        foreach pin $pins {
-            lappend nets [net XN $cell $pin]
-        }
-        dict set device nets $nets
-        dict set devices $twin $device
-    }
+    # the plate of M faces the devices of M, which lie outwards of C_H
+    dict set devices XP_XCH bottom left
 
-    # widths of the rows; the lower row leaves room for risers that
-    # dodge the denser upper row
-    set lower_extra 5
-    set half 0
-    foreach item $lower {
-        lassign $item instance name
-        set half [expr {$half + [footprint [dict get $devices ${instance}_$name] $lower_extra]}]
+    set channel 0
+    set centre 0
+    dict for {row content} $rows {
+        set names [lmap name [dict get $content channel] {list XP_$name}]
+        set channel [expr {max($channel, [row_width $names])}]
+        set names [lmap item [dict get $content centre] {join $item _}]
+        set centre [expr {max($centre, [row_width $names])}]
+        puts [format "draw: %s row, %.1f um for each channel and %.1f um shared" $row \
+            [expr {[row_width [lmap name [dict get $content channel] {list XP_$name}]] / 200.0}] \
+            [expr {[row_width $names] / 200.0}]]
     }
-    set top 0
-    foreach item $upper {
-        lassign $item instance name
-        set top [expr {$top + [footprint [dict get $devices ${instance}_$name]]}]
-    }
-    set total [expr {max($top, 2 * $half) + 2 * $margin}]
+    set centre [expr {$centre + $centre % 2}]
+    set gap [expr {2 * $ring_space + $ring}]
+    set start [expr {$margin + $ring + $ring_space}]
+    set middle_start [expr {$start + $channel + $gap}]
+    set total [expr {2 * $middle_start + $centre}]
     set middle [expr {$total / 2}]
+    set walls [list $margin [expr {$middle_start - $ring_space - $ring}] \
+        [expr {$middle_start + $centre + $ring_space}] [expr {$total - $margin - $ring}]]
 
-    # lower row, channel P from the middle outwards and N as its mirror
-    set x $middle
-    set lower_top 0
-    foreach item [lreverse $lower] {
-        lassign $item instance name
-        set device [dict get $devices XP_$name]
-        set x [expr {$x - [footprint $device $lower_extra]}]
-        seat XP_$name $x 0 $lower_extra
-        seat XN_$name [expr {2 * $middle - $x - [footprint $device $lower_extra]}] 0 $lower_extra
-        set lower_top [expr {max($lower_top, [height $device])}]
+    # x of every device: channel P from its outer edge inwards and N as its
+    # mirror, the shared devices centred between them
+    dict for {row content} $rows {
+        set x $start
+        foreach name [dict get $content channel] {
+            set foot [footprint [dict get $devices XP_$name]]
+            seat XP_$name $x 0
+            seat XN_$name [expr {2 * $middle - $x - $foot}] 1
+            set x [expr {$x + $foot}]
+        }
+        set names [lmap item [dict get $content centre] {join $item _}]
+        set x [expr {$middle - [row_width $names] / 2}]
+        foreach name $names {
+            set x [seat $name $x 0]
+        }
     }
 
     # riser slots: the upper row first, whose small devices have little
     # room, then the lower row in the positions left free. The channels
     # take mirrored slots.
-    set x [expr {$middle - $top / 2}]
-    foreach item $upper {
-        lassign $item instance name
-        set x [seat ${instance}_$name $x 0]
-    }
-    set taken [choose XP_XCH {} XN_XCH $middle]
-    foreach item $upper {
-        lassign $item instance name
-        if {$name eq "XCH"} continue
-        set taken [concat $taken [choose ${instance}_$name $taken]]
-    }
-    foreach item $lower {
-        lassign $item instance name
-        set taken [concat $taken [choose XP_$name $taken XN_$name $middle]]
+    set taken {}
+    foreach row {upper lower} {
+        set content [dict get $rows $row]
+        foreach name [dict get $content channel] {
+            set taken [concat $taken [choose XP_$name $taken XN_$name $middle]]
+        }
+        foreach item [dict get $content centre] {
+            set taken [concat $taken [choose [join $item _] $taken]]
+        }
     }
 
-    # the channel, then the upper row above it
+    # the lower row, the channel above it, then the upper row
+    set y [expr {$margin + $ring + $ring_space}]
+    set lower_top $y
+    dict for {name device} $devices {
+        if {[dict get $device row] ne "lower"} continue
+        place $name [lindex [dict get $device origin] 0] $y [dict get $device flip]
+        set lower_top [expr {max($lower_top, $y + [height $device])}]
+    }
     set channel_bottom [expr {$lower_top + $margin}]
     set channel_top [assign $channel_bottom 0 $total]
-    foreach item $upper {
-        lassign $item instance name
-        set full ${instance}_$name
-        lassign [dict get $devices $full offset] dx
-        lassign [dict get $devices $full extent] x1
-        place $full [expr {$x1 + $dx}] [expr {$channel_top + $margin}]
+    set y [expr {$channel_top + $margin}]
+    set upper_top $y
+    dict for {name device} $devices {
+        if {[dict get $device row] ne "upper"} continue
+        place $name [lindex [dict get $device origin] 0] $y [dict get $device flip]
+        set upper_top [expr {max($upper_top, $y + [height $device])}]
     }
-    foreach item $lower {
-        lassign $item instance name
-        wire XP_$name 1
-        wire XN_$name 1
-    }
-    foreach item $upper {
-        lassign $item instance name
-        wire ${instance}_$name 0
+    set ring_top [expr {$upper_top + $ring_space + $ring}]
+    set height [expr {$ring_top + $margin}]
+
+    dict for {name device} $devices {
+        wire $name [expr {[dict get $device row] eq "lower"}]
     }
     route
-    pins 0 $total
+    frame $walls $margin $ring_top
+    pins 0 $total 0 $height
 }
 
 # The width that a device takes in its row: its own with the gap, and
 # room for two more risers than it has nets.
-proc draw::footprint {device {extra 0}} {
+proc draw::footprint {device} {
     variable gap
     variable wide_gap
     variable slot
@@ -791,15 +963,17 @@ proc draw::footprint {device {extra 0}} {
     # other metal3 keeps 1.34 um from a MIM capacitor
     if {[dict get $device type] eq "mim"} {set space [expr {3 * $wide_gap}]}
     set nets [llength [lsort -unique [dict get $device nets]]]
-    expr {max([width $device] + $space, ($nets + 2) * $slot) + $extra * $slot}
+    expr {max([width $device] + $space, ($nets + 2) * $slot)}
 }
 
-# Places a device in the middle of its footprint from x along the row.
-proc draw::seat {name x y {extra 0}} {
+# Seats a device in the middle of its footprint from x along the row. It
+# is moved in Magic once its row's height is known.
+proc draw::seat {name x flip} {
     variable devices
     set device [dict get $devices $name]
-    set foot [footprint $device $extra]
-    place $name [expr {$x + ($foot - [width $device]) / 2}] $y
+    set foot [footprint $device]
+    dict set devices $name origin [list [expr {$x + ($foot - [width $device]) / 2}] 0]
+    dict set devices $name flip $flip
     dict set devices $name span [list $x [expr {$x + $foot}]]
     return [expr {$x + $foot}]
 }

@@ -5,6 +5,7 @@ set root [pwd]
 source $root/lamhold/topology.tcl
 source $root/lamhold/sizes.tcl
 source $root/layout/draw.tcl
+source $root/layout/floorplan.tcl
 
 if {[info exists env(LAMHOLD_SIZES)]} {
     set sizesfile $env(LAMHOLD_SIZES)
@@ -24,26 +25,20 @@ if {[catch {
     snap internal
     load sha -force
 
-    # rows: channel P and its mirror image below the routing channel,
-    # hold capacitors, bias and phases above it
-    set lower {}
-    foreach name {XSINK XSW XST XBIN XS1 XS2 XS2P XBOUT XOSINK} {
-        lappend lower [list XP $name]
-    }
-    set upper [list {XP XCH}]
-    foreach name {XREF XSWREF XB1SINK XB1 XVX XPDN XPREF XB2SRC XSWSRC XB2 XOSRC XOREF XNC XRTOP XRBOT XDCBIAS XDCB1 XDCB2 XDCB2B} {
-        lappend upper [list XBIAS $name]
-    }
-    foreach {name key pins} [dict get $lamhold::topology::cells sha_phases devices] {
-        lappend upper [list XPH $name]
-    }
-    lappend upper {XN XCH}
-
+    set lower [dict get $draw::floorplan lower]
+    set upper [dict get $draw::floorplan upper]
+    draw::covers $lower $upper
     draw::block $sizes $lower $upper
 
     # hold nodes of both channels, named as the extracted netlist names them
     foreach net {XP_M XP_N XN_M XN_N} {
         draw::label_net $net
+    }
+
+    # track lengths of the channel's own nets, for the log
+    foreach net {XP_M XP_N XP_SD INP OUTP XN_M XN_N XN_SD INN OUTN} {
+        lassign [dict get $draw::tracks $net] y size a b
+        puts [format "sha: track %-5s %6.1f um" $net [expr {($b - $a) / 200.0}]]
     }
 
     select top cell

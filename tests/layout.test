@@ -1,0 +1,122 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root layout draw.tcl]
+source [file join $root layout floorplan.tcl]
+
+set folder [run_folder layout]
+file mkdir $folder
+
+# the floorplan against the topology
+
+proc edited {row key from to} {
+    set plan $draw::floorplan
+    set items [dict get $plan $row $key]
+    set index [lsearch -exact $items $from]
+    if {$index < 0} {
+        error "no $from in the $key of the $row row"
+    }
+    if {$to eq ""} {
+        dict set plan $row $key [lreplace $items $index $index]
+    } else {
+        dict set plan $row $key [lreplace $items $index $index {*}$to]
+    }
+    return $plan
+}
+
+proc covers {plan} {
+    failure {draw::covers [dict get $plan lower] [dict get $plan upper]}
+}
+
+test layout-1.1 {the floorplan places every device of the topology once} -body {
+    covers $draw::floorplan
+} -result {no error}
+
+test layout-1.2 {a floorplan that leaves out a device names it} -body {
+    list [covers [edited lower centre {XBIAS XDCB2B} {}]] [covers [edited upper channel XBOUT {}]]
+} -result {{the floorplan misses sha_bias XDCB2B} {the floorplan misses sha_channel XBOUT}}
+
+test layout-1.3 {a device placed twice, or one the topology lacks, is named} -body {
+    list [covers [edited lower channel XST {XST XST}]] \
+        [covers [edited upper centre {XPH XAN} {{XPH XAN} {XPH XQ}}]] \
+        [covers [edited upper centre {XPH XAN} {{XQ XAN}}]]
+} -result {{the floorplan places sha_channel XST twice} {the floorplan places sha_phases XQ, not in the topology} {the floorplan places XAN of XQ, which is not a shared cell of sha}}
+
+# the drawn block
+
+# Placed boxes of the instances of a .mag file, and whether each is flipped
+proc instances {file} {
+    if {![file exists $file]} {
+        error "$file: cannot be read"
+    }
+    set channel [open $file]
+    set lines [split [read $channel] \n]
+    close $channel
+    set found {}
+    set name {}
+    foreach line $lines {
+        if {[regexp {^use \S+\s+(\S+)$} $line -> name]} continue
+        if {$name ne "" && [regexp {^transform (\S+) 0 (\S+) 0 1 (\S+)$} $line -> a c f]} {
+            set transform [list $a $c $f]
+        } elseif {$name ne "" && [regexp {^box (\S+) (\S+) (\S+) (\S+)$} $line -> x1 y1 x2 y2]} {
+            lassign $transform a c f
+            set xs [list [expr {$a * $x1 + $c}] [expr {$a * $x2 + $c}]]
+            dict set found $name [list [tcl::mathfunc::min {*}$xs] [expr {$y1 + $f}] \
+                [tcl::mathfunc::max {*}$xs] [expr {$y2 + $f}] [expr {$a < 0}]]
+            set name {}
+        }
+    }
+    if {![dict size $found]} {
+        error "$file: no placed instance"
+    }
+    return $found
+}
+
+# Every way in which channel N is not the mirror image of channel P about
+# one vertical line
+proc mirror_faults {file} {
+    set found [instances $file]
+    set faults {}
+    set twice {}
+    dict for {name box} $found {
+        if {![string match XP_* $name]} continue
+        set twin XN_[string range $name 3 end]
+        if {![dict exists $found $twin]} {
+            lappend faults "$twin is missing"
+            continue
+        }
+        lassign $box x1 y1 x2 y2 flip
+        lassign [dict get $found $twin] u1 v1 u2 v2 twin_flip
+        lappend twice [expr {$x1 + $u2}] [expr {$x2 + $u1}]
+        if {$y1 != $v1 || $y2 != $v2} {
+            lappend faults "$twin is at y $v1..$v2, $name at $y1..$y2"
+        }
+        if {$flip || !$twin_flip} {
+            lappend faults "$twin is not the flipped copy of $name"
+        }
+    }
+    set lines [lsort -unique -integer $twice]
+    if {[llength $lines] > 1} {
+        lappend faults "the pairs mirror about [join [lmap x $lines {expr {$x / 2.0}}] {, }]"
+    }
+    return $faults
+}
+
+test layout-2.1 {channel N is channel P flipped about one vertical line} -body {
+    mirror_faults build/mag/sha.mag
+} -result {}
+
+test layout-2.2 {a twin moved by one unit, or not flipped, is found} -body {
+    set channel [open build/mag/sha.mag]
+    set text [read $channel]
+    close $channel
+    regexp {use \S+\s+XN_XBIN\ntimestamp \S+\ntransform -1 0 (\d+) 0 1 (\d+)} $text -> c f
+    set moved [string map [list "transform -1 0 $c 0 1 $f" "transform -1 0 [expr {$c + 1}] 0 1 $f"] $text]
+    set unflipped [string map [list "transform -1 0 $c 0 1 $f" "transform 1 0 [expr {$c - 2136}] 0 1 $f"] $text]
+    list [llength [mirror_faults [write_file $folder/moved.mag $moved]]] \
+        [lsearch -inline -all [mirror_faults [write_file $folder/unflipped.mag $unflipped]] *flipped*]
+} -result {1 {{XN_XBIN is not the flipped copy of XP_XBIN}}}
+
+test layout-2.3 {a missing layout fails naming the file} -body {
+    failure {mirror_faults $folder/nosuch.mag}
+} -result {nosuch.mag: cannot be read}
+
+cleanupTests

@@ -38,13 +38,13 @@ Each testbench netlists `sha` as an instance alone, so that `signoff` can put th
 |---|---|
 | specs/sha.spec | the specification: conditions, corners and every row of `signoff/sha.limits.toml` with its unit (`bin/lamhold spec --json`) |
 | lamhold/, bin/lamhold | the tool (`bin/lamhold size`, `netlist`, `levels`, `fit`, `hd3_model`, `spec`, `predict`, `run`, `split` and `agree`) and its design equations (`lamhold/equations.tcl`) |
-| layout/ | Magic Tcl that places the kit's generated devices and routes them, and extracts the layout (`make extract`) |
+| layout/ | the floorplan (`layout/floorplan.tcl`), Magic Tcl that places the kit's generated devices on it and routes them, the extraction (`make extract`), and `layout/render.py`, which draws `doc/sha-layout.png` with KLayout (`make picture`) |
 | xschem/ | schematics and symbols of `sha` and its cells, written by `bin/lamhold size` |
 | benches/ | the testbenches in xschem with their post scripts, and the other ngspice decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltests, their inputs in tests/cases and planted faults in tests/faults |
 | tests/independent | the design equations solved a second way with SciPy, the held-sample spectra of the thd bench by numpy.fft, and the specification checked against the lock |
 | tests/misses | cases that fail today, each with its row in `signoff/pending`; they run and print, and are counted as skipped |
-| doc/ | design notes, the sizing and level reports and the design review |
+| doc/ | design notes, the sizing and level reports, the picture of the layout and the design review |
 
 `make` writes `build/sha/sizes.tcl`, `build/netlist/sha.spice`, `build/mag/sha.mag` and `build/gds/sha.gds`, and copies the sizing report to `doc/sizing.md`. `make size-time` prints the wall time and the ngspice runs of one sizing from scratch. `make extract` writes `build/pex/sha.spice`, which the tests read beside the schematic. Nothing under `build/` is committed.

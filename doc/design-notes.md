@@ -378,18 +378,75 @@ The supply bench is now `benches/supply.sch`, which places `xschem/sha.sym` with
 
 ## Layout
 
-`layout/sha.tcl` places every device as a cell of the kit's Magic generators with guard rings. Channel P sits left of the centre line in the lower row and channel N is its mirror image. The hold capacitors, the bias and the phase generator are in the upper row, and one routing channel between the rows carries an m2 track per net. Every device net has an m2 strap over the device and one m3 riser to its track, and no two risers share an x position, so the channel needs no vertical constraints. Most risers of channel N are the exact mirror of channel P, and where the upper row leaves no mirrored pair free a riser takes the nearest free slot. Pins are labelled on m2 at the block edges, and the hold nodes carry the labels XP_M, XP_N, XN_M and XN_N.
+![Layout of sha](sha-layout.png)
 
-The tracks are packed into lanes, first fit in order of their left end, under rules that keep the two channels alike on the extraction:
+The picture is `make picture` (`layout/render.py`, KLayout with the kit's layer colours) of the layout of the commit that brought in this floorplan. The block is 419.4 x 101.2 um, 42 461 um2 under `signoff run`, inside the 50 000 um2 stretch row on area.
 
-- The inputs share the lane next to VSS, and the outputs the lane above it.
-- Every other net of channel P shares its lane with its twin in channel N.
-- The channels' own nets come first, then the bias lines, then the clock and the phases, each kind in lanes of its own. IBIAS sits between V_B2 and V_B1, whose capacitors hold them still (1.25 pF on V_B1, two of 1.8 pF on V_B2).
-- A bias line that both channels share runs as far right of the centre line as left of it, so it couples to both channels alike. The clock and the phases keep their own length, because their lanes are far from the hold nodes. A variant with the phases drawn symmetric as well settled 2.3, 6.2 and 1.7 ns later at tt, ss_hot and ff_cold (`signoff sim ... settling` on its extraction).
+`layout/sha.tcl` draws the block in Magic from `build/sha/sizes.tcl`, so a new sizing redraws it. Every device is a cell of the kit's Magic generators with its own guard ring tied to its body. The floorplan (`layout/floorplan.tcl`) has two rows with one routing channel between them:
 
-Before these rules the lanes came from first fit alone. When XOSRC and XOREF replaced XROUT and widened the upper row, first fit put INN beside XN_N (7.9 fF), and the feedthrough on the extraction fell to -50.8 dB at tt. The old packing also left CLK beside XP_N only (12.5 fF against 1.7 fF at XN_N) and OUTN beside XN_N only (14.3 fF against 2.0 fF for OUTP and XP_N), which gave the pedestal means of review RV2. XNC sits in the upper row with the bias, because a trial with a 4 x 4 um MIM in each channel's lower row put a top plate too close to a neighbour's m4 and merged PHB with NOUT.
+| Region | Lower row | Upper row |
+|---|---|---|
+| channel P, from the left edge inwards | B_in sink, steering switch, B_out sink | B_in, sink switch, S1, C_H, S2 (nfet and pfet), B_out |
+| shared, centre | V_B2 capacitors at both ends, the mirrors, V_B1's buffer and sink, VX, the NOUT diode, the cancel capacitor | the pfet mirrors, V_B2's buffer, the V_B1 and IBIAS capacitors, the phase generator, the V_G2 divider |
+| channel N | the mirror image of channel P | the mirror image of channel P |
 
-At commit bf45642 the block measured 35 176 um2, and at commit 6de7e84, with the second V_B2 capacitor and the shorter phase generator, it measures 40 088 um2 (`signoff run`). Magic and the kit's KLayout deck find no DRC error, and LVS and extraction pass in `signoff run`. Each hold capacitor is still one MIM cell at the end of the upper row, some distance from its channel. The common-centroid array with dummies is open in `signoff/pending`.
+Channel N is channel P flipped left to right about the centre line of the block, device for device, and every riser of channel N is the mirror of its twin in channel P. Each channel is one group: M joins B_in, the sink switch, S1 and the bottom plate of C_H, which lie side by side, and N joins the top plate to S2 and B_out on the other side of C_H. The tracks of M and N are 41.0 and 32.1 um long and share one lane end to end, 11 um apart. The input pins are on the outer edges, 9.4 um from B_in's gate, and each output leaves on m3 straight down from its B_out sink to the bottom edge. CLK enters on m3 from the top edge straight into the phase generator, and IBIAS from the bottom edge into the reference diode. The lengths are printed in `build/layout.log` at every run.
+
+Every net of a device has an m2 strap over the device and one m3 riser to its m2 track in the channel, and no two risers share an x position, so the channel needs no vertical constraints. Where a riser meets another net's track, the two cross at right angles on m3 over m2. The tracks are packed into lanes, first fit in order of their left end, from VSS at the bottom to VDD at the top:
+
+- the inputs, then the outputs, a lane each;
+- the clock and the phases;
+- the bias lines, with IBIAS between V_B2 and V_B1, whose capacitors hold them still (1.25 pF on V_B1, two of 1.8 pF on V_B2);
+- the channels' own nets (M, N and the sink drain), next to VDD and to the upper row that holds their devices.
+
+A net of channel P shares its lane with its twin in channel N. A line that both channels share, the phases among them, runs as far right of the centre line as left of it, so it couples to both channels alike. The bias lanes keep the phases two to five lanes away from M and N. M's nearest phase track is PHB, which S1 needs anyway.
+
+A frame of substrate tap (mvpsubdiff with its contacts, li and m1) runs around the block, with a wall between each channel and the shared devices, so each channel sits in a ring of its own. The frame is tied to VSS by two vias on each wall where it crosses the VSS track. The sizer's channel is drawn only. The layout refuses a pfet sizes file, as before.
+
+Before this floorplan the block was one strip, 435 x 92 um at commit 6de7e84, with both channels in the lower row, the hold capacitors at the far ends of the upper row and every net in the one channel. The lanes already paired the channels' nets, which had brought the extracted pedestal means from -1.0 to -1.9 mV (commit 9cc4ec9) to +0.1 to +0.3 mV (commit 6de7e84, review RV2), but M and N ran across the block and the channels were placed side by side, not flipped.
+
+`layout/sha.tcl` takes the floorplan's rows and fails unless they place every device of the topology exactly once (`draw::covers`), which would have caught the second V_B2 capacitor that the old hand list left out. `tests/layout.test` checks that rule on planted floorplans and checks that every device of channel N in `build/mag/sha.mag` is the flipped copy of its twin about one vertical line, with a planted copy moved by one unit and another not flipped.
+
+### The floorplan repair on the extraction
+
+`signoff sim` on the extraction before (commit 2e30d20, the old floorplan with the offset figure of the thd bench) and after (this floorplan), and C0 at N from `bin/lamhold fit` on signoff's extracted netlist. The schematic columns are `signoff sim --schematic` and `bin/lamhold fit` on `build/netlist/sha.spice` at commit 2e30d20. The sizes are the same in every run.
+
+| Figure | Corner | Schematic | Before | After |
+|---|---|---|---|---|
+| pedestal mean | tt | -0.133 mV | +0.181 mV | -0.135 mV |
+| | ss_hot | -0.135 mV | +0.091 mV | -0.131 mV |
+| | ff_cold | -0.133 mV | +0.293 mV | -0.137 mV |
+| pedestal mean - 3 sigma to mean + 3 sigma | tt | -2.69 to 2.43 mV | -2.95 to 3.32 mV | -3.25 to 2.98 mV |
+| | ss_hot | -2.63 to 2.36 mV | -2.99 to 3.17 mV | -3.17 to 2.91 mV |
+| | ff_cold | -2.75 to 2.48 mV | -2.91 to 3.49 mV | -3.32 to 3.04 mV |
+| held-sample DC offset (thd bench) | tt | 0.0000 mV | 0.194 mV | 0.0004 mV |
+| | ss_hot | 0.0001 mV | 0.106 mV | 0.0003 mV |
+| | ff_cold | -0.0004 mV | 0.307 mV | 0.0004 mV |
+| HD2 (thd bench) | tt | -138.7 dBc | -119.8 dBc | -124.9 dBc |
+| | ss_hot | -139.1 dBc | -117.5 dBc | -116.2 dBc |
+| | ff_cold | -129.5 dBc | -116.2 dBc | -120.4 dBc |
+| C0 at N, channel P / N | tt | 45.9 fF | 80.7 / 81.0 fF | 69.4 / 69.4 fF |
+| | ss_hot | 46.7 fF | 81.9 / 82.2 fF | 70.4 / 70.4 fF |
+| | ff_cold | 45.2 fF | 79.8 / 80.1 fF | 68.7 / 68.7 fF |
+| settling | tt | | 2.41 ns | 2.40 ns |
+| | ss_hot | | 3.26 ns | 3.24 ns |
+| | ff_cold | | 1.91 ns | 1.92 ns |
+| feedthrough | tt | | -60.10 dB | -64.88 dB |
+| | ss_hot | | -56.65 dB | -60.64 dB |
+| | ff_cold | | -63.28 dB | -68.95 dB |
+| THD | tt | -64.82 dBc | -64.98 dBc | -64.76 dBc |
+| | ss_hot | -62.78 dBc | -62.98 dBc | -62.78 dBc |
+| | ff_cold | -65.81 dBc | -65.93 dBc | -65.66 dBc |
+
+`signoff` prints the pedestal as mean minus and plus 3 sigma, so the mean is the middle of the two. The before means were taken from the 40 samples of each corner, and the middle of the printed pair gives the same figures.
+
+The two channels are now alike on the extraction. Their capacitances agree to the digit (M 132.5 fF, 47.6 fF of it to N, N 73.7 fF, OUT 48.2 fF from `make extract`), C0 at N is the same in both, and the pedestal mean and the DC offset of the held samples are those of the schematic within 5 uV. The pedestal mean was within 0.5 mV of the schematic's before as well, but its sign depended on the corner's routing and the DC offset reached 0.31 mV. HD2 stays 15 to 23 dB above the schematic's. At -116 dBc it is 1 uV on a 680 mV tone, near the resolution of the deck's tolerances, so we do not read a channel difference into it.
+
+The feedthrough gains 4.0 to 5.7 dB. In the old strip each input ran beside its output in the next lane (8.8 fF from INP to OUTP at tt), and now the inputs reach B_in over 9.4 um at the outer edges while the outputs leave straight down from their sinks, so the two no longer couple. At ss_hot the extraction is 1.0 dB worse than the schematic (-61.60 dB, commit 6de7e84), where it was 5.0 dB worse. Settling hardly moves. It is set by the phases and V_B1's tail (section Settling split), not by the hold nodes, and THD is set by the followers' HD3, which the layout leaves alone to 0.3 dB.
+
+C0 at N falls by 11.3 fF but is still 23.5 fF above the schematic. Of N's 26 fF to nets other than M, 7.5 fF is to VSS, 6.1 fF to VDD, 5.9 fF to V_B2 inside S2 and 2.1 fF to OUT inside B_out. The pedestal's sigma on the extraction is 1.03 to 1.07 mV against 0.83 to 0.87 mV on the schematic, before and after, so the floorplan is not its cause.
+
+The area grew from 40 088 to 42 461 um2. The 45.8 um high V_G2 resistor (`rtop`, 40 um long) sets the height of the upper row, whose channel devices are at most 23.5 um high, and the guard frame adds its spacing on every side. The common-centroid array of unit capacitors for each C_H is the next part of the layout and is open in `signoff/pending`.
 
 ## Hold benches
 
@@ -482,6 +539,8 @@ CLK starts high, falls once at 5 ns and stays low, while the inputs carry a full
 
 The extraction figures are `signoff run` at commit 9cc4ec9 and the schematic figures `signoff sim --schematic` on the deck of commit 510f57b, both on the sizes of commit cc27ae8. The row is met at every corner, with 2.0 dB to spare at ss_hot. The extraction is 5 to 6 dB worse than the schematic (review RV2). The prediction is within its 3 dB band at tt and 3.7 dB pessimistic at ss_hot, a listed miss. The review's figures are 0.07 to 0.17 dB more negative than ours. A line fitted first, or no droop taken out, brackets them, so we take the difference to be the estimator.
 
+Since the floorplan repair the extraction reads -64.88, -60.64 and -68.95 dB, within 1.0 dB of the schematic at ss_hot (section The floorplan repair on the extraction).
+
 ### Pedestal
 
 Both inputs sit at the common mode and CLK runs at 50 MS/s from an acquisition at the operating point. The deck reads the differential output 0.1 ns before each of the hold edges at 10, 30, 50 and 70 ns and 5 ns after it, and prints the mean of the four steps. The first edge, which follows the operating point, reads 0.2 to 0.3 mV more negative than the later ones. The transient runs with 50 ps steps, which reads within 10 uV of 5 ps steps at reltol 1e-5 on the extraction in about 3 s a run. `signoff` draws the kit's mismatch with seeds 1 to 40 at each corner. On the schematic our runner does the same with the kit's `_mm` sections and `.option seed`, and at ff_cold with seed 7 it reads signoff's extraction exactly as signoff's own sample 7 does.
@@ -493,6 +552,8 @@ Both inputs sit at the common mode and CLK runs at 50 MS/s from an acquisition a
 | ff_cold | -0.14, 2.62 mV | -1.98 mV | -1.94, 2.72 mV | -4.67 to 0.78 mV | 3.29 mV |
 
 The extraction figures are `signoff run` at commit 9cc4ec9, the schematic figures our runner with seeds 1 to 40 on the deck of commit 276bb2f, and the predictions `bin/lamhold predict`, all on the sizes of commit cc27ae8. The row is met at every corner, with 0.33 mV to spare at ff_cold. The extraction moves the mean by -1 to -2 mV against the schematic, which is the difference between the channels that review RV2 found, while the spread hardly changes. The prediction is within its 50 % band at tt. The review's extracted means are 0.14 to 0.44 mV more negative than ours. On the extraction the output is still drifting 5 ns after the edge, by another -0.18 to -0.32 mV up to 9.9 ns, so a later reading is the likely cause.
+
+Since the floorplan repair the extracted means are -0.135, -0.131 and -0.137 mV, those of the schematic within 5 uV (section The floorplan repair on the extraction).
 
 ### THD
 
