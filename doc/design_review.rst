@@ -250,12 +250,13 @@ run exists and passes.
        repair)
      - the pedestal row at three corners on the extraction; with channel N
        drawn as the flipped copy of channel P and M, N and OUT short (the
-       floorplan repair) the extracted means are -0.135, -0.131 and
-       -0.137 mV against -0.133, -0.135 and -0.133 mV on the schematic, the
-       DC offset of the held samples is under 1 uV and C0 at N is the same
-       in both channels (design notes, section The floorplan repair on the
-       extraction); ``tests/layout.test`` checks the mirror in the drawn
-       block
+       floorplan repair) the extracted pedestal without mismatch is zero
+       as on the schematic, the 40-sample means are -0.031, -0.025 and
+       -0.034 mV against -0.133, -0.135 and -0.133 mV on the schematic, the
+       DC offset of the held samples is under 0.1 uV and C0 at N is the
+       same in both channels (design notes, section The floorplan repair on
+       the extraction); ``tests/layout.test`` checks the mirror in the
+       drawn block
    * - RV3
      - the THD prediction takes eq. 7 alone and leaves out the followers'
        HD3

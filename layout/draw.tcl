@@ -132,7 +132,7 @@ proc draw::layers {shapes names} {
 
 # A generated device: its terminals as lists of sites {x y}, one strap
 # height per terminal, and its extent, all in device coordinates.
-proc draw::generate {name type size} {
+proc draw::generate {name type size {turn 0}} {
     set w [dict get $size w]
     set l [dict get $size l]
     switch -- $type {
@@ -163,8 +163,21 @@ proc draw::generate {name type size} {
     writeall force $def
     set shapes [parse $def.mag]
 
+    # a turned device is drawn a quarter turn clockwise, so its shapes are
+    # taken the same way
+    if {$turn} {
+        set turned {}
+        dict for {layer rects} $shapes {
+            dict set turned $layer [lmap rect $rects {
+                lassign $rect x1 y1 x2 y2
+                list $y1 [expr {-$x2}] $y2 [expr {-$x1}]
+            }]
+        }
+        set shapes $turned
+    }
+
     set extent [bounds [concat {*}[dict values $shapes]]]
-    set device [dict create type $type extent $extent terminals {}]
+    set device [dict create type $type extent $extent terminals {} turn $turn]
     switch -- $type {
         nfet - pfet {
             set metal [pieces [layers $shapes {metal1 viali}]]
@@ -216,13 +229,26 @@ proc draw::generate {name type size} {
                 [dict create strap $ybody sites [list [center $ring]] along h]]
         }
         res {
-            set metal [lsort -integer -index 1 -decreasing [pieces [layers $shapes {metal1 viali}]]]
-            # ring on top, then the upper and lower contact of the body
+            # ring on top, then the upper and lower contact of the body; on
+            # its side the top is to the right
+            set index [expr {$turn ? 0 : 1}]
+            set metal [lsort -integer -index $index -decreasing [pieces [layers $shapes {metal1 viali}]]]
             lassign $metal ring upper lower
-            dict set device terminals [list \
-                [dict create strap [lindex [center $upper] 1] sites [list [center $upper]] along v] \
-                [dict create strap [lindex [center $lower] 1] sites [list [center $lower]] along v] \
-                [dict create strap [lindex [center $ring] 1] sites [list [center $ring]] along h]]
+            if {$turn} {
+                # both contacts share the centre line, so the ring's strap
+                # runs above it at the top of the ring
+                lassign $ring x1 y1 x2 y2
+                set ytop [expr {$y2 - 23}]
+                dict set device terminals [list \
+                    [dict create strap [lindex [center $upper] 1] sites [list [center $upper]] along h] \
+                    [dict create strap [lindex [center $lower] 1] sites [list [center $lower]] along h] \
+                    [dict create strap $ytop sites [list [list [lindex [center $ring] 0] $ytop]] along v]]
+            } else {
+                dict set device terminals [list \
+                    [dict create strap [lindex [center $upper] 1] sites [list [center $upper]] along v] \
+                    [dict create strap [lindex [center $lower] 1] sites [list [center $lower]] along v] \
+                    [dict create strap [lindex [center $ring] 1] sites [list [center $ring]] along h]]
+            }
         }
         mim {
             set plate [bounds [dict get $shapes metal3]]
@@ -245,6 +271,9 @@ proc draw::place {name x y {flip 0}} {
     lassign [dict get $device extent] x1 y1 x2 y2
     select clear
     select cell $name
+    if {[dict get $device turn]} {
+        clockwise 90
+    }
     if {$flip} {
         sideways
     }
@@ -359,7 +388,7 @@ proc draw::choose {name taken {twin {}} {mirror {}}} {
     set alone {}
 
     if {[dict get $device type] eq "mim"} {
-        # the bottom plate on the side of the insulator that the caller names
+        # the bottom plate on the side of the insulator that `bottom` names
         lassign [box_at $name [dict get $device insulator]] ix1 iy1 ix2 iy2
         set halves [list [list [expr {$ix1 + 40}] [expr {($ix1 + $ix2) / 2}]] \
             [list [expr {($ix1 + $ix2) / 2}] [expr {$ix2 - 40}]]]
@@ -779,12 +808,12 @@ proc draw::frame {walls bottom top} {
 }
 
 # Generates one device of an instance and records its nets.
-proc draw::make {sizes instance name row} {
+proc draw::make {sizes instance name row turned} {
     variable devices
     lassign [entry $instance $name] cell key pins section
     set size [dict get $sizes $section $key]
     set full ${instance}_$name
-    set device [generate $full [dict get $size type] $size]
+    set device [generate $full [dict get $size type] $size [expr {[list $instance $name] in $turned}]]
     set nets {}
     foreach pin $pins {
         lappend nets [net $instance $cell $pin]
@@ -796,8 +825,8 @@ proc draw::make {sizes instance name row} {
 }
 
 # Fails unless the rows of a floorplan place every device of the topology
-# exactly once.
-proc draw::covers {lower upper} {
+# exactly once, and every turned device is one of them.
+proc draw::covers {lower upper {turned {}}} {
     set cells {XBIAS sha_bias XPH sha_phases}
     set placed {}
     foreach row [list $lower $upper] {
@@ -828,8 +857,17 @@ proc draw::covers {lower upper} {
         if {$item ni $wanted} {lappend unknown [join $item " "]}
         if {[llength [lsearch -all -exact $placed $item]] > 1} {lappend twice [join $item " "]}
     }
+    set strays {}
+    foreach item $turned {
+        set found 0
+        foreach row [list $lower $upper] {
+            if {$item in [dict get $row centre]} {set found 1}
+        }
+        if {!$found} {lappend strays [join $item " "]}
+    }
     set faults {}
     if {[llength $missing]} {lappend faults "misses [join $missing ", "]"}
+    if {[llength $strays]} {lappend faults "turns [join $strays ", "], which it does not place among the shared devices"}
     if {[llength $unknown]} {lappend faults "places [join $unknown ", "], not in the topology"}
     if {[llength $twice]} {lappend faults "places [join $twice ", "] twice"}
     if {[llength $faults]} {
@@ -848,8 +886,9 @@ proc draw::row_width {names} {
 
 # Generates, places and routes the whole block. Each row is a dict of
 # `channel`, the devices of channel P from the outer edge inwards, and
-# `centre`, the shared devices from left to right as {instance name}.
-proc draw::block {sizes lower upper} {
+# `centre`, the shared devices from left to right as {instance name}. The
+# devices in `turned` lie on their side.
+proc draw::block {sizes lower upper {turned {}}} {
     variable devices
     variable ports
     variable margin
@@ -864,11 +903,11 @@ proc draw::block {sizes lower upper} {
     set rows [dict create lower $lower upper $upper]
     dict for {row content} $rows {
         foreach name [dict get $content channel] {
-            make $sizes XP $name $row
-            make $sizes XN $name $row
+            make $sizes XP $name $row $turned
+            make $sizes XN $name $row $turned
         }
         foreach item [dict get $content centre] {
-            make $sizes {*}$item $row
+            make $sizes {*}$item $row $turned
         }
     }
     # the plate of M faces the devices of M, which lie outwards of C_H

@@ -27,8 +27,9 @@ if {[catch {
 
     set lower [dict get $draw::floorplan lower]
     set upper [dict get $draw::floorplan upper]
-    draw::covers $lower $upper
-    draw::block $sizes $lower $upper
+    set turned [dict get $draw::floorplan turned]
+    draw::covers $lower $upper $turned
+    draw::block $sizes $lower $upper $turned
 
     # hold nodes of both channels, named as the extracted netlist names them
     foreach net {XP_M XP_N XN_M XN_N} {

@@ -23,7 +23,7 @@ proc edited {row key from to} {
 }
 
 proc covers {plan} {
-    failure {draw::covers [dict get $plan lower] [dict get $plan upper]}
+    failure {draw::covers [dict get $plan lower] [dict get $plan upper] [dict get $plan turned]}
 }
 
 test layout-1.1 {the floorplan places every device of the topology once} -body {
@@ -39,6 +39,12 @@ test layout-1.3 {a device placed twice, or one the topology lacks, is named} -bo
         [covers [edited upper centre {XPH XAN} {{XPH XAN} {XPH XQ}}]] \
         [covers [edited upper centre {XPH XAN} {{XQ XAN}}]]
 } -result {{the floorplan places sha_channel XST twice} {the floorplan places sha_phases XQ, not in the topology} {the floorplan places XAN of XQ, which is not a shared cell of sha}}
+
+test layout-1.4 {a turned device must be a shared device of the floorplan} -body {
+    set plan $draw::floorplan
+    dict set plan turned {{XBIAS XRTOP} {XBIAS XQ} {XP XBIN}}
+    covers $plan
+} -result {the floorplan turns XBIAS XQ, XP XBIN, which it does not place among the shared devices}
 
 # the drawn block
 

@@ -380,14 +380,14 @@ The supply bench is now `benches/supply.sch`, which places `xschem/sha.sym` with
 
 ![Layout of sha](sha-layout.png)
 
-The picture is `make picture` (`layout/render.py`, KLayout with the kit's layer colours) of the layout of the commit that brought in this floorplan. The block is 419.4 x 101.2 um, 42 461 um2 under `signoff run`, inside the 50 000 um2 stretch row on area.
+The picture is `make picture` (`layout/render.py`, KLayout with the kit's layer colours) of the layout of the commit that brought in this floorplan. The block is 443.8 x 80.8 um, 35 864 um2 under `signoff run`, inside the 50 000 um2 stretch row on area.
 
 `layout/sha.tcl` draws the block in Magic from `build/sha/sizes.tcl`, so a new sizing redraws it. Every device is a cell of the kit's Magic generators with its own guard ring tied to its body. The floorplan (`layout/floorplan.tcl`) has two rows with one routing channel between them:
 
 | Region | Lower row | Upper row |
 |---|---|---|
 | channel P, from the left edge inwards | B_in sink, steering switch, B_out sink | B_in, sink switch, S1, C_H, S2 (nfet and pfet), B_out |
-| shared, centre | V_B2 capacitors at both ends, the mirrors, V_B1's buffer and sink, VX, the NOUT diode, the cancel capacitor | the pfet mirrors, V_B2's buffer, the V_B1 and IBIAS capacitors, the phase generator, the V_G2 divider |
+| shared, centre | V_B2 capacitors at both ends, the IBIAS capacitor, the mirrors, V_B1's buffer and sink, VX, the NOUT diode, the cancel capacitor | the pfet mirrors, V_B2's buffer, the V_B1 capacitor, the phase generator, the V_G2 divider with its 40 um resistor on its side |
 | channel N | the mirror image of channel P | the mirror image of channel P |
 
 Channel N is channel P flipped left to right about the centre line of the block, device for device, and every riser of channel N is the mirror of its twin in channel P. Each channel is one group: M joins B_in, the sink switch, S1 and the bottom plate of C_H, which lie side by side, and N joins the top plate to S2 and B_out on the other side of C_H. The tracks of M and N are 41.0 and 32.1 um long and share one lane end to end, 11 um apart. The input pins are on the outer edges, 9.4 um from B_in's gate, and each output leaves on m3 straight down from its B_out sink to the bottom edge. CLK enters on m3 from the top edge straight into the phase generator, and IBIAS from the bottom edge into the reference diode. The lengths are printed in `build/layout.log` at every run.
@@ -399,7 +399,7 @@ Every net of a device has an m2 strap over the device and one m3 riser to its m2
 - the bias lines, with IBIAS between V_B2 and V_B1, whose capacitors hold them still (1.25 pF on V_B1, two of 1.8 pF on V_B2);
 - the channels' own nets (M, N and the sink drain), next to VDD and to the upper row that holds their devices.
 
-A net of channel P shares its lane with its twin in channel N. A line that both channels share, the phases among them, runs as far right of the centre line as left of it, so it couples to both channels alike. The bias lanes keep the phases two to five lanes away from M and N. M's nearest phase track is PHB, which S1 needs anyway.
+A net of channel P shares its lane with its twin in channel N. A line that both channels share, the phases among them, runs as far right of the centre line as left of it, so it couples to both channels alike. The bias lanes lie between the phases and the hold nodes, so the nearest phase track runs 6.9 um below the lane of M and N.
 
 A frame of substrate tap (mvpsubdiff with its contacts, li and m1) runs around the block, with a wall between each channel and the shared devices, so each channel sits in a ring of its own. The frame is tied to VSS by two vias on each wall where it crosses the VSS track. The sizer's channel is drawn only. The layout refuses a pfet sizes file, as before.
 
@@ -409,44 +409,47 @@ Before this floorplan the block was one strip, 435 x 92 um at commit 6de7e84, wi
 
 ### The floorplan repair on the extraction
 
-`signoff sim` on the extraction before (commit 2e30d20, the old floorplan with the offset figure of the thd bench) and after (this floorplan), and C0 at N from `bin/lamhold fit` on signoff's extracted netlist. The schematic columns are `signoff sim --schematic` and `bin/lamhold fit` on `build/netlist/sha.spice` at commit 2e30d20. The sizes are the same in every run.
+`signoff sim` on the extraction before (commit 2e30d20, the old floorplan with the offset figure of the thd bench) and after (this floorplan), and C0 at N from `bin/lamhold fit` on signoff's extracted netlist. The schematic columns are `signoff sim --schematic` and `bin/lamhold fit` on `build/netlist/sha.spice` at commit 2e30d20. The pedestal without mismatch is the pedestal deck alone (`bin/lamhold run build/benches/pedestal.spice CORNER NETLIST`) on the same netlists. The sizes are the same in every run.
 
 | Figure | Corner | Schematic | Before | After |
 |---|---|---|---|---|
-| pedestal mean | tt | -0.133 mV | +0.181 mV | -0.135 mV |
-| | ss_hot | -0.135 mV | +0.091 mV | -0.131 mV |
-| | ff_cold | -0.133 mV | +0.293 mV | -0.137 mV |
-| pedestal mean - 3 sigma to mean + 3 sigma | tt | -2.69 to 2.43 mV | -2.95 to 3.32 mV | -3.25 to 2.98 mV |
-| | ss_hot | -2.63 to 2.36 mV | -2.99 to 3.17 mV | -3.17 to 2.91 mV |
-| | ff_cold | -2.75 to 2.48 mV | -2.91 to 3.49 mV | -3.32 to 3.04 mV |
-| held-sample DC offset (thd bench) | tt | 0.0000 mV | 0.194 mV | 0.0004 mV |
-| | ss_hot | 0.0001 mV | 0.106 mV | 0.0003 mV |
-| | ff_cold | -0.0004 mV | 0.307 mV | 0.0004 mV |
-| HD2 (thd bench) | tt | -138.7 dBc | -119.8 dBc | -124.9 dBc |
-| | ss_hot | -139.1 dBc | -117.5 dBc | -116.2 dBc |
-| | ff_cold | -129.5 dBc | -116.2 dBc | -120.4 dBc |
+| pedestal without mismatch | tt | 0.000 mV | +0.197 mV | 0.000 mV |
+| | ss_hot | 0.000 mV | +0.104 mV | 0.000 mV |
+| | ff_cold | 0.000 mV | +0.312 mV | 0.000 mV |
+| pedestal mean of 40 samples | tt | -0.133 mV | +0.181 mV | -0.031 mV |
+| | ss_hot | -0.135 mV | +0.091 mV | -0.025 mV |
+| | ff_cold | -0.133 mV | +0.293 mV | -0.034 mV |
+| pedestal mean - 3 sigma to mean + 3 sigma | tt | -2.69 to 2.43 mV | -2.95 to 3.32 mV | -3.18 to 3.12 mV |
+| | ss_hot | -2.63 to 2.36 mV | -2.99 to 3.17 mV | -3.10 to 3.06 mV |
+| | ff_cold | -2.75 to 2.48 mV | -2.91 to 3.49 mV | -3.24 to 3.17 mV |
+| held-sample DC offset (thd bench) | tt | 0.0000 mV | 0.194 mV | 0.0000 mV |
+| | ss_hot | 0.0001 mV | 0.106 mV | 0.0000 mV |
+| | ff_cold | -0.0004 mV | 0.307 mV | -0.0001 mV |
+| HD2 (thd bench) | tt | -138.7 dBc | -119.8 dBc | -126.5 dBc |
+| | ss_hot | -139.1 dBc | -117.5 dBc | -118.5 dBc |
+| | ff_cold | -129.5 dBc | -116.2 dBc | -118.2 dBc |
 | C0 at N, channel P / N | tt | 45.9 fF | 80.7 / 81.0 fF | 69.4 / 69.4 fF |
 | | ss_hot | 46.7 fF | 81.9 / 82.2 fF | 70.4 / 70.4 fF |
 | | ff_cold | 45.2 fF | 79.8 / 80.1 fF | 68.7 / 68.7 fF |
 | settling | tt | | 2.41 ns | 2.40 ns |
-| | ss_hot | | 3.26 ns | 3.24 ns |
+| | ss_hot | | 3.26 ns | 3.25 ns |
 | | ff_cold | | 1.91 ns | 1.92 ns |
 | feedthrough | tt | | -60.10 dB | -64.88 dB |
 | | ss_hot | | -56.65 dB | -60.64 dB |
 | | ff_cold | | -63.28 dB | -68.95 dB |
 | THD | tt | -64.82 dBc | -64.98 dBc | -64.76 dBc |
-| | ss_hot | -62.78 dBc | -62.98 dBc | -62.78 dBc |
-| | ff_cold | -65.81 dBc | -65.93 dBc | -65.66 dBc |
+| | ss_hot | -62.78 dBc | -62.98 dBc | -62.81 dBc |
+| | ff_cold | -65.81 dBc | -65.93 dBc | -65.65 dBc |
 
-`signoff` prints the pedestal as mean minus and plus 3 sigma, so the mean is the middle of the two. The before means were taken from the 40 samples of each corner, and the middle of the printed pair gives the same figures.
+`signoff` prints the pedestal as mean minus and plus 3 sigma, so the mean is the middle of the two. The before means were also taken from the 40 samples of each corner, and they agree with the middle of the printed pair.
 
-The two channels are now alike on the extraction. Their capacitances agree to the digit (M 132.5 fF, 47.6 fF of it to N, N 73.7 fF, OUT 48.2 fF from `make extract`), C0 at N is the same in both, and the pedestal mean and the DC offset of the held samples are those of the schematic within 5 uV. The pedestal mean was within 0.5 mV of the schematic's before as well, but its sign depended on the corner's routing and the DC offset reached 0.31 mV. HD2 stays 15 to 23 dB above the schematic's. At -116 dBc it is 1 uV on a 680 mV tone, near the resolution of the deck's tolerances, so we do not read a channel difference into it.
+The two channels are now alike on the extraction. Their capacitances agree to the digit (M 132.7 fF, 47.6 fF of it to N, N 73.6 fF, OUT 48.9 fF on signoff's extraction at tt), and C0 at N is the same in both. Without mismatch the pedestal is zero on the extraction as on the schematic, where the old floorplan left +0.10 to +0.31 mV, and the DC offset of the held samples falls from 0.11 to 0.31 mV to under 0.1 uV. The 40-sample means lie 0.10 to 0.11 mV from the schematic's, inside the standard error of such a mean (sigma over the root of 40 is 0.17 mV), and since both are zero without mismatch we take the difference to come from the draws. HD2 stays 11 to 21 dB above the schematic's. At -118 dBc it is under 1 uV on a 680 mV tone, near the resolution of the deck's tolerances, so we do not read a channel difference into it.
 
-The feedthrough gains 4.0 to 5.7 dB. In the old strip each input ran beside its output in the next lane (8.8 fF from INP to OUTP at tt), and now the inputs reach B_in over 9.4 um at the outer edges while the outputs leave straight down from their sinks, so the two no longer couple. At ss_hot the extraction is 1.0 dB worse than the schematic (-61.60 dB, commit 6de7e84), where it was 5.0 dB worse. Settling hardly moves. It is set by the phases and V_B1's tail (section Settling split), not by the hold nodes, and THD is set by the followers' HD3, which the layout leaves alone to 0.3 dB.
+The feedthrough gains 4.0 to 5.7 dB. In the old strip each input ran beside its output in the next lane (8.8 fF from INP to OUTP at tt), and now the inputs reach B_in over 9.4 um at the outer edges while the outputs leave straight down from their sinks, so the two no longer couple. At ss_hot the extraction is 1.0 dB worse than the schematic (-61.60 dB, commit 6de7e84), where it was 5.0 dB worse. Settling hardly moves. It is set by the phases and V_B1's tail (section Settling split), not by the hold nodes, and THD is set by the followers' HD3, which the layout moves by 0.3 dB at most.
 
 C0 at N falls by 11.3 fF but is still 23.5 fF above the schematic. Of N's 26 fF to nets other than M, 7.5 fF is to VSS, 6.1 fF to VDD, 5.9 fF to V_B2 inside S2 and 2.1 fF to OUT inside B_out. The pedestal's sigma on the extraction is 1.03 to 1.07 mV against 0.83 to 0.87 mV on the schematic, before and after, so the floorplan is not its cause.
 
-The area grew from 40 088 to 42 461 um2. The 45.8 um high V_G2 resistor (`rtop`, 40 um long) sets the height of the upper row, whose channel devices are at most 23.5 um high, and the guard frame adds its spacing on every side. The common-centroid array of unit capacitors for each C_H is the next part of the layout and is open in `signoff/pending`.
+The area fell from 40 088 to 35 864 um2. Standing, the V_G2 resistor (`rtop`, 40 um long) would set the upper row at 45.8 um where the tallest other device is 25.4 um, so the floorplan turns it on its side (42 461 um2 before that). The common-centroid array of unit capacitors for each C_H is the next part of the layout and is open in `signoff/pending`.
 
 ## Hold benches
 
@@ -553,7 +556,7 @@ Both inputs sit at the common mode and CLK runs at 50 MS/s from an acquisition a
 
 The extraction figures are `signoff run` at commit 9cc4ec9, the schematic figures our runner with seeds 1 to 40 on the deck of commit 276bb2f, and the predictions `bin/lamhold predict`, all on the sizes of commit cc27ae8. The row is met at every corner, with 0.33 mV to spare at ff_cold. The extraction moves the mean by -1 to -2 mV against the schematic, which is the difference between the channels that review RV2 found, while the spread hardly changes. The prediction is within its 50 % band at tt. The review's extracted means are 0.14 to 0.44 mV more negative than ours. On the extraction the output is still drifting 5 ns after the edge, by another -0.18 to -0.32 mV up to 9.9 ns, so a later reading is the likely cause.
 
-Since the floorplan repair the extracted means are -0.135, -0.131 and -0.137 mV, those of the schematic within 5 uV (section The floorplan repair on the extraction).
+Since the floorplan repair the pedestal without mismatch is zero on the extraction as on the schematic, and the 40-sample means are -0.031, -0.025 and -0.034 mV (section The floorplan repair on the extraction).
 
 ### THD
 
