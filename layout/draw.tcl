@@ -916,13 +916,12 @@ proc draw::block {sizes lower upper {turned {}}} {
     set channel 0
     set centre 0
     dict for {row content} $rows {
-        set names [lmap name [dict get $content channel] {list XP_$name}]
-        set channel [expr {max($channel, [row_width $names])}]
-        set names [lmap item [dict get $content centre] {join $item _}]
-        set centre [expr {max($centre, [row_width $names])}]
+        set own [row_width [lmap name [dict get $content channel] {string cat XP_ $name}]]
+        set shared [row_width [lmap item [dict get $content centre] {join $item _}]]
+        set channel [expr {max($channel, $own)}]
+        set centre [expr {max($centre, $shared)}]
         puts [format "draw: %s row, %.1f um for each channel and %.1f um shared" $row \
-            [expr {[row_width [lmap name [dict get $content channel] {list XP_$name}]] / 200.0}] \
-            [expr {[row_width $names] / 200.0}]]
+            [expr {$own / 200.0}] [expr {$shared / 200.0}]]
     }
     set centre [expr {$centre + $centre % 2}]
     set gap [expr {2 * $ring_space + $ring}]

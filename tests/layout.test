@@ -58,15 +58,29 @@ proc instances {file} {
     close $channel
     set found {}
     set name {}
+    set transform {}
     foreach line $lines {
-        if {[regexp {^use \S+\s+(\S+)$} $line -> name]} continue
-        if {$name ne "" && [regexp {^transform (\S+) 0 (\S+) 0 1 (\S+)$} $line -> a c f]} {
-            set transform [list $a $c $f]
+        if {[regexp {^use \S+\s+(\S+)$} $line -> name]} {
+            set transform {}
+            continue
+        }
+        if {$name ne "" && [regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> a b c d e f]} {
+            set transform [list $a $b $c $d $e $f]
         } elseif {$name ne "" && [regexp {^box (\S+) (\S+) (\S+) (\S+)$} $line -> x1 y1 x2 y2]} {
-            lassign $transform a c f
-            set xs [list [expr {$a * $x1 + $c}] [expr {$a * $x2 + $c}]]
-            dict set found $name [list [tcl::mathfunc::min {*}$xs] [expr {$y1 + $f}] \
-                [tcl::mathfunc::max {*}$xs] [expr {$y2 + $f}] [expr {$a < 0}]]
+            if {$transform eq ""} {
+                error "$file: $name: no transform before its box"
+            }
+            lassign $transform a b c d e f
+            set xs {}
+            set ys {}
+            foreach {x y} [list $x1 $y1 $x2 $y2] {
+                lappend xs [expr {$a * $x + $b * $y + $c}]
+                lappend ys [expr {$d * $x + $e * $y + $f}]
+            }
+            # flipped left to right: x turns into -x with y kept
+            set flip [expr {$a < 0 && $e > 0}]
+            dict set found $name [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys] $flip]
             set name {}
         }
     }
@@ -121,8 +135,11 @@ test layout-2.2 {a twin moved by one unit, or not flipped, is found} -body {
         [lsearch -inline -all [mirror_faults [write_file $folder/unflipped.mag $unflipped]] *flipped*]
 } -result {1 {{XN_XBIN is not the flipped copy of XP_XBIN}}}
 
-test layout-2.3 {a missing layout fails naming the file} -body {
-    failure {mirror_faults $folder/nosuch.mag}
-} -result {nosuch.mag: cannot be read}
+test layout-2.3 {a missing, empty or garbled layout fails naming the file} -body {
+    set garbled [write_file $folder/garbled.mag "magic\nuse cell XP_XBIN\nbox -1 -1 1 1\n"]
+    list [failure {mirror_faults $folder/nosuch.mag}] \
+        [failure {mirror_faults [write_file $folder/empty.mag "magic\n"]}] \
+        [failure {mirror_faults $garbled}]
+} -result {{nosuch.mag: cannot be read} {empty.mag: no placed instance} {garbled.mag: XP_XBIN: no transform before its box}}
 
 cleanupTests
