@@ -380,7 +380,7 @@ The supply bench is now `benches/supply.sch`, which places `xschem/sha.sym` with
 
 ![Layout of sha](sha-layout.png)
 
-The picture is `make picture` (`layout/render.py`, KLayout with the kit's layer colours) of the layout of the commit that brought in this floorplan. The block is 443.8 x 80.8 um, 35 864 um2 under `signoff run`, inside the 50 000 um2 stretch row on area.
+The picture is `make picture` (`layout/render.py`, KLayout with the kit's layer colours) of the layout of commit 91e2f69. The block is 443.8 x 80.8 um, 35 864 um2 under `signoff run` on that commit, inside the 50 000 um2 stretch row on area.
 
 `layout/sha.tcl` draws the block in Magic from `build/sha/sizes.tcl`, so a new sizing redraws it. Every device is a cell of the kit's Magic generators with its own guard ring tied to its body. The floorplan (`layout/floorplan.tcl`) has two rows with one routing channel between them:
 
@@ -409,7 +409,7 @@ Before this floorplan the block was one strip, 435 x 92 um at commit 6de7e84, wi
 
 ### The floorplan repair on the extraction
 
-`signoff sim` on the extraction before (commit 2e30d20, the old floorplan with the offset figure of the thd bench) and after (this floorplan), and C0 at N from `bin/lamhold fit` on signoff's extracted netlist. The schematic columns are `signoff sim --schematic` and `bin/lamhold fit` on `build/netlist/sha.spice` at commit 2e30d20. The pedestal without mismatch is the pedestal deck alone (`bin/lamhold run build/benches/pedestal.spice CORNER NETLIST`) on the same netlists. The sizes are the same in every run.
+`signoff sim` on the extraction before (commit 2e30d20, the old floorplan with the offset figure of the thd bench) and after (commit 91e2f69, this floorplan), and C0 at N from `bin/lamhold fit` on signoff's extracted netlist. The schematic columns are `signoff sim --schematic` and `bin/lamhold fit` on `build/netlist/sha.spice` at commit 2e30d20. The pedestal without mismatch is the pedestal deck alone (`bin/lamhold run build/benches/pedestal.spice CORNER NETLIST`) on the same netlists. The sizes are the same in every run.
 
 | Figure | Corner | Schematic | Before | After |
 |---|---|---|---|---|
