@@ -123,8 +123,9 @@ proc lamhold::thd::split_records {values} {
 }
 
 # Figures of the held samples of both records, or an error naming the
-# source: THD, SFDR, the harmonics and the mean of the second record, THD and HD3 of
-# the first, and the drift of each from the first record to the second.
+# source: THD, SFDR, the harmonics and the mean of the second record, THD
+# and HD3 of the first, and the drift of each from the first record to the
+# second.
 proc lamhold::thd::analyse {values source} {
     variable count
     variable cycles
