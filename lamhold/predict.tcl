@@ -137,6 +137,17 @@ proc lamhold::predict::coupling {sizes op} {
     return [expr {$overlap + $gate}]
 }
 
+# The level figures that `sag` reads.
+proc lamhold::predict::sag_figures {} {
+    set names {hold_pos_vb1 acq_pos_xp_m acq_pos_xn_m hold_pos_b1_gm hold_pos_b1_gmbs}
+    foreach name {xp xn} {
+        foreach figure {bout_gm bout_gmbs bout_gds osink_gds} {
+            lappend names hold_pos_${name}_$figure
+        }
+    }
+    return $names
+}
+
 # The figures of the common-mode tail from the sizes and the level run's
 # figures: M of each channel (its junctions and the layout's allowance,
 # with C_H in series with N) moves from its acquisition level to V_B1 at

@@ -469,13 +469,8 @@ proc lamhold::sizer::rule_bout {sizes measured targets} {
         set s1 [expr {1e-9 * [dict get $constants s1_delay_ns]}]
     }
     set op {}
-    foreach name {hold_pos_vb1 acq_pos_xp_m acq_pos_xn_m hold_pos_b1_gm hold_pos_b1_gmbs} {
+    foreach name [lamhold::predict::sag_figures] {
         dict set op $name [take $figures $corner $name]
-    }
-    foreach name {xp xn} {
-        foreach figure {bout_gm bout_gmbs bout_gds osink_gds} {
-            dict set op hold_pos_${name}_$figure [take $figures $corner hold_pos_${name}_$figure]
-        }
     }
     set c_h [mim [dict get $sizes channel ch w]]
     set tail [lamhold::predict::common [lamhold::predict::sag $sizes $op [dict get $measured fit c0] $c_h \

@@ -827,7 +827,10 @@ proc draw::make {sizes instance name row turned} {
 # Fails unless the rows of a floorplan place every device of the topology
 # exactly once, and every turned device is one of them.
 proc draw::covers {lower upper {turned {}}} {
-    set cells {XBIAS sha_bias XPH sha_phases}
+    set cells {}
+    foreach {instance cell pins} [dict get $lamhold::topology::cells sha cells] {
+        dict set cells $instance $cell
+    }
     set placed {}
     foreach row [list $lower $upper] {
         foreach name [dict get $row channel] {
@@ -835,14 +838,14 @@ proc draw::covers {lower upper {turned {}}} {
         }
         foreach item [dict get $row centre] {
             lassign $item instance name
-            if {![dict exists $cells $instance]} {
+            if {![dict exists $cells $instance] || [dict get $cells $instance] eq "sha_channel"} {
                 error "the floorplan places $name of $instance, which is not a shared cell of sha"
             }
             lappend placed [list [dict get $cells $instance] $name]
         }
     }
     set wanted {}
-    foreach cell {sha_channel sha_bias sha_phases} {
+    foreach cell [lsort -unique [dict values $cells]] {
         foreach {name key pins} [dict get $lamhold::topology::cells $cell devices] {
             lappend wanted [list $cell $name]
         }

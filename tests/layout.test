@@ -37,8 +37,9 @@ test layout-1.2 {a floorplan that leaves out a device names it} -body {
 test layout-1.3 {a device placed twice, or one the topology lacks, is named} -body {
     list [covers [edited lower channel XST {XST XST}]] \
         [covers [edited upper centre {XPH XAN} {{XPH XAN} {XPH XQ}}]] \
-        [covers [edited upper centre {XPH XAN} {{XQ XAN}}]]
-} -result {{the floorplan places sha_channel XST twice} {the floorplan places sha_phases XQ, not in the topology} {the floorplan places XAN of XQ, which is not a shared cell of sha}}
+        [covers [edited upper centre {XPH XAN} {{XQ XAN}}]] \
+        [covers [edited upper centre {XPH XAN} {{XP XBIN}}]]
+} -result {{the floorplan places sha_channel XST twice} {the floorplan places sha_phases XQ, not in the topology} {the floorplan places XAN of XQ, which is not a shared cell of sha} {the floorplan places XBIN of XP, which is not a shared cell of sha}}
 
 test layout-1.4 {a turned device must be a shared device of the floorplan} -body {
     set plan $draw::floorplan
