@@ -2,12 +2,12 @@
 SPEC ?= specs/sha.spec
 SIZES = build/sha/sizes.tcl
 # the testbenches' own modules leave the sizes alone
-TOOL = $(filter-out lamhold/bench.tcl lamhold/settling.tcl lamhold/feedthrough.tcl lamhold/tail.tcl lamhold/split.tcl lamhold/dft.tcl lamhold/thd.tcl,$(wildcard lamhold/*.tcl)) bin/lamhold
+TOOL = $(filter-out lamhold/bench.tcl lamhold/settling.tcl lamhold/feedthrough.tcl lamhold/tail.tcl lamhold/split.tcl lamhold/dft.tcl lamhold/thd.tcl lamhold/noise.tcl,$(wildcard lamhold/*.tcl)) bin/lamhold
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: sha spec size netlist benches layout picture extract test venv independent signoff size-time clean
+.PHONY: sha spec size netlist noise benches layout picture extract test venv independent signoff size-time clean
 
-sha: spec size netlist benches layout
+sha: spec size netlist noise benches layout
 
 spec: build/sha/spec.json
 
@@ -26,6 +26,15 @@ netlist: build/netlist/sha.spice
 
 build/netlist/sha.spice: $(SIZES) lamhold/netlist.tcl lamhold/topology.tcl lamhold/sizes.tcl
 	tclsh bin/lamhold netlist $(SIZES) $@
+
+# the sampled and the hold noise of the schematic at each corner, which the
+# sndr bench reads
+NOISE = $(foreach corner,tt ss_hot ff_cold,build/noise/$(corner).spice)
+
+noise: $(NOISE)
+
+$(NOISE) &: build/netlist/sha.spice $(SIZES) lamhold/noise.tcl lamhold/fit.tcl lamhold/spice.tcl
+	tclsh bin/lamhold noise build/netlist/sha.spice build/noise $(SIZES)
 
 # testbenches drawn in xschem, netlisted to the decks that signoff runs; each
 # takes its levels from the sizes, and a deck without them is refused

@@ -479,6 +479,23 @@ proc lamhold::fit::capacitance {netlist corner levels centre sweep folder} {
     return $result
 }
 
+# C_N of each channel at its hold level, in F: the totals of the
+# capacitance deck without the sweep of the parasitic.
+proc lamhold::fit::totals {netlist corner levels centre folder} {
+    set source $folder/totals/run.log
+    set found [lamhold::spice::run [capacitance_deck [header $corner] [probe $netlist] $levels $centre {p {} n {}}] \
+        $folder/totals]
+    set result {}
+    foreach side {p n} {
+        set total [figure $found cn_total_$side $source]
+        if {![string is double -strict $total] || $total <= 0} {
+            fail $source cn_total_$side "expected a positive capacitance, got '$total'"
+        }
+        dict set result $side $total
+    }
+    return $result
+}
+
 # The capacitance fit of one netlist about the hold level of N at zero input.
 proc lamhold::fit::fit {netlist corner levels folder} {
     lassign [held_range $netlist $corner $levels $folder] figures centre sweep

@@ -47,6 +47,10 @@ namespace eval lamhold::gain {
     # sw_cap_mim_ca in F/um2 and sw_cap_mim_dw in um from parameters_cap_nom.spice
     variable mim {ca 2e-15 dw 0.15}
 
+    # the same at the kit's high and low capacitor corners, from
+    # parameters_cap_high.spice and parameters_cap_low.spice
+    variable mim_passives {high {ca 2.23e-15 dw 0.245} low {ca 1.78e-15 dw 0.055}}
+
     # relative band of the measured gain about the prediction
     variable band 0.10
 
@@ -121,13 +125,22 @@ proc lamhold::gain::follower {eta load} {
     return [expr {1.0 / (1 + $eta + $load)}]
 }
 
-# Capacitance of a MIM capacitor of w by l um, in fF.
-proc lamhold::gain::mim_capacitance {w l} {
+# Capacitance of a MIM capacitor of w by l um, in fF, at the nominal
+# capacitor corner or at the high or low one.
+proc lamhold::gain::mim_capacitance {w l {passives {}}} {
     variable mim
+    variable mim_passives
     number mim_capacitance w $w
     number mim_capacitance l $l
-    set dw [dict get $mim dw]
-    return [expr {[dict get $mim ca] * ($w + $dw) * ($l + $dw) * 1e15}]
+    set cards $mim
+    if {$passives ne ""} {
+        if {![dict exists $mim_passives $passives]} {
+            error "mim_capacitance: passives: expected high or low, got '$passives'"
+        }
+        set cards [dict get $mim_passives $passives]
+    }
+    set dw [dict get $cards dw]
+    return [expr {[dict get $cards ca] * ($w + $dw) * ($l + $dw) * 1e15}]
 }
 
 # Capacitance from N to fixed nodes in hold, in fF, for the size dicts of

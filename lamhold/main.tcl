@@ -5,6 +5,7 @@ namespace eval lamhold {}
 proc lamhold::usage {} {
     return "usage: lamhold netlist \[SIZES\] \[OUTPUT\] | lamhold levels \[SIZES\]\
  | lamhold fit NETLIST \[CORNER\] \[SIZES\] | lamhold hd3_model \[NETLIST CORNER\] \[SIZES\]\
+ | lamhold noise \[NETLIST \[FOLDER \[SIZES\]\]\] | lamhold noise_row \[NETLIST CORNER\] \[SIZES\]\
  | lamhold spec \[--json\] SPEC\
  | lamhold predict \[--json\] \[SIZES\]\
  | lamhold size \[--channels LIST\] SPEC\
@@ -37,6 +38,12 @@ proc lamhold::main {arguments} {
         }
         fit - hd3_model {
             return [fit::main $command $rest]
+        }
+        noise {
+            return [noise::main $rest]
+        }
+        noise_row {
+            return [noise::main_row $rest]
         }
         predict {
             return [predict::main $rest]

@@ -260,8 +260,11 @@ proc lamhold::predict::estimate {sizesfile figures corner fitted followers} {
     set c_n [expr {1e-15 * [dict get $gain c_n]}]
     set through [expr {abs([dict get $gain gain])}]
 
-    # kT/C at N
-    dict set result kt_uv [expr {1e6 * [lamhold::equations::kt_noise [expr {$c_h + $c_n}] \
+    # kT/C at N, with C_H at the corner's capacitor corner
+    set ch [dict get $sizes channel ch]
+    set passives [expr {[dict exists $entry passives] ? [dict get $entry passives] : ""}]
+    set c_corner [expr {1e-15 * [lamhold::gain::mim_capacitance [dict get $ch w] [dict get $ch l] $passives]}]
+    dict set result kt_uv [expr {1e6 * [lamhold::equations::kt_noise [expr {$c_corner + $c_n}] \
         [expr {[dict get $entry temp] + 273.15}]]}]
 
     # feedthrough at the input peak, M reaching the output through the hold

@@ -1022,10 +1022,10 @@ proc lamhold::sizer::report {results refused kept built source commit runs secon
         lappend lines "| Rule | Corner | Result |" "|---|---|---|"
         set notes [dict get $last notes]
         dict with notes {}
-        lappend lines [format "| C_H | tt | %.0f fF (thd %.0f, hd3_model %.0f, sndr %.0f fF; %s binds), C0 %.1f fF, alpha2 %.4f /V2, followers' HD3 %.1f dBc, leaving eq. 7 %.1f dBc under %.1f dBc |" \
+        lappend lines [format "| C_H | tt | %.0f fF (thd %.0f, hd3_model %.0f, sndr %.0f fF; %s binds), C0 %.1f fF, alpha2 %.4f /V2, followers' HD3 %.1f dBc, leaving eq. 7 %.1f dBc under %.1f dBc; noise allotment %.1f uV at N |" \
             [dict get $ch c_h] [dict get $ch thd] [dict get $ch hd3_model] [dict get $ch sndr] \
             [dict get $ch binding] [dict get $ch c0] [dict get $ch alpha2] [dict get $ch followers_dbc] \
-            [dict get $ch share_dbc] [dict get $ch limit_dbc]]
+            [dict get $ch share_dbc] [dict get $ch limit_dbc] [dict get $ch noise_uv]]
         lappend lines [format "| S1 | %s | %d fingers, %.0f ohm, feedthrough %.1f dB against %.1f dB |" \
             [dict get $s1 corner] [dict get $s1 nf] [dict get $s1 r_s1] [dict get $s1 predicted_db] [dict get $s1 target_db]]
         lappend lines [format "| B_in | %s | %d fingers, %.1f um2 against %.1f um2 for a %.2f mV pedestal |" \

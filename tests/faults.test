@@ -75,4 +75,32 @@ test faults-1.3 {the starved step misses its settled reference by more than 2 mV
         [expr {abs([dict get $figures settle_ns] - 40) < 1e-6}] [expr {abs([dict get $figures acquisition_ns] - 10) < 1e-6}]
 } -result {1 1 1 1}
 
+# the quartered hold capacitor of hold_cap_quarter (review BU4)
+
+set quarter [run_folder faults/hold_cap_quarter]
+
+proc hold_capacitors {netlist} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [regexp -all -inline -line {^XCH .*$} $text] {
+        regexp {W=(\S+) L=(\S+)} $line -> w l
+        lappend found [lamhold::gain::mim_capacitance $w $l]
+    }
+    return $found
+}
+
+test faults-2.1 {the patched copy draws C_H at a quarter of the sized capacitance, and the sizes are unchanged} -body {
+    patched_copy tests/faults/hold_cap_quarter.patch $quarter
+    set here [pwd]
+    cd $quarter
+    exec tclsh bin/lamhold netlist build/sha/sizes.tcl build/netlist/sha.spice
+    cd $here
+    set clean [lamhold::netlist::write $block [file join [run_folder faults] clean.spice]]
+    set ratio [expr {[lindex [hold_capacitors [file join $quarter build netlist sha.spice]] 0] / [lindex [hold_capacitors $clean] 0]}]
+    puts [format "faults-2.1: C_H of the patched copy over the sized one %.5f" $ratio]
+    list [expr {abs($ratio - 0.25) < 1e-3}] [string equal [exec cat $block] [exec cat $quarter/build/sha/sizes.tcl]]
+} -result {1 1}
+
 cleanupTests
