@@ -71,9 +71,16 @@ First review
    * - LM3
      - the noise goal could not be read on the extracted netlist
      - medium
-     - C_N from a one-frequency .ac on the extracted netlist
-     - ``tests/fit.test`` case 5.2 (C_N against C_H and the hand sum); open,
-       ``lamhold:review:LM3`` (hold_cap_quarter on goals)
+     - C_N from a one-frequency .ac on the extracted netlist, judged by a
+       [[spec]] row of the project's own (the noise row), and .noise on
+       the schematic only, with S2's pfet half alone
+     - ``tests/fit.test`` case 5.2 (C_N against C_H and the hand sum);
+       the noise row under ``signoff run`` at tt, ss_hot and ff_cold on the
+       extraction (58.80, 64.20 and 54.82 uV against 320.6 uV, commit
+       e924476); ``tests/noise.test`` cases 5.4 and 5.5 (the row's code on
+       a stand-in against kT/C by hand) and case 10 (``lamhold predict``
+       within 10 % of the row at three corners). hold_cap_quarter is not
+       caught by the noise row but by hd3_model, see BU4
    * - LM4
      - pending rows for ldo and crossing misses broke the lock or CI
      - low
@@ -106,8 +113,14 @@ First review
    * - BU4
      - a quartered C_H failed no row
      - medium
-     - a noise goal on sqrt(kT/C_N)
-     - open, ``lamhold:review:BU4`` (hold_cap_quarter failing goals)
+     - a noise goal on sqrt(kT/C_N) was planned; the noise row's allotment
+       (320.6 uV) is too loose for it, and hd3_model, whose eq. 7 drops
+       (1 + C0/C_H)^3, catches the quartered C_H
+     - a copy with ``tests/faults/hold_cap_quarter.patch`` under
+       ``signoff run --only drc,lvs,pex,spec`` fails hd3_model alone (-1.35
+       to -4.66 dB at tt) while the noise row reads 108.5 to 118.9 uV, and
+       the faults check of ``signoff run`` catches the fault on
+       ``spec:hd3_model`` (commit e924476, design notes, section Noise)
    * - BU5
      - the bias cut could not push settle_ns past 5 ns
      - medium
@@ -137,9 +150,12 @@ therefore fails a correct circuit by a ratio near 1.5, whichever clamp is used
 for the run. ``tests/noise.test`` runs the case as resistors in
 ``tests/cases/sampled_noise.sp`` (C_H 0.5 pF, C_P 0.05 pF, C_M 0.3 pF) and gets
 132.1 uV for v_N and 86.8 uV for the sampled charge over C_H + C_P, against
-86.8 uV for kT/0.55 pF. The noise bench is not built yet. Its pending row,
-``lamhold:bench:noise``, carries the rule that kt_ratio integrates
-(C_H*(v_N - v_M) + C_P*v_N)/(C_H + C_P) and keeps the 10 % check.
+86.8 uV for kT/0.55 pF. ``bin/lamhold noise`` integrates
+(C_H*(v_N - v_M) + C_P*v_N)/(C_H + C_P) of the block at three corners, with
+C_H and C_P read in acquisition, and writes no file unless kt_ratio lies
+within 10 % of 1. It reads 0.972, 0.972 and 0.969 at tt, ss_hot and ff_cold
+(commit e924476), and ``tests/noise.test`` case 8.1 checks every written
+file and case 5.2 the band just inside and just past each end.
 
 Review of the hand-sized block
 ------------------------------
@@ -340,3 +356,63 @@ run exists and passes.
      - low
      - the thd bench comes before the repair
      - no test applies, since this is the order of the work
+
+Review of the hold benches
+--------------------------
+
+These cases were found on the block of commit b12815e and in a reading of
+the plan of the next issues. A case stays open in ``signoff/pending`` until
+its test or run exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - RV13
+     - the pedestal sigma of the schematic and of the extraction differ by
+       about 20 %, either way with another seed, within two standard
+       errors of 40 samples
+     - low
+     - 200 samples at tt on both netlists before a difference of sigma is
+       laid to the layout, and the standard error beside each sigma
+     - open, ``lamhold:review:RV13``
+   * - RV14
+     - the sndr bench cannot borrow the thd bench's stationarity and
+       purity checks once trnoise sits on the held tone and ahead of the
+       pins
+     - high
+     - steady state proven on the tone or a noiseless twin record, purity
+       read at the ideal sources ahead of the trnoise
+     - open, ``lamhold:review:RV14``
+   * - RV15
+     - a [[goal]] cannot read a bench figure at every corner, since
+       ``signoff`` runs a bench only for a row that names it
+     - medium
+     - the noise figure is a [[spec]] row of the project's own in
+       ``signoff/sha.toml``, with its maximum at the sizer's allotment
+     - the noise row judged at tt, ss_hot and ff_cold under ``signoff run``
+       (commit e924476), and ``tests/noise.test`` case 11 holds its maximum
+       to the sizer's allotment
+   * - RV16
+     - a fault command cannot read the report of the run that plants it
+     - medium
+     - best_corner_as_worst runs on a committed case of a named run, and the
+       live comparison runs in ``make test`` after ``signoff run``
+     - open, ``lamhold:review:RV16``
+   * - RV17
+     - an aperture ended by a slow gate edge is not the paper's sampling
+       window
+     - medium
+     - the rc_sampler gate is a pulse of width tau2 with short edges, and C
+       is reset ahead of each window
+     - open, ``lamhold:review:RV17``
+   * - RV18
+     - a crossing run without mismatch shows a pedestal of zero by symmetry
+     - medium
+     - every crossing runs the pedestal with its 40 samples
+     - open, ``lamhold:review:RV18``

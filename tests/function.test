@@ -92,6 +92,19 @@ test function-5 {follower, body factor and MIM from written numbers} -body {
         [format %.3f [lamhold::gain::mim_capacitance 15.6 15.6]]
 } -result {0.8000 0.1432 496.125}
 
+# 23.1 um square at the kit's capacitor corners: 2.23 fF/um2 over 23.345 um
+# square, 1.78 fF/um2 over 23.155 um square
+
+test function-5.1 {MIM at the high and the low capacitor corner} -body {
+    list [format %.2f [lamhold::gain::mim_capacitance 23.1 23.1 high]] \
+        [format %.2f [lamhold::gain::mim_capacitance 23.1 23.1 low]] \
+        [format %.2f [lamhold::gain::mim_capacitance 23.1 23.1]]
+} -result {1215.33 954.35 1081.12}
+
+test function-5.2 {an unknown capacitor corner fails naming the argument} -body {
+    lamhold::gain::mim_capacitance 23.1 23.1 nokit
+} -returnCodes error -result {mim_capacitance: passives: expected high or low, got 'nokit'}
+
 test function-6 {prediction from written sizes and levels} -body {
     set prediction [lamhold::gain::predict [hand_sizes hand] $plus_figures written]
     lmap key {a_in a_out divider gain} {format %.4f [dict get $prediction $key]}

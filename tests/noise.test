@@ -328,4 +328,15 @@ test noise-11 {the noise row's maximum in signoff/sha.toml is the sizer's allotm
     expr {abs($maximum - $allotted) <= 0.05}
 } -result 1
 
+# The fully-on nfet half of S2 reads low against kT/C, which is why the
+# noise runs leave it out
+
+test noise-12 {the fully-on nfet half of S2 reads more than 10 % under kT/C at ff_cold} -body {
+    set figures [lamhold::spice::run [lamhold::spice::deck tests/cases/rc_nfet.sp build/netlist/sha.spice ff_cold] \
+        [run_folder noise/rc_nfet]]
+    set ratio [expr {1e-6 * [dict get $figures vn_uv] / [lamhold::equations::kt_noise [dict get $figures c_f] [dict get $figures kelvin]]}]
+    puts [format "noise-12: %.4f of kT/C" $ratio]
+    expr {$ratio < 0.9}
+} -result 1
+
 cleanupTests

@@ -227,13 +227,13 @@ The two equations that describe a circuit without a bench of their own are check
 
 C is 505.5 fF at tt (496.1 fF of MIM and the switch's own junction) and R is 1711 ohm. The runs are `tests/proof.test` at tt and the same deck through `lamhold::spice::run` at ss_hot and ff_cold, at commit 96ece1c.
 
-The kT/C band is the 10 % that the plan's noise bench uses before it sizes a trnoise source. The pfet reads 8 % low in amplitude (0.85 in power) at all three corners. The same deck with a 1711 ohm resistor in place of the switch reads kT/C within 0.5 % (`tests/proof.test` case proof-4), so the shortfall is the switch's noise model and not the integration. The kit's g5v0d10v5 cards use tnoimod = 1. We keep a pfet for the check because the fully-on nfet reads low or nan in .noise. The noise bench will meet the same 8 % when it integrates through the pfet half of S2.
+The kT/C band is the 10 % that the plan's noise bench uses before it sizes a trnoise source. The pfet reads 8 % low in amplitude (0.85 in power) at all three corners. The same deck with a 1711 ohm resistor in place of the switch reads kT/C within 0.5 % (`tests/proof.test` case proof-4), so the shortfall is the switch's noise model and not the integration. The kit's g5v0d10v5 cards use tnoimod = 1. We keep a pfet for the check because the fully-on nfet reads low or nan in .noise. The noise runs meet the same shortfall where they integrate through the pfet half of S2 (section Noise).
 
 The bandwidth band is 1 %, tight enough to catch 2 pi or the paper's rounding taken the wrong way. The step is 1 mV because the on-resistance moves with the size of the step, which would otherwise take part of the band.
 
 ## Capacitance at N and the HD3 model
 
-The distortion of the series sampler comes from the voltage dependence of the parasitic capacitance at N (the bipolar paper, Section V-B and the Appendix). `lamhold/fit.tcl` measures it on any netlist of `sha`, schematic or extracted, without naming a device, because extracted devices are renumbered. It copies the `sha` subcircuit flat, writing out the channel, bias and phase cells of the schematic with their nets named as Magic labels them (`xp_n`, `xn_m`), and brings the four hold nodes out as ports. A first run takes M and N from a settled acquisition into hold at -FS, zero and +FS. A second run holds the copy with CLK low, forces N of one channel at a time to each of 9 levels over its held range, and reads the current of a one-frequency .ac at 1 MHz. M is carried along with N through 1 F from a second AC source, so no current flows in C_H and the reading is the parasitic C_P(V) alone. With M left at AC ground through S1, the same .ac gives C_N, the whole capacitance at N, whose kT/C is the noise figure of the plan's noise goal. A quadratic c0 + c1 v + c2 v^2 about the hold level at zero input gives alpha1 = c1/c0 and alpha2 = c2/c0.
+The distortion of the series sampler comes from the voltage dependence of the parasitic capacitance at N (the bipolar paper, Section V-B and the Appendix). `lamhold/fit.tcl` measures it on any netlist of `sha`, schematic or extracted, without naming a device, because extracted devices are renumbered. It copies the `sha` subcircuit flat, writing out the channel, bias and phase cells of the schematic with their nets named as Magic labels them (`xp_n`, `xn_m`), and brings the four hold nodes out as ports. A first run takes M and N from a settled acquisition into hold at -FS, zero and +FS. A second run holds the copy with CLK low, forces N of one channel at a time to each of 9 levels over its held range, and reads the current of a one-frequency .ac at 1 MHz. M is carried along with N through 1 F from a second AC source, so no current flows in C_H and the reading is the parasitic C_P(V) alone. With M left at AC ground through S1, the same .ac gives C_N, the whole capacitance at N, whose kT/C is the figure of the noise row (section Noise). A quadratic c0 + c1 v + c2 v^2 about the hold level at zero input gives alpha1 = c1/c0 and alpha2 = c2/c0.
 
 `bin/lamhold fit NETLIST [CORNER]` prints the fit. `bin/lamhold hd3_model` is the `hd3_model` command bench of `signoff/sha.toml`. It drives M of the same copy from an ideal source at 21 levels over the full-scale range of M (0.422 V peak on each side at tt) with reltol = 1e-6 and vntol = 1e-9, holds each level from its own operating point, and reads the held differential N 10 ns after the CLK edge. A cubic in the offset of M, scaled to full scale, gives the signed HD3 as e3/(4 e1), which is compared with eq. 7. The bench fails when the standard error of the cubic term is not 10 dB below the predicted term. Once, the same core was driven at the 51 samples of a coherent cosine of 5 cycles, and the DFT of the held values gave -85.62 dB and the same sign, against -85.64 dB from the regression (`tests/fit.test` case 6.2).
 
@@ -265,7 +265,7 @@ With the hand-set sizes, eq. 7 met its 3 dB band on the schematic and missed it 
 |---|---|---|
 | supply_ma | hand sum at the corner's VDD, 50 MS/s | 10 %, the band of the supply test |
 | held_gain | follower gains and C_H/(C_H + C_N) from the closed-form prediction of `lamhold/gain.tcl` | 10 %, the band of the held-gain test |
-| kt_uv | kT over C_H plus the hand sum at N, at the corner's temperature | 10 %, the band of the noise bench |
+| kt_uv | kT over C_H at the corner's MIM density plus the hand sum at N, at the corner's temperature | 10 %, the band of the noise runs |
 | feedthrough_db | R_S1 times B_in's gate-source capacitance and subthreshold gm at the input peak, through the hold gain | 3 dB |
 | settle_ns | from the CLK edge, the sum of three parts that the settling split shows: the time to S1 closing from the clocked run (`swing.sp`), B_out's (C_L + junction + 80 fF on OUT)/(gm + gmbs) times ln of the full-scale step over the 0.1 % band, and V_B1's tail (section Settling split) | 50 % |
 | acquisition_ns | the largest step at M slewed by the sink current, then settled to 0.1 % of the span at M with (C_H + C_N)/gm of B_in, against the 10 ns half period | 50 % |
@@ -326,7 +326,7 @@ The DC decks leave out what happens while B_in tracks, that is the current it su
 | S2 | N clamped back to V_B2 to 0.1 % of the span at M, through S2 into C_H plus C0, in the other half of the window over 1.5 | ss_hot |
 | input common mode, ladder foot | the least margin in V of conditions 1 to 4, check 2b in V and the drive of S2's nfet half made greatest | all six |
 
-The factor of 1.5 is the 50 % band of the settling, acquisition and pedestal predictions, and the 3 dB of feedthrough is its band, so a prediction at its target still meets the row at the edge of its band. The C_H rule that binds is eq. 7 itself. The hd3_model row compares the measured HD3 with eq. 7, which drops (1 + C0/C_H)^3, so C0 of about 88 fF on the extracted block cost 4.1 dB at C_H = 0.5 pF. The rule keeps that factor under 2 dB with C0 from the fit plus 40 fF, the routes that extraction added at N (88.4 fF against 48.2 fF at tt, commit 02d6557). The other two needs are far smaller (318 fF for HD3 and 7 fF for noise, `bin/lamhold size` at commit f4ee3c4), so the noise goal at C_H/4 is not what the C_H rule guards.
+The factor of 1.5 is the 50 % band of the settling, acquisition and pedestal predictions, and the 3 dB of feedthrough is its band, so a prediction at its target still meets the row at the edge of its band. The C_H rule that binds is eq. 7 itself. The hd3_model row compares the measured HD3 with eq. 7, which drops (1 + C0/C_H)^3, so C0 of about 88 fF on the extracted block cost 4.1 dB at C_H = 0.5 pF. The rule keeps that factor under 2 dB with C0 from the fit plus 40 fF, the routes that extraction added at N (88.4 fF against 48.2 fF at tt, commit 02d6557). The other two needs are far smaller (318 fF for HD3 and 7 fF for noise, `bin/lamhold size` at commit f4ee3c4), so the noise row at C_H/4 is not what the C_H rule guards.
 
 Most of the thd row goes to the followers. Their HD3 is measured at tt on the sizes of each pass with the decks of the section on predictions. At commit f4ee3c4 it is -64.3 dBc, which leaves eq. 7 -80.0 dBc under the -63 dBc of the row less the band. The two are taken in phase, the worst case, although on this block they also share a sign. When the followers alone reach the limit, no C_H can help, so the sizer stops with an error that names rows.thd and the followers' figure. The rule used to hold eq. 7 10 dB under the row, which the followers alone miss by 5.7 dB.
 
@@ -585,6 +585,70 @@ Before the diode and the lanes, at commit bf13b8f, the same bench read -64.67, -
 The two records agree within 0.03 dB on the schematic and the extraction at every corner. They did so on the older circuit as well, with NOUT's 0.6 us recovery, once 20 periods had passed. The check does see the start-up. With the records moved to the first hold edge, THD moved by 0.10 dB and HD3 by 0.24 dB at ss_hot on the schematic of commit bf13b8f, and after a warm-up of 5 periods both stayed within 0.03 dB. Note that the check compares THD and HD3 alone, and a drift of the tone or the offset passes it. NOUT itself now settles within two periods of start-up (see the section on bias lines).
 
 The deck runs at reltol 1e-4 with 200 ps steps. On the extraction THD lies within 0.014, 0.001 and 0.002 dB of runs at reltol 1e-5 with 10 ps steps at tt, ss_hot and ff_cold, and 50 ps steps come no closer and take a quarter longer. The wave is written with 15 digits, because the default 9 do not tell apart the shortest steps after a clock edge, and a reference run at ff_cold wrote two rows with the same time. `tests/dft.test` checks the DFT on records of known content, the picking on stand-in waves, the whole chain on a stand-in with a known cubic (`tests/cases/thd_stub.sp`) and the bench on the schematic at tt, where the first sample of the second record matches the deck's own `meas` within 1 uV. `tests/independent/dft.py` computes every printed figure again with `numpy.fft` on the samples of the schematic at tt and on a synthetic record, and agrees within 0.01 dB.
+
+## Noise
+
+The sndr row counts kT/C noise, and a held sample carries two kinds of it. One is the charge that S2 leaves on N when it opens, which stays on the sample for the whole hold. The other is the noise of the held output during the hold, from B_out, its sink and the lines that S1 and the bias tie to the channel. `bin/lamhold noise`, which `make` runs, measures both with .noise on the schematic at tt, ss_hot and ff_cold and writes one file a corner, `build/noise/CORNER.spice`, for the sndr bench to read. The noise row then holds sqrt(kT/C_N) on the extraction at every corner under `signoff run`.
+
+### Sampled noise
+
+When S2 opens, the charge on the N island is C_H (v_N - v_M) + C_P v_N, and in hold it sits on C_H + C_P with M held by S1. The run therefore integrates v_N - k v_M with k = C_H/(C_H + C_P), written as a behavioural source. The noise of v_N alone is not what is sampled, because M is driven through B_in's 1/gm and is no AC ground (second review, case 1, and `tests/noise.test` cases 1 and 2 on resistors). C_H and C_P are read first in acquisition by a one-frequency .ac at 1 MHz. N is driven through 1 F from an AC source, V_B2 is tied to AC ground through 1 F so the clamp only adds a real part, and a second AC source carries M along with N for C_P alone. C_H reads 1081.2, 1215.4 and 954.4 fF at tt, ss_hot and ff_cold, the MIM density of each capacitor corner, and C_P 44.0, 43.6 and 44.2 fF.
+
+The .noise runs from 100 kHz to 100 GHz with INP as the input source. Below 100 kHz, the bin spacing of a 500-sample record at 50 MS/s, the noise only moves a record's DC bin, and every pole of the block lies far below the top. The output is v(qp) - v(qn), and ngspice's per-device totals (`sqrnoise` with a summary point) split it into each channel's own devices and the shared bias and phases. Each channel's file figure is its own part plus half the shared part, and the input figure divides it by the channel's acquisition gain from the input to v_N - k v_M at 1 MHz. The shared part cancels between the channels, to 0.004 uV at tt. kt_ratio is the differential figure over sqrt(kT/C_total) of both channels, and `bin/lamhold noise` writes no file unless it lies within 10 % of 1.
+
+The kit gives a fully-on nfet_g5v0d10v5 too little thermal noise, and a negative density in some places. The RC deck of the design equations with the nfet in place of the pfet (`tests/cases/rc_nfet.sp`, gate at VDD, source at 1.5 V) reads 0.82, 0.88 and 0.18 of kT/C at tt, ss_hot and ff_cold, against 0.92 for the pfet, and `tests/noise.test` case 12 holds it under 0.9 at ff_cold. In the block the sink switch XSW, a fully-on nfet in acquisition, gives a negative total at ff_cold. With the whole transmission gate the sampled run read kt_ratio 1.002, 1.020 and 0.852, and at ff_cold 190 uV^2 of negative contributions, 4.2 % of the total. The noise runs therefore use a copy of the netlist with S2's nfet half left out, as the deck's title comment says, and a run fails when its negative contributions exceed 1 % of its total. With the pfet half alone only XSW stays negative, at 14 uV^2 (0.23 %) at ff_cold.
+
+| Corner | C_H + C_P | Gain to the sample | Sampled, differential | kt_ratio | Each input | Negative part |
+|---|---|---|---|---|---|---|
+| tt | 1125.2 fF | -0.809 | 83.45 uV | 0.972 | 72.92 uV | 0.000 uV^2 |
+| ss_hot | 1259.0 fF | -0.800 | 90.85 uV | 0.972 | 80.30 uV | 0.000 uV^2 |
+| ff_cold | 998.6 fF | -0.817 | 77.77 uV | 0.969 | 67.35 uV | -14.1 uV^2 |
+
+These are `bin/lamhold noise` at commit e924476. S2's pfet half gives 83 to 84 % of the sampled power and B_in 12 to 13 %, two thirds to four fifths of it flicker noise. From 1 kHz the same runs read 84.91, 92.35 and 79.14 uV, kt_ratio 0.989, 0.988 and 0.986. The 3 % shortfall against kT/C is the pfet's own, which the RC deck shows at 8 %, less what B_in and the sink add.
+
+### Hold noise
+
+The hold run holds CLK low, so S1 ties M to V_B1 and S2 is open. S2 then leaves N without a DC level, so each N is tied to its hold level at zero input (from the levels run of the capacitance fit) through 100 Mohm with `noisy=0`, whose pole lies near 1.4 kHz. The run fails if N sits more than 1 mV off that level. With 1 Gohm, leakage moved N by 3.5 mV at ss_hot. The .noise is taken at OUTP - OUTN over the same band, because a held sample is one instant of the output and sees every frequency up to the output pole. Each output's file figure is its channel's own part plus half the shared part.
+
+| Corner | OUTP - OUTN | Each output | B_out and its sink |
+|---|---|---|---|
+| tt | 181.94 uV | 128.65 uV | 94.8 % |
+| ss_hot | 207.98 uV | 147.07 uV | 94.0 % |
+| ff_cold | 161.60 uV | 114.27 uV | 95.8 % |
+
+These are the same runs at commit e924476. S1 gives most of the rest. V_B1 and V_B2 reach both outputs alike, so they cancel in the difference. A hold deck with OUTP alone as its output read 153.9 uV at tt, where the shared bias adds 30 % of the power. `tests/noise.test` case 9 holds the channel noise of B_out and its sink at OUTP against kT (2/3) gm/(g_out C) by hand, with g_out and the load (0.5 pF and the two junctions) from the operating point, within 30 %. It reads 108.8 against 93.2 uV at tt. The kit's model gives the long sink (2.5 um) a channel noise 1.76 times the long-channel figure, and B_out 1.08 times. From 1 kHz the hold figure rises to 185.92, 211.57 and 166.04 uV, by B_out's flicker noise.
+
+The hold noise is about twice the sampled noise, so B_out and its sink, not C_H, set the noise of the held samples.
+
+### Noise row
+
+The project keeps one [[spec]] row of its own in `signoff/sha.toml`, judged at every corner on the extraction: vn_uv = sqrt(kT/C_N) of the worse channel, with C_N the whole capacitance at N in hold at its zero-input level, read by the fit's one-frequency .ac on `$SIGNOFF_NETLIST` at the corner's temperature (`bin/lamhold noise_row`, the `noise` bench). It does not use .noise, because a bench cannot swap S2 in the extracted netlist (review LM3). A [[goal]] could not hold it, because `signoff` runs a bench only for a row that names it and a goal reads one recorded figure (review RV15). Its maximum is the sizer's noise allotment for the sndr row, 320.6 uV at N (`doc/sizing.md`, the rule of C_H), and `tests/noise.test` case 11 holds the two equal.
+
+| Corner | Noise row, signoff | C_N, signoff | Noise row, make extract | Predicted kt_uv | Before the MIM corner |
+|---|---|---|---|---|---|
+| tt | 58.80 uV | 1198.8 fF | 58.80 uV | 60.86 uV | 60.86 uV |
+| ss_hot | 64.20 uV | 1333.8 fF | 64.20 uV | 66.22 uV | 70.07 uV |
+| ff_cold | 54.82 uV | 1071.3 fF | 54.82 uV | 56.98 uV | 53.65 uV |
+
+The signoff column is `signoff run signoff/sha.toml` at commit e924476, which met the row at every corner with 256 uV to spare. The make extract column is `tests/noise.test` case 10 on the same commit, which holds `lamhold predict` within the 10 % band of kt_uv. `predict` used to take C_H at the nominal MIM density at every corner, which put ss_hot 9.1 % high. It now takes the density of the corner's capacitor corner (`parameters_cap_high.spice` and `parameters_cap_low.spice` of the kit), and all three lie 3 to 4 % high, the routes at N that the extraction adds. `tests/noise.test` cases 5.4 and 5.5 run the same code on the stand-in of the fit, 540 and 530 fF at N, and read the hand figure of 88.425 uV from the smaller, in either order.
+
+### The quartered hold capacitor
+
+`tests/faults/hold_cap_quarter.patch` reads C_H at a quarter of its capacitance as the block is built, 11.475 um square against 23.1 um, so the netlist and the layout follow and the sizes stay as they are (`tests/faults.test` case 2.1). A copy of commit e924476 with the patch applied ran `signoff run signoff/sha.toml --only drc,lvs,pex,spec`:
+
+| Figure | Clean | C_H / 4 |
+|---|---|---|
+| hd3_model error, tt | -1.35 dB (met) | -4.66 dB (fails) |
+| HD3 measured / eq. 7, tt | -92.86 / -91.50 dB | -86.47 / -81.82 dB |
+| error with C_H + C0 kept (eq. 5) | +0.20 dB | +0.94 dB |
+| noise row, tt / ss_hot / ff_cold | 58.80 / 64.20 / 54.82 uV | 108.55 / 118.92 / 100.73 uV |
+| thd, worst | -62.81 dBc | -62.50 dBc |
+| pedestal, mean - 3 sigma to mean + 3 sigma, worst | -3.24 to 3.17 mV | -1.87 to 2.07 mV |
+| feedthrough, worst | -60.64 dB | -61.92 dB |
+| settling, worst | 3.25 ns | 3.23 ns |
+| supply, worst | 2.817 mA | 2.808 mA |
+
+Only hd3_model fails, so the fault's entry names `spec:hd3_model`, and the faults check of `signoff run` catches it. Eq. 7 drops (1 + C0/C_H)^3, 1.6 dB at the sized C_H and 5.6 dB at a quarter of it with C0 at 69 fF, and with that factor kept the error stays under 1 dB. The noise row keeps a wide margin at C_H/4, as review BU4 foresaw. The pedestal even improves, because less of B_in's offset reaches the output through the smaller hold gain.
 
 ## The pfet channel
 
