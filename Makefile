@@ -33,7 +33,7 @@ NOISE = $(foreach corner,tt ss_hot ff_cold,build/noise/$(corner).spice)
 
 noise: $(NOISE)
 
-$(NOISE) &: build/netlist/sha.spice $(SIZES) lamhold/noise.tcl lamhold/fit.tcl lamhold/spice.tcl
+$(NOISE) &: build/netlist/sha.spice $(SIZES) lamhold/noise.tcl lamhold/fit.tcl lamhold/spice.tcl lamhold/equations.tcl
 	tclsh bin/lamhold noise build/netlist/sha.spice build/noise $(SIZES)
 
 # testbenches drawn in xschem, netlisted to the decks that signoff runs; each

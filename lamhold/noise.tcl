@@ -147,7 +147,10 @@ proc lamhold::noise::hold_deck {header netlist levels hold} {
     variable high
     variable points
     variable tie
-    set lines [list [deck "sha output noise in hold" {} $header $netlist $levels 0]]
+    set lines [list [deck "sha output noise in hold" \
+        [list "S2 is its pfet half alone here, as in the sampled run. Open in hold, the nfet" \
+            "half would only add its junction and leakage at N."] \
+        $header $netlist $levels 0]]
     foreach side {p n} {
         lappend lines "VH$side h$side 0 dc [dict get $hold $side]" "RH$side h$side xdut.x$side.n $tie noisy=0"
     }
@@ -192,7 +195,7 @@ proc lamhold::noise::raw {file} {
     }
     set result {}
     foreach name $names value [lrange $numbers 1 end] {
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             fail $file $name "'$value' is not a number"
         }
         dict set result $name $value

@@ -76,6 +76,12 @@ test noise-3.6 {a variable line without its type fails naming the section} -body
     lamhold::noise::raw $file
 } -returnCodes error -match glob -result {*garbled.raw: Variables: unread line *}
 
+test noise-3.7 {an infinite value fails naming the vector} -body {
+    set file [raw_case inf.raw [string map {"\t6.0e-10\n" "\tinf\n"} [raw_text]]]
+    lamhold::noise::raw $file
+} -returnCodes error -match glob \
+    -result {*inf.raw: onoise_total.m.xdut.xbias.xb2.msky130_fd_pr__pfet_g5v0d10v5: 'inf' is not a number}
+
 # the split by device
 
 test noise-4.1 {each device is counted once, by channel, and generators are left out} -body {
