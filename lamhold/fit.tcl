@@ -619,41 +619,48 @@ proc lamhold::fit::harmonic {scaled held source} {
     return [list [expr {$e3 / (4 * $e1)}] [expr {$error3 / (4 * abs($e1))}] $e1 [dict get $regression rms]]
 }
 
-# bin/lamhold fit and hd3_model. Without a netlist, hd3_model runs as the
-# signoff command bench, on SIGNOFF_NETLIST in SIGNOFF_DIR.
-proc lamhold::fit::main {command arguments} {
+# Where a command runs: on NETLIST at a corner of lamhold::spice (tt unless
+# given), or, for a signoff command bench given no netlist, on
+# SIGNOFF_NETLIST in SIGNOFF_DIR. Returns a dict of netlist, corner,
+# folder, temperature in C and sizes, or fails with what to print.
+proc lamhold::fit::place {command arguments bench} {
     global env
-    if {$command eq "hd3_model" && [llength $arguments] <= 1} {
-        lassign $arguments sizes
+    if {$bench && [llength $arguments] <= 1} {
         foreach name {SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
             if {![info exists env($name)]} {
-                puts stderr "lamhold hd3_model: $name is not set; give NETLIST and CORNER"
-                return 2
+                error "lamhold $command: $name is not set; give NETLIST and CORNER"
             }
         }
-        set netlist $env(SIGNOFF_NETLIST)
-        set corner signoff
-        set folder $env(SIGNOFF_DIR)/hd3_model
-        set temperature $env(SIGNOFF_TEMP)
+        set place [dict create netlist $env(SIGNOFF_NETLIST) corner signoff \
+            folder $env(SIGNOFF_DIR)/$command temperature $env(SIGNOFF_TEMP) sizes [lindex $arguments 0]]
     } else {
         lassign $arguments netlist corner sizes
         if {$netlist eq "" || [llength $arguments] > 3} {
-            puts stderr [lamhold::usage]
-            return 2
+            error [lamhold::usage]
         }
         if {$corner eq ""} {
             set corner tt
         }
         if {![dict exists $lamhold::spice::corners $corner]} {
-            puts stderr "lamhold $command: unknown corner '$corner'"
-            return 2
+            error "lamhold $command: unknown corner '$corner'"
         }
-        set folder [file join build $command $corner]
-        set temperature [dict get $lamhold::spice::corners $corner temp]
+        set place [dict create netlist $netlist corner $corner folder [file join build $command $corner] \
+            temperature [dict get $lamhold::spice::corners $corner temp] sizes $sizes]
     }
-    if {$sizes eq ""} {
-        set sizes build/sha/sizes.tcl
+    if {[dict get $place sizes] eq ""} {
+        dict set place sizes build/sha/sizes.tcl
     }
+    return $place
+}
+
+# bin/lamhold fit and hd3_model. Without a netlist, hd3_model runs as the
+# signoff command bench, on SIGNOFF_NETLIST in SIGNOFF_DIR.
+proc lamhold::fit::main {command arguments} {
+    if {[catch {place $command $arguments [expr {$command eq "hd3_model"}]} place]} {
+        puts stderr $place
+        return 2
+    }
+    dict with place {}
 
     if {[catch {
         set levels [dict get [lamhold::sizes::read $sizes] levels]

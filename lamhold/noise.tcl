@@ -515,35 +515,11 @@ proc lamhold::noise::main {arguments} {
 # bin/lamhold noise_row [NETLIST CORNER] [SIZES]. Without a netlist it is
 # the signoff command bench, on SIGNOFF_NETLIST in SIGNOFF_DIR.
 proc lamhold::noise::main_row {arguments} {
-    global env
-    if {[llength $arguments] <= 1} {
-        lassign $arguments sizes
-        foreach name {SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
-            if {![info exists env($name)]} {
-                puts stderr "lamhold noise_row: $name is not set; give NETLIST and CORNER"
-                return 2
-            }
-        }
-        set netlist $env(SIGNOFF_NETLIST)
-        set corner signoff
-        set folder $env(SIGNOFF_DIR)/noise
-        set temperature $env(SIGNOFF_TEMP)
-    } else {
-        lassign $arguments netlist corner sizes
-        if {[llength $arguments] > 3} {
-            puts stderr [lamhold::usage]
-            return 2
-        }
-        if {![dict exists $lamhold::spice::corners $corner]} {
-            puts stderr "lamhold noise_row: unknown corner '$corner'"
-            return 2
-        }
-        set folder [file join build noise_row $corner]
-        set temperature [dict get $lamhold::spice::corners $corner temp]
+    if {[catch {lamhold::fit::place noise_row $arguments 1} place]} {
+        puts stderr $place
+        return 2
     }
-    if {$sizes eq ""} {
-        set sizes build/sha/sizes.tcl
-    }
+    dict with place {}
     if {[catch {
         if {![string is double -strict $temperature]} {
             fail SIGNOFF_TEMP temperature "expected a number, got '$temperature'"
