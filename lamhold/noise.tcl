@@ -2,8 +2,6 @@
 # output, and the noise row's sqrt(kT/C_N) on any netlist of the block
 
 namespace eval lamhold::noise {
-    variable corners {tt ss_hot ff_cold}
-
     # band of the .noise runs in Hz. Below the bin spacing of a 500-sample
     # record at 50 MS/s the noise only moves the record's DC bin, and every
     # pole of the block lies far below the top.
@@ -288,6 +286,21 @@ proc lamhold::noise::positive {figures name source} {
     return $value
 }
 
+# C_H + C_P and C_H of each channel, in F, from the capacitance run.
+proc lamhold::noise::capacitances {found folder} {
+    set source $folder/run.log
+    set result {}
+    foreach side {p n} {
+        set c_total [positive $found c_total_$side $source]
+        set c_h [expr {$c_total - [positive $found c_parasitic_$side $source]}]
+        if {$c_h <= 0} {
+            fail $source c_parasitic_$side "C_P is not less than C_H + C_P"
+        }
+        dict set result $side [dict create c_total $c_total c_h $c_h]
+    }
+    return $result
+}
+
 # Every figure of a noise file from the runs of one corner: the
 # capacitance run, the sampled run and the hold run, each {figures folder},
 # with the hold levels of N that the hold run was tied to.
@@ -295,17 +308,10 @@ proc lamhold::noise::figures {capacitance sampled hold temperature levels} {
     variable low
     variable high
     variable settle
-    lassign $capacitance found folder
-    set source $folder/run.log
     set result [dict create low_hz $low high_hz $high temperature_k $temperature]
-    foreach side {p n} {
-        set c_total [positive $found c_total_$side $source]
-        set c_h [expr {$c_total - [positive $found c_parasitic_$side $source]}]
-        if {$c_h <= 0} {
-            fail $source c_parasitic_$side "C_P is not less than C_H + C_P"
-        }
-        dict set result c_total_${side}_ff [expr {1e15 * $c_total}]
-        dict set result c_h_${side}_ff [expr {1e15 * $c_h}]
+    dict for {side values} [capacitances {*}$capacitance] {
+        dict set result c_total_${side}_ff [expr {1e15 * [dict get $values c_total]}]
+        dict set result c_h_${side}_ff [expr {1e15 * [dict get $values c_h]}]
     }
 
     lassign $sampled found folder
@@ -371,12 +377,9 @@ proc lamhold::noise::run {netlist sizesfile corners folder} {
     set hold {}
     foreach corner $corners {
         set header [lamhold::spice::header $corner]
-        set capacitance [lindex [dict get $first $folder/$corner/capacitance] 0]
         set weights {}
-        foreach side {p n} {
-            set source $folder/$corner/capacitance/run.log
-            set c_total [positive $capacitance c_total_$side $source]
-            dict set weights $side [expr {($c_total - [positive $capacitance c_parasitic_$side $source]) / $c_total}]
+        dict for {side values} [capacitances {*}[dict get $first $folder/$corner/capacitance]] {
+            dict set weights $side [expr {[dict get $values c_h] / [dict get $values c_total]}]
         }
         set found [lindex [dict get $first $folder/$corner/levels] 0]
         foreach side {p n} {
@@ -480,7 +483,7 @@ proc lamhold::noise::vn {totals temperature} {
 # bin/lamhold noise [NETLIST [FOLDER [SIZES]]]: the noise runs of the
 # schematic at every corner, one file a corner in the folder.
 proc lamhold::noise::main {arguments} {
-    variable corners
+    set corners $lamhold::predict::corners
     if {[llength $arguments] > 3} {
         puts stderr [lamhold::usage]
         return 2
