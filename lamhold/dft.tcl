@@ -145,3 +145,34 @@ proc lamhold::dft::analyse {values cycles {last {}}} {
     dict set result spur_bin $spur
     return $result
 }
+
+# Effective number of bits of a full-scale SNDR in dB: (SNDR - 1.76)/6.02,
+# an ideal quantiser's SNR of 6.02 N + 1.76 dB read backwards.
+proc lamhold::dft::enob {sndr} {
+    if {![string is double -strict $sndr] || !($sndr == $sndr)} {
+        error "sndr: expected a number of dB, got '$sndr'"
+    }
+    return [expr {($sndr - 10 * log10(1.5)) / (20 * log10(2))}]
+}
+
+# Amplitude and phase in radians of one bin of a record, its cosine part
+# against its sine part as lamhold::dft::spectrum sums them.
+proc lamhold::dft::phasor {values bin} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "expected 2 or more samples, got $count"
+    }
+    if {![string is integer -strict $bin] || $bin < 1 || 2 * $bin >= $count} {
+        error "bin: expected a whole number from 1 to below half of $count, got '$bin'"
+    }
+    set step [expr {2 * acos(-1) / $count}]
+    set real 0.0
+    set imaginary 0.0
+    set phase 0
+    foreach value $values {
+        set real [expr {$real + $value * cos($step * $phase)}]
+        set imaginary [expr {$imaginary - $value * sin($step * $phase)}]
+        set phase [expr {($phase + $bin) % $count}]
+    }
+    return [list [expr {2 * hypot($real, $imaginary) / $count}] [expr {atan2($imaginary, $real)}]]
+}

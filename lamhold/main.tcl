@@ -6,6 +6,7 @@ proc lamhold::usage {} {
     return "usage: lamhold netlist \[SIZES\] \[OUTPUT\] | lamhold levels \[SIZES\]\
  | lamhold fit NETLIST \[CORNER\] \[SIZES\] | lamhold hd3_model \[NETLIST CORNER\] \[SIZES\]\
  | lamhold noise \[NETLIST \[FOLDER \[SIZES\]\]\] | lamhold noise_row \[NETLIST CORNER\] \[SIZES\]\
+ | lamhold sndr \[NETLIST CORNER\] \[SIZES\]\
  | lamhold spec \[--json\] SPEC\
  | lamhold predict \[--json\] \[SIZES\]\
  | lamhold size \[--channels LIST\] SPEC\
@@ -44,6 +45,9 @@ proc lamhold::main {arguments} {
         }
         noise_row {
             return [noise::main_row $rest]
+        }
+        sndr {
+            return [sndr::main $rest]
         }
         predict {
             return [predict::main $rest]

@@ -14,7 +14,7 @@ namespace eval lamhold::predict {
     # relative bands of the predictions, given in the design notes
     variable bands {
         supply_ma 0.10 held_gain 0.10 kt_uv 0.10 feedthrough_db 3.0 settle_ns 0.5
-        acquisition_ns 0.5 pedestal_mv 0.5 hd3_dbc 3.0 thd_dbc 3.0
+        acquisition_ns 0.5 pedestal_mv 0.5 hd3_dbc 3.0 thd_dbc 3.0 sndr_db 3.0
     }
 
     # the layout's capacitance on M, N and OUT of each channel, in F, that
@@ -27,6 +27,7 @@ namespace eval lamhold::predict {
     variable keys {
         supply_ma held_gain kt_uv feedthrough_db settle_ns s1_ns output_ns common_ns acquisition_ns acquisition_finished pedestal_mv
         hd3_dbc hd3 hd3_followers_dbc hd3_followers hd3_total_dbc thd_dbc
+        hold_noise_uv noise_out_uv sndr_db
     }
 }
 
@@ -195,7 +196,7 @@ proc lamhold::predict::operating {figures corner {polarity nfet}} {
             hold_pos_xp_bout_gm hold_pos_xp_bout_gmbs hold_pos_xp_out hold_pos_xn_out
             acq_pos_xp_bin_gds acq_pos_xp_sink_gds acq_pos_xp_bin_gm hold_pos_xp_bout_gds hold_pos_xp_osink_gds
             hold_pos_xp_n hold_pos_xn_n hold_pos_xn_bout_gm hold_pos_xn_bout_gmbs hold_pos_xn_bout_gds
-            hold_pos_xn_osink_gds hold_pos_b1_gm hold_pos_b1_gmbs}
+            hold_pos_xn_osink_gds hold_pos_b1_gm hold_pos_b1_gmbs hold_pos_xp_osink_gm hold_pos_xn_osink_gm}
     if {$polarity eq "pfet"} {
         lappend names hold_pos_vdd hold_pos_xp_bin_cgb hold_neg_xp_bin_cgs hold_neg_xp_bin_cgb
     } else {
@@ -333,6 +334,27 @@ proc lamhold::predict::estimate {sizesfile figures corner fitted followers} {
     dict set result hd3_followers_dbc [lamhold::followers::decibels $third]
     dict set result hd3_total_dbc [dict get $total hd3_dbc]
     dict set result thd_dbc [dict get $total thd_dbc]
+
+    # SNDR of the full-scale tone at the held output: the THD above, kT/C
+    # at N of each channel through B_out, and the thermal noise of B_out
+    # and its sink at OUT of each channel, a channel noise current of
+    # 4kT(2/3)gm into g_out and the load, which gives kT(2/3)gm/(g_out C).
+    # The two channels sit at the two ends of the held range.
+    set kt [expr {$lamhold::equations::boltzmann * ([dict get $entry temp] + 273.15)}]
+    set c_out [expr {$load + [dict get $allowance out]}]
+    set hold_noise 0.0
+    foreach side {xp xn} {
+        set gm [set hold_pos_${side}_bout_gm]
+        set g_out [expr {$gm + [set hold_pos_${side}_bout_gmbs] + [set hold_pos_${side}_bout_gds] + [set hold_pos_${side}_osink_gds]}]
+        set hold_noise [expr {$hold_noise + $kt * 2.0 / 3.0 * ($gm + [set hold_pos_${side}_osink_gm]) / ($g_out * $c_out)}]
+    }
+    set sampled [expr {2 * ([dict get $gain a_out] * 1e-6 * [dict get $result kt_uv]) ** 2}]
+    set noise [expr {$sampled + $hold_noise}]
+    set signal [expr {($fullscale / 2) ** 2 / 2}]
+    set distortion [expr {$signal * pow(10, [dict get $total thd_dbc] / 10.0)}]
+    dict set result hold_noise_uv [expr {1e6 * sqrt($hold_noise / 2)}]
+    dict set result noise_out_uv [expr {1e6 * sqrt($noise)}]
+    dict set result sndr_db [expr {10 * log10($signal / ($distortion + $noise))}]
     return $result
 }
 

@@ -977,13 +977,14 @@ proc lamhold::sizer::report {results refused kept built source commit runs secon
     lappend lines ""
 
     lappend lines "## Predictions" ""
-    lappend lines "| Channel | Corner | Supply (mA) | Held gain | kT/C (uV) | Feedthrough (dB) | Settling (ns) | Acquisition (ns) | Pedestal (mV) | HD3, eq. 7 (dBc) | HD3, followers (dBc) | THD (dBc) |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "| Channel | Corner | Supply (mA) | Held gain | kT/C (uV) | Feedthrough (dB) | Settling (ns) | Acquisition (ns) | Pedestal (mV) | HD3, eq. 7 (dBc) | HD3, followers (dBc) | THD (dBc) | Output noise (uV) | SNDR (dB) |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {polarity result} $results {
         dict for {corner values} [dict get $result predictions] {
             set cells {}
             foreach {key form} {supply_ma %.3f held_gain %.4f kt_uv %.1f feedthrough_db %.1f settle_ns %.2f
-                    acquisition_ns %.2f pedestal_mv %.2f hd3_dbc %.1f hd3_followers_dbc %.1f thd_dbc %.1f} {
+                    acquisition_ns %.2f pedestal_mv %.2f hd3_dbc %.1f hd3_followers_dbc %.1f thd_dbc %.1f
+                    noise_out_uv %.1f sndr_db %.1f} {
                 lappend cells [format $form [dict get $values $key]]
             }
             lappend lines "| $polarity | $corner | [join $cells { | }] |"

@@ -58,18 +58,28 @@ proc lamhold::thd::holds {file times clock} {
     return [list $result $low [expr {$high - $low}]]
 }
 
+# The records of a bench: count, cycles, records and warmup, those of the
+# thd bench unless a dict of them is given.
+proc lamhold::thd::layout {{given {}}} {
+    set result [dict create]
+    foreach name {count cycles records warmup} {
+        variable $name
+        dict set result $name [set $name]
+    }
+    return [dict merge $result $given]
+}
+
 # One sample per hold phase of a wave file: the differential output
 # `before` ahead of the acquisition edge, and the input at the hold edge.
-# A wave that does not hold exactly the records after the warm-up at the
-# rate, or whose sample would fall outside a hold phase, fails naming the
-# file and the vector.
-proc lamhold::thd::pick {file} {
+# A wave that does not hold exactly the records of the layout after its
+# warm-up at the rate, or whose sample would fall outside a hold phase,
+# fails naming the file and the vector.
+proc lamhold::thd::pick {file {given {}}} {
     variable rate
-    variable count
-    variable records
-    variable warmup
     variable before
     variable slack
+    set shape [layout $given]
+    dict with shape {}
     set wave [lamhold::bench::wave $file]
     set run [dict create file $file]
     foreach name {time v(clk) diff vin} {
@@ -112,9 +122,12 @@ proc lamhold::thd::pick {file} {
     return $result
 }
 
-# The records of a list of samples, each `count` long.
-proc lamhold::thd::split_records {values} {
-    variable count
+# The records of a list of samples, each `count` long, that of the thd
+# bench unless given.
+proc lamhold::thd::split_records {values {count {}}} {
+    if {$count eq ""} {
+        set count [dict get [layout] count]
+    }
     set result {}
     for {set first 0} {$first < [llength $values]} {incr first $count} {
         lappend result [lrange $values $first [expr {$first + $count - 1}]]
@@ -157,11 +170,13 @@ proc lamhold::thd::analyse {values source} {
     return $result
 }
 
-# Holds the input's samples to a clean coherent tone in every record.
-proc lamhold::thd::coherent {inputs file} {
-    variable cycles
+# Holds the input's samples to a clean coherent tone in every record of
+# the layout.
+proc lamhold::thd::coherent {inputs file {given {}}} {
     variable purity
-    foreach record [split_records $inputs] {
+    set shape [layout $given]
+    dict with shape {}
+    foreach record [split_records $inputs $count] {
         if {[catch {lamhold::dft::analyse $record $cycles} figures]} {
             fail $file vin $figures
         }
