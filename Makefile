@@ -96,6 +96,7 @@ independent: $(PYTHON)
 	$(PYTHON) tests/independent/solves.py
 	$(PYTHON) tests/independent/spec_lock.py
 	$(PYTHON) tests/independent/dft.py
+	$(PYTHON) tests/independent/sndr.py
 	$(PYTHON) -m unittest discover -s tests/independent -p 'test_*.py'
 
 signoff: sha

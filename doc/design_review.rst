@@ -223,8 +223,9 @@ of 10 to 20 ps. The design notes describe each fix.
        against 6.30 mV before, and 0.04 mV from 20 to 40 ns (``tail.sp``,
        ss_hot, schematic of commits bf45642 and 32b7f29)
      - ``tests/tail.test`` prints the V_B1 movement; the thd bench measures
-       THD at 4.9 MHz, and the THD at 24 MHz is open in ``sha:spec:sndr``
-       until the sndr bench exists
+       THD at 4.9 MHz, and the sndr bench THD at 24 MHz on its twin records
+       without noise, -65.64, -63.37 and -65.83 dBc at tt, ss_hot and
+       ff_cold (``signoff run`` at commit 7577ed0)
 
 Review of the sized block
 -------------------------
@@ -325,10 +326,11 @@ run exists and passes.
      - NOUT's time constant comes down, so a short warm-up is stationary,
        and each bench change closes only with CI inside 60 minutes on two
        processors
-     - ``taskset -c 0,1 bash .ci/run`` at each change; the thd bench with
-       its 20 periods of warm-up runs inside the budget (the closing note of
-       this change gives the run), and ``lamhold:review:RV8`` stays open
-       until the sndr bench does
+     - ``taskset -c 0,1 bash .ci/run`` at each change; with the thd bench
+       and the sndr bench, each with 20 periods of warm-up, it ended in
+       2630 s on a clean clone of commit 7577ed0, with the sndr bench at
+       75 to 86 s a corner against the thd bench's 69 to 77 s (design
+       notes, section SNDR)
    * - RV9
      - one repair issue held the design, the layout and the crossings
      - low
@@ -388,7 +390,11 @@ its test or run exists.
      - high
      - steady state proven on the tone or a noiseless twin record, purity
        read at the ideal sources ahead of the trnoise
-     - open, ``lamhold:review:RV14``
+     - the sndr bench holds the tone of every record to the twin's and the
+       twin's two records to each other (``tests/sndr.test`` cases 4.1 to
+       4.3), reads the input at the ideal sources (case 5.6), and is
+       steady at tt, ss_hot and ff_cold under ``signoff run`` (commit
+       7577ed0)
    * - RV15
      - a [[goal]] cannot read a bench figure at every corner, since
        ``signoff`` runs a bench only for a row that names it

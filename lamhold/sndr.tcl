@@ -238,6 +238,7 @@ proc lamhold::sndr::analyse {values source} {
     dict set result sfdr_noisy_db [decibels [expr {$tone / $largest}] $source spur]
     dict set result tone_mv [expr {1e3 * sqrt($tone)}]
     set noise_and_distortion $rest
+    set noisy_tone $tone
 
     # the twin, both records averaged
     set twin_parts [parts [averaged $twin] $cycles $count]
@@ -279,7 +280,7 @@ proc lamhold::sndr::analyse {values source} {
     }
     set held [expr {[power $noise] / [llength $noise]}]
     dict set result noise_uv [expr {1e6 * sqrt($held)}]
-    dict set result snr_db [decibels [expr {$tone / 2 / $held}] $source noise]
+    dict set result snr_db [decibels [expr {$noisy_tone / 2 / $held}] $source noise]
     return $result
 }
 

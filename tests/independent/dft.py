@@ -9,7 +9,7 @@ import sys
 import numpy
 
 import tclrun
-from tclrun import CheckError, run_tcl
+from tclrun import CheckError, run_tcl  # noqa: F401, the tests read CheckError here
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 TOLERANCE_DB = 0.01
@@ -46,20 +46,7 @@ def read_figures(text, source):
 
 
 def read_samples(path):
-    lines = pathlib.Path(path).read_text().split("\n")
-    if lines[0].split() != ["time", "sample"]:
-        raise CheckError(f"{path}: line 1: expected the header 'time sample'")
-    values = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != 2:
-            raise CheckError(f"{path}: line {number}: expected a time and a sample")
-        values.append(float(words[1]))
-    if len(values) != COUNT * RECORDS:
-        raise CheckError(f"{path}: {len(values)} samples, expected {COUNT * RECORDS}")
-    return numpy.array(values)
+    return numpy.array(tclrun.read_samples(path, COUNT * RECORDS))
 
 
 def folded(index):
@@ -127,21 +114,8 @@ def main():
     parser.add_argument("--root", default=str(ROOT), help="folder that holds lamhold/")
     arguments = parser.parse_args()
 
-    failed = 0
-    for case in CASES:
-        try:
-            tcl = tcl_figures(arguments.root, case)
-            second = numpy_figures(read_samples(ROOT / case))
-        except CheckError as error:
-            print(f"dft: {error}", file=sys.stderr)
-            return 1
-        for name in KEYS:
-            reason = agree(name, tcl[name], second[name])
-            print(f"{case} {name:14s} Tcl {tcl[name]:12.4f}  numpy {second[name]:12.4f}  {'ok' if reason is None else 'FAIL'}")
-            if reason is not None:
-                print(f"dft: {case}: {reason}", file=sys.stderr)
-                failed += 1
-    return 1 if failed else 0
+    return tclrun.compare_cases("dft", CASES, KEYS, lambda case: tcl_figures(arguments.root, case),
+                                lambda case: numpy_figures(read_samples(ROOT / case)), agree)
 
 
 if __name__ == "__main__":

@@ -63,3 +63,43 @@ def planted(script, root, patch):
 def run_check(script, root):
     return subprocess.run([sys.executable, str(script), "--root", str(root)],
                           capture_output=True, text=True, timeout=120)
+
+
+def read_samples(path, wanted):
+    """The samples of a file that the post scripts write: a header, then a time and a sample a line."""
+    lines = pathlib.Path(path).read_text().split("\n")
+    if lines[0].split() != ["time", "sample"]:
+        raise CheckError(f"{path}: line 1: expected the header 'time sample'")
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 2:
+            raise CheckError(f"{path}: line {number}: expected a time and a sample")
+        try:
+            values.append(float(words[1]))
+        except ValueError:
+            raise CheckError(f"{path}: line {number}: '{words[1]}' is not a number") from None
+    if len(values) != wanted:
+        raise CheckError(f"{path}: {len(values)} samples, expected {wanted}")
+    return values
+
+
+def compare_cases(tag, cases, keys, tcl_figures, second_figures, agree):
+    """Prints each figure of each case from the Tcl and a second way; 1 when any disagrees or a case cannot be read."""
+    failed = 0
+    for case in cases:
+        try:
+            tcl = tcl_figures(case)
+            second = second_figures(case)
+        except CheckError as error:
+            print(f"{tag}: {error}", file=sys.stderr)
+            return 1
+        for name in keys:
+            reason = agree(name, tcl[name], second[name])
+            print(f"{case} {name:16s} Tcl {tcl[name]:12.4f}  numpy {second[name]:12.4f}  {'ok' if reason is None else 'FAIL'}")
+            if reason is not None:
+                print(f"{tag}: {case}: {reason}", file=sys.stderr)
+                failed += 1
+    return 1 if failed else 0

@@ -103,6 +103,14 @@ class Read(unittest.TestCase):
             with self.assertRaisesRegex(dft.CheckError, r"short\.txt: 101 samples, expected 102$"):
                 dft.read_samples(path)
 
+    def test_garbled_samples_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "garbled.txt"
+            lines = (ROOT / dft.CASES[0]).read_text().splitlines()
+            path.write_text("\n".join(lines[:5] + [" 5.1e-07 0.6x"] + lines[6:]) + "\n")
+            with self.assertRaisesRegex(dft.CheckError, r"garbled\.txt: line 6: '0\.6x' is not a number$"):
+                dft.read_samples(path)
+
 
 class Known(unittest.TestCase):
     def test_a_third_harmonic_at_minus_60_dbc(self):

@@ -11,7 +11,7 @@ Lamhold is a Tcl sizing tool for ADC front ends on SKY130. Its first block is `s
 | CLK | input | 3.3 V clock, acquisition while high |
 | IBIAS | input | 50 uA reference current into the block |
 
-`bin/lamhold size specs/sha.spec` sizes the block from its specification and writes `build/sha/sizes.tcl`, which both the netlist writer and the Magic layout read. It sizes the nfet and the pfet channel and keeps the one with the larger least margin over the level conditions, as `doc/sizing.md` reports. The sizer also writes the xschem schematics and symbols of `sha` and its cells into `xschem/`, which are committed. The supply, settling, feedthrough, pedestal and thd benches are xschem testbenches (`benches/*.sch`) that `make` netlists into `build/benches/`, the decks that `signoff/sha.toml` names. The settling, feedthrough and thd benches write their waveforms for a Tcl post script (`benches/settling.tcl`, `benches/feedthrough.tcl`, `benches/thd.tcl`). The held-gain bench (`benches/hold.sp`), the level benches, the clocked runs (`benches/swing.sp`, `benches/recovery.sp`), the split of the settling time into its parts (`benches/split.sp`, read by `bin/lamhold split`) and the DC transfers of the followers (`benches/followers_acq.sp`, `benches/followers_hold.sp`) are still plain ngspice decks. `bin/lamhold noise` integrates .noise on the schematic at each corner, for the charge that S2 samples onto N and for the held output, and writes `build/noise/CORNER.spice` for the sndr bench. The noise row of `signoff/sha.toml`, sqrt(kT/C_N) with C_N measured at N of the extraction, is the command bench `bin/lamhold noise_row`.
+`bin/lamhold size specs/sha.spec` sizes the block from its specification and writes `build/sha/sizes.tcl`, which both the netlist writer and the Magic layout read. It sizes the nfet and the pfet channel and keeps the one with the larger least margin over the level conditions, as `doc/sizing.md` reports. The sizer also writes the xschem schematics and symbols of `sha` and its cells into `xschem/`, which are committed. The supply, settling, feedthrough, pedestal, thd and sndr benches are xschem testbenches (`benches/*.sch`) that `make` netlists into `build/benches/`, the decks that `signoff/sha.toml` names. The settling, feedthrough and thd benches write their waveforms for a Tcl post script (`benches/settling.tcl`, `benches/feedthrough.tcl`, `benches/thd.tcl`). The held-gain bench (`benches/hold.sp`), the level benches, the clocked runs (`benches/swing.sp`, `benches/recovery.sp`), the split of the settling time into its parts (`benches/split.sp`, read by `bin/lamhold split`) and the DC transfers of the followers (`benches/followers_acq.sp`, `benches/followers_hold.sp`) are still plain ngspice decks. `bin/lamhold noise` integrates .noise on the schematic at each corner, for the charge that S2 samples onto N and for the held output, and writes `build/noise/CORNER.spice` for the sndr bench. The sndr bench is the command bench `bin/lamhold sndr`, which puts the noise of that file into the deck's trnoise sources at the corner, runs the deck on the netlist that it is given and reads the held samples of its wave. The noise row of `signoff/sha.toml`, sqrt(kT/C_N) with C_N measured at N of the extraction, is the command bench `bin/lamhold noise_row`.
 
 ## Set-up
 
@@ -37,13 +37,13 @@ Each testbench netlists `sha` as an instance alone, so that `signoff` can put th
 | Path | Contents |
 |---|---|
 | specs/sha.spec | the specification: conditions, corners and every row of `signoff/sha.limits.toml` with its unit (`bin/lamhold spec --json`) |
-| lamhold/, bin/lamhold | the tool (`bin/lamhold size`, `netlist`, `levels`, `fit`, `hd3_model`, `noise`, `noise_row`, `spec`, `predict`, `run`, `split` and `agree`) and its design equations (`lamhold/equations.tcl`) |
+| lamhold/, bin/lamhold | the tool (`bin/lamhold size`, `netlist`, `levels`, `fit`, `hd3_model`, `noise`, `noise_row`, `sndr`, `spec`, `predict`, `run`, `split` and `agree`) and its design equations (`lamhold/equations.tcl`) |
 | layout/ | the floorplan (`layout/floorplan.tcl`), Magic Tcl that places the kit's generated devices on it and routes them, the extraction (`make extract`), and `layout/render.py`, which draws `doc/sha-layout.png` with KLayout (`make picture`) |
 | xschem/ | schematics and symbols of `sha` and its cells, written by `bin/lamhold size` |
 | benches/ | the testbenches in xschem with their post scripts, and the other ngspice decks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltests, their inputs in tests/cases and planted faults in tests/faults |
-| tests/independent | the design equations solved a second way with SciPy, the held-sample spectra of the thd bench by numpy.fft, and the specification checked against the lock |
+| tests/independent | the design equations solved a second way with SciPy, the held-sample spectra of the thd and sndr benches by numpy.fft, and the specification checked against the lock |
 | tests/misses | cases that fail today, each with its row in `signoff/pending`; they run and print, and are counted as skipped |
 | doc/ | design notes, the sizing and level reports, the picture of the layout and the design review |
 

@@ -273,6 +273,9 @@ With the hand-set sizes, eq. 7 met its 3 dB band on the schematic and missed it 
 | hd3_dbc | eq. 7 with the fitted alpha2 and the full-scale amplitude at M | 3 dB, the band of the hd3_model row |
 | hd3_followers_dbc | HD3 of the DC transfers of B_in in acquisition and B_out in hold, taken through the hold to the differential output at full scale | none of its own, it is part of thd_dbc |
 | thd_dbc | harmonics 2 to 9 of the same cascade, with the HD3 of eq. 7 added to the followers' with its sign | 3 dB |
+| hold_noise_uv | kT (2/3) gm/(g_out C) of B_out and its sink at one output, with C the 0.5 pF load and the 80 fF on OUT, the rms of the two channels at the input peak | none of its own, it is part of sndr_db |
+| noise_out_uv | kT/C at N of both channels through B_out's gain, and hold_noise_uv of both outputs, at OUTP - OUTN | none of its own, it is part of sndr_db |
+| sndr_db | the full-scale tone at the held output over thd_dbc's harmonics and noise_out_uv | 3 dB, the band of thd_dbc, which sets it |
 
 The settling, acquisition and pedestal bands are wide because each model leaves out a known term. Settling now starts at the CLK edge, but takes V_B1's recovery as linear and the three parts one after another, and its layout allowances are one extraction's. Acquisition takes N as clamped and counts no parasitic at M. The pedestal leaves out the mismatch of charge injection and of C_H. The hold benches now measure all four on the schematic at tt (section Hold benches). The pedestal (3.25 against 2.55 mV) and the feedthrough (-67.28 against -66.27 dB) land inside their bands. The settling prediction (1.20 against 3.43 ns) and the acquisition prediction (3.52 ns against the 10 ns window) miss, as do the feedthrough at ss_hot (-58.34 against -62.03 dB), and all three are listed misses.
 
@@ -649,6 +652,44 @@ The signoff column is `signoff run signoff/sha.toml` at commit e924476, which me
 | supply, worst | 2.817 mA | 2.808 mA |
 
 Only hd3_model fails, so the fault's entry names `spec:hd3_model`, and the faults check of `signoff run` catches it. Eq. 7 drops (1 + C0/C_H)^3, 1.6 dB at the sized C_H and 5.6 dB at a quarter of it with C0 at 69 fF, and with that factor kept the error stays under 1 dB. The noise row keeps a wide margin at C_H/4, as review BU4 foresaw. The pedestal even improves, because less of B_in's offset reaches the output through the smaller hold gain.
+
+## SNDR
+
+The sndr row asks for 56 dB of held samples at 24 MHz with their noise. `benches/sndr.sch` is the thd bench moved to 12 cycles in 25 samples at 50 MS/s (24.0 MHz), with the noise of the noise runs put in outside `sha`, so that the extraction takes the block's place. `bin/lamhold sndr` is the signoff command bench that runs it. At the corner that `signoff` names it reads `build/noise/CORNER.spice` and writes the amplitudes into a parameter line of the deck, which carries no figure of its own. It then runs the deck on `$SIGNOFF_NETLIST` and reads the held samples of the wave. A deck bench could not take them: `signoff` gives a deck the corner's models, supply and temperature, but not its name.
+
+### The noise sources
+
+Each input sees its ideal sine through a controlled source that adds the noise of a trnoise source. Its amplitude is the channel's sampled noise referred to that input (72.92 uV at tt). Each output is read behind a second controlled source that adds the channel's hold noise (128.65 uV at tt), so the load and the block see no source of the bench's noise. The four sources are independent, as the file's split into each channel's own part and half the shared part asks (section Noise).
+
+trnoise draws a value every update interval and joins the draws by straight lines. Its interval is 10 ns, so that a point falls on the middle of every clock edge. S2 therefore samples one independent value each period at the input, which acquisition follows well within the 10 ns before the hold edge (3.2 to 3.8 ns predicted, `doc/sizing.md`). Each held sample is read 0.5 ns before the acquisition edge, 9.5 ns past the last point, where the line holds sqrt(0.95^2 + 0.05^2) = 0.9513 of the rms. The output sources are raised by 1/0.9513 for that, and `tests/sndr.test` case 1.4 checks on trnoise itself that the value 9.5 ns past a point is 0.05 of that point and 0.95 of the next. The interval adds no time steps of its own, since the clock edges already break the steps there. The clock is that of the thd bench 50 ps early: with the points on the corners of the edges, ngspice stopped at the second hold edge with its time step too small, on the floating-point difference between 3 x 10 ns and 10 ns + 20 ns.
+
+### Records and the steady state
+
+After the thd bench's warm-up of 20 periods come two records without noise, the twin, and then two with it. A gate source switches the noise on 0.2 ns before the acquisition edge that opens the first record with noise, after the last sample of the twin. The input's purity is read at the ideal sources, ahead of the noise, against the thd bench's -90 dBc in every record (review RV14). The figures are:
+- sndr_db, the tone over every other bin but DC, from the power of each bin averaged over the two records with noise, and enob, (SNDR - 1.76)/6.02;
+- thd_dbc, hd3_dbc and sfdr_db from the twin's two records averaged. Noise of about 200 uV rms in a 25-sample record puts each bin near -80 dBc, which moves HD3 by 1 to 3 dB from run to run. The same figures of the records with noise are printed as thd_noisy_dbc and sfdr_noisy_db;
+- noise_uv, the rms over the 50 samples with noise of each sample less its twin, the noise power of the held samples, and snr_db, the tone over it;
+- noise_expected_uv, what the noise file asks for at the bench's own held gain, and noise_ratio, the one over the other. The ratio is a random draw and is printed only.
+
+The thd bench's stationarity check cannot be borrowed as it is (review RV14). With the noise on, HD3 moves by about 1 dB from one record to the next. Without it, ngspice's own steps leave the twin's two records 0.05 to 35 uV rms apart on the extraction, since a 24 MHz input moves fast at the sampling instant, and that moves the twin's HD3 by up to 0.14 dB between them. So the steady state is proven on the tone and on the twin as a whole. The tone of every record must lie within 0.01 dB and 1 mrad of the twin's last, about ten times the spread that the noise leaves in a record's tone bin (0.0009 dB and 0.1 mrad at ss_hot). The twin's two records may differ by no more than 5 % of the power of noise and distortion that the SNDR counts, which moves the SNDR by 0.2 dB at most. A run that fails either check prints its figures on stderr only, and a record whose tone stands less than 20 dB above the rest is refused as one without a tone.
+
+On the netlist of `make extract`, the same deck at reltol 1e-5 read the twin's two records 2.74 and 0.63 uV apart at tt and ff_cold, against 8.73 and 22.84 uV at reltol 1e-4, and took 170 s against 100 s. Steps of 50 ps took 156 s and left 6.84 and 12.70 uV. The bench keeps the thd bench's reltol 1e-4 and 200 ps steps, since the scatter adds at most 2 % to the noise power that the SNDR counts. The DFT leaves the noise of DC and of the tone's bin out of the SNDR, 3 of 25 parts. Where noise sets the SNDR that would read up to 0.56 dB high. Here it is 28 to 40 % of the power that the SNDR counts, so the error is about 0.2 dB at most. snr_db counts all of the noise.
+
+### Figures
+
+| Corner | SNDR | ENOB | SNR | Held noise, bench / noise runs | Twin THD / HD3 | Twin SFDR | With noise, THD / SFDR | Predicted SNDR | Run time, sndr / thd |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 62.62 dB | 10.11 | 68.11 dB | 188.65 / 194.93 uV | -65.64 / -65.74 dBc | 65.74 dB | -62.85 dBc / 63.71 dB | 63.1 dB | 80 / 77 s |
+| ss_hot | 62.02 dB | 10.01 | 65.95 dB | 232.70 / 220.81 uV | -63.37 / -63.57 dBc | 63.57 dB | -62.36 dBc / 63.46 dB | 61.3 dB | 75 / 69 s |
+| ff_cold | 64.00 dB | 10.34 | 68.72 dB | 180.93 / 174.74 uV | -65.83 / -65.88 dBc | 65.88 dB | -64.36 dBc / 65.53 dB | 64.2 dB | 86 / 73 s |
+
+The bench figures are `signoff run signoff/sha.toml` at commit 7577ed0 on two processors, where the sndr row is met at every corner with 6.0 dB to spare at ss_hot and the run ends in SIGNOFF PASS. The predicted SNDR is `doc/sizing.md` of the same commit. The run times are `signoff sim signoff/sha.toml sndr` and `signoff sim signoff/sha.toml thd` at each corner on the tree of that commit, three runs side by side on a processor each. The sndr bench takes 120 periods to the thd bench's 122, and costs 4 to 18 % more, for its four extra sources and its gate. HD3 sets the twin's THD and SFDR at every corner (bin 11), as it does at 4.9 MHz (section THD). The THD at 24 MHz is 0.2 to 0.9 dB lower than the thd row's figures at 4.9 MHz, and at ss_hot -63.4 dBc, against the -63.0 dBc that review HB6 read with the sample 0.3 ns before the end of the hold. The held noise lies within 6 % of what the noise runs ask for. The hold noise of the outputs is 85 to 89 % of its power, so B_out and its sink, not C_H, bound the SNR.
+
+Five runs of `signoff sim signoff/sha.toml sndr --corner ss_hot` on the extraction, on the tree of commit 7577ed0 before the snr_db mend below, read 62.56, 60.94, 61.54, 62.03 and 62.16 dB. Their mean is 61.85 dB, their standard deviation 0.63 dB, and the least and the greatest lie 1.62 dB apart. Three more runs at ss_hot read 61.34, 60.62 and 62.02 dB, the last of them the table's. The row's margin at the least of the eight, 4.62 dB, is nearly three times the spread of the five. The twin's figures repeat to the last digit from run to run at ss_hot, where the twin's two records lie 0.05 uV apart, and the SNDR moves only with the draw of the noise.
+
+The sfdr_high stretch row (66 dB) is missed at every corner by the twin's HD3, the followers' third harmonic that also sets sfdr_low (section THD), and `lamhold:stretch:sfdr_high` keeps the figures. `lamhold predict` now gives sndr_db: the full-scale tone at the held output over its thd_dbc and the output noise. The noise is kT/C at N of each channel through B_out's gain, plus kT (2/3) gm/(g_out C) of B_out and its sink at each output. At tt it reads 63.1 dB against 63.93, 62.91 and 62.36 dB from three runs of the bench on the schematic, and 62.6 dB on the extraction, inside its 3 dB band. The noise part alone, 143.2 uV at tt, lies 27 % under the 195.4 uV that the noise runs ask for, because the hand figure leaves out every device of the hold noise but B_out and its sink, and takes the long-channel 2/3 for both. The THD part lies 1.7 dB over the twin's -65.6 dBc, and the two errors nearly cancel. `tests/sndr.test` case 7.2 holds the SNDR within the band on the schematic at tt, and case 7.3 the noise within 35 %.
+
+`tests/sndr.test` checks the analysis on records of known content, the steady state just inside and just past each tolerance, and the bench on a stand-in with a known cubic (`tests/cases/thd_stub.sp`). Without noise that stand-in reads its hand SNDR of 59.957 dB. With the trnoise sources swapped for trrandom sources of the same amplitude, which repeat under a seed, it reads the inputs' noise at sqrt(2) x 0.66 x 200 uV and the outputs' at sqrt(2) x 150/0.9513 uV within 30 % at seeds 1, 2 and 3, and twice either amplitude falls outside that band at all three seeds. `tests/independent/sndr.py` computes every printed figure of the schematic's samples at tt again with `numpy.fft` and agrees within 0.01 dB. It found that snr_db had taken the twin's tone in place of the tone of the records with noise, 0.0004 dB apart, which is mended.
 
 ## The pfet channel
 
