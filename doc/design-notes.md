@@ -650,8 +650,10 @@ The signoff column is `signoff run signoff/sha.toml` at commit e924476, which me
 | feedthrough, worst | -60.64 dB | -61.92 dB |
 | settling, worst | 3.25 ns | 3.23 ns |
 | supply, worst | 2.817 mA | 2.808 mA |
+| sndr, tt / ss_hot / ff_cold | 62.62 / 62.02 / 64.00 dB | 61.67 / 59.41 / 62.26 dB |
+| SFDR at 24 MHz, tt / ss_hot / ff_cold | 65.74 / 63.57 / 65.88 dB | 63.65 / 61.23 / 64.39 dB |
 
-Only hd3_model fails, so the fault's entry names `spec:hd3_model`, and the faults check of `signoff run` catches it. Eq. 7 drops (1 + C0/C_H)^3, 1.6 dB at the sized C_H and 5.6 dB at a quarter of it with C0 at 69 fF, and with that factor kept the error stays under 1 dB. The noise row keeps a wide margin at C_H/4, as review BU4 foresaw. The pedestal even improves, because less of B_in's offset reaches the output through the smaller hold gain.
+The sndr rows came later, from a copy of commit ab0472a with the patch applied, built with `make -o build/sha/sizes.tcl netlist layout noise benches`, so that its noise files are those of the smaller C_H, and run with `signoff sim signoff/sha.toml sndr` at each corner. The clean column of those two rows is `signoff run` at commit 7577ed0. Each input's sampled noise rises from 72.92 to 147.50 uV at tt, the SNR falls by 2.5 dB and the twin's HD3 rises by 2.1 dB, and the sndr row keeps 3.4 dB at ss_hot. Only hd3_model fails, so the fault's entry names `spec:hd3_model`, and the faults check of `signoff run` catches it. Eq. 7 drops (1 + C0/C_H)^3, 1.6 dB at the sized C_H and 5.6 dB at a quarter of it with C0 at 69 fF, and with that factor kept the error stays under 1 dB. The noise row keeps a wide margin at C_H/4, as review BU4 foresaw. The pedestal even improves, because less of B_in's offset reaches the output through the smaller hold gain.
 
 ## SNDR
 
