@@ -70,11 +70,10 @@ proc lamhold::dft::bins {count cycles {last {}}} {
     return $result
 }
 
-# Amplitudes of bins 0 to count/2 of a record by a direct DFT: the mean for
-# DC, the peak of each sine above it, and half that at an even count's last
-# bin. The phases are taken by index modulo the count, so a long record
-# loses no accuracy to large arguments.
-proc lamhold::dft::spectrum {values} {
+# Cosine and sine sums of bins 0 to count/2 of a record by a direct DFT,
+# each {real imaginary}. The phases are taken by index modulo the count, so
+# a long record loses no accuracy to large arguments.
+proc lamhold::dft::sums {values} {
     set count [llength $values]
     if {$count < 2} {
         error "expected 2 or more samples, got $count"
@@ -96,11 +95,25 @@ proc lamhold::dft::spectrum {values} {
             set imaginary [expr {$imaginary - $value * [lindex $sines $phase]}]
             set phase [expr {($phase + $bin) % $count}]
         }
+        lappend result [list $real $imaginary]
+    }
+    return $result
+}
+
+# Amplitudes of bins 0 to count/2 of a record: the mean for DC, the peak of
+# each sine above it, and half that at an even count's last bin.
+proc lamhold::dft::spectrum {values} {
+    set count [llength $values]
+    set result {}
+    set bin 0
+    foreach pair [sums $values] {
+        lassign $pair real imaginary
         set magnitude [expr {hypot($real, $imaginary) / $count}]
         if {$bin != 0 && 2 * $bin != $count} {
             set magnitude [expr {2 * $magnitude}]
         }
         lappend result $magnitude
+        incr bin
     }
     return $result
 }
@@ -155,24 +168,14 @@ proc lamhold::dft::enob {sndr} {
     return [expr {($sndr - 10 * log10(1.5)) / (20 * log10(2))}]
 }
 
-# Amplitude and phase in radians of one bin of a record, its cosine part
-# against its sine part as lamhold::dft::spectrum sums them.
+# Amplitude and phase in radians of one bin of a record, from the sums of
+# lamhold::dft::sums.
 proc lamhold::dft::phasor {values bin} {
+    set all [sums $values]
     set count [llength $values]
-    if {$count < 2} {
-        error "expected 2 or more samples, got $count"
-    }
     if {![string is integer -strict $bin] || $bin < 1 || 2 * $bin >= $count} {
         error "bin: expected a whole number from 1 to below half of $count, got '$bin'"
     }
-    set step [expr {2 * acos(-1) / $count}]
-    set real 0.0
-    set imaginary 0.0
-    set phase 0
-    foreach value $values {
-        set real [expr {$real + $value * cos($step * $phase)}]
-        set imaginary [expr {$imaginary - $value * sin($step * $phase)}]
-        set phase [expr {($phase + $bin) % $count}]
-    }
+    lassign [lindex $all $bin] real imaginary
     return [list [expr {2 * hypot($real, $imaginary) / $count}] [expr {atan2($imaginary, $real)}]]
 }

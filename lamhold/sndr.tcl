@@ -124,19 +124,8 @@ proc lamhold::sndr::parameters {file} {
 proc lamhold::sndr::deck {netlist corner noisefile} {
     variable root
     variable deck
-    set bench [file join $root $deck]
-    if {![file readable $bench]} {
-        fail $bench file "cannot be read; make netlists it from benches/sndr.sch"
-    }
-    set channel [open $bench]
-    set lines [split [read $channel] \n]
-    close $channel
-    set title [lindex $lines 0]
-    if {![string match "\\**" $title]} {
-        fail $bench "line 1" "the first line must be a title line"
-    }
-    return [join [list $title [lamhold::fit::header $corner] ".include [file normalize $netlist]" \
-        [parameters $noisefile] {*}[lrange $lines 1 end]] \n]
+    return [lamhold::spice::assemble [file join $root $deck] [list [lamhold::fit::header $corner] \
+        ".include [file normalize $netlist]" [parameters $noisefile]]]
 }
 
 # Sum of squares.
@@ -220,9 +209,9 @@ proc lamhold::sndr::analyse {values source} {
     set result [dict create]
 
     # the records with noise
-    set powers [averaged $noised]
-    set noisy_parts [parts $powers $cycles $count]
-    dict with noisy_parts {}
+    set noisy_parts [parts [averaged $noised] $cycles $count]
+    set tone [dict get $noisy_parts tone]
+    set rest [dict get $noisy_parts rest]
     if {!($tone > 0) || !($rest > 0)} {
         fail $source record [format "tone power %g and power of the other bins %g; a held record without either has no SNDR" \
             $tone $rest]
@@ -234,25 +223,24 @@ proc lamhold::sndr::analyse {values source} {
     }
     dict set result sndr_db $sndr
     dict set result enob [lamhold::dft::enob $sndr]
-    dict set result thd_noisy_dbc [decibels [expr {$harmonics / $tone}] $source harmonics]
-    dict set result sfdr_noisy_db [decibels [expr {$tone / $largest}] $source spur]
+    dict set result thd_noisy_dbc [decibels [expr {[dict get $noisy_parts harmonics] / $tone}] $source harmonics]
+    dict set result sfdr_noisy_db [decibels [expr {$tone / [dict get $noisy_parts largest]}] $source spur]
     dict set result tone_mv [expr {1e3 * sqrt($tone)}]
-    set noise_and_distortion $rest
-    set noisy_tone $tone
 
     # the twin, both records averaged
-    set twin_parts [parts [averaged $twin] $cycles $count]
-    dict with twin_parts {}
-    dict set result thd_dbc [decibels [expr {$harmonics / $tone}] $source twin]
-    dict set result sfdr_db [decibels [expr {$tone / $largest}] $source twin]
-    dict set result spur_bin $spur
-    set third [lindex [averaged $twin] [dict get [lamhold::dft::bins $count $cycles] 3]]
-    dict set result hd3_dbc [decibels [expr {$third / $tone}] $source twin]
+    set twin_powers [averaged $twin]
+    set twin_parts [parts $twin_powers $cycles $count]
+    set twin_tone [dict get $twin_parts tone]
+    dict set result thd_dbc [decibels [expr {[dict get $twin_parts harmonics] / $twin_tone}] $source twin]
+    dict set result sfdr_db [decibels [expr {$twin_tone / [dict get $twin_parts largest]}] $source twin]
+    dict set result spur_bin [dict get $twin_parts spur]
+    set third [lindex $twin_powers [dict get [lamhold::dft::bins $count $cycles] 3]]
+    dict set result hd3_dbc [decibels [expr {$third / $twin_tone}] $source twin]
     set first [lindex $twin 0]
     set differences [lmap a $first b $reference {expr {$b - $a}}]
     set moved [expr {[power $differences] / $count}]
     dict set result twin_uv [expr {1e6 * sqrt($moved)}]
-    dict set result twin_share [expr {$moved / $noise_and_distortion}]
+    dict set result twin_share [expr {$moved / $rest}]
     dict set result offset_drift_uv [expr {1e6 * ([tcl::mathop::+ {*}$reference] - [tcl::mathop::+ {*}$first]) / $count}]
 
     # the tone of every record against the twin's last
@@ -280,7 +268,7 @@ proc lamhold::sndr::analyse {values source} {
     }
     set held [expr {[power $noise] / [llength $noise]}]
     dict set result noise_uv [expr {1e6 * sqrt($held)}]
-    dict set result snr_db [decibels [expr {$noisy_tone / 2 / $held}] $source noise]
+    dict set result snr_db [decibels [expr {$tone / 2 / $held}] $source noise]
     return $result
 }
 

@@ -110,19 +110,23 @@ proc lamhold::spice::section {file name} {
 # A bench deck with the models and the netlist put in after its title line,
 # with the kit's mismatch drawn from the seed if one is given.
 proc lamhold::spice::deck {bench netlist corner {seed {}}} {
+    return [assemble $bench [list [header $corner $seed] ".include [file normalize $netlist]"]]
+}
+
+# The text of a bench deck with the given lines put in after its title line.
+proc lamhold::spice::assemble {bench lines} {
     if {![file readable $bench]} {
         error "$bench: cannot be read"
     }
     set channel [open $bench]
     set text [read $channel]
     close $channel
-    set lines [split $text \n]
-    set title [lindex $lines 0]
+    set rest [split $text \n]
+    set title [lindex $rest 0]
     if {![string match "\\**" $title]} {
         error "$bench: the first line must be a title line"
     }
-    return [join [list $title [header $corner $seed] ".include [file normalize $netlist]" \
-        {*}[lrange $lines 1 end]] \n]
+    return [join [list $title {*}$lines {*}[lrange $rest 1 end]] \n]
 }
 
 # Writes a deck and its .spiceinit into a fresh folder.

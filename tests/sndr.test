@@ -93,7 +93,7 @@ test sndr-2.4 {a deck without its netlisted bench fails naming the file} -body {
     set message [failure {lamhold::sndr::deck tests/cases/thd_stub.sp tt tests/cases/sndr_noise.spice}]
     set lamhold::sndr::deck $kept
     string map [list $root/ ""] $message
-} -result {build/benches/nosuch.spice: file: cannot be read; make netlists it from benches/sndr.sch}
+} -result {build/benches/nosuch.spice: cannot be read}
 
 # the figures of held records worked out by hand
 
