@@ -2,7 +2,7 @@
 SPEC ?= specs/sha.spec
 SIZES = build/sha/sizes.tcl
 # the testbenches' own modules leave the sizes alone
-TOOL = $(filter-out lamhold/bench.tcl lamhold/settling.tcl lamhold/feedthrough.tcl lamhold/tail.tcl lamhold/split.tcl lamhold/dft.tcl lamhold/thd.tcl lamhold/sndr.tcl lamhold/noise.tcl,$(wildcard lamhold/*.tcl)) bin/lamhold
+TOOL = $(filter-out lamhold/bench.tcl lamhold/settling.tcl lamhold/feedthrough.tcl lamhold/tail.tcl lamhold/split.tcl lamhold/dft.tcl lamhold/thd.tcl lamhold/sndr.tcl lamhold/rc_sampler.tcl lamhold/noise.tcl,$(wildcard lamhold/*.tcl)) bin/lamhold
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: sha spec size netlist noise benches layout picture extract test venv independent signoff size-time clean
@@ -38,7 +38,7 @@ $(NOISE) &: build/netlist/sha.spice $(SIZES) lamhold/noise.tcl lamhold/fit.tcl l
 
 # testbenches drawn in xschem, netlisted to the decks that signoff runs; each
 # takes its levels from the sizes, and a deck without them is refused
-BENCHES = supply settling feedthrough pedestal thd sndr
+BENCHES = supply settling feedthrough pedestal thd sndr rc_sampler
 
 benches: $(BENCHES:%=build/benches/%.spice)
 

@@ -416,7 +416,13 @@ its test or run exists.
      - medium
      - the rc_sampler gate is a pulse of width tau2 with short edges, and C
        is reset ahead of each window
-     - open, ``lamhold:review:RV17``
+     - ``tests/rc_sampler.test``: the ideal-switch stand-in reads t_r
+       within 1 % of 1.12 ns and a plateau of 0.777 (cases 1.1 and 1.2), the
+       gate-edge form reads 2.49 ns and fails the rc_rise row (case 1.3),
+       and windows 5 % short of and past 11 ln 2 leave more and less than
+       2^-11 (case 1.4); the bench itself is judged by the rows rc_rise,
+       rc_plateau, rc_bandwidth, rc_settle_short, rc_settle_past and
+       rc_strobe at tt, ss_hot and ff_cold under ``signoff run``
    * - RV18
      - a crossing run without mismatch shows a pedestal of zero by symmetry
      - medium

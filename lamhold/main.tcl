@@ -7,6 +7,7 @@ proc lamhold::usage {} {
  | lamhold fit NETLIST \[CORNER\] \[SIZES\] | lamhold hd3_model \[NETLIST CORNER\] \[SIZES\]\
  | lamhold noise \[NETLIST \[FOLDER \[SIZES\]\]\] | lamhold noise_row \[NETLIST CORNER\] \[SIZES\]\
  | lamhold sndr \[NETLIST CORNER\] \[SIZES\]\
+ | lamhold rc_sampler \[CORNER \[SIZES\]\]\
  | lamhold spec \[--json\] SPEC\
  | lamhold predict \[--json\] \[SIZES\]\
  | lamhold size \[--channels LIST\] SPEC\
@@ -48,6 +49,9 @@ proc lamhold::main {arguments} {
         }
         sndr {
             return [sndr::main $rest]
+        }
+        rc_sampler {
+            return [rc_sampler::main $rest]
         }
         predict {
             return [predict::main $rest]
