@@ -11,7 +11,7 @@ Lamhold is a Tcl sizing tool for ADC front ends on SKY130. Its first block is `s
 | CLK | input | 3.3 V clock, acquisition while high |
 | IBIAS | input | 50 uA reference current into the block |
 
-`bin/lamhold size specs/sha.spec` sizes the block from its specification and writes `build/sha/sizes.tcl`, which both the netlist writer and the Magic layout read. It sizes the nfet and the pfet channel and keeps the one with the larger least margin over the level conditions, as `doc/sizing.md` reports. The sizer also writes the xschem schematics and symbols of `sha` and its cells into `xschem/`, which are committed. The supply, settling, feedthrough, pedestal, thd and sndr benches are xschem testbenches (`benches/*.sch`) that `make` netlists into `build/benches/`, the decks that `signoff/sha.toml` names. The settling, feedthrough and thd benches write their waveforms for a Tcl post script (`benches/settling.tcl`, `benches/feedthrough.tcl`, `benches/thd.tcl`). The held-gain bench (`benches/hold.sp`), the level benches, the clocked runs (`benches/swing.sp`, `benches/recovery.sp`), the split of the settling time into its parts (`benches/split.sp`, read by `bin/lamhold split`) and the DC transfers of the followers (`benches/followers_acq.sp`, `benches/followers_hold.sp`) are still plain ngspice decks. `bin/lamhold noise` integrates .noise on the schematic at each corner, for the charge that S2 samples onto N and for the held output, and writes `build/noise/CORNER.spice` for the sndr bench. The sndr bench is the command bench `bin/lamhold sndr`, which puts the noise of that file into the deck's trnoise sources at the corner, runs the deck on the netlist that it is given and reads the held samples of its wave. The noise row of `signoff/sha.toml`, sqrt(kT/C_N) with C_N measured at N of the extraction, is the command bench `bin/lamhold noise_row`.
+`bin/lamhold size specs/sha.spec` sizes the block from its specification and writes `build/sha/sizes.tcl`, which both the netlist writer and the Magic layout read. It sizes the nfet and the pfet channel and keeps the one with the larger least margin over the level conditions, as `doc/sizing.md` reports. The sizer also writes the xschem schematics and symbols of `sha` and its cells into `xschem/`, which are committed. The supply, settling, feedthrough, pedestal, thd, sndr and rc_sampler benches are xschem testbenches (`benches/*.sch`) that `make` netlists into `build/benches/`, the decks that `signoff/sha.toml` names. The settling, feedthrough and thd benches write their waveforms for a Tcl post script (`benches/settling.tcl`, `benches/feedthrough.tcl`, `benches/thd.tcl`). The held-gain bench (`benches/hold.sp`), the level benches, the clocked runs (`benches/swing.sp`, `benches/recovery.sp`), the split of the settling time into its parts (`benches/split.sp`, read by `bin/lamhold split`) and the DC transfers of the followers (`benches/followers_acq.sp`, `benches/followers_hold.sp`) and the level of V_B2 for the rc_sampler bench (`benches/vb2.sp`) are still plain ngspice decks. `bin/lamhold noise` integrates .noise on the schematic at each corner, for the charge that S2 samples onto N and for the held output, and writes `build/noise/CORNER.spice` for the sndr bench. The sndr bench is the command bench `bin/lamhold sndr`, which puts the noise of that file into the deck's trnoise sources at the corner, runs the deck on the netlist that it is given and reads the held samples of its wave. The noise row of `signoff/sha.toml`, sqrt(kT/C_N) with C_N measured at N of the extraction, is the command bench `bin/lamhold noise_row`. The rc_sampler bench (`benches/rc_sampler.sch`) is the bare RC sampler, S2's nfet half into C_H at V_B2, stepped in equivalent time. The command bench `bin/lamhold rc_sampler` holds it to the two time constants of "Fundamental Design Consideration of Sampling Circuit" through six rows of the project's own in `signoff/sha.toml`.
 
 ## Set-up
 
@@ -30,14 +30,14 @@ To open the schematic or the testbench, from the repository root (the local `xsc
     make benches && tclsh bin/lamhold run build/benches/supply.spice tt
     tclsh benches/settling.tcl build/run/settling.tt     # after a run of the settling deck
 
-Each testbench netlists `sha` as an instance alone, so that `signoff` can put the extracted netlist in its place. Its input common mode, full-scale amplitude and IBIAS come from `build/sha/sizes.tcl` through `lamhold_levels` in `xschemrc`, so a bench opened before `make` has no levels. `bin/lamhold run DECK [CORNER] [NETLIST]` adds the kit's models for the corner and the schematic netlist (`build/netlist/sha.spice` unless given), runs the deck in `build/run/` and prints its figures.
+Each testbench but rc_sampler, which holds no block, netlists `sha` as an instance alone, so that `signoff` can put the extracted netlist in its place. Its input common mode, full-scale amplitude and IBIAS come from `build/sha/sizes.tcl` through `lamhold_levels` in `xschemrc`, so a bench opened before `make` has no levels. `bin/lamhold run DECK [CORNER] [NETLIST]` adds the kit's models for the corner and the schematic netlist (`build/netlist/sha.spice` unless given), runs the deck in `build/run/` and prints its figures.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | specs/sha.spec | the specification: conditions, corners and every row of `signoff/sha.limits.toml` with its unit (`bin/lamhold spec --json`) |
-| lamhold/, bin/lamhold | the tool (`bin/lamhold size`, `netlist`, `levels`, `fit`, `hd3_model`, `noise`, `noise_row`, `sndr`, `spec`, `predict`, `run`, `split` and `agree`) and its design equations (`lamhold/equations.tcl`) |
+| lamhold/, bin/lamhold | the tool (`bin/lamhold size`, `netlist`, `levels`, `fit`, `hd3_model`, `noise`, `noise_row`, `sndr`, `rc_sampler`, `spec`, `predict`, `run`, `split` and `agree`) and its design equations (`lamhold/equations.tcl`) |
 | layout/ | the floorplan (`layout/floorplan.tcl`), Magic Tcl that places the kit's generated devices on it and routes them, the extraction (`make extract`), and `layout/render.py`, which draws `doc/sha-layout.png` with KLayout (`make picture`) |
 | xschem/ | schematics and symbols of `sha` and its cells, written by `bin/lamhold size` |
 | benches/ | the testbenches in xschem with their post scripts, and the other ngspice decks |

@@ -231,6 +231,81 @@ The kT/C band is the 10 % that the plan's noise bench uses before it sizes a trn
 
 The bandwidth band is 1 %, tight enough to catch 2 pi or the paper's rounding taken the wrong way. The step is 1 mV because the on-resistance moves with the size of the step, which would otherwise take part of the band.
 
+### The RC sampler
+
+`benches/rc_sampler.sch` holds the two time constants of "Fundamental Design Consideration of Sampling Circuit" (Sections III to V) to a circuit. It contains S2's nfet half at the size of the sized block (25/0.5 um, 5 fingers) and C_H (23.1 x 23.1 um MIM), both from the kit, behind a 50 ohm source. `bin/lamhold rc_sampler` puts in the sizes and the times, and under `signoff` it runs at every corner. The switch sits at V_B2, the level at which S2 clamps N in the block, and not at the sizer's common mode, which S2 never sees. `benches/vb2.sp` reads V_B2 from an operating point of the block in acquisition, on the extracted netlist under `signoff` and on the schematic netlist otherwise. That is the only use the bench makes of the block.
+
+The gate is a pulse of width tau2 with edges of 1 % of tau1. An ideal switch of the bench resets C to the level before the step and opens 0.05 tau1 before the window does (review RV17). The input steps by 5 mV, small enough that the on-resistance stays that of V_B2. Its period is the gate's plus tau1/25, so its edge moves by tau1/25 against the window each period. The held value, read 0.06 tau1 after the close, traces the equivalent-time step response. The earliest steps come while the reset is still on and give the plateau, and steps after the reading give the baseline. Each must be flat within 10 uV. S is the held step over that of a reference whose window is 25 tau1. This leaves out the held gain of the fully settled step, 1.016 at tt, which the signal-dependent charge of the switch adds and which is not part of the paper's model. tau1 is the 10 to 90 % rise over ln 9 of the same step with the switch held on. The same run's .ac gives the bandwidth of the held-on RC, and a second run with 1 kohm more of source resistance gives C from the change in tau1. Every figure is held to the equations of `lamhold/equations.tcl` by a row of the project's own in `signoff/sha.toml`, judged at every corner, and `tests/rc_sampler.test` holds the analysis to an ideal switch.
+
+| Row | Figure | Band | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| rc_rise | t_r against eq. 10, worst of tau2/tau1 = 0.5 to 8.0 | 5 % | 2.05 % | 1.77 % | 2.40 % |
+| rc_plateau | S against eq. 3, worst of the same | 2 points | 1.02 | 0.57 | 1.43 |
+| rc_bandwidth | 0.35/t_r against the .ac's 3 dB frequency, worst of tau2/tau1 >= 5 | 5 % | 1.79 % | 1.51 % | 2.04 % |
+| rc_settle_short | 1 - S at 0.95 x 11 ln 2, in 2^-11 (eq. 3: 1.464) | at least 1 | 1.127 | 1.041 | 1.236 |
+| rc_settle_past | 1 - S at 1.05 x 11 ln 2, in 2^-11 (eq. 3: 0.683) | at most 1 | 0.507 | 0.454 | 0.524 |
+| rc_strobe | S against eq. 11 at one t_r, worst of tau2/tau1 = 1 to 2 | 2 points | 0.24 | 0.37 | 0.33 |
+
+The switch itself, from the same runs:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| V_B2, V | 1.566 | 1.448 | 1.641 |
+| tau1, ns | 0.3129 | 0.6149 | 0.1775 |
+| C, pF | 1.130 | 1.262 | 1.005 |
+| R_on, ohm | 226.9 | 437.4 | 126.6 |
+| .ac 3 dB frequency, MHz | 511.4 | 260.9 | 899.6 |
+| 2 pi f_3dB tau1 | 1.0055 | 1.0081 | 1.0031 |
+| t_r at tau2/tau1 = 1.5, ns | 0.3498 | 0.6883 | 0.1981 |
+| 0.35/t_r at tau2/tau1 = 1.5, MHz | 999.6 | 508.1 | 1765.6 |
+| held gain of the settled step | 1.0164 | 1.0139 | 1.0194 |
+
+All figures are from `signoff run` at commit 74587a2 on a clean clone. The sweep, with t_r in ns against eq. 10 and S in points of the step against eq. 3:
+
+| tau2/tau1 | t_r tt | t_r ss_hot | t_r ff_cold | S tt | S ss_hot | S ff_cold | eq. 3 |
+|---|---|---|---|---|---|---|---|
+| 0.500 | 0.1217 (-2.05 %) | 0.2398 (-1.77 %) | 0.0688 (-2.40 %) | 0.3833 (-1.02) | 0.3877 (-0.57) | 0.3792 (-1.43) | 0.3935 |
+| 1.000 | 0.2409 (-0.81 %) | 0.4741 (-0.65 %) | 0.1363 (-1.02 %) | 0.6276 (-0.45) | 0.6322 (+0.00) | 0.6230 (-0.91) | 0.6321 |
+| 1.500 | 0.3498 (-0.21 %) | 0.6883 (-0.08 %) | 0.1981 (-0.39 %) | 0.7766 (-0.02) | 0.7804 (+0.35) | 0.7726 (-0.43) | 0.7769 |
+| 2.000 | 0.4437 (+0.18 %) | 0.8730 (+0.31 %) | 0.2512 (-0.01 %) | 0.8666 (+0.20) | 0.8694 (+0.48) | 0.8634 (-0.13) | 0.8647 |
+| 3.000 | 0.5769 (+0.62 %) | 1.1351 (+0.74 %) | 0.3266 (+0.43 %) | 0.9528 (+0.26) | 0.9542 (+0.40) | 0.9510 (+0.08) | 0.9502 |
+| 5.000 | 0.6718 (+0.37 %) | 1.3203 (+0.38 %) | 0.3810 (+0.36 %) | 0.9942 (+0.09) | 0.9945 (+0.12) | 0.9938 (+0.05) | 0.9933 |
+| 7.243 | 0.6859 (+0.05 %) | 1.3478 (+0.05 %) | 0.3890 (+0.05 %) | 0.9994 (+0.02) | 0.9995 (+0.02) | 0.9994 (+0.01) | 0.9993 |
+| 8.006 | 0.6867 (+0.01 %) | 1.3494 (+0.02 %) | 0.3894 (+0.01 %) | 0.9998 (+0.01) | 0.9998 (+0.01) | 0.9997 (+0.01) | 0.9997 |
+
+The real switch differs from the model mostly at short windows. When the gate rises in 1 % of tau1, the overlap capacitance and the forming channel kick C up by 36 mV at tt, seven times the step, and the input side of the switch rises to 2.23 V for a moment behind its 50 ohm (the deck at tau2/tau1 = 8.0 at tt with v(c) and v(d) written in full, commit 74587a2). The kick decays with tau1 and is common to every held value, so it leaves the baseline. Its decay depends a little on the level, though, and with the step it ends a little lower than without. At tau2/tau1 = 8.0 its residue is 12.83 uV without the step and 11.59 uV with it, against 1.69 uV of the step's own residue. That is why the settling pair reads 0.66 to 0.84 of eq. 3. The window 5 % short of 11 ln 2 still leaves more than 2^-11 at every corner, and the one 5 % past leaves less. At ss_hot the short window's margin is 4 %. The charge that the switch leaves on C at the close also depends on the input, which shifts each trace down by about 0.005 of the settled step from its start, so t_r reads short and S reads low below tau2/tau1 = 1.
+
+The step response at tau2/tau1 = 1.5 at tt, beside eq. 3 (`bin/lamhold rc_sampler tt` at commit 74587a2, V_B2 from the schematic netlist, `build/rc_sampler/tt/trace.txt`):
+
+| t/tau1 | measured | eq. 3 |
+|---|---|---|
+| 0.02 | 0.0149 | 0.0198 |
+| 0.18 | 0.1597 | 0.1647 |
+| 0.34 | 0.2833 | 0.2882 |
+| 0.50 | 0.3889 | 0.3935 |
+| 0.66 | 0.4791 | 0.4831 |
+| 0.82 | 0.5562 | 0.5596 |
+| 0.98 | 0.6221 | 0.6247 |
+| 1.14 | 0.6786 | 0.6802 |
+| 1.30 | 0.7270 | 0.7275 |
+| 1.46 | 0.7686 | 0.7678 |
+| 1.62 | 0.7766 | 0.7769 |
+| 1.94 | 0.7766 | 0.7769 |
+
+For the series at one rise time, the source resistance is set from C so that eq. 10 gives each tau2/tau1 the rise time of tau2/tau1 = 2 at 50 ohm. Each point is then measured with its own tau1, run held on, and its own reference. S is compared with 1 - exp(-tau2/tau1), where tau2 is given by eq. 11 (`aperture`) for the measured t_r and tau1. The five rise times agree within 1.2 to 1.4 %. The optimum of eq. 13 at 1.50 is not searched for. The SNR at one bandwidth is flat within 0.04 dB from 1.25 to 1.75 (review RV17), far below what these figures resolve.
+
+| tau2/tau1 | R_s, t_r and S (eq. 11) at tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 1 | 278 ohm, 0.4375 ns, 0.6258 (0.6282) | 452 ohm, 0.8607 ns, 0.6273 (0.6285) | 196 ohm, 0.2481 ns, 0.6248 (0.6281) |
+| 1.25 | 184 ohm, 0.4390 ns, 0.7094 (0.7109) | 286 ohm, 0.8635 ns, 0.7115 (0.7112) | 136 ohm, 0.2488 ns, 0.7075 (0.7106) |
+| 1.5 | 123 ohm, 0.4405 ns, 0.7752 (0.7755) | 178 ohm, 0.8665 ns, 0.7777 (0.7758) | 97 ohm, 0.2496 ns, 0.7725 (0.7750) |
+| 1.75 | 81 ohm, 0.4422 ns, 0.8266 (0.8260) | 104 ohm, 0.8698 ns, 0.8294 (0.8264) | 70 ohm, 0.2504 ns, 0.8235 (0.8254) |
+| 2 | 50 ohm, 0.4437 ns, 0.8666 (0.8653) | 50 ohm, 0.8730 ns, 0.8694 (0.8658) | 50 ohm, 0.2512 ns, 0.8634 (0.8646) |
+
+The bands were stated after the first run of the deck, at about twice the worst reading. A factor of 2 in the measured tau1 puts eq. 10 50 % away from the reading at tau2/tau1 = 8.0, and the gate-edge form reads t_r 122 % long. With an ideal switch (a conductance of 1 mS times the gate's share of VDD into 1 pF, tau1 = 1 ns), the same bench and analysis read tau1 = 1.0000 ns, t_r = 1.1210 ns against 1.1205 ns from eq. 10, and S = 0.7769 at tau2 = 1.5 ns. The settling pair reads 1.462 and 0.682 of 2^-11 against 1.464 and 0.683. The gate-edge form, in which the switch tracks until its conductance falls linearly to nothing over tau2, reads 2.490 ns. By hand it gives 2.49 ns, with 10 % at 0.562 ns and 90 % at 3.053 ns before the close (`tests/rc_sampler.test` cases 1.1 to 1.4, commit 74587a2).
+
+A run takes 14 s a corner under `signoff` (27 ngspice runs) and about 2 minutes from the command line at tt, where `lamhold::spice::header` reads the kit's library with .lib for every run.
+
 ## Capacitance at N and the HD3 model
 
 The distortion of the series sampler comes from the voltage dependence of the parasitic capacitance at N (the bipolar paper, Section V-B and the Appendix). `lamhold/fit.tcl` measures it on any netlist of `sha`, schematic or extracted, without naming a device, because extracted devices are renumbered. It copies the `sha` subcircuit flat, writing out the channel, bias and phase cells of the schematic with their nets named as Magic labels them (`xp_n`, `xn_m`), and brings the four hold nodes out as ports. A first run takes M and N from a settled acquisition into hold at -FS, zero and +FS. A second run holds the copy with CLK low, forces N of one channel at a time to each of 9 levels over its held range, and reads the current of a one-frequency .ac at 1 MHz. M is carried along with N through 1 F from a second AC source, so no current flows in C_H and the reading is the parasitic C_P(V) alone. With M left at AC ground through S1, the same .ac gives C_N, the whole capacitance at N, whose kT/C is the figure of the noise row (section Noise). A quadratic c0 + c1 v + c2 v^2 about the hold level at zero input gives alpha1 = c1/c0 and alpha2 = c2/c0.
