@@ -12,7 +12,7 @@ namespace eval lamhold::rc_sampler {
 
     # what the deck writes into its run folder: v(c) once a period, or on a
     # fine grid where the switch is held on
-    variable record rc_sampler.txt
+    variable output rc_sampler.txt
 
     # the input step, V: small, so that the switch keeps the on-resistance
     # of its level, and the source resistance, ohm
@@ -168,10 +168,7 @@ proc lamhold::rc_sampler::parameters {level resistance sizes timing} {
     set values [list v0 $level dv $step rs $resistance \
         s2_w [expr {[dict get $s2 w] * [dict get $s2 nf]}] s2_l [dict get $s2 l] s2_nf [dict get $s2 nf] \
         ch_w [dict get $ch w] ch_l [dict get $ch l]]
-    foreach name {held reset edge tau2 per delta t_in pw_in t_gate t_reset reset_off} {
-        lappend values $name [dict get $timing $name]
-    }
-    foreach name {tstep tstart tstop tmax} {
+    foreach name {held reset edge tau2 per delta t_in pw_in t_gate t_reset reset_off tstep tstart tstop tmax} {
         lappend values $name [dict get $timing $name]
     }
     set line .param
@@ -349,9 +346,10 @@ proc lamhold::rc_sampler::settling_pair {} {
 # Runs the deck held on at a source resistance: tau1 (s), the 3 dB
 # frequency of its .ac (Hz), and its rise (s).
 proc lamhold::rc_sampler::held_on {bench header level resistance sizes folder} {
+    variable output
     set timing [held_timing]
     set figures [lamhold::spice::run [deck $bench $header $level $resistance $sizes $timing] $folder]
-    set found [held_tau [file join $folder rc_sampler.txt] $timing]
+    set found [held_tau [file join $folder $output] $timing]
     dict set found f3db [lamhold::spice::figure $figures f3db_hz $folder/run.log]
     return $found
 }
@@ -360,9 +358,10 @@ proc lamhold::rc_sampler::held_on {bench header level resistance sizes folder} {
 # of `reference` tau1.
 proc lamhold::rc_sampler::reference_run {bench header level resistance sizes tau1 folder} {
     variable reference
+    variable output
     set timing [timing $tau1 [expr {$reference * $tau1}] reference]
     lamhold::spice::run [deck $bench $header $level $resistance $sizes $timing] $folder
-    return [levels [held [file join $folder rc_sampler.txt] $timing] $timing $folder]
+    return [levels [held [file join $folder $output] $timing] $timing $folder]
 }
 
 # Runs a sweep at tau1 (s) and tau2/tau1, and holds it to the reference:
@@ -370,10 +369,11 @@ proc lamhold::rc_sampler::reference_run {bench header level resistance sizes tau
 # the trace is S times its share. With eq. 10's rise time and eq. 3's
 # plateau beside them.
 proc lamhold::rc_sampler::sweep_run {bench header level resistance sizes tau1 ratio reference folder} {
+    variable output
     set tau2 [expr {$ratio * $tau1}]
     set timing [timing $tau1 $tau2]
     lamhold::spice::run [deck $bench $header $level $resistance $sizes $timing] $folder
-    set found [trace [held [file join $folder rc_sampler.txt] $timing] $timing $folder]
+    set found [trace [held [file join $folder $output] $timing] $timing $folder]
     set plateau [expr {[dict get $found span] / [dict get $reference span]}]
     return [dict create ratio $ratio tau1 $tau1 tau2 $tau2 resistance $resistance \
         rise [dict get $found rise] rise_eq10 [lamhold::equations::rise_time $tau1 $tau2] \
@@ -393,6 +393,7 @@ proc lamhold::rc_sampler::measure {bench header level sizes folder} {
     variable added
     variable ratios
     variable strobe
+    variable step
     set base [held_on $bench $header $level $source $sizes [file join $folder held]]
     set more [held_on $bench $header $level [expr {$source + $added}] $sizes [file join $folder held_more]]
     set tau1 [dict get $base tau1]
@@ -428,7 +429,7 @@ proc lamhold::rc_sampler::measure {bench header level sizes folder} {
         lappend series $point
     }
     return [dict create level $level tau1 $tau1 f3db [dict get $base f3db] capacitance $capacitance \
-        resistance [expr {$tau1 / $capacitance - $source}] held_gain [expr {[dict get $reference span] / $lamhold::rc_sampler::step}] \
+        resistance [expr {$tau1 / $capacitance - $source}] held_gain [expr {[dict get $reference span] / $step}] \
         sweeps $sweeps series $series]
 }
 
@@ -493,6 +494,7 @@ proc lamhold::rc_sampler::at {points ratio source} {
 proc lamhold::rc_sampler::compare {result source} {
     variable headline
     variable wide
+    variable bits
     set sweeps [dict get $result sweeps]
     set series [dict get $result series]
     set f3db [dict get $result f3db]
@@ -529,8 +531,8 @@ proc lamhold::rc_sampler::compare {result source} {
     lassign [settling_pair] short past
     dict set figures settle_short_lsb [lsb [at $sweeps $short $source]]
     dict set figures settle_past_lsb [lsb [at $sweeps $past $source]]
-    dict set figures settle_short_eq_lsb [expr {exp(-$short) * 2.0 ** ($lamhold::rc_sampler::bits + 1)}]
-    dict set figures settle_past_eq_lsb [expr {exp(-$past) * 2.0 ** ($lamhold::rc_sampler::bits + 1)}]
+    dict set figures settle_short_eq_lsb [expr {exp(-$short) * 2.0 ** ($bits + 1)}]
+    dict set figures settle_past_eq_lsb [expr {exp(-$past) * 2.0 ** ($bits + 1)}]
 
     lassign [worst $series strobe_error $source strobe_error_pts] value point
     dict set figures strobe_error_pts $value
