@@ -224,13 +224,7 @@ proc lamhold::followers::in_phase {first second} {
 # A deck of the block with its levels, and the given .param values put in.
 proc lamhold::followers::deck {bench netlist corner values} {
     variable root
-    set text [lamhold::spice::deck [file join $root $bench] $netlist $corner]
-    foreach {name value} $values {
-        if {[regsub -line "^(\\.param\\s.*\\m$name=)\\S+" $text "\\1$value" text] != 1} {
-            error "$bench: no $name= on a .param line"
-        }
-    }
-    return $text
+    return [lamhold::spice::substitute [lamhold::spice::deck [file join $root $bench] $netlist $corner] $bench $values]
 }
 
 # Runs both decks at a corner, side by side unless one worker is given,

@@ -515,12 +515,7 @@ proc lamhold::levels::deck {netlist corner levels {file {}}} {
     set values [list vcm [dict get $levels vcm_v] \
         amp [expr {[dict get $levels fs_diff_vpp] / 4.0}] \
         ibias [dict get $levels ibias_ua]u]
-    foreach {name value} $values {
-        if {[regsub -line "^(\\.param\\s.*\\m$name=)\\S+" $text "\\1$value" text] != 1} {
-            error "$file: no $name= on a .param line"
-        }
-    }
-    return $text
+    return [lamhold::spice::substitute $text $file $values]
 }
 
 # the level bench of a polarity, as its file name

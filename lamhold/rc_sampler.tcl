@@ -235,13 +235,10 @@ proc lamhold::rc_sampler::held_tau {file timing} {
 # The first time at which values rise through a level, by linear
 # interpolation; fails where they never do.
 proc lamhold::rc_sampler::crossing {times values level source} {
-    set previous {}
-    foreach time $times value $values {
-        if {$previous ne {} && $value >= $level && [lindex $previous 1] < $level} {
-            lassign $previous t0 v0
-            return [expr {$t0 + ($level - $v0) * ($time - $t0) / ($value - $v0)}]
+    foreach {time sense} [lamhold::settling::crossings $times $values $level] {
+        if {$sense > 0} {
+            return $time
         }
-        set previous [list $time $value]
     }
     fail $source crossing "never rises through [format %.6g $level]"
 }
@@ -386,8 +383,9 @@ proc lamhold::rc_sampler::sweep_run {bench header level resistance sizes tau1 ra
 # bandwidth and C; the reference and the sweeps over `ratios` and the
 # settling pair; and the series at one rise time, whose source resistance
 # is set for each tau2/tau1 of `strobe` so that eq. 10 gives the rise of
-# the greatest of them at the source resistance. Returns a dict of the
-# runs' figures.
+# the greatest of them at the source resistance, each point with its own
+# run held on and its own reference but that greatest, which is a point of
+# the sweep. Returns a dict of the runs' figures.
 proc lamhold::rc_sampler::measure {bench header level sizes folder} {
     variable source
     variable added
@@ -421,11 +419,17 @@ proc lamhold::rc_sampler::measure {bench header level sizes folder} {
         set wanted [expr {$rise / [rise_share $ratio]}]
         set resistance [expr {$source + ($wanted - $tau1) / $capacitance}]
         set place [file join $folder strobe$index]
-        set held [held_on $bench $header $level $resistance $sizes $place.held]
-        set own [reference_run $bench $header $level $resistance $sizes [dict get $held tau1] $place.reference]
-        set point [sweep_run $bench $header $level $resistance $sizes [dict get $held tau1] $ratio $own $place]
-        dict set point plateau_eq11 [expr {1 - exp(-[lamhold::equations::aperture [dict get $held tau1] \
-            [dict get $point rise]] / [dict get $held tau1])}]
+
+        # the greatest ratio is at the source resistance, whose runs are done
+        if {$ratio == $greatest && [catch {at $sweeps $ratio $folder} point] == 0} {
+            set own_tau1 $tau1
+        } else {
+            set own_tau1 [dict get [held_on $bench $header $level $resistance $sizes $place.held] tau1]
+            set own [reference_run $bench $header $level $resistance $sizes $own_tau1 $place.reference]
+            set point [sweep_run $bench $header $level $resistance $sizes $own_tau1 $ratio $own $place]
+        }
+        dict set point plateau_eq11 [expr {1 - exp(-[lamhold::equations::aperture $own_tau1 \
+            [dict get $point rise]] / $own_tau1)}]
         lappend series $point
     }
     return [dict create level $level tau1 $tau1 f3db [dict get $base f3db] capacitance $capacitance \
@@ -599,11 +603,7 @@ proc lamhold::rc_sampler::level {netlist header sizes folder} {
     set file [file join $root $level_deck]
     set text [lamhold::spice::assemble $file [list $header ".include [file normalize $netlist]"]]
     set levels [dict get $sizes levels]
-    foreach {name value} [list vcm [dict get $levels vcm_v] ibias [dict get $levels ibias_ua]u] {
-        if {[regsub -line "^(\\.param\\s.*\\m$name=)\\S+" $text "\\1$value" text] != 1} {
-            fail $file $name "no $name= on a .param line"
-        }
-    }
+    set text [lamhold::spice::substitute $text $file [list vcm [dict get $levels vcm_v] ibias [dict get $levels ibias_ua]u]]
     set figures [lamhold::spice::run $text $folder]
     set value [lamhold::spice::figure $figures vb2 $folder/run.log]
     if {!($value > 0 && $value < 10)} {

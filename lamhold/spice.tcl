@@ -129,6 +129,17 @@ proc lamhold::spice::assemble {bench lines} {
     return [join [list $title {*}$lines {*}[lrange $rest 1 end]] \n]
 }
 
+# The text of a deck with the value of each name on its .param lines
+# replaced; a name that no .param line sets fails, naming the file.
+proc lamhold::spice::substitute {text file values} {
+    foreach {name value} $values {
+        if {[regsub -line "^(\\.param\\s.*\\m$name=)\\S+" $text "\\1$value" text] != 1} {
+            error "$file: no $name= on a .param line"
+        }
+    }
+    return $text
+}
+
 # Writes a deck and its .spiceinit into a fresh folder.
 proc lamhold::spice::prepare {text folder} {
     file delete -force $folder

@@ -363,6 +363,6 @@ test rc_sampler-7.3 {a level deck without vcm= fails, naming the file and the ke
     failure {lamhold::rc_sampler::level build/netlist/sha.spice [lamhold::spice::header tt] $sizes [file join $folder level]}
 } -cleanup {
     set lamhold::rc_sampler::level_deck $saved
-} -match glob -result {*tests/cases/vb2_no_vcm.sp: vcm: no vcm= on a .param line}
+} -match glob -result {*tests/cases/vb2_no_vcm.sp: no vcm= on a .param line}
 
 cleanupTests

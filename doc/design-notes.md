@@ -292,7 +292,7 @@ The step response at tau2/tau1 = 1.5 at tt, beside eq. 3 (`bin/lamhold rc_sample
 | 1.62 | 0.7766 | 0.7769 |
 | 1.94 | 0.7766 | 0.7769 |
 
-For the series at one rise time, the source resistance is set from C so that eq. 10 gives each tau2/tau1 the rise time of tau2/tau1 = 2 at 50 ohm. Each point is then measured with its own tau1, run held on, and its own reference. S is compared with 1 - exp(-tau2/tau1), where tau2 is given by eq. 11 (`aperture`) for the measured t_r and tau1. The five rise times agree within 1.2 to 1.4 %. The optimum of eq. 13 at 1.50 is not searched for. The SNR at one bandwidth is flat within 0.04 dB from 1.25 to 1.75 (review RV17), far below what these figures resolve.
+For the series at one rise time, the source resistance is set from C so that eq. 10 gives each tau2/tau1 the rise time of tau2/tau1 = 2 at 50 ohm. Each point is then measured with its own tau1, run held on, and its own reference, except tau2/tau1 = 2, which is the sweep's own point at 50 ohm. S is compared with 1 - exp(-tau2/tau1), where tau2 is given by eq. 11 (`aperture`) for the measured t_r and tau1. The five rise times agree within 1.2 to 1.4 %. The optimum of eq. 13 at 1.50 is not searched for. The SNR at one bandwidth is flat within 0.04 dB from 1.25 to 1.75 (review RV17), far below what these figures resolve.
 
 | tau2/tau1 | R_s, t_r and S (eq. 11) at tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -304,7 +304,7 @@ For the series at one rise time, the source resistance is set from C so that eq.
 
 The bands were stated after the first run of the deck, at about twice the worst reading. A factor of 2 in the measured tau1 puts eq. 10 50 % away from the reading at tau2/tau1 = 8.0, and the gate-edge form reads t_r 122 % long. With an ideal switch (a conductance of 1 mS times the gate's share of VDD into 1 pF, tau1 = 1 ns), the same bench and analysis read tau1 = 1.0000 ns, t_r = 1.1210 ns against 1.1205 ns from eq. 10, and S = 0.7769 at tau2 = 1.5 ns. The settling pair reads 1.462 and 0.682 of 2^-11 against 1.464 and 0.683. The gate-edge form, in which the switch tracks until its conductance falls linearly to nothing over tau2, reads 2.490 ns. By hand it gives 2.49 ns, with 10 % at 0.562 ns and 90 % at 3.053 ns before the close (`tests/rc_sampler.test` cases 1.1 to 1.4, commit 74587a2).
 
-A run takes 14 s a corner under `signoff` (27 ngspice runs) and about 2 minutes from the command line at tt, where `lamhold::spice::header` reads the kit's library with .lib for every run.
+A run takes 14 s a corner under `signoff` (24 ngspice runs) and about 2 minutes from the command line at tt, where `lamhold::spice::header` reads the kit's library with .lib for every run.
 
 ## Capacitance at N and the HD3 model
 
